@@ -1,0 +1,49 @@
+import pytest
+
+from medal import spice
+
+
+def write(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    return log
+
+
+def test_figures_reads_name_equals_number(tmp_path):
+    log = write(tmp_path, "fmin_ghz = 2.31\nnoise line\nband_overlap_pct=41.5\nmedal_done\n")
+    assert spice.figures(log) == {"fmin_ghz": 2.31, "band_overlap_pct": 41.5}
+
+
+def test_need_fails_on_a_missing_figure():
+    with pytest.raises(spice.SimError):
+        spice.need({"a": 1.0}, "a", "b")
+
+
+@pytest.mark.parametrize("text", [
+    "doAnalyses: TRAN:  Timestep too small\nmedal_done\n",
+    "Error: measure t1 (WHEN) : out of interval\nmedal_done\n",
+    "simulation ran\n",
+])
+def test_check_log_fails(tmp_path, text):
+    with pytest.raises(spice.SimError):
+        spice.check_log(write(tmp_path, text))
+
+
+def test_check_log_fails_on_exit_code(tmp_path):
+    with pytest.raises(spice.SimError):
+        spice.check_log(write(tmp_path, "medal_done\n"), returncode=1)
+
+
+def test_check_log_passes_a_clean_run(tmp_path):
+    spice.check_log(write(tmp_path, "Note: no error\nmedal_done\n"))
+
+
+def test_corner_table_matches_the_limits(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("MEDAL_CORNER", "ss_hot")
+    c = spice.corner()
+    assert (c["process"], c["vdd"], c["temp"], c["cfactor"]) == ("ss", 0.665, 105.0, 1.15)
+    monkeypatch.setenv("MEDAL_CORNER", "nokit_corner")
+    with pytest.raises(spice.SimError):
+        spice.corner()
