@@ -6,9 +6,9 @@ export TMPDIR ?= /tmp
 
 all: loop
 
-cosim: build/cosim/medal_cosim.vvp
+cosim: build/cosim/medal_cosim.so
 
-build/cosim/medal_cosim.vvp: rtl/medal_cosim.sv rtl/medal_ctrl.sv cosim/build.sh
+build/cosim/medal_cosim.so: rtl/medal_cosim.sv rtl/medal_ctrl.sv cosim/build.sh
 	cosim/build.sh
 
 # closed loop on transistors at one corner, with its lock plot
@@ -35,7 +35,7 @@ tables:
 	$(PYTHON) tables/make_tables.py
 
 plots:
-	$(PYTHON) benches/plot_dco.py build/dco/$(CORNER)/dco_tuning.csv doc/plots/dco_tuning_$(CORNER).png
+	$(PYTHON) tools/plot_dco.py build/dco/$(CORNER)/dco_tuning.csv --corner $(CORNER)
 
 clean:
 	rm -rf build
