@@ -15,6 +15,8 @@ FATAL = re.compile(
     r"simulation interrupted|gmin stepping failed|source stepping failed|"
     r"too many iterations).*$")
 IGNORED = re.compile(r"(?i)(reltol|no error|warning: .*osdi)")
+# blocks built from listed cells: signoff hands over the leaf cells only
+PARENTS = {"divider": "div23"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -89,7 +91,7 @@ def header_path(folder=None):
 
 def netlist_path(folder=None):
     if under_signoff():
-        return Path(os.environ["SIGNOFF_NETLIST"])
+        return with_parents(Path(os.environ["SIGNOFF_NETLIST"]), folder)
     folder = Path(folder or ROOT / "build" / "header").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parts = [p.read_text() for p in sorted((ROOT / "spice").glob("*.sp"))]
@@ -145,3 +147,17 @@ def need(found, *names):
     if missing:
         raise SimError("missing measurement: " + ", ".join(missing))
     return [found[n] for n in names]
+
+
+def with_parents(given, folder=None):
+    """The cells signoff gives, followed by the levels above them from spice/."""
+    text = given.read_text()
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "header")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* cells handed over by signoff, then the levels above them", f".include {given}"]
+    for parent, child in PARENTS.items():
+        if re.search(rf"(?im)^\.subckt\s+{child}\s", text):
+            lines.append((ROOT / "spice" / f"{parent}.sp").read_text())
+    path = folder / "blocks.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path

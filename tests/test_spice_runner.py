@@ -47,3 +47,17 @@ def test_corner_table_matches_the_limits(monkeypatch):
     monkeypatch.setenv("MEDAL_CORNER", "nokit_corner")
     with pytest.raises(spice.SimError):
         spice.corner()
+
+
+def test_parents_follow_their_cells(tmp_path):
+    given = tmp_path / "cells.spice"
+    given.write_text(".subckt div23 in p modin out modout vdd vss\n.ends div23\n")
+    text = spice.with_parents(given, tmp_path).read_text()
+    assert f".include {given}" in text
+    assert ".subckt divider " in text
+
+
+def test_parents_left_out_without_their_cells(tmp_path):
+    given = tmp_path / "cells.spice"
+    given.write_text(".subckt dco a b vdd vss\n.ends dco\n")
+    assert ".subckt divider " not in spice.with_parents(given, tmp_path).read_text()
