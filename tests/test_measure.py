@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -84,13 +86,14 @@ def test_bad_input_fails(call):
         call()
 
 
-def test_wrdata_missing_and_garbled(tmp_path):
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_wrdata_reads_a_good_file():
+    assert measure.load_wrdata(CASES / "wrdata_good.txt")["v(a)"][1] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("name", ["absent.txt", "wrdata_garbled.txt", "wrdata_short_row.txt"])
+def test_wrdata_missing_or_garbled_fails(name):
     with pytest.raises(MeasureError):
-        measure.load_wrdata(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(a)\n0 0.1\n1e-12 zz\n")
-    with pytest.raises(MeasureError):
-        measure.load_wrdata(garbled)
-    good = tmp_path / "good.txt"
-    good.write_text("time v(a)\n0 0.1\n1e-12 0.2\n")
-    assert measure.load_wrdata(good)["v(a)"][1] == pytest.approx(0.2)
+        measure.load_wrdata(CASES / name)

@@ -1,0 +1,71 @@
+# MEDAL
+
+MEDAL is an integer-N all-digital PLL that multiplies a 250 MHz reference by 14 to 18 and
+gives the sampling switch of an ADC a 3.5 to 4.5 GHz clock with a programmable duty cycle
+(30 to 70 % in steps of 10 %). It is built on ASAP7 low-threshold FinFETs (nmos_lvt,
+pmos_lvt) at 0.7 V ±5 % over -40 to 105 °C. MEDAL is a pre-layout design on predictive
+models: every figure below comes from schematics with estimated wire loads, or from the
+edge-by-edge model where a row says so, and none from an extracted layout.
+
+The loop acquires by a binary search over the coarse, medium and fine codes of a
+three-stage pseudo-differential ring, driven by a bang-bang phase detector, and then
+tracks on the fine code through a proportional-integral filter and a first-order
+sigma-delta. The search and the duty method follow the thesis An All-Digital Clock
+Generator Based on an Embedded Silicon Oscillator (sections 3.3 and 4.2).
+
+```
+                 +-------------------------------------------------------------+
+   registers <-->| medal_ctrl (SystemVerilog, clocked by ref): sequencer,       |
+                 | search, PI filter and sigma-delta, lock and loss of lock     |
+                 +--^----------+-----------+-------------+-------------+--------+
+               lead |    clears|      codes|   ratio     |   duty code |   count ^
+                    |          |  dco_run  |             |             v         |
+ ref --+------> +---+----+     |     +-----v---+   +-----v------------------+    |
+       |        | pfd,   |     |     | release |   | duty: one-shots, latch, +----+
+       |        | arbiter|<----+     +----+----+   | mapping line, counter  |    +--------+
+       |        +---^----+                |        +-----^------------+-----+--->| buffer +--> 25 fF
+       |         fb |                +----v----+         |            |          +--------+
+       |        +---+-----+          |  dco    +---------+            |
+       |        | divider |<---------+ 3 stages|                      |
+       |        | 4 x 2/3 |          | bands   |                      |
+       |        +---------+          +---------+                      |
+       +--> release flop clock, logic clock
+```
+
+## Results
+
+RESULTS TABLE
+
+## Using it
+
+Two commands do every set-up step on a fresh machine with the tools listed below:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic for d_cosim and runs the closed loop on transistors at tt (benches/loop.py), printing its figures and writing doc/plots/lock_tt.png |
+| `make test` | what CI runs: the unit tests, the logic smoke bench, then `signoff run signoff/medal.toml` whole |
+
+Other targets: `make lint` (Verilator and Yosys), `make tables` (the gm/ID and delay tables),
+`make plots` (the DCO tuning plot from the last dco run), `make cosim`.
+
+signoff is a tool this project needs and does not contain. `signoff run signoff/medal.toml`
+runs every bench at the corners of signoff/medal.limits.toml and judges each figure against the
+specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+The tools used are ngspice 45 with OSDI and XSPICE, Verilator, Icarus Verilog, Yosys, the
+ASAP7 kit under $PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and signoff.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, hand-written SPICE with the reason for each size beside the device |
+| rtl/ | medal_ctrl and the wrapper for d_cosim |
+| benches/ | command benches and their ngspice decks |
+| medal/ | the ngspice runner and the measurement code |
+| tables/ | gm/ID and delay sweeps, the script that runs them and the tables it writes |
+| cosim/ | the build of the logic for d_cosim |
+| tests/ | unit tests, the logic smoke bench, tests/cases (inputs written here) and tests/fixtures (files taken from elsewhere) |
+| doc/ | datasheet, design review, design failures and plots |
+| signoff/ | the configuration, the locked limits and the pending list |
