@@ -86,6 +86,112 @@ Half-clocked cell at ss_hot
    stage dip it, half-clocking cell 2 so that cell 3 oscillated. The output pull-down is cut to one
    fin.
 
+Missed count at ss_hot
+   Ratio 15 at 1.0 GHz counted 14 at ss_hot. A high modout floated for up to two input cycles
+   while its clock was high and leaked below threshold, so cell 0 lost its swallow. A 1-fin pmos
+   keeper beside the modulus flop's clock gate holds it, and is cut off before modout falls.
+
+First count after clear
+   The start pulse made the first fb follow N input edges, which put a DCO period into the
+   release offset. A start latch of two NOR gates now lets the first input edge only start the
+   count, so the first fb follows N + 1 edges and every later one N.
+
+Clock source of the divider bench at ff_cold
+   ngspice stopped with a time-step failure in the bench's own clock source at ff_cold, on nodes
+   of about 0.13 fF. A sine source through 2 kOhm and 2 fF into a copy of the DCO's output buffer
+   passed single-ratio checks but still stopped in the full ff_cold run. This stays open, and the
+   divider bench is not yet part of the signoff configuration.
+
+DCO
+---
+
+Range over corners
+   The first cut reached only 4.53 GHz at ss_hot and bottomed at 3.97 GHz at ff_cold, because the
+   measured spread is wider than the plan's 0.72 to 1.35. The range at tt is now 1.82 to 7.44 GHz,
+   with coarse and medium steps of 344 and 30 MHz near 4 GHz instead of about 270 and 25.
+
+Fine weights
+   The wire and drain capacitance of each switch node, in series with the band capacitor, swamps
+   a fine step of about 0.04 fF. Each band capacitor is solved from C^2 / (C + Cd + Cw), which left
+   the worst step at 0.86 of an LSB.
+
+Time-step failures of the kit's transistors
+   With the real loads the DCO stops with "timestep too small" above a step of about 4 ps at tt
+   and 2.5 ps at ff_cold, with trap and gear alike, and the node named is a ring node. A plain ring
+   of the same devices runs at 5 ps. The benches cap the step at 2.5 ps (1.6 ps at ff_cold) and
+   rerun a transient that fails this way at 0.8 and then 0.65 times the step. The cause is not
+   found, and it sets most of the closed loop's CPU time.
+
+Long first period after a stop
+   From an operating-point start the switch nodes of the bands sit at vdd and conduct backwards on
+   the first rise, so the first period at a fast code is about 30 % long and drifts for ten cycles.
+   The bench starts with the switch nodes at zero. In the loop the stop is short, and the effect
+   on the release offset is not measured.
+
+Hold devices
+   With 1-fin hold devices the stopped ring had not settled by the release at ss_hot and code 0.
+   They have 4 fins.
+
+Duty generator
+--------------
+
+Floating capacitor plates
+   Switches between the line node and the capacitor left the plate floating, and the operating
+   point failed. The switch now ties the bottom plate to vss.
+
+Two units on one node
+   Nodes with two units (9 fF) did not settle within half a period at 3.5 GHz and tt, and the first
+   pulses were lost. Each node carries one unit, on 15 coarse nodes.
+
+Operating point of the latch and counter
+   gmin and source stepping failed for some codes. The benches start with ``uic`` and set the latch
+   and counter with ``.ic``.
+
+Set path one gate longer than the reset path
+   At tt the normal pulse was 5.7 ps longer than the ring difference, because the latch sets one
+   gate later than it resets. A trim capacitor at the copy's input balances the two.
+
+Ring stopped at ff_cold
+   An 11 ps reset pulse could not flip the latch against the load on q. The one-shot's delay
+   capacitor went from 1.5 to 3.5 fF.
+
+Counter cells
+   The transmission gates had their terminals in the wrong order, which shorted the clock. Once
+   corrected, the master keeper still won at tt and the cell toggled every cycle at ss_hot. The
+   keeper is 80 nm long and the gates and master inverter have 3 fins.
+
+Co-simulation and the closed loop
+---------------------------------
+
+Ports wider than 32 bits
+   The d_cosim shims corrupt ports wider than 32 bits. The wrapper splits the pins into vectors of
+   at most 32 bits.
+
+Port order
+   Verilator orders ports by storage width. ``count`` is declared first so that Icarus and
+   Verilator agree.
+
+Name of the shared object
+   vlnggen names its product after a ``.v`` source and writes a bare ``.so`` for ``.sv`` sources.
+   The build script renames it.
+
+XSPICE instance names and delays
+   An XSPICE instance whose name does not start with ``a`` was read as a lossy line, and digital
+   delays under 1 ps are refused. Every instance starts with ``a`` and the least delay is 1 ps.
+
+Operating point of the whole loop
+   gmin and source stepping fail on the whole loop. It starts with ``uic`` and settles during reset.
+
+Release race
+   The logic raised dco_run just after the rising edge that the release flop samples, so the
+   release could land on either edge, and a transistor pilot run started one DCO period away from
+   its prediction. dco_run and div_clear now change on the falling edge.
+
+CPU time of the transistor loop
+   At a 1 ps step the whole loop cost about 19 s of CPU per simulated ns, about 2.9 h for 128
+   reference cycles. The duty generator alone took about 70 % of it. See the datasheet for the
+   measured figures after the changes.
+
 Control logic
 -------------
 
