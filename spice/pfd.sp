@@ -70,23 +70,28 @@ Xrep0 ref replica rep0 vdd vss pfd_nand
 Nr1n rep1 rep0 vss vss nmos_lvt l=20n nfin=2
 * 4 fins: copy of the release output stage
 Nr1p rep1 rep0 vdd vdd pmos_lvt l=20n nfin=4
-* dco run input, estimate, and a copy of the 1 fF port wire
-Crun rep1 vss {2f*cfactor}
+* copy of the dco run pin gates (18 n and 6 p fins) and its 1 fF port wire
+* 18 fins: dco run pin, n side
+Nrgn vss rep1 vss vss nmos_lvt l=20n nfin=18
+* 6 fins: dco run pin, p side
+Nrgp vdd rep1 vdd vdd pmos_lvt l=20n nfin=6
 Crunw rep1 vss {1f*cfactor*wirescale}
 
 * replica of the ring start, dco buffer and divider latency
-* most of the delay is an rc section, which spreads over the corners (0.72 to 1.32) about as
-* the release path does, because the ring start is set by the frequency and not by gate speed
-Rrep rep1 repc {75k*rfactor}
-Crep repc vss {2f*cfactor}
-* 1 fin: restores the rc edge
-Nr2n rep2 repc vss vss nmos_lvt l=20n nfin=1
-* 1 fin: restores the rc edge
-Nr2p rep2 repc vdd vdd pmos_lvt l=20n nfin=1
-* 1 fin: restores the rc edge
+* gates into gate loads, so the delay follows transistor speed alone as the ring start and the
+* divider latency do, without the wire factor that an rc section or a capacitor would add
+* 1 fin: slow stage
+Nr2n rep2 rep1 vss vss nmos_lvt l=20n nfin=1
+* 1 fin: slow stage
+Nr2p rep2 rep1 vdd vdd pmos_lvt l=20n nfin=1
+* 96 fins: gate load, sets most of the replica delay
+Nl2 vss rep2 vss vss nmos_lvt l=20n nfin=96
+* 1 fin: slow stage
 Nr3n rep3 rep2 vss vss nmos_lvt l=20n nfin=1
-* 1 fin: restores the rc edge
+* 1 fin: slow stage
 Nr3p rep3 rep2 vdd vdd pmos_lvt l=20n nfin=1
+* 96 fins: gate load, sets most of the replica delay
+Nl3 vss rep3 vss vss nmos_lvt l=20n nfin=96
 * 2 fins: sharp edge into the mux
 Nr6n refy rep3 vss vss nmos_lvt l=20n nfin=2
 * 2 fins: sharp edge into the mux
@@ -132,7 +137,6 @@ Cfd fbd vss {0.15f*cfactor*wirescale}
 Cr0 rep0 vss {0.15f*cfactor*wirescale}
 Cr2w rep2 vss {0.15f*cfactor*wirescale}
 Cr3w rep3 vss {0.15f*cfactor*wirescale}
-Crcw repc vss {0.15f*cfactor*wirescale}
 Crs0 rstb0 vss {0.15f*cfactor*wirescale}
 Crdw rd vss {0.15f*cfactor*wirescale}
 Crs rst vss {0.15f*cfactor*wirescale}

@@ -123,3 +123,28 @@ def test_clock_pwl_refuses_overlapping_edges():
     assert text.split()[:2] == ["0.000000e+00", "{vdd}"]
     with pytest.raises(ValueError):
         arbiter.clock_pwl([1e-9, 1e-9 + 1e-12], 9e-9)
+
+
+def test_residuals_pick_the_larger_side():
+    shortest, longest, worst = arbiter.residuals(140.0, 20.0, (40.0, 50.0), (70.0, 80.0), -2.5)
+    assert (shortest, longest) == (127.5, 147.5)
+    assert worst == pytest.approx(12.5)
+    assert arbiter.residuals(120.0, 20.0, (40.0, 50.0), (70.0, 80.0), -2.5)[2] == pytest.approx(-27.5)
+
+
+def test_residuals_refuse_swapped_ranges():
+    with pytest.raises(MeasureError):
+        arbiter.residuals(140.0, 20.0, (50.0, 40.0), (70.0, 80.0), 0.0)
+    with pytest.raises(MeasureError):
+        arbiter.residuals(140.0, 20.0, (40.0, 50.0), (80.0, 70.0), 0.0)
+
+
+def test_first_latency_counts_from_the_edge_after_the_ratio():
+    period = 250e-12
+    edges = 1e-9 + period * np.arange(20)
+    fb = np.array([edges[16] + 70e-12])
+    assert arbiter.first_latency(edges, fb, 16, period) == pytest.approx(70e-12)
+    with pytest.raises(MeasureError):
+        arbiter.first_latency(edges, fb, 15, period)
+    with pytest.raises(MeasureError):
+        arbiter.first_latency(edges, np.array([]), 16, period)

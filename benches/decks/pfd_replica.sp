@@ -40,8 +40,12 @@ Xreplica ref_b fb clear1 sel1 up1 dn1 vdd vss pfd
 Xup0 up0 dn0 lead0 vdd vss arbiter
 Xup1 up1 dn1 lead1 vdd vss arbiter
 Xrelease run_in ref_c run_out vdd vss release
+Xdco ${dco_ports} run_out outp outn vdd vss dco
 
-* block ports; run_out also carries an estimate of the dco run input
+* dco code, each bit through its own driver
+${codes}
+
+* block ports
 Cref_a ref_a vss {1f*cfactor*wirescale}
 Cref_b ref_b vss {1f*cfactor*wirescale}
 Cref_c ref_c vss {1f*cfactor*wirescale}
@@ -58,7 +62,8 @@ Clead0 lead0 vss {1f*cfactor*wirescale}
 Clead1 lead1 vss {1f*cfactor*wirescale}
 Crun_in run_in vss {1f*cfactor*wirescale}
 Crun_out run_out vss {1f*cfactor*wirescale}
-Cdco_run run_out vss {2f*cfactor}
+Coutp outp vss {1f*cfactor*wirescale}
+Coutn outn vss {1f*cfactor*wirescale}
 
 .options method=trap
 .control
