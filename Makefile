@@ -11,10 +11,16 @@ cosim: build/cosim/medal_cosim.so
 build/cosim/medal_cosim.so: rtl/medal_cosim.sv rtl/medal_ctrl.sv cosim/build.sh
 	cosim/build.sh
 
-# closed loop on transistors at one corner, with its lock plot
+# closed loop at one corner in two runs: settling on the fitted oscillator and divider,
+# then ten reference cycles on transistors alone
 loop: cosim
+	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/loop_two_run.py
+	$(PYTHON) benches/loop_plot.py build/loop_two_run/$(CORNER)/settling/loop_cycles.csv doc/plots/lock_$(CORNER).png
+
+# the whole transistor loop for 128 reference cycles: about 2 h of CPU at tt
+loop-full: cosim
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/loop.py
-	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv doc/plots/lock_$(CORNER)_transistors.png
 
 test: unit logic signoff
 

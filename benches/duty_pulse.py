@@ -18,9 +18,9 @@ COUNT_BITS = 14
 
 # clock frequency and code (coarse * 32 + fine) of each case, from tt ring and pulse runs
 CASES = {
-    "30_4g5": (4.5e9, 109),
-    "70_4g5": (4.5e9, 241),
-    "70_3g5": (3.5e9, 308),
+    "30_4g5": (4.5e9, 91),
+    "70_4g5": (4.5e9, 213),
+    "70_3g5": (3.5e9, 274),
 }
 SETTLE_CYCLES = 4
 MEASURED_CYCLES = 10
@@ -55,11 +55,11 @@ def deck_text(header, netlist, data, code, period, stop, step, cal_pwl="0 0", co
     lines.append(control("cal", cal_pwl))
     lines.append(control("count_en", count_pwl))
     loads = "\n".join(f"C{port} {port} vss {{1f*cfactor*wirescale}}" for port in COUNT_PORTS)
-    initial = [("xduty.q", "0"), ("xduty.q_bar", "{vdd}")]
+    initial = [("xduty.q", "0"), ("xduty.q_bar", "{vdd}"), ("xduty.count_bar", "{vdd}"), ("xduty.count_clk", "0")]
     for k in range(COUNT_BITS):
         high, low = ("{vdd}", "0") if (preset >> k) & 1 else ("0", "{vdd}")
         initial += [(f"xduty.xbit{k}.master", low), (f"xduty.xbit{k}.master_bar", high),
-                     (f"xduty.next{k}", low), (f"count{k}", high)]
+                    (f"xduty.next{k}", low), (f"count{k}", high)]
     width = period / 2 - 15e-12
     template = string.Template(DECK.read_text())
     return template.substitute(
@@ -122,12 +122,12 @@ def ring_periods(t, v, level, start, stop):
     return measure.periods(edges, least=5)
 
 
-def calibration(folder, code, corner, window=WINDOW, preset=0, step=1e-12):
-    """Ring period at a code and the counter over one window (ring gated by count_en)."""
+def calibration(folder, code, corner, window=WINDOW, preset=0, step=1e-12, hold=1.5e-9):
+    """Ring period at a code and the counter over one window (ring gated by count_en), read `hold` after it."""
     vdd = corner["vdd"]
     rise = RING_START
     fall = RING_START + window
-    stop = fall + 1.5e-9
+    stop = fall + hold
     count_pwl = f"0 0 {rise:.6g} 0 {rise + 20e-12:.6g} {{vdd}} {fall:.6g} {{vdd}} {fall + 20e-12:.6g} 0"
     vectors = ["v(xduty.q)"] + [f"v({port})" for port in COUNT_PORTS]
     data = simulate(folder, f"calibration_{code}", code=code, period=1 / 4e9, stop=stop, step=step,
@@ -167,6 +167,8 @@ def main():
                         help="count window of the calibration check (default 1024 ns)")
     parser.add_argument("--preset", type=int, default=0, help="counter start value of the calibration check")
     parser.add_argument("--step", type=float, default=1.0, metavar="PS", help="time step of the calibration check")
+    parser.add_argument("--hold", type=float, default=1.5, metavar="NS",
+                        help="time from the end of the window to the read of the calibration check")
     parser.add_argument("--line", type=int, nargs="*", metavar="CODE",
                         help="pulse width at 3.5 GHz for each code")
     parser.add_argument("--ring", type=int, nargs="*", metavar="CODE",
@@ -176,7 +178,8 @@ def main():
     folder = spice.workdir(ROOT / "build" / "duty_pulse" / corner["name"])
 
     if args.calibration:
-        found = calibration(folder, 0, corner, window=args.window * 1e-9, preset=args.preset, step=args.step * 1e-12)
+        found = calibration(folder, 0, corner, window=args.window * 1e-9, preset=args.preset, step=args.step * 1e-12,
+                            hold=args.hold * 1e-9)
         for name, value in found.items():
             print(f"calibration_{name} = {value:.6g}")
         return

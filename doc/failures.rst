@@ -160,6 +160,30 @@ Counter cells
    corrected, the master keeper still won at tt and the cell toggled every cycle at ss_hot. The
    keeper is 80 nm long and the gates and master inverter have 3 fins.
 
+Copy line too slow
+   The lowest-code copy of the line, built from plain capacitors of 0.3 fF a unit, was about 23 ps
+   slower than the line at its lowest code, which left ff_cold at 199.6 ps of pulse. The copy's
+   units are 0.1 fF, which gives 215.7 ps.
+
+Shortest pulse at ss_hot
+   The output pulse could not go below about 69 ps at ss_hot, because the set one-shot sets the
+   least pulse. The one-shot capacitor went from 3.5 to 2 fF, which gives 45.8 ps.
+
+Dynamic counter cells
+   A TSPC counter counted right, but at ss_hot its bits drifted to mid-rail 18 to 27 ns after the
+   window, while the upper bits idle for microseconds within a 1024 ns window. The counter keeps
+   its static cells.
+
+Cost of the duty generator in the closed loop
+   Fewer line stages with two units a node cut the loop's cost by a quarter, but made the line's
+   delay depend on frequency by up to 15 ps at tt, because the heavier nodes do not settle in a
+   half period. The line keeps one unit a node, and the duty generator still costs about two
+   thirds of the transistor loop's CPU time.
+
+Replica gate loads
+   Gate loads of 16 fins gave only 45 ps of replica delay at tt, because the gate capacitance per
+   fin is small. Each stage is loaded by 96 fins.
+
 Co-simulation and the closed loop
 ---------------------------------
 
@@ -189,8 +213,9 @@ Release race
 
 CPU time of the transistor loop
    At a 1 ps step the whole loop cost about 19 s of CPU per simulated ns, about 2.9 h for 128
-   reference cycles. The duty generator alone took about 70 % of it. See the datasheet for the
-   measured figures after the changes.
+   reference cycles, and the duty generator took about 70 % of it. A 2.5 ps step brought it to
+   about 12.8 s per ns, about 2 h for the run, which is more than CI allows. CI runs the two-run
+   form at tt, and the whole transistor run is the make target loop-full.
 
 Control logic
 -------------

@@ -184,6 +184,7 @@ module medal_ctrl (
   logic       visited;
   logic [5:0] visited_min;
   logic [5:0] visited_max;
+  logic       dco_run_request;
   logic       div_clear_request;
   logic       pfd_clear_request;
 
@@ -386,7 +387,7 @@ module medal_ctrl (
       dco_coarse <= 4'd8;
       dco_medium <= 5'd16;
       dco_fine <= 6'd32;
-      dco_run <= 1'b0;
+      dco_run_request <= 1'b0;
       div_clear_request <= 1'b1;
       pfd_clear_request <= 1'b1;
       pfd_replica <= 1'b1;
@@ -412,7 +413,7 @@ module medal_ctrl (
         // stop the ring now, load the first code on the next edge
         state <= STOP;
         launch_track <= start_preset;
-        dco_run <= 1'b0;
+        dco_run_request <= 1'b0;
         lock <= 1'b0;
         lol <= 1'b0;
         cal_fail <= 1'b0;
@@ -490,7 +491,7 @@ module medal_ctrl (
                   cal_fail <= 1'b1;
                   pfd_clear_request <= 1'b1;
                   div_clear_request <= 1'b0;
-                  dco_run <= 1'b1;
+                  dco_run_request <= 1'b1;
                 end else begin
                   state <= MEDIUM;
                   dco_coarse <= up ? dco_coarse + 4'd1 : dco_coarse - 4'd1;
@@ -525,12 +526,12 @@ module medal_ctrl (
             end else begin
               tick <= tick + 4'd1;
               if (tick == 4'd0) begin
-                dco_run <= 1'b1;
+                dco_run_request <= 1'b1;
                 div_clear_request <= 1'b0;
               end
               if (tick == 4'd1) pfd_clear_request <= 1'b0;
-              // stop the ring right after the last comparison edge
-              if (tick == last_tick - 4'd1) dco_run <= 1'b0;
+              // stop the ring after the last comparison edge
+              if (tick == last_tick - 4'd1) dco_run_request <= 1'b0;
             end
           end
 
@@ -545,7 +546,7 @@ module medal_ctrl (
               have_previous <= 1'b0;
               run_length <= '0;
               if (tick == 4'd0) begin
-                dco_run <= 1'b1;
+                dco_run_request <= 1'b1;
                 div_clear_request <= 1'b0;
               end
               if (tick == 4'd1) pfd_clear_request <= 1'b0;
@@ -575,7 +576,7 @@ module medal_ctrl (
                 lol <= 1'b1;
                 state <= STOP;
                 launch_track <= 1'b0;
-                dco_run <= 1'b0;
+                dco_run_request <= 1'b0;
               end
             end
           end
@@ -598,12 +599,17 @@ module medal_ctrl (
     end
   end
 
-  // clears change in mid-cycle, clear of the release and comparison edges
+  // The ring's run and the clears change on the falling edge, half a cycle after
+  // their requests. The release flop samples dco_run on the rising edge of ref, so
+  // it then sees about 2 ns of setup and hold, and the divider leaves its clear 2 ns
+  // before the ring starts. pfd_clear falls one cycle later, after the release edge.
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
+      dco_run <= 1'b0;
       div_clear <= 1'b1;
       pfd_clear <= 1'b1;
     end else begin
+      dco_run <= dco_run_request;
       div_clear <= div_clear_request;
       pfd_clear <= pfd_clear_request;
     end

@@ -20,7 +20,7 @@ xselect_ref clk cal_bar q_late run ref_in vdd vss duty_select
 
 * mapping line and its copy at the lowest code
 xline line_in line_out coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdd vss duty_line
-xline_ref ref_in ref_out vss vss vss vss vss vss vss vss vss vdd vss duty_line
+xline_ref ref_in ref_out vdd vss duty_copy
 * the set reaches the output a nor delay and the buffer's rise-fall skew apart from the reset,
 * so the copy is slowed by as much at its input (1.3 fF, from the tt ring and pulse runs)
 Ctrim ref_in vss {1.3f*cfactor}
@@ -33,11 +33,9 @@ xlatch_qb set q q_bar vdd vss duty_nor
 xout q_bar out vdd vss duty_inv
 
 * ring low phase, long enough for the slowest line node to settle
-xlate1 q_bar late_mid vdd vss duty_inv np=1 nn=1
-* 1.5 fF: about 15 ps a stage
-Clate1 late_mid vss {1.5f*cfactor}
-xlate2 late_mid q_late vdd vss duty_inv np=1 nn=1
-Clate2 q_late vss {1.5f*cfactor}
+xlate q q_late vdd vss duty_inv np=1 nn=1
+* 3 fF: about 30 ps
+Clate q_late vss {3f*cfactor}
 
 * counter clock, counts while the ring runs
 * 2 fins: series pair into one inverter
@@ -79,7 +77,6 @@ Creset reset vss {0.15f*cfactor*wirescale}
 Cset set vss {0.15f*cfactor*wirescale}
 Cq q vss {0.15f*cfactor*wirescale}
 Cq_bar q_bar vss {0.15f*cfactor*wirescale}
-Clate_mid late_mid vss {0.15f*cfactor*wirescale}
 Cq_late q_late vss {0.15f*cfactor*wirescale}
 Ccount_bar count_bar vss {0.15f*cfactor*wirescale}
 Cgate_stack gate_stack vss {0.15f*cfactor*wirescale}
@@ -130,7 +127,7 @@ Cmid_normal mid_normal vss {0.15f*cfactor*wirescale}
 Cmid_ring mid_ring vss {0.15f*cfactor*wirescale}
 .ends duty_select
 
-* eighteen inverting stages, a coarse unit on each of the first fifteen nodes and the fine code on two
+* eighteen inverting stages, one coarse unit on each of the first fifteen nodes and the fine code on two
 .subckt duty_line in out coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdd vss
 x1 in n1 vdd vss duty_inv
 x2 n1 n2 vdd vss duty_inv
@@ -194,18 +191,77 @@ Cn16 n16 vss {0.15f*cfactor*wirescale}
 Cn17 n17 vss {0.15f*cfactor*wirescale}
 .ends duty_line
 
+* the line at its lowest code, each off switch replaced by the capacitance it leaves on its node
+.subckt duty_copy in out vdd vss coff=0.1f coff_high=0.1f coff_low=0.3f
+x1 in n1 vdd vss duty_inv
+x2 n1 n2 vdd vss duty_inv
+x3 n2 n3 vdd vss duty_inv
+x4 n3 n4 vdd vss duty_inv
+x5 n4 n5 vdd vss duty_inv
+x6 n5 n6 vdd vss duty_inv
+x7 n6 n7 vdd vss duty_inv
+x8 n7 n8 vdd vss duty_inv
+x9 n8 n9 vdd vss duty_inv
+x10 n9 n10 vdd vss duty_inv
+x11 n10 n11 vdd vss duty_inv
+x12 n11 n12 vdd vss duty_inv
+x13 n12 n13 vdd vss duty_inv
+x14 n13 n14 vdd vss duty_inv
+x15 n14 n15 vdd vss duty_inv
+x16 n15 n16 vdd vss duty_inv
+x17 n16 n17 vdd vss duty_inv
+x18 n17 out vdd vss duty_inv
+
+* off units: 0.1 fF each, the load an off unit leaves as the tt pulse runs show it
+Coff1 n1 vss {coff*cfactor}
+Coff2 n2 vss {coff*cfactor}
+Coff3 n3 vss {coff*cfactor}
+Coff4 n4 vss {coff*cfactor}
+Coff5 n5 vss {coff*cfactor}
+Coff6 n6 vss {coff*cfactor}
+Coff7 n7 vss {coff*cfactor}
+Coff8 n8 vss {coff*cfactor}
+Coff9 n9 vss {coff*cfactor}
+Coff10 n10 vss {coff*cfactor}
+Coff11 n11 vss {coff*cfactor}
+Coff12 n12 vss {coff*cfactor}
+Coff13 n13 vss {coff*cfactor}
+Coff14 n14 vss {coff*cfactor}
+Coff15 n15 vss {coff*cfactor}
+* off fine cells: 0.1 fF for the 2-fin one and 0.3 fF for the four 1-fin ones
+Coff16 n16 vss {coff_high*cfactor}
+Coff17 n17 vss {coff_low*cfactor}
+Cn1 n1 vss {0.15f*cfactor*wirescale}
+Cn2 n2 vss {0.15f*cfactor*wirescale}
+Cn3 n3 vss {0.15f*cfactor*wirescale}
+Cn4 n4 vss {0.15f*cfactor*wirescale}
+Cn5 n5 vss {0.15f*cfactor*wirescale}
+Cn6 n6 vss {0.15f*cfactor*wirescale}
+Cn7 n7 vss {0.15f*cfactor*wirescale}
+Cn8 n8 vss {0.15f*cfactor*wirescale}
+Cn9 n9 vss {0.15f*cfactor*wirescale}
+Cn10 n10 vss {0.15f*cfactor*wirescale}
+Cn11 n11 vss {0.15f*cfactor*wirescale}
+Cn12 n12 vss {0.15f*cfactor*wirescale}
+Cn13 n13 vss {0.15f*cfactor*wirescale}
+Cn14 n14 vss {0.15f*cfactor*wirescale}
+Cn15 n15 vss {0.15f*cfactor*wirescale}
+Cn16 n16 vss {0.15f*cfactor*wirescale}
+Cn17 n17 vss {0.15f*cfactor*wirescale}
+.ends duty_copy
+
 .subckt duty_load node code vdd vss
-* 3.2 fF: about 20 ps on a 2-fin stage at tt, one unit a node so that each node settles within a half period
-Cunit node plate {3.2f*cfactor}
-* 3 fins: series resistance well under the stage driver, plate held low when off
+* 3.4 fF: about 20 ps on a 2-fin stage at tt, one unit a node so that each node settles within a half period at 4.5 GHz
+Cunit node plate {3.4f*cfactor}
+* 3 fins: series resistance well under the stage driver
 Nswitch plate code vss vss nmos_lvt l=20n nfin=3
 Cplate plate vss {0.15f*cfactor*wirescale}
 .ends duty_load
 
 .subckt duty_fine node code vdd vss weight=1 fins=1
-* 0.19 fF: fine step of about 0.9 ps at tt
-Cstep node plate {weight*0.19f*cfactor}
-* 1 or 2 fins: well under the stage driver, plate held low when off
+* 0.2 fF: fine step of about 1 ps at tt
+Cstep node plate {weight*0.2f*cfactor}
+* 1 or 2 fins: well under the stage driver
 Nswitch plate code vss vss nmos_lvt l=20n nfin={fins}
 Cplate plate vss {0.15f*cfactor*wirescale}
 .ends duty_fine
@@ -213,8 +269,9 @@ Cplate plate vss {0.15f*cfactor*wirescale}
 * rising pulse while the input has fallen and its delayed inverse has not yet risen
 .subckt duty_pulse in pulse vdd vss
 xdelay in delayed vdd vss duty_inv np=1 nn=1
-* 3.5 fF: pulse of about 25 ps at tt, long enough to flip the latch against the load on q at ff_cold
-Cdelay delayed vss {3.5f*cfactor}
+* 2 fF: pulse of about 15 ps at tt, long enough to flip the latch, short enough that the narrowest
+* output pulse stays under 67 ps at ss_hot (69 ps with 3.5 fF)
+Cdelay delayed vss {2f*cfactor}
 xnor in delayed pulse vdd vss duty_nor
 Cdelayed delayed vss {0.15f*cfactor*wirescale}
 .ends duty_pulse

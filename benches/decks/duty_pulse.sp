@@ -24,7 +24,7 @@ Cout out vss {1f*cfactor*wirescale}
 Cload_wire load vss {1f*cfactor*wirescale}
 ${port_loads}
 
-* no operating point: source stepping fails on some codes (off switch plates, counter keepers), so the
+* no operating point: source stepping fails on some codes (off switch plates, floating counter nodes), so the
 * run starts from these levels, every other node at 0, and settles before the first measured edge
 ${initial}
 

@@ -87,6 +87,38 @@ module medal_ctrl_tb;
     ring_running = dco_run;
   end
 
+  // release timing: run and clears move on the falling edge only, the divider
+  // leaves its clear well before the release edge, and the pfd clear falls after it
+  realtime run_rise_time = 0.0;
+  realtime div_clear_fall_time = 0.0;
+  int releases = 0;
+  int release_violations = 0;
+  int off_edge_changes = 0;
+  logic released_last_edge = 1'b0;
+  logic run_at_last_edge = 1'b0;
+
+  always @(dco_run or div_clear or pfd_clear)
+    if (rst_n === 1'b1 && clk !== 1'b0) off_edge_changes++;
+  always @(posedge dco_run) run_rise_time = $realtime;
+  always @(negedge div_clear) div_clear_fall_time = $realtime;
+
+  always @(posedge clk) begin
+    // a parked loop runs the ring with the detector held clear
+    if (released_last_edge && pfd_clear !== 1'b0 && !cal_fail) release_violations++;
+    released_last_edge = 1'b0;
+    if (dco_run && !run_at_last_edge) begin
+      releases++;
+      released_last_edge = 1'b1;
+      if ($realtime - run_rise_time < 1.9 || div_clear !== 1'b0
+          || $realtime - div_clear_fall_time < 1.9 || pfd_clear !== 1'b1) begin
+        release_violations++;
+        $display("release at %0t: run %.3f ns and div_clear %.3f ns before, clears %b %b", $realtime,
+                 $realtime - run_rise_time, $realtime - div_clear_fall_time, div_clear, pfd_clear);
+      end
+    end
+    run_at_last_edge = dco_run;
+  end
+
   // unknown outputs at any time after the first reset
   bit reset_seen = 1'b0;
   int unknown_samples = 0;
@@ -200,12 +232,12 @@ module medal_ctrl_tb;
     write_time = $realtime;
     @(negedge clk);
     we = 1'b0;
-    check(dco_run == 1'b0, {name, ": ring stopped by the restart"});
+    #0.1 check(dco_run == 1'b0, {name, ": ring stopped by the restart"});
     @(posedge dco_run);
     run_time = $realtime;
     compares = 0;
-    check(run_time - write_time >= 7.999 && run_time - write_time < 8.5,
-          {name, ": dco_run on the second edge after the write"});
+    check(run_time - write_time >= 9.999 && run_time - write_time < 10.001,
+          {name, ": dco_run on the falling edge 2.5 cycles after the write"});
     check(pfd_replica == 1'b0, {name, ": replica off in tracking"});
     check({dco_coarse, dco_medium, dco_fine} == {4'd6, 5'd21, 6'(fine_code)}, {name, ": code loaded"});
     wait (compares > 0);
@@ -334,6 +366,10 @@ module medal_ctrl_tb;
     repeat (2) @(posedge clk);
     check(div_ratio == 5'd17 && !lock && dut.state != 3'd4, "write: new ratio starts a search");
 
+    $display("releases %0d, release timing violations %0d, run or clear changes off the falling edge %0d",
+             releases, release_violations, off_edge_changes);
+    check(releases > 100 && release_violations == 0, "release: 1.9 ns setup, clears in order");
+    check(off_edge_changes == 0, "release: run and clears change on the falling edge");
     check(unknown_samples == 0, "no unknown output after reset");
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "logic smoke bench failed");

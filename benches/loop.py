@@ -1,0 +1,591 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from medal import loopmeasure, measure, spice  # noqa: E402
+
+DECKS = ROOT / "benches" / "decks"
+BUILD_LOGIC = ROOT / "cosim" / "build.sh"
+BLOCKS = ("release", "dco", "divider", "pfd", "arbiter", "duty", "buffer", "driver")
+
+TREF = 4e-9
+RATIO = 16
+TARGET = RATIO / TREF
+CYCLES = 128
+WINDOW = 32
+POWER_CYCLES = 16
+HELD_WINDOW = 15e-12
+START_TARGET = 50e-12
+FIRST_EDGE = 1e-9
+SOURCE_EDGE = 20e-12
+
+# Edges of ref in the preset run. rst_n is low on edge 0, so the reset synchroniser
+# starts cleared whatever the simulator's initial state, and the controller stays in
+# reset through edge 2. It takes the preset code on edge 3 and the restart on edge 4,
+# loads the code on 5 and requests the run on 6. dco_run rises on the falling edge
+# after 6, the release flop starts the ring on edge 7, and edge 8 is the first
+# comparison. Nothing in the circuit needs the 4 ns period before edge 6, so the
+# preamble runs at 1 ns.
+PREAMBLE_PERIOD = 1e-9
+RESET_RELEASE = FIRST_EDGE + PREAMBLE_PERIOD / 2
+PRESET_EDGE = 3
+RUN_EDGE = 6
+RELEASE_EDGE = 7
+FIRST_COMPARISON = 8
+RELEASE_LATEST = 300e-12
+
+# acquisition from reset, at a steady 4 ns
+RESET_CYCLES = 2
+
+# the logic's outputs as the bridges give them: adc_bridge 1 ps, d_cosim 30 ps, 20 ps ramps
+LOGIC_DELAY = 31e-12
+LOGIC_EDGE = 20e-12
+
+# Largest transient step that runs clean with the current blocks, then the fallbacks
+# tried by the release run; the loop takes the step on which the release run passed.
+# At tt a 5 ps step fails with a time-step failure 0.4 ns after the first comparison,
+# and 2.5 ps runs clean. ff_cold has the fastest edges and starts lower.
+# Each step keeps the logic's bridge chain (1 ps in, 30 ps through d_cosim) off its grid,
+# see STAND_IN_STEP.
+STEPS = {"tt": (2.5e-12, 1.6e-12, 1.2304e-12), "ss_hot": (2.5e-12, 1.6e-12, 1.2304e-12),
+         "ff_cold": (1.6e-12, 1.2304e-12)}
+TIMESTEP_FAILURE = re.compile(r"(?i)timestep too small")
+
+# register map of the controller
+ADDR_CONTROL = 0x0
+ADDR_PRESET = 0xA
+RESTART = 1 << 15
+PRESET_ENABLE = 1 << 13
+DUTY_50 = 5 << 8
+
+# fixed logic outputs in the release run: ratio 16, duty code of the register's reset,
+# replica path off as in tracking, calibration off
+DUTY_COARSE = 8
+DUTY_FINE = 16
+
+# The stand-ins' digital delays are whole picoseconds, and between events the step runs at
+# its maximum, so an event chain of n ps that starts at a time point ends on the step grid
+# whenever n is a multiple of the step. Rounding then puts a time point a few attoseconds
+# before a bridge ramp, whose breakpoint is dropped, and the step collapses to a few ulps
+# for good (at 1.3 ps: clear crossing, 1 + 1 + 10 + 1 ps to the pfd reset ramp, ten steps).
+# No multiple of this step up to 200 lies within 4.8 fs of a whole picosecond.
+STAND_IN_STEP = 1.2304e-12
+
+# behavioural stand-in of the dco, in ps (defaults of its subcircuit)
+STAND_IN_DCO = {"tslow": 410.6, "coarse": 16.9, "medium": 1.5625, "fine": 0.0625}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def bus(name, width):
+    return [f"{name}{i}" for i in range(width - 1, -1, -1)]
+
+
+# deck assembly
+
+def subcircuits(text):
+    """Every `.subckt NAME ... .ends` block of a netlist by name, with its text."""
+    found = {}
+    current, body = None, []
+    for line in text.splitlines():
+        word = line.split()
+        if word and word[0].lower() == ".subckt":
+            current, body = word[1].lower(), [line]
+        elif current:
+            body.append(line)
+            if word and word[0].lower() == ".ends":
+                found[current] = "\n".join(body)
+                current = None
+    return found
+
+
+def stand_in_text(names):
+    stand_ins = subcircuits((DECKS / "loop_behavioural.sp").read_text())
+    return "\n\n".join(stand_ins[name] for name in names)
+
+
+def frozen_netlist(folder):
+    """One copy of the netlist for every deck of a run, so a block edited during a long run
+    cannot reach only its later decks."""
+    path = Path(folder) / "loop_netlist.spice"
+    if not path.exists():
+        shutil.copyfile(spice.netlist_path(folder), path)
+    return path
+
+
+def netlist_without(netlist, names, folder):
+    """The netlist less the blocks replaced by stand-ins (their private cells stay)."""
+    text = Path(netlist).read_text(errors="replace")
+    if not names:
+        return Path(netlist)
+    kept = []
+    skipping = False
+    for line in text.splitlines():
+        word = line.split()
+        if word and word[0].lower() == ".subckt" and word[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and word and word[0].lower() == ".ends":
+            skipping = False
+    path = Path(folder) / "blocks.spice"
+    path.write_text("* generated by benches/loop.py: the netlist less its stand-in blocks\n"
+                    + "\n".join(kept) + "\n")
+    return path
+
+
+def choose_stand_ins(netlist, requested):
+    present = subcircuits(Path(netlist).read_text(errors="replace"))
+    missing = [b for b in BLOCKS if b not in present]
+    if missing and spice.under_signoff():
+        raise BenchError("blocks missing from the netlist: " + ", ".join(missing))
+    return sorted(set(missing) | set(requested))
+
+
+def preset_edges(count, shift=0.0):
+    """Rising edges of ref for the preset run; edges from the first comparison on move by `shift`."""
+    if count <= FIRST_COMPARISON:
+        raise BenchError(f"{count} edges end before the first comparison")
+    edges = np.empty(count)
+    edges[:RUN_EDGE + 1] = FIRST_EDGE + PREAMBLE_PERIOD * np.arange(RUN_EDGE + 1)
+    edges[RUN_EDGE + 1:] = edges[RUN_EDGE] + TREF * np.arange(1, count - RUN_EDGE)
+    edges[FIRST_COMPARISON:] += shift
+    return edges
+
+
+def steady_edges(count):
+    return FIRST_EDGE + TREF * np.arange(count)
+
+
+def falling_edges(edges):
+    """Falling edge of ref in the middle of each cycle (the last cycle taken as 4 ns)."""
+    periods = np.append(np.diff(edges), TREF)
+    return edges + periods / 2
+
+
+def reference_source(edges, vdd):
+    # the bench inverter turns the source's falling edge into the rising edge of ref
+    half = SOURCE_EDGE / 2
+    points = [(0.0, vdd)]
+    for start, middle in zip(edges, falling_edges(edges)):
+        points += [(start - half, vdd), (start + half, 0.0), (middle - half, 0.0), (middle + half, vdd)]
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    wrapped = re.sub(r"((?:\S+ \S+ ){6})", r"\1\n+ ", body)
+    return f"vreference ref_source 0 pwl(\n+ {wrapped})"
+
+
+def register_file(path, edges, writes, reset_release):
+    """d_source table for rst_n, we, addr and wdata; each write is sampled at its edge.
+
+    The table changes only between edges, 3/8 of a cycle before and 1/8 after, so no
+    input event of the logic lands on a clock edge.
+    """
+    width = 1 + 1 + 4 + 16
+    rows = [(0.0, 0, 0, 0, 0), (reset_release, 1, 0, 0, 0)]
+    for edge, addr, data in writes:
+        before = edges[edge] - edges[edge - 1] if edge > 0 else TREF
+        after = edges[edge + 1] - edges[edge]
+        rows.append((edges[edge] - before * 3 / 8, 1, 1, addr, data))
+        rows.append((edges[edge] + after / 8, 1, 0, 0, 0))
+    lines = ["* generated by benches/loop.py: rst_n we addr[3:0] wdata[15:0]"]
+    for when, reset_n, we, addr, data in rows:
+        levels = [reset_n, we] + [(addr >> i) & 1 for i in range(3, -1, -1)] \
+            + [(data >> i) & 1 for i in range(15, -1, -1)]
+        assert len(levels) == width
+        lines.append(f"{when:.6e} " + " ".join(f"{b}s" for b in levels))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def preset_writes(code):
+    preset = (code[0] << 11) | (code[1] << 6) | code[2]
+    return [(PRESET_EDGE, ADDR_PRESET, preset),
+            (PRESET_EDGE + 1, ADDR_CONTROL, RESTART | PRESET_ENABLE | DUTY_50 | RATIO)]
+
+
+def logic_sources(code, edges, vdd):
+    """Sources on the driver inputs that give the logic's levels and clear timing of a preset run."""
+    fixed = {}
+    for name, width, value in (("coarse", 4, code[0]), ("medium", 5, code[1]), ("fine", 6, code[2]),
+                               ("ratio", 5, RATIO), ("duty_coarse", 4, DUTY_COARSE),
+                               ("duty_fine", 5, DUTY_FINE)):
+        for bit, node in zip(range(width - 1, -1, -1), bus(name, width)):
+            fixed[node] = (value >> bit) & 1
+    fixed.update(pfd_replica=0, duty_cal=0, count_en=0)
+    lines = [f"vl_{node} l_{node} 0 {level * vdd:g}" for node, level in fixed.items()]
+
+    def step(node, start, level_before):
+        low, high = (vdd, 0.0) if level_before else (0.0, vdd)
+        return (f"vl_{node} l_{node} 0 pwl(0 {low:g} {start:.6e} {low:g} "
+                f"{start + LOGIC_EDGE:.6e} {high:g})")
+
+    falls = falling_edges(edges)
+    lines.append(step("dco_run", falls[RUN_EDGE] + LOGIC_DELAY, 0))
+    lines.append(step("div_clear", falls[RUN_EDGE] + LOGIC_DELAY, 1))
+    lines.append(step("pfd_clear", falls[RELEASE_EDGE] + LOGIC_DELAY, 1))
+    return "\n".join(lines)
+
+
+EVENT_NODES = (["d_lock", "d_lol", "d_dco_run", "d_pfd_replica", "d_clk", "d_lead"]
+               + ["d_" + n for n in bus("coarse", 4) + bus("medium", 5) + bus("fine", 6)
+                  + bus("integral", 18)])
+
+
+def build_logic(folder):
+    """The logic compiled from source into the run folder, so no run reads another's build."""
+    output = Path(folder) / "cosim"
+    result = subprocess.run([str(BUILD_LOGIC), str(output)], capture_output=True, text=True)
+    product = output / "medal_cosim.so"
+    if result.returncode != 0 or not product.exists():
+        raise BenchError("logic build failed: " + (result.stderr or result.stdout).strip()[-400:])
+    return product
+
+
+def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_release=None,
+         sources=None, method="trap"):
+    """A loop deck: with `writes` the logic runs through d_cosim, with `sources` it is replaced by them."""
+    folder = Path(folder)
+    header = spice.header_path(folder)
+    blocks = netlist_without(frozen_netlist(folder), stand_ins, folder)
+    lines = [
+        f"medal closed loop, {name} (generated by benches/loop.py)",
+        f".include {header}",
+        f".include {blocks}",
+        stand_in_text(stand_ins),
+        reference_source(edges, corner["vdd"]),
+        f".include {DECKS / 'loop_closed.sp'}",
+    ]
+    if sources is None:
+        registers = folder / f"{name}_registers.txt"
+        register_file(registers, edges, writes, reset_release)
+        logic = folder / "cosim" / "medal_cosim.so"
+        lines += [f'.model medal_logic d_cosim simulation="{logic}" delay=30p',
+                  f'.model register_writes d_source input_file="{registers}"',
+                  f".include {DECKS / 'loop_logic.sp'}"]
+        events = [f"eprint {' '.join(EVENT_NODES)} > {name}_events.txt"]
+    else:
+        lines.append(sources)
+        events = []
+    lines += [
+        f".options method={method} rshunt=1e12",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save ref fb lead run vip#branch",
+        # the whole loop has no operating point (the ring and the latches are bistable
+        # with the clocks idle), so the run starts from zero and settles during the preamble
+        f"tran {step:.3g} {stop:.6e} 0 {step:.3g} uic",
+        f"wrdata {name}_analog.txt v(ref) v(fb) v(lead) v(run) i(vip)",
+        *events,
+        "echo medal_done",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, **kwargs):
+    text = deck(folder, name, **kwargs)
+    log = spice.run(text, folder, name)
+    analog = measure.load_wrdata(Path(folder) / f"{name}_analog.txt")
+    events = None
+    if kwargs.get("sources") is None:
+        events = loopmeasure.load_eprint(Path(folder) / f"{name}_events.txt")
+    return log, analog, events
+
+
+# lock code
+
+def stand_in_lock_code():
+    w = STAND_IN_DCO
+    need = w["tslow"] - TREF / RATIO * 1e12
+    best = None
+    for coarse in range(16):
+        for medium in range(32):
+            rest = need - coarse * w["coarse"] - medium * w["medium"]
+            fine = round(rest / w["fine"])
+            if 8 <= fine <= 55:
+                error = abs(rest - fine * w["fine"])
+                key = (abs(fine - 32), error)
+                if best is None or key < best[0]:
+                    best = (key, (coarse, medium, fine))
+    return best[1], TARGET
+
+
+def lock_code(stand_ins, corner, folder, given=None):
+    if given:
+        return given, float("nan")
+    if "dco" in stand_ins:
+        return stand_in_lock_code()
+    from medal import dco
+    code, frequency, _ = dco.search_code(TARGET, corner, Path(folder) / "dco_search")
+    return code, frequency
+
+
+# analysis
+
+def edges_of(analog, vdd):
+    t = analog["time"]
+    return (measure.crossings(t, analog["v(ref)"], vdd / 2, "rise"),
+            measure.crossings(t, analog["v(fb)"], vdd / 2, "rise"),
+            measure.crossings(t, analog["v(run)"], vdd / 2, "rise"))
+
+
+def start_of(analog, vdd, source_edges):
+    """fb minus ref at the first comparison after the release, and the first comparison's time.
+
+    The ring must start on the rising edge of ref numbered RELEASE_EDGE and run from
+    then on; any other edge means that the release flop or the logic's timing slipped.
+    """
+    ref, fb, run = edges_of(analog, vdd)
+    if ref.size != source_edges.size:
+        raise BenchError(f"{ref.size} rising edges of ref for {source_edges.size} in the source")
+    release_edge = loopmeasure.release_edge(ref, run, RELEASE_LATEST)
+    if release_edge != RELEASE_EDGE:
+        raise BenchError(f"the ring started after edge {release_edge} of ref, not {RELEASE_EDGE}")
+    error, compared = loopmeasure.first_comparison(ref, fb, run[0])
+    if abs(compared - ref[FIRST_COMPARISON]) > TREF / 4:
+        raise BenchError("the first fb edge after the release is not at the first comparison")
+    return error, compared
+
+
+def cycle_table(analog, events, vdd, first):
+    """One row per reference edge from the first comparison on."""
+    ref, fb, _ = edges_of(analog, vdd)
+    ref = ref[ref >= first - TREF / 4]
+    times, table = events
+    errors = measure.phase_errors(ref, fb, TREF)
+    before = ref - TREF / 8
+    middle = ref + TREF / 2 + TREF / 8
+    keep = middle < analog["time"][-1]
+    ref, errors, before, middle = ref[keep], errors[keep], before[keep], middle[keep]
+    lead = np.interp(middle, analog["time"], analog["v(lead)"]) > vdd / 2
+    return {
+        "ref": ref,
+        "error": errors,
+        "lead": lead.astype(int),
+        "lock": loopmeasure.state_at(times, table["d_lock"], before),
+        "coarse": loopmeasure.bus_at(times, table, ["d_" + n for n in bus("coarse", 4)], before),
+        "medium": loopmeasure.bus_at(times, table, ["d_" + n for n in bus("medium", 5)], before),
+        "fine": loopmeasure.bus_at(times, table, ["d_" + n for n in bus("fine", 6)], before),
+        "integral": loopmeasure.signed(
+            loopmeasure.bus_at(times, table, ["d_" + n for n in bus("integral", 18)], before), 18),
+    }
+
+
+def write_csv(path, rows):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["# generated by benches/loop.py"])
+        out.writerow(["cycle", "ref_ns", "phase_error_ps", "lead", "lock", "coarse", "medium",
+                      "fine", "integral_fine_steps"])
+        for i in range(rows["ref"].size):
+            out.writerow([i, f"{rows['ref'][i] * 1e9:.6f}", f"{rows['error'][i] * 1e12:.3f}",
+                          rows["lead"][i], rows["lock"][i], rows["coarse"][i], rows["medium"][i],
+                          rows["fine"][i], f"{rows['integral'][i] / 256:.5f}"])
+
+
+def figures_of(rows, analog, vdd, cycles):
+    n = min(cycles, rows["ref"].size)
+    errors = rows["error"][:n]
+    locked = rows["lock"][:n] == 1
+    found = {"cycles_run": n}
+    found["held_cycles"] = measure.held_cycles(errors, locked, HELD_WINDOW)
+    if found["held_cycles"] > 0:
+        found["static_phase_error_ps"] = loopmeasure.static_phase_error(errors, found["held_cycles"]) * 1e12
+    ref = rows["ref"][:n]
+    if ref.size > POWER_CYCLES:
+        current = -analog["i(vip)"]
+        found["power_mw"] = measure.mean_power(analog["time"], current, vdd,
+                                               ref[-POWER_CYCLES - 1], ref[-1]) * 1e3
+    if n >= WINDOW:
+        for i, count in enumerate(loopmeasure.reversals(rows["lead"][:n], WINDOW)):
+            found[f"reversals_window{i + 1}"] = count
+    lock_at = np.nonzero(locked)[0]
+    if lock_at.size:
+        found["first_lock_cycle"] = int(lock_at[0])
+    return found
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(found):
+    for key, value in found.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}", flush=True)
+
+
+# runs
+
+def release_run(folder, corner, stand_ins, code, steps):
+    """Release offset from the blocks alone: fb minus ref at the first comparison, no shift.
+
+    Release flop, DCO at the lock code, divider, PFD and arbiter, with the duty generator and
+    buffer as the DCO's load, run through the preset run's preamble with sources in place of
+    the logic. Returns (offset, step), trying the steps in turn on a time-step failure.
+    """
+    edges = preset_edges(FIRST_COMPARISON + 2)
+    sources = logic_sources(code, edges, corner["vdd"])
+    stop = edges[FIRST_COMPARISON] + TREF / 4
+    for step in steps:
+        name = f"release_{step * 1e12:g}ps"
+        try:
+            _, analog, _ = run_deck(folder, name, stop=stop, step=step, edges=edges,
+                                    stand_ins=stand_ins, corner=corner, sources=sources)
+        except spice.SimError as err:
+            if step != steps[-1] and TIMESTEP_FAILURE.search(str(err)):
+                print(f"# release run failed at a {step * 1e12:g} ps step: {err}", flush=True)
+                continue
+            raise
+        offset, _ = start_of(analog, corner["vdd"], edges[edges < stop])
+        return offset, step
+    raise BenchError("no step left for the release run")
+
+
+def preset_run(folder, corner, stand_ins, steps, cycles, given=None, closed=True):
+    vdd = corner["vdd"]
+    code, frequency = lock_code(stand_ins, corner, folder, given)
+    print(f"lock_code = {code[0] * 2048 + code[1] * 64 + code[2]}")
+    print(f"lock_code_coarse = {code[0]}")
+    print(f"lock_code_medium = {code[1]}")
+    print(f"lock_code_fine = {code[2]}")
+    print(f"lock_code_frequency_ghz = {frequency / 1e9:.6f}", flush=True)
+
+    before = child_cpu()
+    release_offset, step = release_run(folder, corner, stand_ins, code, steps)
+    print(f"release_offset_ps = {release_offset * 1e12:.2f}")
+    print(f"step_ps = {step * 1e12:g}")
+    print(f"cpu_release_run_s = {child_cpu() - before:.1f}", flush=True)
+    if not closed:
+        return None
+
+    # The reference source moves every rising edge of ref from the first comparison on by
+    # the release offset less 50 ps, a single phase step after the release edge. The
+    # preamble and the release edge stay as in the release run, so the ring starts at the
+    # same instant and the first comparison sees fb 50 ps behind ref.
+    shift = release_offset - START_TARGET
+    print(f"reference_shift_ps = {shift * 1e12:.2f}", flush=True)
+    total = FIRST_COMPARISON + cycles + 1
+    edges = preset_edges(total + 1, shift)
+    before = child_cpu()
+    _, analog, events = run_deck(folder, "loop", stop=edges[total] + TREF * 0.75, step=step,
+                                 edges=edges, stand_ins=stand_ins, corner=corner,
+                                 writes=preset_writes(code), reset_release=RESET_RELEASE)
+    print(f"cpu_loop_run_s = {child_cpu() - before:.1f}", flush=True)
+    start_error, first = start_of(analog, vdd, edges)
+    rows = cycle_table(analog, events, vdd, first)
+    write_csv(Path(folder) / "loop_cycles.csv", rows)
+    found = {"start_error_ps": start_error * 1e12}
+    found.update(figures_of(rows, analog, vdd, cycles))
+    return found
+
+
+def acquisition_run(folder, corner, stand_ins, step, cycles, method):
+    vdd = corner["vdd"]
+    edges = steady_edges(cycles + RESET_CYCLES + 4)
+    _, analog, events = run_deck(folder, "acquire", stop=edges[-1] + TREF / 2, step=step,
+                                 edges=edges, writes=[], reset_release=edges[RESET_CYCLES - 1] + TREF / 4,
+                                 stand_ins=stand_ins, corner=corner, method=method)
+    ref, _, _ = edges_of(analog, vdd)
+    rows = cycle_table(analog, events, vdd, ref[0])
+    write_csv(Path(folder) / "acquire_cycles.csv", rows)
+    locked = np.nonzero(rows["lock"] == 1)[0]
+    found = {}
+    if locked.size:
+        found["lock_cycle"] = int(locked[0]) - RESET_CYCLES
+        found["lock_time_us"] = (rows["ref"][locked[0]] - edges[RESET_CYCLES]) * 1e6
+        tail = rows["lock"][locked[0]:]
+        found["lock_dropped_cycles"] = int(np.count_nonzero(tail == 0))
+        found["held_cycles"] = measure.held_cycles(rows["error"], rows["lock"] == 1, HELD_WINDOW)
+        if found["held_cycles"]:
+            found["static_phase_error_ps"] = loopmeasure.static_phase_error(
+                rows["error"], found["held_cycles"]) * 1e12
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="closed loop around the logic through d_cosim")
+    parser.add_argument("--stand-in", default="",
+                        help="blocks replaced by behavioural stand-ins, comma separated, or all")
+    parser.add_argument("--acquire", action="store_true", help="full acquisition from reset")
+    parser.add_argument("--cycles", type=int, default=None)
+    parser.add_argument("--step", type=float, default=None,
+                        help="largest time step in s (default: the corner's, with smaller fallbacks)")
+    parser.add_argument("--method", default="trap", choices=("trap", "gear"),
+                        help="integration of the acquisition run")
+    parser.add_argument("--code", default="", help="coarse,medium,fine to preset instead of the search")
+    parser.add_argument("--release-only", action="store_true",
+                        help="stop after the lock code and the release run")
+    args = parser.parse_args()
+
+    started = time.process_time()
+    corner = spice.corner()
+    folder = spice.workdir(ROOT / "build" / "loop" / corner["name"])
+    requested = BLOCKS if args.stand_in == "all" else [b for b in args.stand_in.split(",") if b]
+    unknown = set(requested) - set(BLOCKS)
+    if unknown:
+        raise BenchError("no stand-in for " + ", ".join(sorted(unknown)))
+    stale = Path(folder) / "loop_netlist.spice"
+    if stale.exists():
+        stale.unlink()
+    stand_ins = choose_stand_ins(frozen_netlist(folder), requested)
+    print("# stand-ins: " + (", ".join(stand_ins) if stand_ins else "none"), flush=True)
+
+    behavioural = any(b in stand_ins for b in ("dco", "divider", "pfd", "arbiter"))
+    if args.step:
+        steps = (args.step,)
+    elif behavioural:
+        steps = (STAND_IN_STEP,)
+    else:
+        steps = STEPS.get(corner["name"], STEPS["ff_cold"])
+    closed = corner["name"] == "tt" or bool(stand_ins)
+    needed = []
+    try:
+        if args.acquire:
+            build_logic(folder)
+            found = acquisition_run(folder, corner, stand_ins, steps[0], args.cycles or 700, args.method)
+            needed = ["lock_cycle", "held_cycles", "static_phase_error_ps"]
+        else:
+            given = tuple(int(v) for v in args.code.split(",")) if args.code else None
+            if closed and not args.release_only:
+                build_logic(folder)
+            found = preset_run(folder, corner, stand_ins, steps, args.cycles or CYCLES, given,
+                               closed and not args.release_only)
+            needed = ["start_error_ps", "held_cycles", "static_phase_error_ps", "power_mw"]
+            needed += [f"reversals_window{i + 1}" for i in range((args.cycles or CYCLES) // WINDOW)]
+    except (spice.SimError, measure.MeasureError, BenchError) as err:
+        print(f"# loop failed: {err}", file=sys.stderr)
+        return 1
+    if found is not None:
+        report(found)
+    print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
+    if found is None:
+        if args.release_only:
+            return 0
+        print(f"the closed loop at {corner['name']} is planned as the two-run form, "
+              "which is not built yet", file=sys.stderr)
+        return 1
+    missing = [n for n in needed if n not in found]
+    if missing:
+        print("# missing figures: " + ", ".join(missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

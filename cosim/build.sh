@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# builds the logic as a d_cosim shared object with Verilator (ngspice vlnggen)
+# usage: cosim/build.sh [--stub] [output folder, default build/cosim]
+set -euo pipefail
+root="$(cd "$(dirname "$0")/.." && pwd)"
+
+controller="$root/rtl/medal_ctrl.sv"
+if [ "${1:-}" = "--stub" ]; then
+    controller="$root/cosim/stub/medal_ctrl.sv"
+    shift
+fi
+output="$(mkdir -p "${1:-$root/build/cosim}" && cd "${1:-$root/build/cosim}" && pwd)"
+
+# vlnggen names its product after a .v source and refuses a folder holding stale
+# headers, so it runs in a clean folder and the product is renamed
+work="$output/vlnggen"
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+ngspice vlnggen -- -Wno-fatal --top-module medal_cosim \
+    "$root/rtl/medal_cosim.sv" "$controller" > vlnggen.log 2>&1 || true
+if [ ! -f .so ]; then
+    tail -20 vlnggen.log >&2
+    echo "vlnggen made no shared object" >&2
+    exit 1
+fi
+mv .so "$output/medal_cosim.so"
+echo "built $output/medal_cosim.so from $controller"

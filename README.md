@@ -36,6 +36,20 @@ Generator Based on an Embedded Silicon Oscillator (sections 3.3 and 4.2).
 
 RESULTS TABLE
 
+## The closed loop and its CPU time
+
+The whole loop on transistors (830 devices with the drivers, the logic through d_cosim) costs
+about 12.8 s of CPU per simulated ns at tt with a 2.5 ps step, so the 128-cycle run takes about
+2 h, far over 30 minutes and over what CI allows. The kit's transistors stop with a time-step
+failure at larger steps in these circuits (see doc/failures.rst). CI therefore runs the two-run
+form of the specification at tt: a settling run of 128 reference cycles with the DCO, divider,
+duty generator, buffer and drivers as behavioural stand-ins, the DCO fitted to the transistor
+DCO around the lock code at that corner, and the release flop, PFD and arbiter on transistors;
+then ten reference cycles on transistors alone, started at the lock code, which show the count
+and the sign of the correction. The whole transistor run stays as `make loop-full`.
+
+LOOP_FIGURES
+
 ## Using it
 
 Two commands do every set-up step on a fresh machine with the tools listed below:
