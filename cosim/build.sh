@@ -1,14 +1,10 @@
 #!/usr/bin/env bash
 # builds the logic as a d_cosim shared object with Verilator (ngspice vlnggen)
-# usage: cosim/build.sh [--stub] [output folder, default build/cosim]
+# usage: cosim/build.sh [output folder, default build/cosim]
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 
 controller="$root/rtl/medal_ctrl.sv"
-if [ "${1:-}" = "--stub" ]; then
-    controller="$root/cosim/stub/medal_ctrl.sv"
-    shift
-fi
 output="$(mkdir -p "${1:-$root/build/cosim}" && cd "${1:-$root/build/cosim}" && pwd)"
 
 # vlnggen names its product after a .v source and refuses a folder holding stale

@@ -53,7 +53,7 @@ Blocks
      - ratios 8 to 31 by range extension, start latch for a first count of N + 1
    * - pfd
      - ref fb clear replica up dn
-     - PFD_DEVICES
+     - 70
      - tri-state PFD with a delayed reset and the replica path of the release
    * - arbiter
      - up dn lead
@@ -65,7 +65,7 @@ Blocks
      - flip-flop that retimes dco_run onto the rising edge of ref
    * - duty
      - clk coarse[3:0] fine[4:0] cal count_en count[13:0] out
-     - DUTY_DEVICES
+     - 314
      - one-shots on the DCO's and the line's rising edges set and reset a latch; the set edge runs
        through a copy of the line at its lowest code; a 14-bit ripple counter for calibration
    * - buffer

@@ -154,10 +154,11 @@ def with_parents(given, folder=None):
     text = given.read_text()
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", ROOT / "build" / "header")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["* cells handed over by signoff, then the levels above them", f".include {given}"]
+    # the cells are copied in, not included, so that a reader of this file sees every subcircuit
+    lines = [f"* cells handed over by signoff ({given}), then the levels above them", text]
     for parent, child in PARENTS.items():
         if re.search(rf"(?im)^\.subckt\s+{child}\s", text):
             lines.append((ROOT / "spice" / f"{parent}.sp").read_text())
-    path = folder / "blocks.spice"
+    path = folder / "signoff_cells.spice"
     path.write_text("\n".join(lines) + "\n")
     return path

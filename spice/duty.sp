@@ -165,7 +165,7 @@ xc13 n13 coarse3 vdd vss duty_load
 xc14 n14 coarse3 vdd vss duty_load
 xc15 n15 coarse3 vdd vss duty_load
 
-* fine cells
+* fine cells, binary weights; the 16-unit cell takes 2 fins to stay well under the stage driver
 xf4 n16 fine4 vdd vss duty_fine weight=16 fins=2
 xf3 n17 fine3 vdd vss duty_fine weight=8 fins=1
 xf2 n17 fine2 vdd vss duty_fine weight=4 fins=1
@@ -268,6 +268,7 @@ Cplate plate vss {0.15f*cfactor*wirescale}
 
 * rising pulse while the input has fallen and its delayed inverse has not yet risen
 .subckt duty_pulse in pulse vdd vss
+* 1 fin each: the pulse width is set by the capacitor below, not by the drive
 xdelay in delayed vdd vss duty_inv np=1 nn=1
 * 2 fF: pulse of about 15 ps at tt, long enough to flip the latch, short enough that the narrowest
 * output pulse stays under 67 ps at ss_hot (69 ps with 3.5 fF)

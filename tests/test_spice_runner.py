@@ -53,7 +53,7 @@ def test_parents_follow_their_cells(tmp_path):
     given = tmp_path / "cells.spice"
     given.write_text(".subckt div23 in p modin out modout vdd vss\n.ends div23\n")
     text = spice.with_parents(given, tmp_path).read_text()
-    assert f".include {given}" in text
+    assert ".subckt div23 " in text
     assert ".subckt divider " in text
 
 

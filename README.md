@@ -48,7 +48,29 @@ DCO around the lock code at that corner, and the release flop, PFD and arbiter o
 then ten reference cycles on transistors alone, started at the lock code, which show the count
 and the sign of the correction. The whole transistor run stays as `make loop-full`.
 
-LOOP_FIGURES
+The two-run form at tt, run by hand (`MEDAL_CORNER=tt python3 benches/loop_two_run.py`,
+the sources of the commit that adds it), took 36.6 minutes of CPU in all:
+
+| Figure | Value | Run |
+|---|---|---|
+| lock code for N = 16 | coarse 11, medium 20, fine 34 (4.0004 GHz) | DCO search on transistors |
+| fitted stage weights | 23.13, 1.993 and 0.1001 ps a step (coarse, medium, fine) | DCO on transistors around the lock code |
+| start error | 49.9 ps | settling run (schematic PFD, arbiter and release; fitted behavioural DCO and divider) |
+| lock asserted | cycle 33 | settling run |
+| held cycles | 95 of 128 | settling run |
+| static phase error | 1.10 ps | settling run |
+| reversals per 32 cycles | 5, 9, 10, 10 | settling run |
+| start error | 79.6 ps | ten transistor cycles |
+| fb period over DCO period | 15.99 | ten transistor cycles |
+| correction against the start error | yes, and the error shrank | ten transistor cycles |
+| power of the analog blocks at 4.0 GHz | 0.465 mW | ten transistor cycles, last 8 cycles |
+| CPU | 1,170 s settling, 638 s ten cycles, 2,194 s in all | both |
+
+The whole transistor loop at tt (`make loop-full`) was started by hand with the blocks as they
+stood at 17:25 and a 2.5 ps step, at about 12.8 s of CPU per simulated ns. Its figures are not
+in this table because the run had not finished when these figures were written.
+
+![lock transient at tt, settling run](doc/plots/lock_tt.png)
 
 ## Using it
 
