@@ -157,7 +157,67 @@ with preset = 0, or any change of ratio, starts a full search.
 Measured figures
 ----------------
 
-FIGURES_TABLE
+The figures of every row of the specification, at each corner and with the run that made each,
+stand in the results table of the README, and the closed loop's figures and CPU time below it.
+The block figures measured by hand outside CI are these (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+   * - DCO range
+     - 1.82 to 7.44 GHz
+     - 1.08 to 4.86 GHz
+     - 3.15 to 11.27 GHz
+     - dco bench
+   * - coarse, medium, fine step near 4 GHz
+     - 344, 30.1, 1.49 MHz
+     - 492, 49.0, 2.45 MHz
+     - 210, 18.6, 0.92 MHz
+     - dco bench
+   * - DCO start delay at the code nearest 4 GHz
+     - 44.6 ps
+     - 49.5 ps
+     - 40.3 ps
+     - dco bench
+   * - DCO power near 4 GHz
+     - 0.24 mW
+     - 0.15 mW
+     - 0.40 mW
+     - dco bench
+   * - divider ratios 14 to 18 miscounted
+     - 0
+     - 0
+     - not run (the bench's clock source stops)
+     - divider bench
+   * - divider latency from the counted edge, worst
+     - 79.5 ps
+     - 111.4 ps
+     - 
+     - divider bench
+   * - arbiter offset and window
+     - -0.23 ps, under 0.04 ps
+     - -0.26 ps, under 0.04 ps
+     - -0.23 ps, under 0.05 ps
+     - arbiter bench
+   * - replica residual
+     - -10.2 to +9.1 ps
+     - -15.6 to +5.9 ps
+     - -4.7 to +11.6 ps
+     - arbiter bench
+   * - buffer duty distortion at 4.5 GHz
+     - +0.18 ps
+     - +0.03 ps
+     - +0.19 ps
+     - buffer check
+
+The dco, divider, arbiter and buffer figures come from the benches run by hand one corner at a
+time (``MEDAL_CORNER=<corner> python3 benches/<bench>.py``) on the blocks as committed with
+them; the DCO's load has changed since, because the duty generator was revised.
 
 Not built yet
 -------------

@@ -61,7 +61,8 @@ First review
      - serious
      - The run presets the integral within one fine step of the lock code, starts 40 to 60 ps out,
        runs 128 cycles, and uses a 32-cycle lock detector.
-     - loop bench at tt, rows lock_tt and lock_start
+     - loop bench at tt, rows lock_tt and lock_start (two-run form in CI); the whole transistor
+       loop run by hand at tt held 89 of 128 cycles
    * - DR7
      - Two cycles of latency give a 10 to 12 cycle limit cycle, too few reversals for a 64-cycle lock
        detector.
@@ -124,7 +125,8 @@ First review
      - The plan's CPU figures exceed 30 minutes on 8 cores before the loop run.
      - minor
      - Re-budget from measured runs; faults aim at the shortest benches.
-     - loop bench cpu_s at tt; the whole signoff run timed in CI
+     - the whole transistor loop took 112 minutes of CPU at tt, so CI runs the two-run form
+       (37 minutes); loop bench cpu_s
    * - DR18
      - The limit cycle grows at ss_hot and 4.5 GHz.
      - minor

@@ -214,7 +214,7 @@ Release race
 CPU time of the transistor loop
    At a 1 ps step the whole loop cost about 19 s of CPU per simulated ns, about 2.9 h for 128
    reference cycles, and the duty generator took about 70 % of it. A 2.5 ps step brought it to
-   about 12.8 s per ns, about 2 h for the run, which is more than CI allows. CI runs the two-run
+   about 12 s per ns, 112 minutes for the run, too close to CI's limit of 120 minutes. CI runs the two-run
    form at tt, and the whole transistor run is the make target loop-full.
 
 Control logic

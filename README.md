@@ -38,9 +38,9 @@ RESULTS TABLE
 
 ## The closed loop and its CPU time
 
-The whole loop on transistors (830 devices with the drivers, the logic through d_cosim) costs
-about 12.8 s of CPU per simulated ns at tt with a 2.5 ps step, so the 128-cycle run takes about
-2 h, far over 30 minutes and over what CI allows. The kit's transistors stop with a time-step
+The whole loop on transistors (about 770 devices with the drivers, the logic through d_cosim) costs
+about 12 s of CPU per simulated ns at tt with a 2.5 ps step, so the 128-cycle run took 112
+minutes, far over 30 minutes and too close to CI's limit of 120 minutes to run there. The kit's transistors stop with a time-step
 failure at larger steps in these circuits (see doc/failures.rst). CI therefore runs the two-run
 form of the specification at tt: a settling run of 128 reference cycles with the DCO, divider,
 duty generator, buffer and drivers as behavioural stand-ins, the DCO fitted to the transistor
@@ -66,11 +66,31 @@ the sources of the commit that adds it), took 36.6 minutes of CPU in all:
 | power of the analog blocks at 4.0 GHz | 0.465 mW | ten transistor cycles, last 8 cycles |
 | CPU | 1,170 s settling, 638 s ten cycles, 2,194 s in all | both |
 
-The whole transistor loop at tt (`make loop-full`) was started by hand with the blocks as they
-stood at 17:25 and a 2.5 ps step, at about 12.8 s of CPU per simulated ns. Its figures are not
-in this table because the run had not finished when these figures were written.
+The whole transistor loop at tt (`make loop-full`, which runs `MEDAL_CORNER=tt python3
+benches/loop.py`) was run once by hand, with every block on transistors and the logic through
+d_cosim, at a 2.5 ps step. It used the DCO, divider, arbiter, release flop, buffer, drivers and
+logic as committed, the first cut of the duty generator (336 devices) and the PFD before its
+replica was shortened (the replica is off while tracking). Its figures (schematic):
+
+| Figure | Value |
+|---|---|
+| release offset of the blocks | 137.7 ps |
+| start error | 79.6 ps |
+| lock asserted | cycle 39 |
+| held cycles | 89 of 128 |
+| static phase error | 2.31 ps |
+| reversals per 32 cycles | 3, 8, 9, 6 |
+| power of the analog blocks at 4.0 GHz | 0.480 mW |
+| CPU | 6,348 s for the loop, 6,705 s in all (112 minutes) |
+
+The start error came out at 79.6 ps, not the 40 to 60 ps the bench aims for: the reference is
+shifted by the release offset measured in a block-level run without the logic, and the ring's
+restart in the loop differs from it by about 30 ps. The same 79.6 ps appears in the ten
+transistor cycles of the two-run form.
 
 ![lock transient at tt, settling run](doc/plots/lock_tt.png)
+
+![lock transient at tt, whole transistor loop](doc/plots/lock_tt_transistors.png)
 
 ## Using it
 
@@ -78,10 +98,10 @@ Two commands do every set-up step on a fresh machine with the tools listed below
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim and runs the closed loop on transistors at tt (benches/loop.py), printing its figures and writing doc/plots/lock_tt.png |
+| `make` | builds the logic for d_cosim and runs the closed loop at tt in its two-run form (benches/loop_two_run.py), printing its figures and writing doc/plots/lock_tt.png |
 | `make test` | what CI runs: the unit tests, the logic smoke bench, then `signoff run signoff/medal.toml` whole |
 
-Other targets: `make lint` (Verilator and Yosys), `make tables` (the gm/ID and delay tables),
+Other targets: `make loop-full` (the whole transistor loop, 112 minutes of CPU at tt), `make lint` (Verilator and Yosys), `make tables` (the gm/ID and delay tables),
 `make plots` (the DCO tuning plot from the last dco run), `make cosim`.
 
 signoff is a tool this project needs and does not contain. `signoff run signoff/medal.toml`
