@@ -54,6 +54,8 @@ def limit_text(row):
 
 
 def source_of(row):
+    if row.get("about", "").startswith("model against"):
+        return "model and schematic"
     match = re.search(r"\((model|schematic|RTL|layout of the logic)\)\s*$", row.get("about", ""))
     return match.group(1) if match else "schematic"
 
@@ -74,8 +76,11 @@ def table(config, values, pending, label):
                 cells.append("pending")
         bench = row["figure"].split(".")[0]
         run = RUNS.get(row["figure"], f"{bench} bench")
-        if name in pending and not any(c not in ("", "pending") for c in cells):
+        measured = any(c not in ("", "pending") for c in cells)
+        if name in pending and not measured:
             run = "pending: " + pending[name]
+        elif not measured:
+            run = f"not measured: no {bench} bench yet"
         elif name in pending:
             run += f", {label}; where pending: " + pending[name]
         else:

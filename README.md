@@ -34,7 +34,52 @@ Generator Based on an Embedded Silicon Oscillator (sections 3.3 and 4.2).
 
 ## Results
 
-RESULTS TABLE
+Every row of the limits, with the project's own rows last. Figures are schematic unless the
+last column says otherwise, and come from the signoff run of `.ci/run` on a clean clone of the
+commit that copies the cells from signoff into the bench netlist. That run ended SIGNOFF FAIL on
+one item only: signoff read power_mw = 0.465 as a figure printed in the wrong unit. The figure is
+in mW (the dco, buffer and divider benches account for 0.33 mW of it), and the loop bench now
+declares it with as_printed, the only change to the configuration since; CI was not run again on
+that change in this session. Where a row is pending its reason is given (from signoff/pending).
+The figures of static_phase_error, lock_start, lock and power at tt are from the same run's log,
+because their rows failed as a whole there.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run | Source |
+|---|---|---|---|---|---|---|
+| range_low | <= 3.5 GHz | 1.819 | 1.079 | 3.148 | dco bench, CI run on a clean clone | schematic |
+| range_high | >= 4.5 GHz | 7.445 | 4.864 | 11.27 | dco bench, CI run on a clean clone | schematic |
+| band_overlap | >= 20 % | 56.54 | 55.07 | 58.21 | dco bench, CI run on a clean clone | schematic |
+| divider_ratios | <= 0 | pending | pending | pending | pending: the divider bench is not yet in the configuration: its own check counts 14 to 18 right at tt and ss_hot (benches/divider.py by hand), and stops in its clock source at ff_cold | schematic |
+| lock_time | <= 3 us | pending | pending | pending | pending: the edge-by-edge model and its bench are not built | model |
+| search_arithmetic | <= 0 | pending | pending | pending | pending: the edge-by-edge model and its bench are not built | model |
+| loop_bandwidth | <= 25 MHz | pending | pending | pending | pending: the edge-by-edge model and its bench are not built | model |
+| duty_cal_time | <= 10 us | pending | pending | pending | pending: the model and the duty calibration in the logic are not built | model |
+| static_phase_error | <= 8 ps | 0.1085 | pending | pending | loop bench, settling run of the two-run form (fitted behavioural DCO and divider), CI run on a clean clone; where pending: met at tt by the two-run form of the loop bench; ss_hot and ff_cold wait for their fitted settling runs, which are not set up | schematic |
+| lock_start | >= 40 ps | 49.88 | pending | pending | loop bench, settling run of the two-run form (fitted behavioural DCO and divider), CI run on a clean clone; where pending: met at tt by the two-run form of the loop bench; ss_hot and ff_cold wait for their fitted settling runs, which are not set up | schematic |
+| lock_tt | >= 32 | 95 |  |  | loop bench, settling run of the two-run form (fitted behavioural DCO and divider), CI run on a clean clone | schematic |
+| lock | >= 32 | 95 | pending | pending | loop bench, settling run of the two-run form (fitted behavioural DCO and divider), CI run on a clean clone; where pending: met at tt by the two-run form of the loop bench; ss_hot and ff_cold wait for their fitted settling runs, which are not set up | schematic |
+| model_phase_step | <= 20 % | pending | pending | pending | pending: the phase-step run and the model comparison are not built | model and schematic |
+| model_freq_step | <= 20 % | pending | pending | pending | pending: the frequency-step run and the model comparison are not built | model and schematic |
+| duty_50 | <= 2 % | pending | pending | pending | pending: the duty bench (seeds 1 to 8, calibration by the logic's arithmetic) is not built | schematic |
+| duty_settings | <= 2.5 % | pending | pending | pending | pending: the duty bench (seeds 1 to 8, calibration by the logic's arithmetic) is not built | schematic |
+| jitter | <= 4 ps | pending | pending | pending | pending: the model and the ISF and .noise estimates are not built | model |
+| power | <= 20 mW | 0.4648 |  |  | loop bench, ten transistor cycles of the two-run form, CI run on a clean clone | schematic |
+| logic_bench | <= 0 | pending |  |  | pending: the cocotb logic bench around the model is not built; an Icarus smoke bench runs in make test | RTL |
+| flow_violations | <= 0 | pending |  |  | pending: the flow bench (stock OpenROAD flow for asap7) is not built | layout of the logic |
+| flow_setup_slack | >= 0 ns | pending |  |  | pending: the flow bench (stock OpenROAD flow for asap7) is not built | layout of the logic |
+| flow_hold_slack | >= 0 ns | pending |  |  | pending: the flow bench (stock OpenROAD flow for asap7) is not built | layout of the logic |
+| jitter_stretch (stretch) | <= 3 ps | pending | pending | pending | not measured: no model bench yet | model |
+| duty_50_wires_doubled (stretch) | <= 2 % | pending | pending | pending | not measured: no duty bench yet | schematic |
+| reach_medium | >= 1.2 | 1.299 | 1.264 | 1.371 | dco bench, CI run on a clean clone | schematic |
+| reach_fine | >= 1.2 | 1.53 | 1.547 | 1.537 | dco bench, CI run on a clean clone | schematic |
+| duty_one_pulse_30_4g5 | >= 1 and <= 1 | 1 |  |  | duty_pulse bench, CI run on a clean clone | schematic |
+| duty_one_pulse_70_4g5 | >= 1 and <= 1 | 1 |  |  | duty_pulse bench, CI run on a clean clone | schematic |
+| duty_one_pulse_70_3g5 | >= 1 and <= 1 | 1 |  |  | duty_pulse bench, CI run on a clean clone | schematic |
+| short_run_count | >= 15.9 and <= 16.1 | 15.99 |  |  | loop bench, ten transistor cycles of the two-run form, CI run on a clean clone | schematic |
+| short_run_correction | >= 1 | 1 |  |  | loop bench, ten transistor cycles of the two-run form, CI run on a clean clone | schematic |
+
+The table was generated by `python3 tools/results_table.py VALUES --label ...` from that run's
+spec/values.csv, with the four figures named above added from its log.
 
 ## The closed loop and its CPU time
 
