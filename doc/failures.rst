@@ -206,6 +206,20 @@ XSPICE instance names and delays
 Operating point of the whole loop
    gmin and source stepping fail on the whole loop. It starts with ``uic`` and settles during reset.
 
+Acquisition stall
+   The behavioural loop's full acquisition stopped for good at a fixed time (555.07 ns at tt) in
+   steps of a rounding error. The stand-ins' digital delays are whole picoseconds, and on a 1.3 ps
+   grid a time point fell 1.6e-18 s before a bridge ramp, so ngspice dropped the ramp's
+   breakpoint. The stand-ins run at 1.2304 ps, no multiple of which comes near a whole picosecond,
+   and a full acquisition then locked at cycle 398 (1.59 us) at tt.
+
+Start error of the transistor runs
+   The whole transistor run and the ten transistor cycles started 79.6 ps out instead of 50 ps.
+   The release run that sets the reference shift held the logic's outputs at their final levels
+   from the start, while in the loop the band switches move through the reset code first, which
+   moves the DCO's first edge by about 30 ps. Replaying the outputs' history in the release run
+   predicted the loop's offset exactly at tt; that change is not in the committed bench yet.
+
 Release race
    The logic raised dco_run just after the rising edge that the release flop samples, so the
    release could land on either edge, and a transistor pilot run started one DCO period away from
