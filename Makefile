@@ -17,7 +17,7 @@ loop: cosim
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/loop_two_run.py
 	$(PYTHON) benches/loop_plot.py build/loop_two_run/$(CORNER)/settling/loop_cycles.csv doc/plots/lock_$(CORNER).png
 
-# the whole transistor loop for 128 reference cycles: about 2 h of CPU at tt
+# the whole transistor loop for 128 reference cycles: 112 minutes of CPU at tt
 loop-full: cosim
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/loop.py
 	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv doc/plots/lock_$(CORNER)_transistors.png
