@@ -41,6 +41,7 @@ module medal_ctrl (
   localparam logic [3:0] ADDR_GEAR_LENGTH  = 4'h8;
   localparam logic [3:0] ADDR_MEDIUM_RATIO = 4'h9;
   localparam logic [3:0] ADDR_PRESET       = 4'hA;
+  localparam logic [3:0] ADDR_SEARCH       = 4'hB;
 
   // register defaults (gains in fine steps, 8 fraction bits)
   localparam logic [4:0]  RATIO_DEFAULT        = 5'd16;
@@ -59,18 +60,24 @@ module medal_ctrl (
   localparam logic [3:0] LAST_COARSE = 4'(CLEAR_CYCLES + 4);
   localparam logic [3:0] LAST_MEDIUM = 4'(CLEAR_CYCLES + 8);
   localparam logic [3:0] LAST_FINE   = 4'(CLEAR_CYCLES + 12);
-  localparam logic [4:0] FINE_TIMEOUT = 5'd20;
+  localparam logic [4:0] COARSE_UPDATES = 5'd7;
+  localparam logic [4:0] MEDIUM_UPDATES = 5'd9;
+  localparam logic [4:0] FINE_UPDATES   = 5'd20;
   localparam logic [2:0] FINE_REVERSALS = 3'd6;
 
   // tracking limits
   localparam logic [3:0] TRACK_VALID = 4'd3;
   localparam logic signed [17:0] INTEGRAL_MAX = 18'sd16383;
   localparam logic signed [17:0] LOCK_BAND = 18'sd512;
-  localparam logic [5:0] ROLL_HIGH = 6'd59;
-  localparam logic [5:0] ROLL_LOW = 6'd4;
+  localparam logic [5:0] ROLL_HIGH = 6'd52;
+  localparam logic [5:0] ROLL_LOW = 6'd11;
+  localparam logic [7:0] ROLL_LAST = 8'd255;
   localparam logic [5:0] LOL_HIGH = 6'd61;
   localparam logic [5:0] LOL_LOW = 6'd2;
   localparam logic [7:0] LOL_RUN = 8'd128;
+  localparam logic [9:0] LOCK_WAIT_LAST = 10'd767;
+  localparam logic signed [17:0] SLEW_KP = 18'sd2048;
+  localparam logic signed [17:0] ENTRY_SLEW_KP = 18'sd1024;
 
   typedef enum logic [2:0] {
     STOP   = 3'd0,
@@ -117,17 +124,23 @@ module medal_ctrl (
 
   logic write_control;
   logic control_valid;
+  logic restart_requested;
+  logic restart_refused;
+  logic control_accepted;
   logic start_preset;
   logic start_search;
   logic write_refused;
 
+  // a restart under hold would stop the ring until hold clears, so it is refused
   assign write_control = we && addr == ADDR_CONTROL;
   assign control_valid = wdata[4:0] >= 5'd14 && wdata[4:0] <= 5'd18
                       && wdata[11:8] >= 4'd3 && wdata[11:8] <= 4'd7;
-  assign start_preset = write_control && control_valid && wdata[15] && wdata[13];
-  assign start_search = write_control && control_valid && !start_preset
-                     && (wdata[15] || wdata[4:0] != ratio);
-  assign write_refused = we && ((addr == ADDR_CONTROL && !control_valid)
+  assign restart_requested = wdata[15] || wdata[4:0] != ratio;
+  assign restart_refused = hold && restart_requested;
+  assign control_accepted = write_control && control_valid && !restart_refused;
+  assign start_preset = control_accepted && wdata[15] && wdata[13];
+  assign start_search = control_accepted && !start_preset && restart_requested;
+  assign write_refused = we && ((addr == ADDR_CONTROL && (!control_valid || restart_refused))
                              || addr == ADDR_DCO_CODE || addr > ADDR_PRESET);
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -148,7 +161,7 @@ module medal_ctrl (
     end else if (we) begin
       case (addr)
         ADDR_CONTROL: begin
-          if (control_valid) begin
+          if (control_accepted) begin
             ratio <= wdata[4:0];
             duty_setting <= wdata[11:8];
             hold <= wdata[12];
@@ -184,6 +197,12 @@ module medal_ctrl (
   logic       visited;
   logic [5:0] visited_min;
   logic [5:0] visited_max;
+  logic       coarse_stepped;
+  logic       coarse_step_up;
+  logic       medium_stepped;
+  logic       medium_step_up;
+  logic [3:0] coarse_resteps;
+  logic [5:0] medium_resteps;
   logic       dco_run_request;
   logic       div_clear_request;
   logic       pfd_clear_request;
@@ -198,12 +217,22 @@ module medal_ctrl (
   logic        have_previous;
   logic        previous_track_up;
   logic [7:0]  run_length;
+  logic [9:0]  lock_wait;
+  logic        held;
+  logic        slewing;
+  logic        entry_slew;
+  logic        rolling;
+  logic        roll_up;
+  logic [4:0]  roll_medium;
+  logic [7:0]  roll_count;
+  logic [7:0]  roll_accumulator;
 
   // search decision
   logic       up;
   logic [5:0] stage_code;
   logic [5:0] stage_max;
   logic [3:0] last_tick;
+  logic [4:0] stage_updates;
   logic       reversal;
   logic       push;
   logic [4:0] step_next;
@@ -217,6 +246,11 @@ module medal_ctrl (
   logic       stage_done;
   logic       stage_pinned;
   logic [6:0] visited_sum;
+  logic       coarse_at_end;
+  logic       medium_at_end;
+  logic       coarse_restep;
+  logic       medium_restep;
+  logic       search_fail;
 
   assign up = !lead_sample;
   assign code_up = {1'b0, stage_code} + {2'b00, step_next};
@@ -230,16 +264,19 @@ module medal_ctrl (
         stage_code = {2'b00, dco_coarse};
         stage_max = 6'd15;
         last_tick = LAST_COARSE;
+        stage_updates = COARSE_UPDATES;
       end
       MEDIUM: begin
         stage_code = {1'b0, dco_medium};
         stage_max = 6'd31;
         last_tick = LAST_MEDIUM;
+        stage_updates = MEDIUM_UPDATES;
       end
       default: begin
         stage_code = dco_fine;
         stage_max = 6'd63;
         last_tick = LAST_FINE;
+        stage_updates = FINE_UPDATES;
       end
     endcase
 
@@ -255,103 +292,140 @@ module medal_ctrl (
     visited_sum = (visit || visited) ? {1'b0, min_next} + {1'b0, max_next}
                                      : {stage_code, 1'b0};
 
+    // every stage also ends on its update count, so noisy decisions cannot stretch the search
     reversals_next = reversals_at_one + {2'b00, reversal && step == 5'd1};
     stage_pinned = push && pushes == 2'd1;
     if (state == FINE)
-      stage_done = reversals_next == FINE_REVERSALS || updates + 5'd1 == FINE_TIMEOUT;
+      stage_done = reversals_next == FINE_REVERSALS || updates + 5'd1 == stage_updates;
     else
-      stage_done = reversal && step == 5'd1;
+      stage_done = (reversal && step == 5'd1) || updates + 5'd1 == stage_updates;
+
+    // re-steps of the stage above, and the ends that stop them
+    coarse_at_end = up ? dco_coarse == 4'd15 : dco_coarse == 4'd0;
+    medium_at_end = up ? dco_medium == 5'd31 : dco_medium == 5'd0;
+    coarse_restep = stage_pinned && !coarse_at_end
+                 && (state == MEDIUM || (state == FINE && medium_at_end));
+    medium_restep = stage_pinned && state == FINE && !medium_at_end;
+    search_fail = (stage_pinned && state == FINE && medium_at_end && coarse_at_end)
+               || (coarse_restep && coarse_stepped && coarse_step_up != up)
+               || (medium_restep && medium_stepped && medium_step_up != up);
   end
 
   // tracking arithmetic
-  typedef struct packed {
-    logic signed [17:0] integral;
-    logic signed [17:0] anchor;
-    logic [7:0]         sigma_delta;
-    logic [5:0]         fine;
-    logic               roll_up;
-    logic               roll_down;
-    logic               in_band;
-  } track_step_t;
+  localparam int TRACK_WIDTH = 18 + 18 + 8 + 6 + 3;
 
   function automatic logic signed [17:0] clamp_integral(input logic signed [17:0] value);
-    if (value < 0) return 18'sd0;
-    if (value > INTEGRAL_MAX) return INTEGRAL_MAX;
-    return value;
+    if (value < 0) clamp_integral = 18'sd0;
+    else if (value > INTEGRAL_MAX) clamp_integral = INTEGRAL_MAX;
+    else clamp_integral = value;
   endfunction
 
-  function automatic track_step_t track_step(input logic step_up,
-                                             input logic signed [17:0] integral_now,
-                                             input logic signed [17:0] anchor_now,
-                                             input logic [7:0] sigma_now,
-                                             input logic signed [17:0] kp_now,
-                                             input logic signed [17:0] ki_now,
-                                             input logic signed [17:0] shift,
-                                             input logic [4:0] medium_now);
-    track_step_t result;
+  // one tracking update for a given decision: integral, anchor, sigma-delta, fine code,
+  // roll start up and down, lock band
+  function automatic logic [TRACK_WIDTH-1:0] track_step(
+      input logic step_up, input logic signed [17:0] integral_now,
+      input logic signed [17:0] anchor_now, input logic [7:0] sigma_now,
+      input logic signed [17:0] kp_now, input logic signed [17:0] ki_now,
+      input logic signed [17:0] shift, input logic [4:0] medium_now,
+      input logic rolling_now, input logic roll_up_now, input logic roll_end,
+      input logic roll_carry);
     logic signed [17:0] moved;
+    logic signed [17:0] integral_next;
+    logic signed [17:0] anchor_next;
     logic signed [17:0] control;
     logic signed [17:0] fine_value;
     logic signed [17:0] distance;
     logic [8:0] sigma_sum;
+    logic [5:0] fine_next;
+    logic start_up;
+    logic start_down;
+    logic in_band;
 
     moved = clamp_integral(step_up ? integral_now + ki_now : integral_now - ki_now);
 
-    // roll the fine code into the medium code before it reaches the loss-of-lock band
-    result.roll_up = moved[13:8] >= ROLL_HIGH && medium_now != 5'd31;
-    result.roll_down = moved[13:8] <= ROLL_LOW && medium_now != 5'd0;
-    if (result.roll_up) begin
-      result.integral = clamp_integral(moved - shift);
-      result.anchor = anchor_now - shift;
-    end else if (result.roll_down) begin
-      result.integral = clamp_integral(moved + shift);
-      result.anchor = anchor_now + shift;
-    end else begin
-      result.integral = moved;
-      result.anchor = anchor_now;
+    start_up = !rolling_now && moved[13:8] >= ROLL_HIGH && medium_now != 5'd31;
+    start_down = !rolling_now && moved[13:8] <= ROLL_LOW && medium_now != 5'd0;
+    integral_next = moved;
+    anchor_next = anchor_now;
+    if (roll_end && roll_up_now) begin
+      integral_next = clamp_integral(moved - shift);
+      anchor_next = anchor_now - shift;
+    end else if (roll_end) begin
+      integral_next = clamp_integral(moved + shift);
+      anchor_next = anchor_now + shift;
     end
 
     // first-order sigma-delta on the fraction of the fine code
-    control = step_up ? result.integral + kp_now : result.integral - kp_now;
+    control = step_up ? integral_next + kp_now : integral_next - kp_now;
     sigma_sum = {1'b0, sigma_now} + {1'b0, control[7:0]};
-    result.sigma_delta = sigma_sum[7:0];
-    fine_value = (control >>> 8) + {17'd0, sigma_sum[8]};
-    if (fine_value < 0) result.fine = 6'd0;
-    else if (fine_value > 18'sd63) result.fine = 6'd63;
-    else result.fine = fine_value[5:0];
+    // the carry is cast to signed, because an unsigned operand would turn the shift logical
+    fine_value = (control >>> 8) + $signed({17'd0, sigma_sum[8]});
+    if (rolling_now && !roll_end && roll_carry)
+      fine_value = roll_up_now ? fine_value - (shift >>> 8) : fine_value + (shift >>> 8);
+    if (fine_value < 0) fine_next = 6'd0;
+    else if (fine_value > 18'sd63) fine_next = 6'd63;
+    else fine_next = fine_value[5:0];
 
-    distance = result.integral - result.anchor;
-    result.in_band = distance <= LOCK_BAND && distance >= -LOCK_BAND;
-    return result;
+    distance = integral_next - anchor_next;
+    in_band = distance <= LOCK_BAND && distance >= -LOCK_BAND;
+    track_step = {integral_next, anchor_next, sigma_sum[7:0], fine_next, start_up, start_down,
+                  in_band};
   endfunction
 
   logic               gear_active;
   logic signed [17:0] kp_active;
   logic signed [17:0] ki_active;
   logic signed [17:0] roll_shift;
-  track_step_t        track_up;
-  track_step_t        track_down;
-  track_step_t        track_next;
+  logic [8:0]         roll_sum;
+  logic               roll_carry;
+  logic               roll_end;
+  logic [4:0]         roll_neighbour;
+  logic [TRACK_WIDTH-1:0] track_up;
+  logic [TRACK_WIDTH-1:0] track_down;
+  logic signed [17:0] integral_next;
+  logic signed [17:0] anchor_next;
+  logic [7:0]         sigma_next;
+  logic [5:0]         fine_next;
+  logic               roll_start_up;
+  logic               roll_start_down;
   logic               in_band;
   logic [5:0]         transition_count;
   logic               transition_new;
   logic [7:0]         run_length_next;
   logic               lock_found;
   logic               lock_lost;
+  logic               lock_timeout;
 
+  // on entry to tracking and after a hold the phase can be hundreds of ps off while the
+  // integral is close, so the loop slews on a proportional step with the integral still,
+  // and starts the gear at the first reversal, because an integral pull-in of that phase
+  // would wind the integral several steps past the lock code
+  // the entry slew of 4 fine steps outruns the bias that the search leaves, and overshoots
+  // half as far as the 8 steps that a long hold needs
   assign gear_active = gear_count < gear_length;
-  assign kp_active = $signed({2'b00, gear_active ? gear_kp : kp});
-  assign ki_active = $signed({2'b00, gear_active ? gear_ki : ki});
+  assign kp_active = slewing ? (entry_slew ? ENTRY_SLEW_KP : SLEW_KP)
+                             : $signed({2'b00, gear_active ? gear_kp : kp});
+  assign ki_active = slewing ? 18'sd0 : $signed({2'b00, gear_active || rolling ? gear_ki : ki});
   assign roll_shift = $signed({4'b0000, medium_ratio, 8'h00});
+
+  // a roll dithers the medium code toward its neighbour with a duty that ramps over 256
+  // cycles, the fine code stepping back by medium_ratio in every dithered cycle, so the
+  // integral takes up the medium step's departure from the ratio as it appears and the
+  // mean frequency does not jump; the integral runs on gear_ki during the ramp to keep
+  // up, and the roll starts 9 codes short of the loss-of-lock band to leave it room
+  assign roll_sum = {1'b0, roll_accumulator} + {1'b0, roll_count};
+  assign roll_carry = roll_sum[8];
+  assign roll_end = rolling && roll_count == ROLL_LAST;
+  assign roll_neighbour = roll_up ? roll_medium + 5'd1 : roll_medium - 5'd1;
 
   // both outcomes are computed from the rising-edge state, so the decision sampled
   // on the falling edge only drives the final select within the half cycle
   assign track_up = track_step(1'b1, integral, anchor, sigma_delta, kp_active, ki_active,
-                               roll_shift, dco_medium);
+                               roll_shift, dco_medium, rolling, roll_up, roll_end, roll_carry);
   assign track_down = track_step(1'b0, integral, anchor, sigma_delta, kp_active, ki_active,
-                                 roll_shift, dco_medium);
-  assign track_next = up ? track_up : track_down;
-  assign in_band = hold || track_next.in_band;
+                                 roll_shift, dco_medium, rolling, roll_up, roll_end, roll_carry);
+  assign {integral_next, anchor_next, sigma_next, fine_next, roll_start_up, roll_start_down,
+          in_band} = up ? track_up : track_down;
 
   assign transition_new = have_previous && up != previous_track_up;
 
@@ -367,6 +441,7 @@ module medal_ctrl (
 
     lock_found = in_band && anchor_age >= 6'd31 && transition_count >= 6'd4;
     lock_lost = lock && (run_length_next == LOL_RUN || dco_fine <= LOL_LOW || dco_fine >= LOL_HIGH);
+    lock_timeout = !lock && !lock_found && lock_wait == LOCK_WAIT_LAST;
   end
 
   // sequencer
@@ -384,6 +459,12 @@ module medal_ctrl (
       visited <= 1'b0;
       visited_min <= '0;
       visited_max <= '0;
+      coarse_stepped <= 1'b0;
+      coarse_step_up <= 1'b0;
+      medium_stepped <= 1'b0;
+      medium_step_up <= 1'b0;
+      coarse_resteps <= '0;
+      medium_resteps <= '0;
       dco_coarse <= 4'd8;
       dco_medium <= 5'd16;
       dco_fine <= 6'd32;
@@ -400,6 +481,15 @@ module medal_ctrl (
       have_previous <= 1'b0;
       previous_track_up <= 1'b0;
       run_length <= '0;
+      lock_wait <= '0;
+      held <= 1'b0;
+      slewing <= 1'b0;
+      entry_slew <= 1'b0;
+      rolling <= 1'b0;
+      roll_up <= 1'b0;
+      roll_medium <= '0;
+      roll_count <= '0;
+      roll_accumulator <= '0;
       lock <= 1'b0;
       lol <= 1'b0;
       cal_fail <= 1'b0;
@@ -417,8 +507,6 @@ module medal_ctrl (
         lock <= 1'b0;
         lol <= 1'b0;
         cal_fail <= 1'b0;
-      end else if (hold && state != STOP) begin
-        // hold freezes the sequencer and every code
       end else begin
         case (state)
           STOP: begin
@@ -442,6 +530,10 @@ module medal_ctrl (
               state <= COARSE;
               pfd_replica <= 1'b1;
               step <= 5'd4;
+              coarse_stepped <= 1'b0;
+              medium_stepped <= 1'b0;
+              coarse_resteps <= '0;
+              medium_resteps <= '0;
               dco_coarse <= 4'd8;
               dco_medium <= 5'd16;
               dco_fine <= 6'd32;
@@ -474,7 +566,8 @@ module medal_ctrl (
                 step <= 5'd8;
               end else if (state == COARSE) begin
                 dco_coarse <= code_moved[3:0];
-              end else if (state == MEDIUM && stage_done) begin
+              end else if (state == MEDIUM && (stage_done || (stage_pinned && coarse_at_end))) begin
+                // a medium stage pinned with the coarse code at its end hands over as well
                 state <= FINE;
                 first <= 1'b1;
                 pushes <= '0;
@@ -482,30 +575,30 @@ module medal_ctrl (
                 updates <= '0;
                 visited <= 1'b0;
                 step <= 5'd16;
-              end else if ((state == MEDIUM && stage_pinned)
-                        || (state == FINE && stage_pinned
-                            && (up ? dco_medium == 5'd31 : dco_medium == 5'd0))) begin
-                // pinned medium stage, or pinned fine stage with the medium code at its end
-                if (up ? dco_coarse == 4'd15 : dco_coarse == 4'd0) begin
-                  state <= PARK;
-                  cal_fail <= 1'b1;
-                  pfd_clear_request <= 1'b1;
-                  div_clear_request <= 1'b0;
-                  dco_run_request <= 1'b1;
-                end else begin
-                  state <= MEDIUM;
-                  dco_coarse <= up ? dco_coarse + 4'd1 : dco_coarse - 4'd1;
-                  dco_medium <= 5'd16;
-                  dco_fine <= 6'd32;
-                  first <= 1'b1;
-                  pushes <= '0;
-                  reversals_at_one <= '0;
-                  updates <= '0;
-                  step <= 5'd8;
-                end
+              end else if (search_fail) begin
+                // a band gap, or every stage pinned at its end
+                state <= PARK;
+                cal_fail <= 1'b1;
+                pfd_clear_request <= 1'b1;
+                div_clear_request <= 1'b0;
+                dco_run_request <= 1'b1;
+              end else if (coarse_restep) begin
+                state <= MEDIUM;
+                dco_coarse <= up ? dco_coarse + 4'd1 : dco_coarse - 4'd1;
+                dco_medium <= 5'd16;
+                dco_fine <= 6'd32;
+                first <= 1'b1;
+                pushes <= '0;
+                reversals_at_one <= '0;
+                updates <= '0;
+                step <= 5'd8;
+                coarse_stepped <= 1'b1;
+                coarse_step_up <= up;
+                medium_stepped <= 1'b0;
+                if (coarse_resteps != 4'd15) coarse_resteps <= coarse_resteps + 4'd1;
               end else if (state == MEDIUM) begin
                 dco_medium <= code_moved[4:0];
-              end else if (stage_pinned) begin
+              end else if (medium_restep) begin
                 dco_medium <= up ? dco_medium + 5'd1 : dco_medium - 5'd1;
                 dco_fine <= 6'd32;
                 first <= 1'b1;
@@ -514,6 +607,9 @@ module medal_ctrl (
                 updates <= '0;
                 visited <= 1'b0;
                 step <= 5'd16;
+                medium_stepped <= 1'b1;
+                medium_step_up <= up;
+                if (medium_resteps != 6'd63) medium_resteps <= medium_resteps + 6'd1;
               end else if (stage_done) begin
                 // fine stage ends on the mean of its extreme codes at step 1
                 state <= TRACK;
@@ -545,56 +641,84 @@ module medal_ctrl (
               transitions <= '0;
               have_previous <= 1'b0;
               run_length <= '0;
+              lock_wait <= '0;
+              held <= 1'b0;
+              // the ring restarts here with the replica off, so the whole release offset
+              // (110 to 185 ps in the corner parameter sets) is a phase error, which the
+              // slew takes out before the gear starts
+              slewing <= 1'b1;
+              entry_slew <= 1'b1;
+              rolling <= 1'b0;
               if (tick == 4'd0) begin
                 dco_run_request <= 1'b1;
                 div_clear_request <= 1'b0;
               end
               if (tick == 4'd1) pfd_clear_request <= 1'b0;
+            end else if (hold) begin
+              // hold freezes every code and counter of the running loop
+              held <= 1'b1;
             end else begin
-              integral <= track_next.integral;
-              sigma_delta <= track_next.sigma_delta;
-              dco_fine <= track_next.fine;
-              if (track_next.roll_up) dco_medium <= dco_medium + 5'd1;
-              if (track_next.roll_down) dco_medium <= dco_medium - 5'd1;
-              if (gear_active) gear_count <= gear_count + 10'd1;
+              integral <= integral_next;
+              sigma_delta <= sigma_next;
+              dco_fine <= fine_next;
+              if (gear_active && !slewing) gear_count <= gear_count + 10'd1;
+              if (transition_new) slewing <= 1'b0;
 
+              // roll into the medium code
+              if (rolling) begin
+                roll_count <= roll_count + 8'd1;
+                roll_accumulator <= roll_sum[7:0];
+                if (roll_end) rolling <= 1'b0;
+                dco_medium <= roll_end || roll_carry ? roll_neighbour : roll_medium;
+              end else if (roll_start_up || roll_start_down) begin
+                rolling <= 1'b1;
+                roll_up <= roll_start_up;
+                roll_medium <= dco_medium;
+                roll_count <= 8'd1;
+                roll_accumulator <= '0;
+              end
+
+              // lock detector
               if (in_band) begin
-                anchor <= track_next.anchor;
+                anchor <= anchor_next;
                 if (anchor_age != 6'd32) anchor_age <= anchor_age + 6'd1;
               end else begin
-                anchor <= track_next.integral;
+                anchor <= integral_next;
                 anchor_age <= '0;
               end
               transitions <= {transitions[29:0], transition_new};
               have_previous <= 1'b1;
               previous_track_up <= up;
               run_length <= run_length_next;
+              lock_wait <= lock ? 10'd0 : lock_wait + 10'd1;
 
-              if (lock_found) lock <= 1'b1;
-              if (lock_lost) begin
+              if (held) begin
+                // released from hold: slew, then the gear, and the lock detector starts again
+                held <= 1'b0;
+                slewing <= 1'b1;
+                entry_slew <= 1'b0;
+                lock <= 1'b0;
+                gear_count <= '0;
+                anchor <= integral_next;
+                anchor_age <= '0;
+                transitions <= '0;
+                have_previous <= 1'b0;
+                run_length <= '0;
+                lock_wait <= '0;
+              end else if (lock_lost || lock_timeout) begin
                 lock <= 1'b0;
                 lol <= 1'b1;
                 state <= STOP;
                 launch_track <= 1'b0;
                 dco_run_request <= 1'b0;
+              end else if (lock_found) begin
+                lock <= 1'b1;
               end
             end
           end
 
           default: ;
         endcase
-      end
-
-      // loss of lock under hold: flag it, keep every code
-      if (hold && !start_preset && !start_search && state == TRACK && tick == TRACK_VALID) begin
-        transitions <= {transitions[29:0], transition_new};
-        have_previous <= 1'b1;
-        previous_track_up <= up;
-        run_length <= run_length_next;
-        if (lock_lost) begin
-          lock <= 1'b0;
-          lol <= 1'b1;
-        end
       end
     end
   end
@@ -621,7 +745,7 @@ module medal_ctrl (
     else begin
       case (addr)
         ADDR_CONTROL: rdata <= {2'b00, preset_enable, hold, duty_setting, 3'b000, ratio};
-        ADDR_STATUS: rdata <= {5'd0, state, 1'b0, gear_active && state == TRACK,
+        ADDR_STATUS: rdata <= {5'd0, state, rolling, gear_active && state == TRACK,
                                reg_error, duty_fail, duty_done, cal_fail, lol, lock};
         ADDR_DCO_CODE: rdata <= {1'b0, dco_coarse, dco_medium, dco_fine};
         ADDR_DUTY_CODE: rdata <= {7'd0, duty_coarse_code, duty_fine_code};
@@ -632,6 +756,7 @@ module medal_ctrl (
         ADDR_GEAR_LENGTH: rdata <= {6'd0, gear_length};
         ADDR_MEDIUM_RATIO: rdata <= {10'd0, medium_ratio};
         ADDR_PRESET: rdata <= {1'b0, preset_code};
+        ADDR_SEARCH: rdata <= {4'd0, coarse_resteps, 2'd0, medium_resteps};
         default: rdata <= '0;
       endcase
     end

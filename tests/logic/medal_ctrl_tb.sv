@@ -3,7 +3,6 @@
 module medal_ctrl_tb;
 
   localparam real TREF_PS = 4000.0;
-  localparam real MEDIUM_PS = 1.2;
   localparam real FINE_PS = 0.06;
 
   logic        clk = 1'b0;
@@ -59,6 +58,8 @@ module medal_ctrl_tb;
   // behavioural dco, release, pfd and arbiter, one update a reference edge
   real base_ps;
   real coarse_ps [16];
+  real medium_step_ps [32];
+  real medium_sum_ps [33];
   real search_offset_ps = 10.0;
   real track_offset_ps = 100.0;
   real drift_ps = 0.0;
@@ -66,8 +67,12 @@ module medal_ctrl_tb;
   logic ring_running = 1'b0;
   int compares = 0;
 
+  function automatic real medium_ps(input int m);
+    return medium_sum_ps[m];
+  endfunction
+
   function automatic real period_ps(input logic [3:0] c, input logic [4:0] m, input logic [5:0] f);
-    return base_ps + drift_ps - coarse_ps[c] - MEDIUM_PS * m - FINE_PS * f;
+    return base_ps + drift_ps - coarse_ps[c] - medium_ps(m) - FINE_PS * f;
   endfunction
 
   function automatic real target_code_error(input logic [3:0] c, input logic [4:0] m,
@@ -150,9 +155,20 @@ module medal_ctrl_tb;
     for (int i = 0; i < 16; i++) coarse_ps[i] = step_ps * i;
   endtask
 
+  // medium steps alternately dnl_ps above and below step_ps
+  task automatic set_medium(input real step_ps, input real dnl_ps);
+    for (int i = 0; i < 32; i++) medium_step_ps[i] = step_ps + (i % 2 == 0 ? dnl_ps : -dnl_ps);
+    sum_medium();
+  endtask
+
+  task automatic sum_medium();
+    medium_sum_ps[0] = 0.0;
+    for (int i = 0; i < 32; i++) medium_sum_ps[i + 1] = medium_sum_ps[i] + medium_step_ps[i];
+  endtask
+
   // base period that puts the lock code at (c, m, f) for ratio 16
   task automatic place_target(input int c, input int m, input real f);
-    base_ps = TREF_PS / 16.0 + coarse_ps[c] + MEDIUM_PS * m + FINE_PS * f;
+    base_ps = TREF_PS / 16.0 + coarse_ps[c] + medium_ps(m) + FINE_PS * f;
   endtask
 
   task automatic apply_reset();
@@ -165,6 +181,12 @@ module medal_ctrl_tb;
     reset_seen = 1'b1;
     check(outputs_known(), "outputs known after reset");
   endtask
+
+  // worst case of the search arithmetic with the re-steps taken, from the release of the reset
+  function automatic int search_bound();
+    return 3 + 7 * 7 + (1 + dut.coarse_resteps) * 9 * 11
+         + (1 + dut.coarse_resteps + dut.medium_resteps) * 20 * 15;
+  endfunction
 
   // search from reset, then tracking to lock
   task automatic search_case(input string name, input int cycle_limit, input bit expect_lock,
@@ -180,22 +202,25 @@ module medal_ctrl_tb;
     while (cycles < cycle_limit && !lock && !cal_fail) begin
       @(posedge clk);
       cycles++;
-      if (search_cycles < 0 && dut.state == 3'd4) search_cycles = cycles;
+      if (search_cycles < 0 && (dut.state == 3'd4 || dut.state == 3'd5)) search_cycles = cycles;
     end
+    check(search_cycles > 0 && search_cycles <= search_bound(),
+          {name, ": search within the search arithmetic with its re-steps"});
     if (!expect_lock) begin
       check(cal_fail && !lock, {name, ": cal_fail without lock"});
       repeat (20) @(posedge clk);
       check(cal_fail && !lock && dco_run, {name, ": parked with the ring running"});
-      $display("%s: cal_fail after %0d cycles, code %0d/%0d/%0d", name, cycles,
+      $display("%s: cal_fail after %0d cycles (bound %0d, re-steps %0d coarse %0d medium), code %0d/%0d/%0d",
+               name, cycles, search_bound(), dut.coarse_resteps, dut.medium_resteps,
                dco_coarse, dco_medium, dco_fine);
       return;
     end
     check(lock, {name, ": lock"});
     check(!cal_fail, {name, ": no cal_fail"});
     code_error = target_code_error(dco_coarse, dco_medium, 6'(dut.integral >>> 8));
-    $display("%s: search %0d cycles, lock %0d cycles (%.2f us), code %0d/%0d/%0d, integral %.2f, error %.2f fine steps",
-             name, search_cycles, cycles, cycles * 0.004, dco_coarse, dco_medium, dco_fine,
-             dut.integral / 256.0, code_error);
+    $display("%s: search %0d cycles (bound %0d), lock %0d cycles (%.2f us), code %0d/%0d/%0d, integral %.2f, error %.2f fine steps",
+             name, search_cycles, search_bound(), cycles, cycles * 0.004, dco_coarse, dco_medium,
+             dco_fine, dut.integral / 256.0, code_error);
     repeat (200) begin
       @(posedge clk);
       if (lock && phase_ps <= 15.0 && phase_ps >= -15.0) held++;
@@ -265,6 +290,114 @@ module medal_ctrl_tb;
     check(lock && peak_late <= 15.0, {name, ": lock held with phase within 15 ps after the gear"});
   endtask
 
+
+  task automatic preset_restart(input int c, input int m, input int f);
+    write_register(4'hA, {1'b0, 4'(c), 5'(m), 6'(f)});
+    write_register(4'h0, control_word(16, 5, 1'b0, 1'b1, 1'b1));
+  endtask
+
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!lock && cycles < limit) begin
+      @(posedge clk);
+      cycles++;
+    end
+  endtask
+
+  // hold for a number of cycles while locked, then release and relock
+  task automatic hold_case(input int hold_cycles);
+    string name;
+    int relock;
+    int held;
+    int run_drops;
+    logic [7:0] run_before;
+    logic [14:0] code;
+    real phase_at_release;
+    name = $sformatf("hold %0d", hold_cycles);
+    run_drops = 0;
+    write_register(4'h0, control_word(16, 5, 1'b1, 1'b0, 1'b0));
+    run_before = dut.run_length;
+    code = {dco_coarse, dco_medium, dco_fine};
+    repeat (hold_cycles) begin
+      @(posedge clk);
+      if (dco_run !== 1'b1) run_drops++;
+    end
+    #0.1 check(code == {dco_coarse, dco_medium, dco_fine} && dut.run_length == run_before,
+               {name, ": codes and the equal-decision run frozen"});
+    phase_at_release = phase_ps;
+    write_register(4'h0, control_word(16, 5, 1'b0, 1'b0, 1'b0));
+    @(posedge clk);
+    #0.1 check(!lock, {name, ": lock cleared on release"});
+    relock = 1;
+    while (!lock && relock < 800) begin
+      @(posedge clk);
+      relock++;
+      if (dco_run !== 1'b1) run_drops++;
+    end
+    held = 0;
+    repeat (200) begin
+      @(posedge clk);
+      if (dco_run !== 1'b1) run_drops++;
+      if (lock && phase_ps <= 15.0 && phase_ps >= -15.0) held++;
+    end
+    $display("%s: phase %.1f ps at release, lock again after %0d cycles (%.2f us)", name,
+             phase_at_release, relock, relock * 0.004);
+    check(run_drops == 0 && !lol && dut.state == 3'd4, {name, ": ring kept running, no loss of lock"});
+    check(relock < 750, {name, ": lock again within 3 us"});
+    check(held == 200, {name, ": lock held with phase within 15 ps after relock"});
+  endtask
+
+  // drift across rolls into the medium code, both ways
+  task automatic roll_case(input string name, input real step_ps, input real dnl_ps, input int ratio);
+    int cycles;
+    int outside;
+    int lost;
+    real worst_phase;
+    real worst_error;
+    real window [16];
+    real mean;
+    logic [4:0] medium_start;
+    logic [4:0] medium_top;
+    set_medium(step_ps, dnl_ps);
+    drift_ps = 0.0;
+    place_target(6, 21, 40.5);
+    apply_reset();
+    write_register(4'h9, 16'(ratio));
+    preset_restart(6, 21, 40);
+    wait_lock(300, cycles);
+    repeat (100) @(posedge clk);
+    medium_start = dco_medium;
+    medium_top = dco_medium;
+    outside = 0;
+    lost = 0;
+    worst_phase = 0.0;
+    worst_error = 0.0;
+    mean = 0.0;
+    for (int i = 0; i < 16; i++) window[i] = 0.0;
+    for (int i = 0; i < 9000; i++) begin
+      @(posedge clk);
+      if (i < 4000) drift_ps = drift_ps + 45.0 * FINE_PS / 4000.0;
+      else if (i >= 4500 && i < 8500) drift_ps = drift_ps - 45.0 * FINE_PS / 4000.0;
+      if (dco_medium > medium_top) medium_top = dco_medium;
+      #0.1;
+      if (!lock || lol) lost++;
+      if (phase_ps > worst_phase) worst_phase = phase_ps;
+      if (-phase_ps > worst_phase) worst_phase = -phase_ps;
+      if (phase_ps > 15.0 || phase_ps < -15.0) outside++;
+      mean += (target_code_error(dco_coarse, dco_medium, dco_fine) - window[i % 16]) / 16.0;
+      window[i % 16] = target_code_error(dco_coarse, dco_medium, dco_fine);
+      if (i >= 16 && (mean > worst_error || -mean > worst_error))
+        worst_error = mean < 0.0 ? -mean : mean;
+    end
+    $display("%s: medium %0d up to %0d and back to %0d, worst phase %.1f ps, worst 16-cycle mean frequency error %.2f fine steps",
+             name, medium_start, medium_top, dco_medium, worst_phase, worst_error);
+    check(medium_top > medium_start && dco_medium < medium_top, {name, ": rolled up and down"});
+    check(lost == 0 && outside == 0, {name, ": lock kept with phase within 15 ps"});
+    check(worst_error <= 1.0, {name, ": mean frequency within one fine step through the rolls"});
+    drift_ps = 0.0;
+    set_medium(1.2, 0.0);
+  endtask
+
   logic [15:0] value;
   int lock_cycle;
   int lol_cycle;
@@ -273,6 +406,7 @@ module medal_ctrl_tb;
   initial begin
     rst_n = 1'bx;
     uniform_coarse(16.0);
+    set_medium(1.2, 0.0);
     #1;
 
     // reset and a search at mid range
@@ -365,6 +499,101 @@ module medal_ctrl_tb;
     write_register(4'h0, control_word(17, 6, 1'b0, 1'b0, 1'b0));
     repeat (2) @(posedge clk);
     check(div_ratio == 5'd17 && !lock && dut.state != 3'd4, "write: new ratio starts a search");
+
+
+    // medium pinned with the coarse code at an end hands over to the fine stage
+    uniform_coarse(16.0);
+    set_medium(1.2, 0.0);
+    place_target(15, 31, 50.0);
+    search_case("search top end", 900, 1'b1, 1'b1);
+    check({dco_coarse, dco_medium} == {4'd15, 5'd31}, "search top end: coarse and medium at their ends");
+    place_target(0, 0, 12.0);
+    search_case("search bottom end", 900, 1'b1, 1'b1);
+    check({dco_coarse, dco_medium} == {4'd0, 5'd0}, "search bottom end: coarse and medium at their ends");
+
+    // target in a gap between two coarse bands
+    for (int i = 0; i < 16; i++) coarse_ps[i] = i <= 7 ? 16.0 * i : 16.0 * i + 60.0;
+    base_ps = TREF_PS / 16.0 + 170.0;
+    search_case("search band gap", 2000, 1'b0, 1'b0);
+    check(dut.coarse_resteps >= 1, "search band gap: a coarse re-step before the reversal");
+    read_register(4'hB, value);
+    check(value[11:8] == dut.coarse_resteps && value[5:0] == dut.medium_resteps,
+          "search band gap: re-steps read back");
+    uniform_coarse(16.0);
+
+    // target in a gap between two medium codes, wider than the fine reach
+    medium_step_ps[20] = 6.0;
+    sum_medium();
+    base_ps = TREF_PS / 16.0 + coarse_ps[6] + medium_ps(20) + 4.9;
+    search_case("search medium gap", 2000, 1'b0, 1'b0);
+    check(dut.medium_resteps >= 1, "search medium gap: a medium re-step before the reversal");
+    set_medium(1.2, 0.0);
+
+    // hold set in mid-search acts once tracking runs
+    place_target(6, 21, 40.5);
+    apply_reset();
+    repeat (30) @(posedge clk);
+    write_register(4'h0, control_word(16, 5, 1'b1, 1'b0, 1'b0));
+    check(dut.state != 3'd4 && !reg_error, "hold in search: accepted while searching");
+    lock_cycle = 0;
+    while (dut.state != 3'd4 && lock_cycle < 600) begin
+      @(posedge clk);
+      lock_cycle++;
+    end
+    check(dut.state == 3'd4, "hold in search: search ran to tracking");
+    repeat (5) @(posedge clk);
+    value = {1'b0, dco_coarse, dco_medium, dco_fine};
+    lol_cycle = 0;
+    repeat (100) begin
+      @(posedge clk);
+      if (dco_run !== 1'b1 || value != {1'b0, dco_coarse, dco_medium, dco_fine}) lol_cycle++;
+    end
+    check(lol_cycle == 0, "hold in search: ring running and codes frozen in tracking");
+
+    // restarts refused while hold is set
+    write_register(4'h0, control_word(18, 5, 1'b1, 1'b0, 1'b0));
+    check(reg_error && div_ratio == 5'd16 && dco_run && dut.state == 3'd4, "hold: ratio write refused");
+    write_register(4'h1, 16'h0020);
+    write_register(4'h0, control_word(16, 5, 1'b1, 1'b0, 1'b1));
+    check(reg_error && dco_run && dut.state == 3'd4, "hold: restart refused");
+    write_register(4'h1, 16'h0020);
+    write_register(4'h0, control_word(16, 5, 1'b1, 1'b1, 1'b1));
+    check(reg_error && dco_run && dut.state == 3'd4, "hold: preset restart refused");
+    write_register(4'h1, 16'h0020);
+    write_register(4'h0, control_word(16, 5, 1'b0, 1'b0, 1'b0));
+    wait_lock(750, lock_cycle);
+    check(lock, "hold in search: lock after the release");
+
+    // holds while locked, the frozen code half a fine step off either way
+    repeat (300) @(posedge clk);
+    hold_case(20);
+    hold_case(120);
+    hold_case(300);
+    hold_case(600);
+    hold_case(900);
+
+    // tracking that cannot reach lock times out into a new search
+    place_target(6, 21, 40.0);
+    apply_reset();
+    preset_restart(8, 21, 40);
+    lock_cycle = 0;
+    while (!lol && lock_cycle < 1000) begin
+      @(posedge clk);
+      lock_cycle++;
+      if (lock) lol_cycle = -1;
+    end
+    $display("lock time-out: lol %0d cycles after the preset restart", lock_cycle);
+    check(lol && lock_cycle >= 770 && lock_cycle <= 775 && lol_cycle != -1,
+          "lock time-out: lol after 768 tracking cycles without lock");
+    repeat (2) @(posedge clk);
+    check(dut.state != 3'd4 && dut.pfd_replica, "lock time-out: search restarted");
+    wait_lock(700, lock_cycle);
+    check(lock, "lock time-out: the search locks");
+
+    // rolls with the medium step away from the ratio register
+    roll_case("roll ratio 22 dnl 2.5", 1.32, 0.15, 20);
+    roll_case("roll ratio 17.5 dnl 2.5", 1.05, 0.15, 20);
+    roll_case("roll ratio 25 set", 1.5, 0.15, 25);
 
     $display("releases %0d, release timing violations %0d, run or clear changes off the falling edge %0d",
              releases, release_violations, off_edge_changes);

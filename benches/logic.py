@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+import argparse
+import ast
+import json
+import pathlib
+import re
+import resource
+import sys
+import xml.etree.ElementTree as ElementTree
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TESTS = ROOT / "tests" / "logic"
+MODULES = ("cocotb_medal_ctrl", "cocotb_search", "cocotb_tracking")
+
+
+def case_names(module_path):
+    """Names of the cocotb tests in a module, read from its source."""
+    tree = ast.parse(pathlib.Path(module_path).read_text())
+    names = []
+    for node in tree.body:
+        if not isinstance(node, ast.AsyncFunctionDef):
+            continue
+        for decorator in node.decorator_list:
+            target = decorator.func if isinstance(decorator, ast.Call) else decorator
+            if ast.unparse(target) == "cocotb.test":
+                names.append(node.name)
+    return names
+
+
+def read_records(path):
+    """Check and figure lines by case; a line that does not parse is kept as garbled."""
+    cases = {}
+    garbled = []
+    text = pathlib.Path(path).read_text() if pathlib.Path(path).exists() else ""
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        try:
+            entry = json.loads(line)
+            case = cases.setdefault(entry["case"], {"checks": [], "figures": {}, "done": False})
+            kind = entry["kind"]
+            if kind == "check":
+                case["checks"].append((str(entry["name"]), bool(entry["passed"]),
+                                       str(entry.get("detail", ""))))
+            elif kind == "figure":
+                case["figures"][str(entry["name"])] = float(entry["value"])
+            elif kind == "done":
+                case["done"] = True
+            else:
+                garbled.append(line)
+        except (ValueError, KeyError, TypeError):
+            garbled.append(line)
+    return cases, garbled
+
+
+def read_results(path):
+    """Failed cocotb tests by name from the xUnit file, or None when it is missing or garbled."""
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError):
+        return None
+    outcome = {}
+    for testcase in tree.iter("testcase"):
+        failed = testcase.find("failure") is not None or testcase.find("error") is not None
+        outcome[testcase.get("name")] = not failed
+    return outcome
+
+
+def tally(expected, cases, garbled, results):
+    """Failed checks, with a missing, crashed or unfinished case counted as one failure each."""
+    failures = len(garbled)
+    checks = len(garbled)
+    lines = []
+    for name in expected:
+        case = cases.get(name, {"checks": [], "figures": {}, "done": False})
+        failed = [check for check in case["checks"] if not check[1]]
+        case_failures = len(failed)
+        case_checks = len(case["checks"])
+        problems = []
+        if not case["done"]:
+            problems.append("did not finish")
+        if results is None or not results.get(name, False):
+            problems.append("cocotb reports a failure" if results and name in results
+                            else "no cocotb result")
+        if problems:
+            case_failures += 1
+            case_checks += 1
+        failures += case_failures
+        checks += case_checks
+        lines.append((name, case_checks, case_failures, failed, problems, case["figures"]))
+    for name in sorted(set(cases) - set(expected)):
+        failures += 1
+        checks += 1
+        lines.append((name, 0, 1, [], ["not a case of the bench"], {}))
+    return failures, checks, lines
+
+
+def simulate(folder, record_path, results_path, cases=None):
+    from cocotb_tools.runner import get_runner
+
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for folder_on_path in (str(ROOT), str(TESTS)):
+        if folder_on_path not in sys.path:
+            sys.path.insert(0, folder_on_path)
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / "medal_ctrl.sv"], hdl_toplevel="medal_ctrl",
+                 build_dir=folder / "sim", timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
+    runner.test(test_module=",".join(MODULES), hdl_toplevel="medal_ctrl",
+                build_dir=folder / "sim", test_dir=folder / "run", results_xml=str(results_path),
+                extra_env={"MEDAL_LOGIC_RECORD": str(record_path)}, seed=1, log_file=folder / "sim.log",
+                test_filter=None if cases is None else r"\.(" + "|".join(cases) + ")$")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="cocotb bench of medal_ctrl on Icarus")
+    parser.add_argument("--case", help="run only the cases whose names match this expression")
+    args = parser.parse_args()
+    folder = ROOT / "build" / "logic_bench"
+    folder.mkdir(parents=True, exist_ok=True)
+    record_path = folder / "record.jsonl"
+    results_path = folder / "results.xml"
+    for stale in (record_path, results_path):
+        stale.unlink(missing_ok=True)
+
+    expected = [name for module in MODULES for name in case_names(TESTS / f"{module}.py")]
+    if args.case:
+        expected = [name for name in expected if re.search(args.case, name)]
+    if not expected:
+        sys.exit("logic bench: no cases found")
+
+    # the runner exits on a simulator error; what it left behind is still judged
+    try:
+        simulate(folder, record_path, results_path, expected if args.case else None)
+    except SystemExit as error:
+        print(f"logic bench: simulator exited with {error.code}", file=sys.stderr)
+    except Exception as error:
+        sys.exit(f"logic bench: could not run: {error}")
+    if not results_path.exists() and not record_path.exists():
+        sys.exit(f"logic bench: no results, see {folder / 'sim.log'}")
+
+    cases, garbled = read_records(record_path)
+    results = read_results(results_path)
+    failures, checks, lines = tally(expected, cases, garbled, results)
+
+    for name, case_checks, case_failures, failed, problems, figures in lines:
+        print(f"{name}_checks = {case_checks}")
+        print(f"{name}_failures = {case_failures}")
+        for figure, value in figures.items():
+            print(f"{name}_{figure} = {value:g}")
+        for check_name, _, detail in failed:
+            print(f"# miss {name}: {check_name} ({detail})")
+        for problem in problems:
+            print(f"# miss {name}: {problem}")
+    for line in garbled:
+        print(f"# garbled record line: {line[:120]}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"checks = {checks}")
+    print(f"failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+from model.loop import replay  # noqa: F401

@@ -1,0 +1,627 @@
+"""Cycle-accurate port of the loop controller (rtl/medal_ctrl.sv).
+
+Controller.clock() is one rising edge of the reference. Its lead argument is the
+value that the falling-edge sampler of the RTL holds at that edge. The returned
+dict holds every output port after the edge, except dco_run, div_clear and
+pfd_clear, which the RTL moves on the following falling edge: for these the dict
+gives the value they take at that falling edge. It also holds "state" (name) and
+"integral" (raw, 8 fraction bits of a fine step). Controller.q holds every register.
+
+rst_n = 0 in a call means the asynchronous reset is asserted before that edge. The
+release goes through the same two-flop synchroniser as the RTL, so the sequencer
+leaves STOP on the third edge with rst_n = 1.
+
+Search arithmetic
+-----------------
+An update costs c + M + 1 cycles: 7, 11 and 15 for the coarse, medium and fine
+stages. A stage run ends after at most 7, 9 and 20 updates whatever the decisions,
+limits that the reversal rule does not reach when the decisions are free of noise. A
+coarse re-step (medium stage pinned, or fine stage pinned with the medium code at
+its end) starts a new medium run, and a medium re-step (fine stage pinned) starts
+a new fine run. With Rc coarse and Rm medium re-steps a search therefore takes at
+most
+
+    7 x 7 + (1 + Rc) x 9 x 11 + (1 + Rc + Rm) x 20 x 15 = 448 + 399 Rc + 300 Rm
+
+cycles from the edge that leaves STOP to the edge that enters TRACK or PARK. STOP
+adds one cycle, and the reset synchroniser two more after a reset, so the search
+ends within 451 + 399 Rc + 300 Rm edges of the release of rst_n. Re-steps of a
+stage only go one way: a re-step that reverses the previous one of the same stage
+parks with cal_fail. Register 0xB reads the counts ([11:8] Rc, [5:0] Rm).
+
+Tracking
+--------
+Tracking starts with the ring restarted and the replica off, so the whole release
+offset is a phase error. The loop first slews on a proportional step of 4 fine steps
+with the integral held until the first reversal, then runs the gear, so the integral
+is not wound past the lock code while that phase is pulled in. Tracking that has not
+locked 768 cycles after it starts (or after a release of hold) sets lol and starts a
+full search.
+
+Hold acts only while tracking runs, and freezes every code and counter. A write
+that would restart the loop while hold is set is refused with reg_error. On the
+release of hold, lock clears, the loop slews in the same way on a step of 8 fine
+steps, since the phase may then be a large part of a reference period, runs the gear
+again, and the lock detector starts afresh.
+
+A fine code that reaches 52 (or 11) rolls into the medium code over 256 cycles:
+the medium code is dithered toward its neighbour with a ramping duty, the fine
+code stepping back by medium_ratio in each dithered cycle, and the integral runs
+on gear_ki and takes up the difference between the medium step and medium_ratio.
+"""
+
+from dataclasses import dataclass, replace
+
+# register map
+ADDR_CONTROL = 0x0
+ADDR_STATUS = 0x1
+ADDR_DCO_CODE = 0x2
+ADDR_DUTY_CODE = 0x3
+ADDR_KP = 0x4
+ADDR_KI = 0x5
+ADDR_GEAR_KP = 0x6
+ADDR_GEAR_KI = 0x7
+ADDR_GEAR_LENGTH = 0x8
+ADDR_MEDIUM_RATIO = 0x9
+ADDR_PRESET = 0xA
+ADDR_SEARCH = 0xB
+
+# register defaults
+RATIO_DEFAULT = 16
+DUTY_DEFAULT = 5
+KP_DEFAULT = 0x0040
+KI_DEFAULT = 0x0008
+GEAR_KP_DEFAULT = 0x0200
+GEAR_KI_DEFAULT = 0x0010
+GEAR_LENGTH_DEFAULT = 96
+MEDIUM_RATIO_DEFAULT = 20
+DUTY_COARSE_DEFAULT = 8
+DUTY_FINE_DEFAULT = 16
+
+# search timing
+CLEAR_CYCLES = 2
+LAST_COARSE = CLEAR_CYCLES + 4
+LAST_MEDIUM = CLEAR_CYCLES + 8
+LAST_FINE = CLEAR_CYCLES + 12
+COARSE_UPDATES = 7
+MEDIUM_UPDATES = 9
+FINE_UPDATES = 20
+FINE_REVERSALS = 6
+
+# tracking limits
+TRACK_VALID = 3
+INTEGRAL_MAX = 16383
+LOCK_BAND = 512
+ROLL_HIGH = 52
+ROLL_LOW = 11
+ROLL_LAST = 255
+LOL_HIGH = 61
+LOL_LOW = 2
+LOL_RUN = 128
+LOCK_WAIT_LAST = 767
+SLEW_KP = 2048
+ENTRY_SLEW_KP = 1024
+
+STOP, COARSE, MEDIUM, FINE, TRACK, PARK = range(6)
+STATE_NAMES = ("STOP", "COARSE", "MEDIUM", "FINE", "TRACK", "PARK")
+
+
+def unsigned(value, bits):
+    return value & ((1 << bits) - 1)
+
+
+def signed(value, bits):
+    value = unsigned(value, bits)
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def bit(value, index):
+    return (value >> index) & 1
+
+
+def clamp_integral(value):
+    if value < 0:
+        return 0
+    return min(value, INTEGRAL_MAX)
+
+
+@dataclass
+class TrackStep:
+    integral: int
+    anchor: int
+    sigma_delta: int
+    fine: int
+    roll_start_up: bool
+    roll_start_down: bool
+    in_band: bool
+
+
+def track_step(step_up, integral, anchor, sigma_delta, kp, ki, shift, medium,
+               rolling, roll_up, roll_end, roll_carry):
+    moved = clamp_integral(signed(integral + ki if step_up else integral - ki, 18))
+
+    start_up = not rolling and (moved >> 8) & 63 >= ROLL_HIGH and medium != 31
+    start_down = not rolling and (moved >> 8) & 63 <= ROLL_LOW and medium != 0
+    integral_next, anchor_next = moved, anchor
+    if roll_end and roll_up:
+        integral_next = clamp_integral(signed(moved - shift, 18))
+        anchor_next = signed(anchor - shift, 18)
+    elif roll_end:
+        integral_next = clamp_integral(signed(moved + shift, 18))
+        anchor_next = signed(anchor + shift, 18)
+
+    # first-order sigma-delta
+    control = signed(integral_next + kp if step_up else integral_next - kp, 18)
+    sigma_sum = sigma_delta + (control & 0xFF)
+    fine_value = (control >> 8) + (sigma_sum >> 8)
+    if rolling and not roll_end and roll_carry:
+        fine_value += -(shift >> 8) if roll_up else shift >> 8
+    fine = min(max(fine_value, 0), 63)
+
+    distance = signed(integral_next - anchor_next, 18)
+    return TrackStep(integral_next, anchor_next, unsigned(sigma_sum, 8), fine,
+                     start_up, start_down, -LOCK_BAND <= distance <= LOCK_BAND)
+
+
+@dataclass
+class Registers:
+    reset_sync: int = 0
+
+    # register file
+    ratio: int = RATIO_DEFAULT
+    duty_setting: int = DUTY_DEFAULT
+    hold: int = 0
+    preset_enable: int = 0
+    kp: int = KP_DEFAULT
+    ki: int = KI_DEFAULT
+    gear_kp: int = GEAR_KP_DEFAULT
+    gear_ki: int = GEAR_KI_DEFAULT
+    gear_length: int = GEAR_LENGTH_DEFAULT
+    medium_ratio: int = MEDIUM_RATIO_DEFAULT
+    preset_code: int = (8 << 11) | (16 << 6) | 32
+    duty_coarse_code: int = DUTY_COARSE_DEFAULT
+    duty_fine_code: int = DUTY_FINE_DEFAULT
+
+    # sequencer
+    state: int = STOP
+    launch_track: int = 0
+    tick: int = 0
+    step: int = 4
+    first: int = 1
+    previous_up: int = 0
+    pushes: int = 0
+    reversals_at_one: int = 0
+    updates: int = 0
+    visited: int = 0
+    visited_min: int = 0
+    visited_max: int = 0
+    coarse_stepped: int = 0
+    coarse_step_up: int = 0
+    medium_stepped: int = 0
+    medium_step_up: int = 0
+    coarse_resteps: int = 0
+    medium_resteps: int = 0
+    dco_coarse: int = 8
+    dco_medium: int = 16
+    dco_fine: int = 32
+    dco_run_request: int = 0
+    div_clear_request: int = 1
+    pfd_clear_request: int = 1
+    pfd_replica: int = 1
+
+    # tracking
+    integral: int = 8192
+    sigma_delta: int = 0
+    gear_count: int = 0
+    anchor: int = 0
+    anchor_age: int = 0
+    transitions: int = 0
+    have_previous: int = 0
+    previous_track_up: int = 0
+    run_length: int = 0
+    lock_wait: int = 0
+    held: int = 0
+    slewing: int = 0
+    entry_slew: int = 0
+    rolling: int = 0
+    roll_up: int = 0
+    roll_medium: int = 0
+    roll_count: int = 0
+    roll_accumulator: int = 0
+
+    # status and read port
+    lock: int = 0
+    lol: int = 0
+    cal_fail: int = 0
+    reg_error: int = 0
+    rdata: int = 0
+
+
+class Controller:
+    """The controller of medal_ctrl, edge for edge (see the module docstring)."""
+
+    def __init__(self):
+        self.q = Registers()
+
+    @property
+    def integral(self):
+        return self.q.integral
+
+    @property
+    def state(self):
+        return STATE_NAMES[self.q.state]
+
+    def clock(self, lead, count=0, we=0, addr=0, wdata=0, rst_n=1):
+        q = self.q
+        if not rst_n:
+            self.q = Registers()
+            return self.outputs()
+        reset_sync = ((q.reset_sync & 1) << 1) | 1
+        if not q.reset_sync >> 1:
+            self.q = Registers(reset_sync=reset_sync)
+            return self.outputs()
+        d = replace(q, reset_sync=reset_sync)
+        up = 0 if lead else 1
+
+        # register writes
+        write_control = we and addr == ADDR_CONTROL
+        control_valid = 14 <= wdata & 31 <= 18 and 3 <= (wdata >> 8) & 15 <= 7
+        restart_requested = bit(wdata, 15) or wdata & 31 != q.ratio
+        restart_refused = q.hold and restart_requested
+        control_accepted = write_control and control_valid and not restart_refused
+        start_preset = control_accepted and bit(wdata, 15) and bit(wdata, 13)
+        start_search = control_accepted and not start_preset and restart_requested
+        write_refused = we and ((addr == ADDR_CONTROL and (not control_valid or restart_refused))
+                                or addr == ADDR_DCO_CODE or addr > ADDR_PRESET)
+
+        if we:
+            if addr == ADDR_CONTROL:
+                if control_accepted:
+                    d.ratio = wdata & 31
+                    d.duty_setting = (wdata >> 8) & 15
+                    d.hold = bit(wdata, 12)
+                    d.preset_enable = bit(wdata, 13)
+            elif addr == ADDR_DUTY_CODE:
+                d.duty_coarse_code = (wdata >> 5) & 15
+                d.duty_fine_code = wdata & 31
+            elif addr == ADDR_KP:
+                d.kp = wdata
+            elif addr == ADDR_KI:
+                d.ki = wdata
+            elif addr == ADDR_GEAR_KP:
+                d.gear_kp = wdata
+            elif addr == ADDR_GEAR_KI:
+                d.gear_ki = wdata
+            elif addr == ADDR_GEAR_LENGTH:
+                d.gear_length = wdata & 0x3FF
+            elif addr == ADDR_MEDIUM_RATIO:
+                d.medium_ratio = wdata & 63
+            elif addr == ADDR_PRESET:
+                d.preset_code = wdata & 0x7FFF
+
+        # search decision
+        if q.state == COARSE:
+            stage_code, stage_max, last_tick, stage_updates = q.dco_coarse, 15, LAST_COARSE, COARSE_UPDATES
+        elif q.state == MEDIUM:
+            stage_code, stage_max, last_tick, stage_updates = q.dco_medium, 31, LAST_MEDIUM, MEDIUM_UPDATES
+        else:
+            stage_code, stage_max, last_tick, stage_updates = q.dco_fine, 63, LAST_FINE, FINE_UPDATES
+
+        reversal = not q.first and up != q.previous_up
+        push = (stage_code == stage_max) if up else (stage_code == 0)
+        step_next = q.step >> 1 if reversal and q.step != 1 else q.step
+        code_up = stage_code + step_next
+        code_down = stage_code - step_next
+        if up:
+            code_moved = stage_max if code_up > stage_max else code_up
+        else:
+            code_moved = 0 if code_down < 0 else code_down
+
+        visit = q.step == 1
+        min_next, max_next = q.visited_min, q.visited_max
+        if visit and (not q.visited or stage_code < q.visited_min):
+            min_next = stage_code
+        if visit and (not q.visited or stage_code > q.visited_max):
+            max_next = stage_code
+        visited_sum = min_next + max_next if visit or q.visited else stage_code * 2
+
+        reversals_next = unsigned(q.reversals_at_one + (reversal and q.step == 1), 3)
+        stage_pinned = push and q.pushes == 1
+        stage_timeout = unsigned(q.updates + 1, 5) == stage_updates
+        if q.state == FINE:
+            stage_done = reversals_next == FINE_REVERSALS or stage_timeout
+        else:
+            stage_done = (reversal and q.step == 1) or stage_timeout
+
+        # re-steps of the stage above
+        coarse_at_end = (q.dco_coarse == 15) if up else (q.dco_coarse == 0)
+        medium_at_end = (q.dco_medium == 31) if up else (q.dco_medium == 0)
+        coarse_restep = (stage_pinned and not coarse_at_end
+                         and (q.state == MEDIUM or (q.state == FINE and medium_at_end)))
+        medium_restep = stage_pinned and q.state == FINE and not medium_at_end
+        search_fail = ((stage_pinned and q.state == FINE and medium_at_end and coarse_at_end)
+                       or (coarse_restep and q.coarse_stepped and q.coarse_step_up != up)
+                       or (medium_restep and q.medium_stepped and q.medium_step_up != up))
+
+        # tracking arithmetic
+        gear_active = q.gear_count < q.gear_length
+        if q.slewing:
+            kp_active = ENTRY_SLEW_KP if q.entry_slew else SLEW_KP
+        else:
+            kp_active = q.gear_kp if gear_active else q.kp
+        ki_active = 0 if q.slewing else (q.gear_ki if gear_active or q.rolling else q.ki)
+        roll_shift = q.medium_ratio << 8
+        roll_sum = q.roll_accumulator + q.roll_count
+        roll_carry = roll_sum >> 8
+        roll_end = q.rolling and q.roll_count == ROLL_LAST
+        track_next = track_step(up, q.integral, q.anchor, q.sigma_delta, kp_active, ki_active,
+                                roll_shift, q.dco_medium, q.rolling, q.roll_up, roll_end, roll_carry)
+        in_band = track_next.in_band
+
+        transition_new = q.have_previous and up != q.previous_track_up
+        transition_count = bin(q.transitions & 0x7FFFFFFF).count("1") + transition_new
+        if q.have_previous and up == q.previous_track_up:
+            run_length_next = LOL_RUN if q.run_length == LOL_RUN else q.run_length + 1
+        else:
+            run_length_next = 1
+        lock_found = in_band and q.anchor_age >= 31 and transition_count >= 4
+        lock_lost = q.lock and (run_length_next == LOL_RUN or q.dco_fine <= LOL_LOW
+                                or q.dco_fine >= LOL_HIGH)
+        lock_timeout = not q.lock and not lock_found and q.lock_wait == LOCK_WAIT_LAST
+
+        # status
+        if write_refused:
+            d.reg_error = 1
+        elif we and addr == ADDR_STATUS and bit(wdata, 5):
+            d.reg_error = 0
+        if we and addr == ADDR_STATUS and bit(wdata, 1):
+            d.lol = 0
+
+        # sequencer
+        if start_preset or start_search:
+            d.state = STOP
+            d.launch_track = int(bool(start_preset))
+            d.dco_run_request = 0
+            d.lock = 0
+            d.lol = 0
+            d.cal_fail = 0
+        elif q.state == STOP:
+            d.tick = 0
+            d.div_clear_request = 1
+            d.pfd_clear_request = 1
+            d.first = 1
+            d.pushes = 0
+            d.reversals_at_one = 0
+            d.updates = 0
+            d.visited = 0
+            d.lock = 0
+            if q.launch_track:
+                d.state = TRACK
+                d.pfd_replica = 0
+                d.dco_coarse = (q.preset_code >> 11) & 15
+                d.dco_medium = (q.preset_code >> 6) & 31
+                d.dco_fine = q.preset_code & 63
+                d.integral = (q.preset_code & 63) << 8
+            else:
+                d.state = COARSE
+                d.pfd_replica = 1
+                d.step = 4
+                d.coarse_stepped = 0
+                d.medium_stepped = 0
+                d.coarse_resteps = 0
+                d.medium_resteps = 0
+                d.dco_coarse = 8
+                d.dco_medium = 16
+                d.dco_fine = 32
+        elif q.state in (COARSE, MEDIUM, FINE):
+            if q.tick == last_tick:
+                d.tick = 0
+                d.div_clear_request = 1
+                d.pfd_clear_request = 1
+                d.first = 0
+                d.previous_up = up
+                d.updates = unsigned(q.updates + 1, 5)
+                d.reversals_at_one = reversals_next
+                d.pushes = unsigned(q.pushes + 1, 2) if push else q.pushes
+                d.step = step_next
+                if q.state == FINE:
+                    d.visited = int(bool(q.visited or visit))
+                    d.visited_min = min_next
+                    d.visited_max = max_next
+
+                if q.state == COARSE and (stage_done or stage_pinned):
+                    d.state = MEDIUM
+                    d.first = 1
+                    d.pushes = 0
+                    d.reversals_at_one = 0
+                    d.updates = 0
+                    d.step = 8
+                elif q.state == COARSE:
+                    d.dco_coarse = code_moved
+                elif q.state == MEDIUM and (stage_done or (stage_pinned and coarse_at_end)):
+                    d.state = FINE
+                    d.first = 1
+                    d.pushes = 0
+                    d.reversals_at_one = 0
+                    d.updates = 0
+                    d.visited = 0
+                    d.step = 16
+                elif search_fail:
+                    d.state = PARK
+                    d.cal_fail = 1
+                    d.pfd_clear_request = 1
+                    d.div_clear_request = 0
+                    d.dco_run_request = 1
+                elif coarse_restep:
+                    d.state = MEDIUM
+                    d.dco_coarse = unsigned(q.dco_coarse + (1 if up else -1), 4)
+                    d.dco_medium = 16
+                    d.dco_fine = 32
+                    d.first = 1
+                    d.pushes = 0
+                    d.reversals_at_one = 0
+                    d.updates = 0
+                    d.step = 8
+                    d.coarse_stepped = 1
+                    d.coarse_step_up = up
+                    d.medium_stepped = 0
+                    d.coarse_resteps = min(q.coarse_resteps + 1, 15)
+                elif q.state == MEDIUM:
+                    d.dco_medium = code_moved
+                elif medium_restep:
+                    d.dco_medium = unsigned(q.dco_medium + (1 if up else -1), 5)
+                    d.dco_fine = 32
+                    d.first = 1
+                    d.pushes = 0
+                    d.reversals_at_one = 0
+                    d.updates = 0
+                    d.visited = 0
+                    d.step = 16
+                    d.medium_stepped = 1
+                    d.medium_step_up = up
+                    d.medium_resteps = min(q.medium_resteps + 1, 63)
+                elif stage_done:
+                    d.state = TRACK
+                    d.pfd_replica = 0
+                    d.dco_fine = visited_sum >> 1
+                    d.integral = visited_sum << 7
+                else:
+                    d.dco_fine = code_moved
+            else:
+                d.tick = unsigned(q.tick + 1, 4)
+                if q.tick == 0:
+                    d.dco_run_request = 1
+                    d.div_clear_request = 0
+                if q.tick == 1:
+                    d.pfd_clear_request = 0
+                if q.tick == last_tick - 1:
+                    d.dco_run_request = 0
+        elif q.state == TRACK:
+            if q.tick != TRACK_VALID:
+                d.tick = unsigned(q.tick + 1, 4)
+                d.sigma_delta = 0
+                d.gear_count = 0
+                d.anchor = q.integral
+                d.anchor_age = 0
+                d.transitions = 0
+                d.have_previous = 0
+                d.run_length = 0
+                d.lock_wait = 0
+                d.held = 0
+                d.slewing = 1
+                d.entry_slew = 1
+                d.rolling = 0
+                if q.tick == 0:
+                    d.dco_run_request = 1
+                    d.div_clear_request = 0
+                if q.tick == 1:
+                    d.pfd_clear_request = 0
+            elif q.hold:
+                d.held = 1
+            else:
+                d.integral = track_next.integral
+                d.sigma_delta = track_next.sigma_delta
+                d.dco_fine = track_next.fine
+                if gear_active and not q.slewing:
+                    d.gear_count = unsigned(q.gear_count + 1, 10)
+                if transition_new:
+                    d.slewing = 0
+
+                # roll into the medium code
+                roll_neighbour = unsigned(q.roll_medium + (1 if q.roll_up else -1), 5)
+                if q.rolling:
+                    d.roll_count = unsigned(q.roll_count + 1, 8)
+                    d.roll_accumulator = unsigned(roll_sum, 8)
+                    if roll_end:
+                        d.rolling = 0
+                    d.dco_medium = roll_neighbour if roll_end or roll_carry else q.roll_medium
+                elif track_next.roll_start_up or track_next.roll_start_down:
+                    d.rolling = 1
+                    d.roll_up = int(bool(track_next.roll_start_up))
+                    d.roll_medium = q.dco_medium
+                    d.roll_count = 1
+                    d.roll_accumulator = 0
+
+                # lock detector
+                if in_band:
+                    d.anchor = track_next.anchor
+                    if q.anchor_age != 32:
+                        d.anchor_age = q.anchor_age + 1
+                else:
+                    d.anchor = track_next.integral
+                    d.anchor_age = 0
+                d.transitions = unsigned((q.transitions << 1) | transition_new, 31)
+                d.have_previous = 1
+                d.previous_track_up = up
+                d.run_length = run_length_next
+                d.lock_wait = 0 if q.lock else unsigned(q.lock_wait + 1, 10)
+
+                if q.held:
+                    d.held = 0
+                    d.slewing = 1
+                    d.entry_slew = 0
+                    d.lock = 0
+                    d.gear_count = 0
+                    d.anchor = track_next.integral
+                    d.anchor_age = 0
+                    d.transitions = 0
+                    d.have_previous = 0
+                    d.run_length = 0
+                    d.lock_wait = 0
+                elif lock_lost or lock_timeout:
+                    d.lock = 0
+                    d.lol = 1
+                    d.state = STOP
+                    d.launch_track = 0
+                    d.dco_run_request = 0
+                elif lock_found:
+                    d.lock = 1
+
+        # read port
+        d.rdata = self.read(q, addr, gear_active)
+        self.q = d
+        return self.outputs()
+
+    @staticmethod
+    def read(q, addr, gear_active):
+        if addr == ADDR_CONTROL:
+            return (q.preset_enable << 13) | (q.hold << 12) | (q.duty_setting << 8) | q.ratio
+        if addr == ADDR_STATUS:
+            return ((q.state << 8) | (q.rolling << 7) | (int(gear_active and q.state == TRACK) << 6)
+                    | (q.reg_error << 5) | (q.cal_fail << 2) | (q.lol << 1) | q.lock)
+        if addr == ADDR_DCO_CODE:
+            return (q.dco_coarse << 11) | (q.dco_medium << 6) | q.dco_fine
+        if addr == ADDR_DUTY_CODE:
+            return (q.duty_coarse_code << 5) | q.duty_fine_code
+        if addr == ADDR_SEARCH:
+            return (q.coarse_resteps << 8) | q.medium_resteps
+        registers = {ADDR_KP: q.kp, ADDR_KI: q.ki, ADDR_GEAR_KP: q.gear_kp,
+                     ADDR_GEAR_KI: q.gear_ki, ADDR_GEAR_LENGTH: q.gear_length,
+                     ADDR_MEDIUM_RATIO: q.medium_ratio, ADDR_PRESET: q.preset_code}
+        return registers.get(addr, 0)
+
+    def outputs(self):
+        q = self.q
+        return {
+            "rdata": q.rdata,
+            "dco_coarse": q.dco_coarse,
+            "dco_medium": q.dco_medium,
+            "dco_fine": q.dco_fine,
+            "dco_run": q.dco_run_request,
+            "pfd_clear": q.pfd_clear_request,
+            "pfd_replica": q.pfd_replica,
+            "div_clear": q.div_clear_request,
+            "div_ratio": q.ratio,
+            "duty_coarse": q.duty_coarse_code,
+            "duty_fine": q.duty_fine_code,
+            "duty_cal": 0,
+            "count_en": 0,
+            "lock": q.lock,
+            "lol": q.lol,
+            "cal_fail": q.cal_fail,
+            "duty_done": 0,
+            "duty_fail": 0,
+            "reg_error": q.reg_error,
+            "state": STATE_NAMES[q.state],
+            "integral": q.integral,
+        }
