@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import resource
 import string
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,18 +18,41 @@ CODE_PORTS = ["coarse3", "coarse2", "coarse1", "coarse0", "fine4", "fine3", "fin
 COUNT_PORTS = [f"count{k}" for k in range(13, -1, -1)]
 COUNT_BITS = 14
 
-# clock frequency and code (coarse * 32 + fine) of each case, from tt ring and pulse runs
+# clock frequency and duty setting of each case; the code comes from the corner's own ring runs
 CASES = {
-    "30_4g5": (4.5e9, 91),
-    "70_4g5": (4.5e9, 213),
-    "70_3g5": (3.5e9, 274),
+    "30_4g5": (4.5e9, 30),
+    "70_4g5": (4.5e9, 70),
+    "70_3g5": (3.5e9, 70),
 }
 SETTLE_CYCLES = 4
-MEASURED_CYCLES = 10
+MEASURED_CYCLES = 8
+BAND_PCT = 5.0
+PROCESSES = 2
+
+# ring codes (coarse * 32 + fine) at the corners of coarse 0 to 8 and fine 0 to 31, with the
+# stop of each run; a fine step is about a fifth longer at coarse 8 than at coarse 0
+RING_COARSE = 8
+FINE_TOP = 31
+RING_CODES = (0, RING_COARSE * 32, FINE_TOP, RING_COARSE * 32 + FINE_TOP)
+RING_STOPS = {0: 4.5e-9, RING_COARSE * 32: 6e-9}
+# the rings with fine 31 run for five periods of their fine-0 partner, a quarter longer
+RING_PERIODS = 5
+RING_GROWTH = 1.25
+RING_SETTLE = 1.5e-9
+# the kit fails above about 2.5 ps at tt and 1.6 ps at ff_cold; a ring period moves by 0.3 %
+# between 1 and 2 ps steps, while the pulse runs keep 1 ps
+RING_STEP = {"tt": 2e-12, "ss": 2e-12, "ff": 1.6e-12}
+COARSE_TOP = 15
 
 # calibration ring: count window of 256 reference cycles
 WINDOW = 1024e-9
 RING_START = 0.5e-9
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def code_bits(code):
@@ -75,8 +100,47 @@ def simulate(folder, name, **options):
     return measure.load_wrdata(folder / f"{name}.txt")
 
 
+def low_times(t, v, level, first, last):
+    """Low time of every whole low phase of v between two times."""
+    falls = measure.crossings(t, v, level, "fall")
+    rises = measure.crossings(t, v, level, "rise")
+    lows = []
+    for fall in falls[(falls >= first) & (falls < last)]:
+        later = rises[rises > fall]
+        if later.size and later[0] <= last:
+            lows.append(later[0] - fall)
+    if not lows:
+        raise measure.MeasureError("no whole low phase in the window")
+    return np.array(lows)
+
+
+def pulses(t, v, level, first, last):
+    """(rise, fall) of every whole high pulse of v that rises between two times."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    found = []
+    for rise in rises[(rises >= first) & (rises < last)]:
+        later = falls[falls > rise]
+        if later.size:
+            found.append((float(rise), float(later[0])))
+    return found
+
+
+def pulse_gap(set_pulses, reset_pulses):
+    """Least time from the end of a set or reset pulse to the start of the next pulse of the other.
+
+    Negative where the two overlap. Two pulses of one kind in a row leave no gap to take.
+    Both lists hold at least one pulse, so the two kinds meet at least once.
+    """
+    if not set_pulses or not reset_pulses:
+        raise measure.MeasureError("no set or no reset pulse")
+    merged = sorted([(r, f, "set") for r, f in set_pulses] + [(r, f, "reset") for r, f in reset_pulses])
+    return float(min(after[0] - before[1] for before, after in zip(merged[:-1], merged[1:])
+                     if before[2] != after[2]))
+
+
 def pulse_figures(data, vdd, period, start):
-    """Output period over clock period, output edges per clock edge and duty, from `start` on."""
+    """Output period over clock period, output edges per clock edge, duty and low time, from `start` on."""
     t = data["time"]
     level = vdd / 2
     clock = measure.crossings(t, data["v(clk)"], level, "rise")
@@ -89,18 +153,25 @@ def pulse_figures(data, vdd, period, start):
     if inside.size < 2:
         raise measure.MeasureError("fewer than two output pulses in the window")
     keep = t >= first
-    return {
+    duty = measure.duty(t[keep], data["v(load)"][keep], level, skip=0)
+    found = {
         "pulse_ratio": float(np.mean(np.diff(inside)) / np.mean(np.diff(clock))),
         "pulses_per_cycle": inside.size / (clock.size - 1),
-        "duty_pct": 100 * measure.duty(t[keep], data["v(load)"][keep], level, skip=0),
-        "width_ps": 1e12 * measure.duty(t[keep], data["v(load)"][keep], level, skip=0) * period,
+        "duty_pct": 100 * duty,
+        "width_ps": 1e12 * duty * period,
+        "low_min_ps": 1e12 * float(low_times(t, data["v(load)"], level, first, last).min()),
     }
+    if "v(xduty.set)" in data and "v(xduty.reset)" in data:
+        found["gap_ps"] = 1e12 * pulse_gap(pulses(t, data["v(xduty.set)"], level, first, last),
+                                           pulses(t, data["v(xduty.reset)"], level, first, last))
+    return found
 
 
 def run_case(folder, name, code, frequency, corner):
     period = 1 / frequency
     stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1.5) * period
-    data = simulate(folder, name, code=code, period=period, stop=stop, step=1e-12)
+    data = simulate(folder, name, code=code, period=period, stop=stop, step=1e-12,
+                    vectors=["v(xduty.set)", "v(xduty.reset)"])
     return pulse_figures(data, corner["vdd"], period, SETTLE_CYCLES * period)
 
 
@@ -150,13 +221,48 @@ def calibration(folder, code, corner, window=WINDOW, preset=0, step=1e-12, hold=
     }
 
 
-def ring_period(folder, code, corner):
+def ring_period(folder, code, corner, stop=RING_STOPS[0], step=1e-12):
+    """Mean ring period at a code, from the edges after the ring has settled."""
     vdd = corner["vdd"]
-    stop = 8e-9
     count_pwl = f"0 0 {RING_START:.6g} 0 {RING_START + 20e-12:.6g} {{vdd}}"
-    data = simulate(folder, f"ring_{code}", code=code, period=1 / 4e9, stop=stop, step=1e-12,
+    data = simulate(folder, f"ring_{code}", code=code, period=1 / 4e9, stop=stop, step=step,
                     cal_pwl="0 {vdd}", count_pwl=count_pwl, vectors=["v(xduty.q)"])
-    return float(np.mean(ring_periods(data["time"], data["v(xduty.q)"], vdd / 2, RING_START + 1.5e-9, stop)))
+    edges = measure.crossings(data["time"], data["v(xduty.q)"], vdd / 2, "rise")
+    edges = edges[(edges > RING_START + RING_SETTLE) & (edges < stop)]
+    return float(np.mean(measure.periods(edges, least=3)))
+
+
+def line_fit(rings):
+    """Pulse of any code from the ring periods at the four ring codes.
+
+    The pulse at a code is its ring period less the ring period at the lowest code, because the
+    set edge runs through a copy of the line at that code. Between the ring codes the ring period
+    is taken as bilinear in the coarse and fine codes.
+    """
+    lowest, coarse, fine, both = (rings[code] for code in RING_CODES)
+    coarse_step = (coarse - lowest) / RING_COARSE
+    fine_step = (fine - lowest) / FINE_TOP
+    cross = (both - coarse - fine + lowest) / (RING_COARSE * FINE_TOP)
+    if not (coarse_step > 0 and fine_step > 0 and fine_step + RING_COARSE * cross > 0):
+        raise measure.MeasureError("the ring period does not grow with the code")
+
+    def pulse(coarse_code, fine_code):
+        return coarse_code * coarse_step + fine_code * (fine_step + coarse_code * cross)
+
+    return pulse
+
+
+def code_for(width, pulse):
+    """Code whose pulse is nearest the width; the lower code on a tie."""
+    best = None
+    for coarse in range(COARSE_TOP + 1):
+        for fine in range(FINE_TOP + 1):
+            error = abs(pulse(coarse, fine) - width)
+            if best is None or error < best[0]:
+                best = (error, coarse * 32 + fine)
+    if best[0] > pulse(1, 1) - pulse(1, 0):
+        raise measure.MeasureError(f"no code gives a pulse of {width * 1e12:.4g} ps")
+    return best[1]
 
 
 def main():
@@ -194,11 +300,36 @@ def main():
             print(f"ring_period_ps_{code} = {ring_period(folder, code, corner) * 1e12:.5g}")
         return
 
-    for case, (frequency, code) in CASES.items():
-        found = run_case(folder, f"pulse_{case}", code, frequency, corner)
-        print(f"pulse_ratio_{case} = {found['pulse_ratio']:.5g}")
-        print(f"pulses_per_cycle_{case} = {found['pulses_per_cycle']:.5g}")
-        print(f"duty_{case}_pct = {found['duty_pct']:.4g}")
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        step = RING_STEP[corner["process"]]
+        rings = dict(zip(RING_STOPS, pool.map(
+            lambda code: ring_period(folder, code, corner, RING_STOPS[code], step), RING_STOPS)))
+        stops = {code + FINE_TOP: RING_START + RING_SETTLE + RING_PERIODS * RING_GROWTH * rings[code]
+                 for code in RING_STOPS}
+        rings.update(zip(stops, pool.map(lambda code: ring_period(folder, code, corner, stops[code], step), stops)))
+        pulse = line_fit(rings)
+        codes = {case: code_for(setting / 100 / frequency, pulse) for case, (frequency, setting) in CASES.items()}
+        found = dict(zip(CASES, pool.map(lambda case: run_case(folder, f"pulse_{case}", codes[case],
+                                                               CASES[case][0], corner), CASES)))
+
+    for code, period in sorted(rings.items()):
+        print(f"ring_period_{code}_ps = {period * 1e12:.5g}")
+    for case, (frequency, setting) in CASES.items():
+        print(f"ring_pulse_{case}_ps = {pulse(codes[case] // 32, codes[case] % 32) * 1e12:.4g}")
+    for case, (frequency, setting) in CASES.items():
+        figures = found[case]
+        print(f"code_{case} = {codes[case]}")
+        print(f"pulse_ratio_{case} = {figures['pulse_ratio']:.5g}")
+        print(f"pulses_per_cycle_{case} = {figures['pulses_per_cycle']:.5g}")
+        print(f"width_{case}_ps = {figures['width_ps']:.4g}")
+        print(f"duty_{case}_pct = {figures['duty_pct']:.4g}")
+        print(f"duty_error_{case}_pct = {figures['duty_pct'] - setting:.4g}")
+    print(f"low_70_4g5_ps = {found['70_4g5']['low_min_ps']:.4g}")
+    print(f"pulse_gap_70_4g5_ps = {found['70_4g5']['gap_ps']:.4g}")
+    misses = [case for case, (_, setting) in CASES.items() if abs(found[case]["duty_pct"] - setting) > BAND_PCT]
+    if misses:
+        print(f"# outside the {BAND_PCT:g} % band: " + " ".join(misses))
+    print(f"cpu_s = {cpu_seconds():.4g}")
 
 
 if __name__ == "__main__":

@@ -114,3 +114,104 @@ def test_ring_periods_window():
     assert np.mean(found) == pytest.approx(period, rel=1e-3)
     with pytest.raises(MeasureError):
         duty_pulse.ring_periods(t, v, VDD / 2, 0.5e-9, 0.9e-9)
+
+
+def test_low_time_known_answer_and_worst_in_both_orders():
+    t = np.arange(0, 1e-9, STEP)
+    period = 200e-12
+    v = square(t, period, 140e-12)
+    lows = duty_pulse.low_times(t, v, VDD / 2, 100e-12, 900e-12)
+    assert lows == pytest.approx(np.full(lows.size, 60e-12), abs=1e-12)
+    # a short low phase first, then last
+    for fall in (140e-12, 740e-12):
+        w = v.copy()
+        w[(t >= fall - STEP) & (t < fall + 20e-12)] = VDD
+        found = duty_pulse.low_times(t, w, VDD / 2, 100e-12, 900e-12)
+        assert found.min() == pytest.approx(45e-12, abs=1e-12)
+    with pytest.raises(MeasureError):
+        duty_pulse.low_times(t, np.full_like(t, VDD), VDD / 2, 0, 1e-9)
+
+
+def test_pulse_gap_sign_and_worst_in_both_orders():
+    sets = [(0.0, 20e-12), (200e-12, 220e-12)]
+    resets = [(140e-12, 160e-12), (340e-12, 360e-12)]
+    assert duty_pulse.pulse_gap(sets, resets) == pytest.approx(40e-12)
+    # the closest pair first, then last
+    assert duty_pulse.pulse_gap([(0.0, 20e-12), (200e-12, 220e-12)],
+                                [(30e-12, 50e-12), (300e-12, 320e-12)]) == pytest.approx(10e-12)
+    assert duty_pulse.pulse_gap([(0.0, 20e-12), (200e-12, 220e-12)],
+                                [(100e-12, 120e-12), (225e-12, 245e-12)]) == pytest.approx(5e-12)
+    # a reset that starts before the set has ended is a negative gap
+    assert duty_pulse.pulse_gap([(0.0, 20e-12)], [(15e-12, 35e-12)]) == pytest.approx(-5e-12)
+    with pytest.raises(MeasureError):
+        duty_pulse.pulse_gap([], resets)
+    with pytest.raises(MeasureError):
+        duty_pulse.pulse_gap(sets, [])
+
+
+def test_pulses_rise_and_fall_in_order():
+    t = np.arange(0, 1e-9, STEP)
+    v = square(t, 200e-12, 30e-12, delay=50e-12)
+    found = duty_pulse.pulses(t, v, VDD / 2, 0, 1e-9)
+    assert found[0][0] == pytest.approx(55e-12, abs=1e-12)
+    assert found[0][1] - found[0][0] == pytest.approx(30e-12, abs=1e-12)
+
+
+def rings_of(lowest, coarse_unit, fine_unit, cross=0.0):
+    """Ring periods at the ring codes of a line with the given steps."""
+    def period(coarse, fine):
+        return lowest + coarse * coarse_unit + fine * (fine_unit + coarse * cross)
+    return {code: period(code // 32, code % 32) for code in duty_pulse.RING_CODES}
+
+
+def test_line_fit_and_code_known_answer():
+    pulse = duty_pulse.line_fit(rings_of(300e-12, 20e-12, 1.1e-12))
+    assert pulse(8, 0) == pytest.approx(160e-12) and pulse(0, 31) == pytest.approx(34.1e-12)
+    # 66.7 ps: three coarse units and six fine units give 66.6 ps
+    assert duty_pulse.code_for(66.7e-12, pulse) == 3 * 32 + 6
+    # twice the width: six coarse units and twelve fine units give 133.2 ps
+    assert duty_pulse.code_for(133.4e-12, pulse) == 6 * 32 + 12
+
+
+def test_line_fit_carries_a_fine_step_that_grows_with_coarse():
+    pulse = duty_pulse.line_fit(rings_of(300e-12, 20e-12, 1.0e-12, cross=0.025e-12))
+    assert pulse(8, 31) == pytest.approx(8 * 20e-12 + 31 * 1.2e-12)
+    assert pulse(4, 10) == pytest.approx(4 * 20e-12 + 10 * 1.1e-12)
+
+
+def test_line_fit_and_code_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        duty_pulse.line_fit(rings_of(300e-12, -1e-12, 1e-12))
+    with pytest.raises(MeasureError):
+        duty_pulse.line_fit(rings_of(300e-12, 20e-12, -1e-12))
+    pulse = duty_pulse.line_fit(rings_of(300e-12, 20e-12, 1e-12))
+    with pytest.raises(MeasureError):
+        duty_pulse.code_for(1e-9, pulse)
+    rings = rings_of(300e-12, 20e-12, 1e-12)
+    del rings[duty_pulse.RING_CODES[1]]
+    with pytest.raises(KeyError):
+        duty_pulse.line_fit(rings)
+
+
+def test_pulse_figures_low_time_and_gap():
+    period = 1 / 4.5e9
+    data = record(period, period, 0.7 * period)
+    t = data["time"]
+    data["v(xduty.set)"] = square(t, period, 15e-12, delay=10e-12)
+    data["v(xduty.reset)"] = square(t, period, 15e-12, delay=10e-12 + 0.7 * period)
+    found = duty_pulse.pulse_figures(data, VDD, period, 2 * period)
+    assert found["low_min_ps"] == pytest.approx(0.3 * period * 1e12, abs=0.5)
+    assert found["gap_ps"] == pytest.approx(0.3 * period * 1e12 - 15, abs=0.5)
+
+
+def test_garbled_pulse_record_fails():
+    with pytest.raises(MeasureError):
+        duty_pulse.measure.load_wrdata(Path(__file__).resolve().parent / "cases" / "duty_pulse_garbled.txt")
+
+
+def test_pulse_record_without_the_load_fails():
+    period = 1 / 4.5e9
+    data = record(period, period, 0.7 * period)
+    del data["v(load)"]
+    with pytest.raises(KeyError):
+        duty_pulse.pulse_figures(data, VDD, period, 2 * period)
