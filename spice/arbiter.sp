@@ -1,73 +1,92 @@
 .subckt arbiter up dn lead vdd vss
-* mutual exclusion pair: the first rising input pulls its own node low and locks the other out
-* 2 fins: regeneration gm
-Nan1 a up an vss nmos_lvt l=20n nfin=2
-* 2 fins: regeneration gm
-Nan2 an b vss vss nmos_lvt l=20n nfin=2
-* 2 fins: regeneration gm
-Nap1 a up vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: regeneration gm
-Nap2 a b vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: mirror of the a side
-Nbn1 b dn bn vss nmos_lvt l=20n nfin=2
-* 2 fins: mirror of the a side
-Nbn2 bn a vss vss nmos_lvt l=20n nfin=2
-* 2 fins: mirror of the a side
-Nbp1 b dn vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: mirror of the a side
-Nbp2 b a vdd vdd pmos_lvt l=20n nfin=2
+* evaluate while either input is high
+* 1 fin: parallel pull-down, either edge alone ends the precharge
+Nidle_up idle up vss vss nmos_lvt l=20n nfin=1
+* 1 fin: mirror of the up side
+Nidle_dn idle dn vss vss nmos_lvt l=20n nfin=1
+* 2 fins: stacked pull-up, re-arms within the idle half of the cycle
+Nidle_pu idle_stack up vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: stacked pull-up, re-arms within the idle half of the cycle
+Nidle_pd idle dn idle_stack vdd pmos_lvt l=20n nfin=2
+* 2 fins: re-arms the precharge, not timed
+Nevaluate_n evaluate idle vss vss nmos_lvt l=20n nfin=2
+* 2 fins: four 1-fin precharge gates, released one gate after the first edge
+Nevaluate_p evaluate idle vdd vdd pmos_lvt l=20n nfin=2
 
-* metastability filter: wa rises only once b stands a threshold above a, so the transfer
-* never sees a half-made decision and the held value cannot bias the next one
-* 1 fin: light load on the pair
-Nwap wa a b vdd pmos_lvt l=20n nfin=1
-* 1 fin: holds wa low until the pair resolves
-Nwan wa a vss vss nmos_lvt l=20n nfin=1
-* 1 fin: mirror of the a side
-Nwbp wb b a vdd pmos_lvt l=20n nfin=1
-* 1 fin: mirror of the a side
-Nwbn wb b vss vss nmos_lvt l=20n nfin=1
+* sense amplifier: each input discharges its own side, the cross pair regenerates
+* 4 fins: 10 mV threshold sigma, about 0.3 ps of the input edge
+Nin_up tail_up up vss vss nmos_lvt l=20n nfin=4
+* 4 fins: mirror of the up side
+Nin_dn tail_dn dn vss vss nmos_lvt l=20n nfin=4
+* 4 fins: regeneration gm against about 0.6 fF, tau near 2 ps
+Ncross_up out_up out_dn tail_up vss nmos_lvt l=20n nfin=4
+* 4 fins: mirror of the up side
+Ncross_dn out_dn out_up tail_dn vss nmos_lvt l=20n nfin=4
+* 2 fins: holds the losing side high against its late input
+Nhold_up out_up out_dn vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: mirror of the up side
+Nhold_dn out_dn out_up vdd vdd pmos_lvt l=20n nfin=2
 
-* transfer once up has been high for about 110 ps at tt, so lead holds for 100 ps or
-* more after the reference edge (the pfd reset waits longer still)
-Rue up ue {60k*rfactor}
-Cue ue vss {2.65f*cfactor}
-* dn carries the same rc so both inputs see one load
-Rde dn de {60k*rfactor}
-Cde de vss {2.65f*cfactor}
-* 1 fin: restores the rc edge
-Nen1 enb ue vss vss nmos_lvt l=20n nfin=1
-* 1 fin: restores the rc edge
-Nep1 enb ue vdd vdd pmos_lvt l=20n nfin=1
-* 2 fins: drives the shared transfer device
-Nen2 en enb vss vss nmos_lvt l=20n nfin=2
-* 2 fins: drives the shared transfer device
-Nep2 en enb vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: overpowers the 1-fin latch
-Ntb leadb wb tx vss nmos_lvt l=20n nfin=2
-* 2 fins: overpowers the 1-fin latch
-Nta lead wa tx vss nmos_lvt l=20n nfin=2
-* 3 fins: shared by both transfer paths
-Ntu tx en vss vss nmos_lvt l=20n nfin=3
+* precharge while both inputs are low
+* 1 fin: loses quickly to a 4-fin input, recharges in nanoseconds
+Npre_out_up out_up evaluate vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: mirror of the up side
+Npre_out_dn out_dn evaluate vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: clears the tail so no charge carries over
+Npre_tail_up tail_up evaluate vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: mirror of the up side
+Npre_tail_dn tail_dn evaluate vdd vdd pmos_lvt l=20n nfin=1
 
-* holding latch
-* 1 fin: weak, flipped by the transfer stacks
-Nln1 lead leadb vss vss nmos_lvt l=20n nfin=1
-* 1 fin: weak, flipped by the transfer stacks
-Nlp1 lead leadb vdd vdd pmos_lvt l=20n nfin=1
-* 1 fin: weak, flipped by the transfer stacks
-Nln2 leadb lead vss vss nmos_lvt l=20n nfin=1
-* 1 fin: weak, flipped by the transfer stacks
-Nlp2 leadb lead vdd vdd pmos_lvt l=20n nfin=1
+* the buffers start every decision from the same state, so the held result cannot load the pair
+* 1 fin: light load on the sense node
+Nwon_up_n won_up out_up vss vss nmos_lvt l=20n nfin=1
+* 1 fin: light load on the sense node
+Nwon_up_p won_up out_up vdd vdd pmos_lvt l=20n nfin=1
+* 1 fin: mirror of the up side
+Nwon_dn_n won_dn out_dn vss vss nmos_lvt l=20n nfin=1
+* 1 fin: mirror of the up side
+Nwon_dn_p won_dn out_dn vdd vdd pmos_lvt l=20n nfin=1
 
-Ca a vss {0.15f*cfactor*wirescale}
-Cb b vss {0.15f*cfactor*wirescale}
-Cwa wa vss {0.15f*cfactor*wirescale}
-Cwb wb vss {0.15f*cfactor*wirescale}
-Ctx tx vss {0.15f*cfactor*wirescale}
-Cuew ue vss {0.15f*cfactor*wirescale}
-Cdew de vss {0.15f*cfactor*wirescale}
-Cenb enb vss {0.15f*cfactor*wirescale}
-Cen en vss {0.15f*cfactor*wirescale}
-Cleadb leadb vss {0.15f*cfactor*wirescale}
+* nor latch holding the decision through the precharge
+* 1 fin: the race is already resolved when won_up rises
+Nheld_set held won_up vss vss nmos_lvt l=20n nfin=1
+* 1 fin: feedback
+Nheld_fb held held_b vss vss nmos_lvt l=20n nfin=1
+* 2 fins: stacked pull-up
+Nheld_pu held_stack won_up vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: stacked pull-up
+Nheld_pd held held_b held_stack vdd pmos_lvt l=20n nfin=2
+* 1 fin: mirror of held
+Nheldb_set held_b won_dn vss vss nmos_lvt l=20n nfin=1
+* 1 fin: mirror of held
+Nheldb_fb held_b held vss vss nmos_lvt l=20n nfin=1
+* 2 fins: mirror of held
+Nheldb_pu heldb_stack won_dn vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: mirror of held
+Nheldb_pd held_b held heldb_stack vdd pmos_lvt l=20n nfin=2
+
+* output
+* 2 fins: 1 fF of wire and the logic input in about 10 ps
+Nlead_n lead held_b vss vss nmos_lvt l=20n nfin=2
+* 2 fins: 1 fF of wire and the logic input in about 10 ps
+Nlead_p lead held_b vdd vdd pmos_lvt l=20n nfin=2
+* 2 fins: same load on held as on held_b
+Nspare_n spare held vss vss nmos_lvt l=20n nfin=2
+* 2 fins: same load on held as on held_b
+Nspare_p spare held vdd vdd pmos_lvt l=20n nfin=2
+
+Cidle idle vss {0.15f*cfactor*wirescale}
+Cidle_stack idle_stack vss {0.15f*cfactor*wirescale}
+Cevaluate evaluate vss {0.15f*cfactor*wirescale}
+Ctail_up tail_up vss {0.15f*cfactor*wirescale}
+Ctail_dn tail_dn vss {0.15f*cfactor*wirescale}
+Cout_up out_up vss {0.15f*cfactor*wirescale}
+Cout_dn out_dn vss {0.15f*cfactor*wirescale}
+Cwon_up won_up vss {0.15f*cfactor*wirescale}
+Cwon_dn won_dn vss {0.15f*cfactor*wirescale}
+Cheld held vss {0.15f*cfactor*wirescale}
+Cheld_b held_b vss {0.15f*cfactor*wirescale}
+Cheld_stack held_stack vss {0.15f*cfactor*wirescale}
+Cheldb_stack heldb_stack vss {0.15f*cfactor*wirescale}
+Cspare spare vss {0.15f*cfactor*wirescale}
 .ends arbiter

@@ -80,18 +80,18 @@ Crunw rep1 vss {1f*cfactor*wirescale}
 * replica of the ring start, dco buffer and divider latency
 * gates into gate loads, so the delay follows transistor speed alone as the ring start and the
 * divider latency do, without the wire factor that an rc section or a capacitor would add
-* 1 fin: slow stage
-Nr2n rep2 rep1 vss vss nmos_lvt l=20n nfin=1
-* 1 fin: slow stage
-Nr2p rep2 rep1 vdd vdd pmos_lvt l=20n nfin=1
-* 96 fins: gate load, sets most of the replica delay
-Nl2 vss rep2 vss vss nmos_lvt l=20n nfin=96
-* 1 fin: slow stage
-Nr3n rep3 rep2 vss vss nmos_lvt l=20n nfin=1
-* 1 fin: slow stage
-Nr3p rep3 rep2 vdd vdd pmos_lvt l=20n nfin=1
-* 96 fins: gate load, sets most of the replica delay
-Nl3 vss rep3 vss vss nmos_lvt l=20n nfin=96
+* 2 fins: slow stage, 1 fin spread the replica over 16 ps across the mismatch seeds at ss_hot
+Nr2n rep2 rep1 vss vss nmos_lvt l=20n nfin=2
+* 2 fins: slow stage, as the n side
+Nr2p rep2 rep1 vdd vdd pmos_lvt l=20n nfin=2
+* 203 fins: gate load, sets most of the replica delay and centres the residual at ss_hot
+Nl2 vss rep2 vss vss nmos_lvt l=20n nfin=203
+* 2 fins: slow stage, as rep2
+Nr3n rep3 rep2 vss vss nmos_lvt l=20n nfin=2
+* 2 fins: slow stage, as rep2
+Nr3p rep3 rep2 vdd vdd pmos_lvt l=20n nfin=2
+* 203 fins: gate load, as rep2
+Nl3 vss rep3 vss vss nmos_lvt l=20n nfin=203
 * 2 fins: sharp edge into the mux
 Nr6n refy rep3 vss vss nmos_lvt l=20n nfin=2
 * 2 fins: sharp edge into the mux

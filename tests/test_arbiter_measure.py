@@ -118,6 +118,68 @@ def test_sweep_plan_meets_each_point_from_both_sides():
     assert tested == [False, True, True, True, False, True, True, True]
 
 
+def test_sweep_plan_one_way():
+    plan, tested = arbiter.sweep_plan([2, -3], both_ways=False)
+    assert plan == [-arbiter.PRIME_PS, -3, 2]
+    assert tested == [False, True, True]
+
+
+def test_cycle_results_at_a_short_period():
+    period = 1e-9
+    saved = arbiter.PERIOD
+    try:
+        arbiter.PERIOD = period
+        t, ref, fb = clocks([-2.0, 4.0])
+    finally:
+        arbiter.PERIOD = saved
+    lead = np.zeros_like(t)
+    lead = lead + ramp(t, arbiter.FIRST_EDGE + 50e-12)
+    lead = lead - ramp(t, arbiter.FIRST_EDGE + period + 50e-12)
+    results = arbiter.cycle_results(t, ref, fb, lead, VDD, 2, period=period, settle_limit=0.45e-9)
+    assert [r["decision"] for r in results] == [True, False]
+    assert [round(r["delta"] * 1e12, 2) for r in results] == [-2.0, 4.0]
+    assert results[1]["change"] == pytest.approx(51e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        arbiter.cycle_results(t, ref, fb, lead, VDD, 2, period=period, settle_limit=1e-9)
+
+
+def test_worst_seed_in_both_orders():
+    offsets = {1: 0.5, 2: -3.25, 3: 2.0, 4: 3.0}
+    assert arbiter.worst(offsets) == (2, -3.25)
+    assert arbiter.worst(dict(reversed(list(offsets.items())))) == (2, -3.25)
+    assert arbiter.worst({5: 1.0, 6: -0.5}) == (5, 1.0)
+    assert arbiter.worst({6: -0.5, 5: 1.0}) == (5, 1.0)
+
+
+def test_worst_seed_refuses_missing_or_garbled_offsets():
+    with pytest.raises(MeasureError):
+        arbiter.worst({})
+    with pytest.raises(MeasureError):
+        arbiter.worst({1: 0.5, 2: float("nan")})
+
+
+def test_restart_delays_from_each_rise_of_run():
+    t = np.arange(0, 30e-9, 0.5e-12)
+    points = arbiter.restart_points(0.4e-9, 10e-9, 8e-9)
+    times = [p[0] for p in points]
+    run = np.interp(t, times, [VDD if v == "{vdd}" else 0.0 for _, v in points])
+    outp = np.zeros_like(t)
+    period = 250e-12
+    # run crosses vdd/2 halfway up its edge, the test ramp halfway through EDGE
+    half = arbiter.dco_tuning.RUN_EDGE / 2
+    for first, count in ((times[1] + half + 45e-12, 20), (times[-2] + half + 42e-12, 40)):
+        for k in range(count):
+            start = first + k * period - EDGE / 2
+            outp = outp + ramp(t, start) - ramp(t, start + period / 2)
+    fresh, again = arbiter.restart_delays(t, run, outp, VDD)
+    assert fresh == pytest.approx(45e-12, abs=0.5e-12)
+    assert again == pytest.approx(42e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        arbiter.restart_delays(t, np.zeros_like(t), outp, VDD)
+    with pytest.raises(MeasureError):
+        arbiter.restart_delays(t, run, np.where(t > times[-1], 0.0, outp), VDD)
+
+
 def test_clock_pwl_refuses_overlapping_edges():
     text = arbiter.clock_pwl([1e-9], 6e-9)
     assert text.split()[:2] == ["0.000000e+00", "{vdd}"]
@@ -148,3 +210,22 @@ def test_first_latency_counts_from_the_edge_after_the_ratio():
         arbiter.first_latency(edges, fb, 15, period)
     with pytest.raises(MeasureError):
         arbiter.first_latency(edges, np.array([]), 16, period)
+
+
+def test_narrowest_pulse_in_either_wave():
+    t = np.arange(0, 3e-9, STEP)
+    wide = ramp(t, 0.5e-9) - ramp(t, 0.5e-9 + 250e-12)
+    narrow = ramp(t, 0.5e-9) - ramp(t, 0.5e-9 + 180e-12) + ramp(t, 2e-9) - ramp(t, 2e-9 + 300e-12)
+    assert arbiter.narrowest_pulse(t, (wide, narrow), VDD) == pytest.approx(180e-12, abs=0.5e-12)
+    assert arbiter.narrowest_pulse(t, (narrow, wide), VDD) == pytest.approx(180e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        arbiter.narrowest_pulse(t, (np.zeros_like(t), ramp(t, 1e-9)), VDD)
+
+
+def test_covering_middles_keeps_codes_within_a_step_of_the_range():
+    middles = [2.0e9, 2.4e9, 2.8e9, 3.2e9, 3.6e9, 4.0e9, 4.4e9, 4.8e9, 5.3e9]
+    assert arbiter.covering_middles(middles) == (3, 4, 5, 6, 7)
+    with pytest.raises(MeasureError):
+        arbiter.covering_middles(middles[::-1])
+    with pytest.raises(MeasureError):
+        arbiter.covering_middles([1.0e9, 1.2e9, 1.4e9])

@@ -1,0 +1,130 @@
+import re
+
+import numpy as np
+import pytest
+
+from medal import spice
+from medal.mismatch import MismatchError, vary
+
+FLOP = """.subckt flop d q vdd vss
+Nn q d vss vss nmos_lvt l=20n nfin=1
+Np q d vdd vdd pmos_lvt l=20n nfin=4
+.ends flop
+"""
+
+PAIR = FLOP + """.subckt pair a b qa qb vdd vss
+Xa a qa vdd vss flop
+Xb b qb vdd vss flop
+* 2 fins: load
+Nload vss qa vss vss nmos_lvt l=20n nfin=2
+.ends pair
+.subckt other a y vdd vss
+No y a vss vss nmos_lvt l=20n nfin=1
+.ends other
+"""
+
+
+def shifts(text):
+    return [float(v) for v in re.findall(r"delvtrand=(\S+)", text)]
+
+
+def wide_cell(count, nfin):
+    lines = [".subckt wide a y vdd vss"]
+    lines += [f"N{k} y a vss vss nmos_lvt l=20n nfin={nfin}" for k in range(count)]
+    return "\n".join(lines + [".ends wide", ""])
+
+
+def test_same_seed_same_values_and_seeds_differ():
+    first = vary(PAIR, ["pair"], 3)
+    assert first == vary(PAIR, ["pair"], 3)
+    assert shifts(first) != shifts(vary(PAIR, ["pair"], 4))
+    assert len(shifts(first)) == 5
+
+
+def test_sigma_scales_with_the_root_of_the_fin_count():
+    one = np.array(shifts(vary(wide_cell(3000, 1), ["wide"], 1)))
+    four = np.array(shifts(vary(wide_cell(3000, 4), ["wide"], 1)))
+    assert one.std() == pytest.approx(0.020, rel=0.04)
+    assert four.std() == pytest.approx(0.010, rel=0.04)
+    assert abs(one.mean()) < 0.002
+    doubled = np.array(shifts(vary(wide_cell(3000, 1), ["wide"], 1, sigma_one_fin=0.040)))
+    assert doubled.std() == pytest.approx(0.040, rel=0.04)
+
+
+def test_each_instance_of_a_child_gets_its_own_copy():
+    text = vary(PAIR, ["pair"], 1)
+    assert "Xa a qa vdd vss flop_in_pair_xa" in text
+    assert "Xb b qb vdd vss flop_in_pair_xb" in text
+    copy_a = text[text.index(".subckt flop_in_pair_xa"):]
+    copy_b = text[text.index(".subckt flop_in_pair_xb"):]
+    assert shifts(copy_a)[:2] != shifts(copy_b)[:2]
+    original = text[text.index(".subckt flop "):text.index(".ends flop")]
+    assert "delvtrand" not in original
+    other = text[text.index(".subckt other"):text.index(".ends other")]
+    assert "delvtrand" not in other
+
+
+def test_a_device_keeps_its_value_whatever_else_is_varied():
+    alone = vary(PAIR, ["pair"], 5)
+    both = vary(PAIR, ["pair", "other"], 5)
+    load = r"Nload vss qa vss vss nmos_lvt l=20n nfin=2 delvtrand=(\S+)"
+    assert re.search(load, alone).group(1) == re.search(load, both).group(1)
+
+
+def test_parameterised_fin_count_follows_the_instance():
+    text = """.subckt unit a vss fins=1
+Ns a a vss vss nmos_lvt l=20n nfin={fins}
+.ends unit
+.subckt bank a vss
+""" + "\n".join(f"X{k} a vss unit fins=4" for k in range(2000)) + "\n.ends bank\n"
+    values = np.array(shifts(vary(text, ["bank"], 2)))
+    assert values.size == 2000
+    assert values.std() == pytest.approx(0.010, rel=0.05)
+
+
+def test_inline_comment_stays_after_the_value():
+    text = ".subckt c a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1 $ one fin\n.ends c\n"
+    line = vary(text, ["c"], 1).splitlines()[1]
+    assert re.fullmatch(r"N1 a a vss vss nmos_lvt l=20n nfin=1 delvtrand=\S+ \$ one fin", line)
+
+
+@pytest.mark.parametrize("text, cells", [
+    (PAIR, ["nocell"]),
+    (PAIR, []),
+    (".subckt c a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1\n", ["c"]),
+    (".subckt c a vss\nN1 a a vss vss nmos_lvt l=20n\n.ends c\n", ["c"]),
+    (".subckt c a vss\nN1 a a vss vss nmos_lvt l=20n nfin=two\n.ends c\n", ["c"]),
+    (".subckt c a vss\nN1 a a vss vss nmos_lvt l=20n nfin=1 delvtrand=0.01\n.ends c\n", ["c"]),
+    (".subckt c a vss\nM1 a a vss vss nmos_lvt l=20n\n.ends c\n", ["c"]),
+    (".subckt c a vss\nX1 a vss missing\n.ends c\n", ["c"]),
+    (".ends c\n", ["c"]),
+])
+def test_garbled_netlist_or_unknown_cell_fails(text, cells):
+    with pytest.raises(MismatchError):
+        vary(text, cells, 1)
+
+
+def test_seed_must_be_an_integer():
+    with pytest.raises(MismatchError):
+        vary(PAIR, ["pair"], "1")
+
+
+def test_kit_takes_delvtrand_as_a_threshold_shift(tmp_path):
+    cell = ".subckt one d g vss\nN1 d g vss vss nmos_lvt l=20n nfin=1\n.ends one\n"
+    varied = vary(cell, ["one"], 7)
+    shift = shifts(varied)[0]
+    deck = "\n".join([
+        "* one device with its draw against one with its gate moved", varied,
+        cell.replace("one", "plain"),
+        f".include {spice.header_path(tmp_path)}",
+        "Vd d 0 0.35", "Vg g 0 0.3", f"Vh h 0 {0.3 + shift:.6f}",
+        "Xa d g sa one", "Vsa sa 0 0", "Xb d h sb plain", "Vsb sb 0 0",
+        ".control", "op", "print i(vsa) i(vsb)", "echo medal_done", ".endc", ".end", ""])
+    log = spice.run(deck, tmp_path, "one")
+    found = dict(re.findall(r"(i\(vs[ab]\)) = (\S+)", log.read_text()))
+    assert set(found) == {"i(vsa)", "i(vsb)"}
+    varied_current, moved_current = float(found["i(vsa)"]), float(found["i(vsb)"])
+
+    # a positive draw lowers the threshold, as a gate raised by the same amount
+    assert abs(shift) > 1e-3
+    assert varied_current == pytest.approx(moved_current, rel=2e-3)
