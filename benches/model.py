@@ -356,8 +356,10 @@ def measure_noise(corner, folder, code):
 
 def acquisition_figures(model_parameters, found, log):
     table = loop.acquisition(model_parameters)
+    limit = loop.LOCK_LIMIT_CYCLES * loop.REFERENCE_PERIOD_PS * 1e-6
     for ratio, row in table.items():
-        found[f"lock_time_n{ratio}_us"] = row["lock_time_us"]
+        # a ratio that never locks prints the run's length, a lower bound that fails the row
+        found[f"lock_time_n{ratio}_us"] = row["lock_time_us"] if math.isfinite(row["lock_time_us"]) else limit
         log.append(f"ratio {ratio}: lock {row['lock_time_us']:.3f} us worst of {loop.START_STATES}, "
                    f"search excess {row['search_excess_cycles']}, unlocked {row['unlocked']}, "
                    f"dropped after lock {row['dropped']}")
@@ -366,7 +368,6 @@ def acquisition_figures(model_parameters, found, log):
     found["unlocked_runs"] = sum(row["unlocked"] for row in table.values())
     found["lock_dropped_runs"] = sum(row["dropped"] for row in table.values())
     if not all(math.isfinite(found[name]) for name in ("lock_time_us", "search_excess_cycles")):
-        limit = loop.LOCK_LIMIT_CYCLES * loop.REFERENCE_PERIOD_PS * 1e-6
         print(f"# {found['unlocked_runs']} runs did not lock within {limit:g} us", file=sys.stderr)
         found["lock_time_us"] = limit if not math.isfinite(found["lock_time_us"]) else found["lock_time_us"]
         found["search_excess_cycles"] = (loop.LOCK_LIMIT_CYCLES if not math.isfinite(found["search_excess_cycles"])

@@ -60,6 +60,10 @@ class DcoError(ValueError):
     pass
 
 
+class ShortRecord(DcoError):
+    pass
+
+
 def check_code(code):
     if len(code) != 3:
         raise DcoError(f"a code is (coarse, medium, fine), not {code!r}")
@@ -144,7 +148,7 @@ def analyse(path, vdd, counted=COUNTED_PERIODS, power=False):
     rises = measure.crossings(t, data["v(outp)"], level, "rise")
     rises = rises[rises > run_rise[0]]
     if rises.size < SKIP_EDGES + counted + 1:
-        raise DcoError(f"{path}: {rises.size} rising edges, the ring did not run long enough")
+        raise ShortRecord(f"{path}: {rises.size} rising edges, the ring did not run long enough")
     kept = rises[SKIP_EDGES:SKIP_EDGES + counted + 1]
     result = {"period": float((kept[-1] - kept[0]) / counted),
               "start_delay": float(rises[0] - run_rise[0])}
@@ -202,6 +206,7 @@ def simulate(codes, folder, name="dco_tune", corner=None, estimate=None, counted
     codes = [check_code(c) for c in codes]
     if not codes:
         raise DcoError("no codes to simulate")
+    sized_by_caller = estimate is not None
     corner = corner or spice.corner()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -228,7 +233,23 @@ def simulate(codes, folder, name="dco_tune", corner=None, estimate=None, counted
     if pending:
         raise spice.SimError(f"{folder / name}: time-step failure persists at codes "
                              + ", ".join(str(codes[i]) for i in pending))
-    results = [analyse(files[i], corner["vdd"], counted, power) for i in range(len(codes))]
+    results, slow = [], []
+    for index in range(len(codes)):
+        try:
+            results.append(analyse(files[index], corner["vdd"], counted, power))
+        except ShortRecord:
+            if sized_by_caller:
+                raise
+            results.append(None)
+            slow.append(index)
+
+    # a code far slower than its estimate (a stage out of order) runs again, sized for the slowest code
+    if slow:
+        slowest = END_PERIODS.get(corner["name"], END_PERIODS["ss_hot"])[1]
+        again = simulate([codes[i] for i in slow], folder, f"{name}_slow", corner, [2 * slowest] * len(slow),
+                         counted, power)
+        for index, result in zip(slow, again):
+            results[index] = result
     for result in results:
         result["retries"] = retries
     return results

@@ -332,7 +332,7 @@ module medal_ctrl (
     logic signed [17:0] moved;
     logic signed [17:0] integral_next;
     logic signed [17:0] anchor_next;
-    logic signed [17:0] control;
+    logic signed [17:0] control_word;
     logic signed [17:0] fine_value;
     logic signed [17:0] distance;
     logic [8:0] sigma_sum;
@@ -356,10 +356,10 @@ module medal_ctrl (
     end
 
     // first-order sigma-delta on the fraction of the fine code
-    control = step_up ? integral_next + kp_now : integral_next - kp_now;
-    sigma_sum = {1'b0, sigma_now} + {1'b0, control[7:0]};
+    control_word = step_up ? integral_next + kp_now : integral_next - kp_now;
+    sigma_sum = {1'b0, sigma_now} + {1'b0, control_word[7:0]};
     // the carry is cast to signed, because an unsigned operand would turn the shift logical
-    fine_value = (control >>> 8) + $signed({17'd0, sigma_sum[8]});
+    fine_value = (control_word >>> 8) + $signed({17'd0, sigma_sum[8]});
     if (rolling_now && !roll_end && roll_carry)
       fine_value = roll_up_now ? fine_value - (shift >>> 8) : fine_value + (shift >>> 8);
     if (fine_value < 0) fine_next = 6'd0;
