@@ -1,47 +1,123 @@
 PYTHON ?= python3
 CORNER ?= tt
-export TMPDIR ?= /tmp
+export TMPDIR := /tmp
 
-.PHONY: all loop test unit logic lint signoff plots tables cosim loop-full clean
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
+RTL := rtl/medal_ctrl.sv
+COSIM_RTL := rtl/medal_cosim.sv $(RTL)
+
+.PHONY: all setup build cosim loop loop-full test unit logic lint logic-bench model divider dco \
+        buffer crossings signoff results plots plot-dco plot-loop plot-loop-full tables clean
 
 all: loop
 
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+build: setup cosim
+
 cosim: build/cosim/medal_cosim.so
 
-build/cosim/medal_cosim.so: rtl/medal_cosim.sv rtl/medal_ctrl.sv cosim/build.sh
+build/cosim/medal_cosim.so: $(COSIM_RTL) cosim/build.sh
 	cosim/build.sh
 
-# closed loop at one corner in two runs: settling on the fitted oscillator and divider,
+# closed loop at one corner in two runs, settling on the fitted oscillator and divider,
 # then ten reference cycles on transistors alone
-loop: cosim
+loop: setup cosim
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/loop_two_run.py
-	$(PYTHON) benches/loop_plot.py build/loop_two_run/$(CORNER)/settling/loop_cycles.csv doc/plots/lock_$(CORNER).png
+	$(PYTHON) benches/loop_plot.py build/loop_two_run/$(CORNER)/settling/loop_cycles.csv \
+	    build/loop_two_run/$(CORNER)/lock_$(CORNER).png
 
-# the whole transistor loop for 128 reference cycles: 112 minutes of CPU at tt
-loop-full: cosim
+loop-full: setup cosim
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/loop.py
-	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv doc/plots/lock_$(CORNER)_transistors.png
+	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv \
+	    build/loop/$(CORNER)/lock_$(CORNER)_transistors.png
 
-test: unit logic signoff
+test: setup unit logic signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-logic:
+logic: setup
 	$(PYTHON) tests/logic/run_smoke.py
 
 lint:
-	verilator --lint-only -Wall rtl/medal_ctrl.sv
-	yosys -q -p "read_slang rtl/medal_ctrl.sv; synth -top medal_ctrl"
+	verilator --lint-only -Wall --top-module medal_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module medal_cosim $(COSIM_RTL)
+	yosys -q -p "read_verilog -sv $(RTL); synth -top medal_ctrl"
+	yosys -q -p "read_slang $(RTL); synth -top medal_ctrl"
 
-signoff: cosim
+logic-bench: setup
+	$(PYTHON) benches/logic.py
+
+model: setup
+	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+divider: setup
+	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/divider.py
+
+dco: setup
+	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/dco.py
+
+buffer: setup
+	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/buffer_check.py
+
+signoff: setup cosim
 	signoff run signoff/medal.toml
 
-tables:
-	$(PYTHON) tables/make_tables.py
+# results table of the README from a signoff run, for example
+# make results VALUES=build/signoff/medal/spec/values.csv LABEL="the CI run of ..."
+VALUES ?= build/signoff/medal/spec/values.csv
+results:
+	$(PYTHON) tools/results_table.py $(VALUES) --label "$(LABEL)"
 
-plots:
+# crossings of the specification's ranges, run by hand and kept out of CI
+# name: process, supply (V), temperature (C), rfactor and cfactor
+CROSSINGS := ss_cold ff_hot_low_supply ff_cold_passives_high ss_hot_passives_low
+crossing_ss_cold := ss 0.665 -40 1.15
+crossing_ff_hot_low_supply := ff 0.665 105 0.85
+crossing_ff_cold_passives_high := ff 0.735 -40 1.15
+crossing_ss_hot_passives_low := ss 0.665 105 0.85
+
+# the benches take a corner from the same variables that signoff sets, and build their own
+# header from it when no header is handed over
+at_crossing = SIGNOFF_CORNER=$(1) SIGNOFF_PROCESS=$(word 1,$(crossing_$(1))) \
+    SIGNOFF_VDD=$(word 2,$(crossing_$(1))) SIGNOFF_TEMP=$(word 3,$(crossing_$(1))) \
+    SIGNOFF_RFACTOR=$(word 4,$(crossing_$(1))) SIGNOFF_CFACTOR=$(word 4,$(crossing_$(1))) \
+    SIGNOFF_WIRESCALE=1 SIGNOFF_DIR=build/crossings/$(1)/$(2)
+
+crossings: setup $(addprefix build/crossings/,$(addsuffix /figures.txt,$(CROSSINGS)))
+
+build/crossings/%/figures.txt: spice/dco.sp spice/buffer.sp spice/driver.sp benches/dco.py \
+    benches/buffer_check.py medal/dco.py medal/spice.py medal/measure.py
+	@test -n "$(crossing_$*)" || { echo "no crossing named $*" >&2; exit 1; }
+	mkdir -p $(@D)
+	echo "# $*: $(crossing_$*) (process, supply, temperature, passives)" > $@.part
+	$(call at_crossing,$*,dco) $(PYTHON) benches/dco.py | tee $(@D)/dco.txt | sed 's/^/dco./' >> $@.part
+	$(call at_crossing,$*,buffer) /usr/bin/time -o $(@D)/buffer_cpu.txt -f "cpu_s = %U %S" \
+	    $(PYTHON) benches/buffer_check.py | tee $(@D)/buffer.txt | sed 's/^/buffer_check./' >> $@.part
+	awk '{ printf "buffer_check.cpu_s = %.1f\n", $$3 + $$4 }' $(@D)/buffer_cpu.txt >> $@.part
+	mv $@.part $@
+	cat $@
+
+# the only target that writes the committed plots, each from the last run that makes it
+plots: plot-dco plot-loop plot-loop-full
+
+plot-dco:
 	$(PYTHON) tools/plot_dco.py build/dco/$(CORNER)/dco_tuning.csv --corner $(CORNER)
+
+plot-loop:
+	$(PYTHON) benches/loop_plot.py build/loop_two_run/$(CORNER)/settling/loop_cycles.csv \
+	    doc/plots/lock_$(CORNER).png
+
+plot-loop-full:
+	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv \
+	    doc/plots/lock_$(CORNER)_transistors.png
+
+tables: setup
+	$(PYTHON) tables/make_tables.py
 
 clean:
 	rm -rf build

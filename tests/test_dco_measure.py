@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -7,6 +8,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from medal import dco  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location(
+    "dco_bench", Path(__file__).resolve().parent.parent / "benches" / "dco.py")
+dco_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(dco_bench)
 
 GHZ = 1e9
 MHZ = 1e6
@@ -187,3 +193,42 @@ def test_analyse_garbled_fails(tmp_path):
     (tmp_path / "r.txt").write_text("time v(outp)\n1 2 3\n")
     with pytest.raises(Exception):
         dco.analyse(tmp_path / "r.txt", 0.7)
+
+
+def test_analyse_missing_record_fails(tmp_path):
+    with pytest.raises(Exception):
+        dco.analyse(tmp_path / "absent.txt", 0.7)
+
+
+FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
+
+
+def fine_frequencies(weights):
+    return [4.0 * GHZ + sum(w for k, w in enumerate(weights) if code >> k & 1) for code in FINE_CODES]
+
+
+def test_bit_dnl_of_exact_binary_weights_is_one():
+    weights = [1.0 * MHZ * 2 ** k for k in range(6)]
+    assert dco_bench.bit_dnl(fine_frequencies(weights), FINE_CODES, 6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("weights, expected", [
+    # least where bit 0 alone changes, from the first step on
+    ([0.5, 2, 4, 8, 16, 32], 0.5 / (62.5 / 63)),
+    # least only at the middle carry, 31 to 32
+    ([1, 2, 4, 8, 16, 30], (30 - 31) / (61 / 63)),
+])
+def test_bit_dnl_finds_the_least_step_at_a_low_bit_or_a_carry(weights, expected):
+    found = dco_bench.bit_dnl(fine_frequencies([w * MHZ for w in weights]), FINE_CODES, 6)
+    assert found == pytest.approx(expected)
+
+
+def test_bit_dnl_of_reversed_fine_bits_is_negative():
+    weights = [1.0 * MHZ * 2 ** (5 - k) for k in range(6)]
+    assert dco_bench.bit_dnl(fine_frequencies(weights), FINE_CODES, 6) < 0
+
+
+def test_bit_dnl_of_a_falling_stage_fails():
+    weights = [-1.0 * MHZ * 2 ** k for k in range(6)]
+    with pytest.raises(dco.DcoError):
+        dco_bench.bit_dnl(fine_frequencies(weights), FINE_CODES, 6)

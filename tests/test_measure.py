@@ -46,6 +46,16 @@ def test_phase_errors_sign_follows_fb_minus_ref():
     assert early == pytest.approx([-30e-12] * 3)
 
 
+@pytest.mark.parametrize("before, after, expected", [
+    (-10e-12, 30e-12, -10e-12),
+    (-30e-12, 10e-12, 10e-12),
+])
+def test_phase_errors_take_the_nearer_fb_edge_either_side(before, after, expected):
+    ref = np.array([4e-9])
+    for fb in ([4e-9 + before, 4e-9 + after], [4e-9 + after, 4e-9 + before]):
+        assert measure.phase_errors(ref, np.array(fb), 4e-9) == pytest.approx([expected])
+
+
 def test_phase_errors_leaves_far_edges_out():
     errors = measure.phase_errors(np.array([0.0, 4e-9]), np.array([2e-9]), 4e-9)
     assert np.isnan(errors).all()
@@ -56,6 +66,13 @@ def test_held_cycles_counts_back_from_the_end():
     locked = np.array([0, 1, 1, 1, 1, 1], dtype=bool)
     assert measure.held_cycles(errors, locked, 15e-12) == 4
     assert measure.held_cycles(errors[::-1], locked[::-1], 15e-12) == 0
+
+
+@pytest.mark.parametrize("outside", [16e-12, -16e-12])
+def test_held_cycles_stops_outside_the_window_on_either_side(outside):
+    errors = np.array([0.0, 0.0, outside, 1e-12, -1e-12])
+    locked = np.ones(5, dtype=bool)
+    assert measure.held_cycles(errors, locked, 15e-12) == 2
 
 
 def test_held_cycles_stops_at_lock_dropping():

@@ -14,6 +14,18 @@ def test_figures_reads_name_equals_number(tmp_path):
     assert spice.figures(log) == {"fmin_ghz": 2.31, "band_overlap_pct": 41.5}
 
 
+def test_figures_keep_the_sign(tmp_path):
+    log = write(tmp_path, "start_error_ps = -49.9\nrelease_offset_ps = +137.7\n")
+    assert spice.figures(log) == {"start_error_ps": -49.9, "release_offset_ps": 137.7}
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises((spice.SimError, OSError)):
+        spice.figures(tmp_path / "absent.log")
+    with pytest.raises((spice.SimError, OSError)):
+        spice.check_log(tmp_path / "absent.log")
+
+
 def test_need_fails_on_a_missing_figure():
     with pytest.raises(spice.SimError):
         spice.need({"a": 1.0}, "a", "b")

@@ -78,6 +78,8 @@ def test_read_columns_parses_and_rejects_garbled(tmp_path):
     empty.write_text(" vgs id\n")
     with pytest.raises(spice.SimError):
         make_tables.read_columns(empty)
+    with pytest.raises((spice.SimError, OSError)):
+        make_tables.read_columns(tmp_path / "absent.txt")
 
 
 # buffer check measurements
