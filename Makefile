@@ -9,7 +9,7 @@ RTL := rtl/medal_ctrl.sv
 COSIM_RTL := rtl/medal_cosim.sv $(RTL)
 
 .PHONY: all setup build cosim loop loop-full test unit logic lint logic-bench model divider dco \
-        buffer crossings signoff results plots plot-dco plot-loop plot-loop-full tables clean
+        buffer noise crossings signoff results plots plot-dco plot-loop plot-loop-full plot-noise tables clean
 
 all: loop
 
@@ -35,7 +35,7 @@ loop-full: setup cosim
 	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv \
 	    build/loop/$(CORNER)/lock_$(CORNER)_transistors.png
 
-test: setup unit logic signoff
+test: setup unit logic lint signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -63,6 +63,11 @@ dco: setup
 
 buffer: setup
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/buffer_check.py
+
+# phase noise of the DCO at one code, for example make noise CORNER=tt CODE="11 20 34"
+CODE ?= 11 20 34
+noise: setup
+	MEDAL_CORNER=$(CORNER) $(PYTHON) -m medal.noise $(CORNER) $(CODE)
 
 signoff: setup cosim
 	signoff run signoff/medal.toml
@@ -103,7 +108,7 @@ build/crossings/%/figures.txt: spice/dco.sp spice/buffer.sp spice/driver.sp benc
 	cat $@
 
 # the only target that writes the committed plots, each from the last run that makes it
-plots: plot-dco plot-loop plot-loop-full
+plots: plot-dco plot-loop plot-loop-full plot-noise
 
 plot-dco:
 	$(PYTHON) tools/plot_dco.py build/dco/$(CORNER)/dco_tuning.csv --corner $(CORNER)
@@ -115,6 +120,9 @@ plot-loop:
 plot-loop-full:
 	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv \
 	    doc/plots/lock_$(CORNER)_transistors.png
+
+plot-noise:
+	$(PYTHON) tools/plot_phase_noise.py build/noise/$(CORNER)/dco_noise.json doc/plots/phase_noise_$(CORNER).png
 
 tables: setup
 	$(PYTHON) tables/make_tables.py

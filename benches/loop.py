@@ -31,14 +31,15 @@ START_TARGET = 50e-12
 FIRST_EDGE = 1e-9
 SOURCE_EDGE = 20e-12
 
-# Edges of ref in the preset run. rst_n is low on edge 0, so the reset synchroniser
+# edges of ref in the preset run: rst_n is low on edge 0, so the reset synchroniser
 # starts cleared whatever the simulator's initial state, and the controller stays in
-# reset through edge 2. It takes the preset code on edge 3 and the restart on edge 4,
-# loads the code on 5 and requests the run on 6. dco_run rises on the falling edge
-# after 6, the release flop starts the ring on edge 7, and edge 8 is the first
-# comparison. Nothing in the circuit needs the 4 ns period before edge 6, so the
-# preamble runs at 1 ns.
-PREAMBLE_PERIOD = 1e-9
+# reset through edge 2. it takes the preset code on edge 3 and the restart on edge 4,
+# loads the code on 5 and requests the run on 6. dco_run rises and div_clear falls on
+# the falling edge after 6, 1 ns before the release flop starts the ring on edge 7, and
+# edge 8 is the first comparison. nothing needs the 4 ns period before edge 7, so the
+# preamble runs at 0.5 ns and edge 7 follows edge 6 by 2 ns.
+PREAMBLE_PERIOD = 0.5e-9
+RELEASE_GAP = 2e-9
 RESET_RELEASE = FIRST_EDGE + PREAMBLE_PERIOD / 2
 PRESET_EDGE = 3
 RUN_EDGE = 6
@@ -46,11 +47,16 @@ RELEASE_EDGE = 7
 FIRST_COMPARISON = 8
 RELEASE_LATEST = 300e-12
 
+# the release run goes on two cycles past the first comparison with the codes held, as the
+# uncorrected course of the DCO that the short runs are compared with
+BASELINE_CYCLES = 2
+
 # acquisition from reset, at a steady 4 ns
 RESET_CYCLES = 2
 
-# the logic's outputs as the bridges give them: adc_bridge 1 ps, d_cosim 30 ps, 20 ps ramps
-LOGIC_DELAY = 31e-12
+# the logic's outputs after an edge of the reference source, as the loop run shows them
+# (bench inverter about 9 ps, adc_bridge 1 ps, d_cosim 30 ps), with 20 ps ramps
+LOGIC_DELAY = 40e-12
 LOGIC_EDGE = 20e-12
 
 # Largest transient step that runs clean with the current blocks, then the fallbacks
@@ -60,7 +66,7 @@ LOGIC_EDGE = 20e-12
 # Each step keeps the logic's bridge chain (1 ps in, 30 ps through d_cosim) off its grid,
 # see STAND_IN_STEP.
 STEPS = {"tt": (2.5e-12, 1.6e-12, 1.2304e-12), "ss_hot": (2.5e-12, 1.6e-12, 1.2304e-12),
-         "ff_cold": (1.6e-12, 1.2304e-12)}
+         "ff_cold": (1.6e-12, 1.5e-12, 1.2304e-12)}
 TIMESTEP_FAILURE = re.compile(r"(?i)timestep too small")
 
 # register map of the controller
@@ -70,8 +76,7 @@ RESTART = 1 << 15
 PRESET_ENABLE = 1 << 13
 DUTY_50 = 5 << 8
 
-# fixed logic outputs in the release run: ratio 16, duty code of the register's reset,
-# replica path off as in tracking, calibration off
+# logic outputs that the release run holds: ratio 16 and the duty code of the register's reset
 DUTY_COARSE = 8
 DUTY_FINE = 16
 
@@ -85,6 +90,10 @@ STAND_IN_STEP = 1.2304e-12
 
 # behavioural stand-in of the dco, in ps (defaults of its subcircuit)
 STAND_IN_DCO = {"tslow": 410.6, "coarse": 16.9, "medium": 1.5625, "fine": 0.0625}
+
+# blocks outside the loop that a run may leave out: the duty generator and the buffer
+# with their drivers, which load outp only
+OUTSIDE = ("buffer", "duty")
 
 
 class BenchError(RuntimeError):
@@ -113,9 +122,33 @@ def subcircuits(text):
     return found
 
 
-def stand_in_text(names):
+def stand_in_text(names, fit=None):
+    """The stand-ins of `names`, each with the parameters given for it in `fit` (name: {key: value})."""
+    fit = fit or {}
+    unknown = set(fit) - set(names)
+    if unknown:
+        raise BenchError("parameters for blocks that are not stand-ins: " + ", ".join(sorted(unknown)))
     stand_ins = subcircuits((DECKS / "loop_behavioural.sp").read_text())
-    return "\n\n".join(stand_ins[name] for name in names)
+    texts = []
+    for name in names:
+        if name not in stand_ins:
+            raise BenchError(f"no stand-in for {name}")
+        texts.append(with_parameters(stand_ins[name], fit.get(name, {})))
+    return "\n\n".join(texts)
+
+
+def with_parameters(text, values):
+    """A subcircuit with new values for parameters of its header; a name it lacks fails."""
+    lines = text.splitlines()
+    end = 1
+    while end < len(lines) and lines[end].lstrip().startswith("+"):
+        end += 1
+    header = "\n".join(lines[:end])
+    for key, value in values.items():
+        header, count = re.subn(rf"(?<=\s){re.escape(key)}=\S+", f"{key}={value:.6g}", header)
+        if count != 1:
+            raise BenchError(f"parameter {key} is not in the header of the stand-in")
+    return "\n".join([header] + lines[end:])
 
 
 def frozen_netlist(folder):
@@ -156,14 +189,18 @@ def choose_stand_ins(netlist, requested):
     return sorted(set(missing) | set(requested))
 
 
-def preset_edges(count, shift=0.0):
-    """Rising edges of ref for the preset run; edges from the first comparison on move by `shift`."""
+def preset_edges(count, shift=0.0, period=TREF):
+    """Rising edges of ref for a preset run.
+
+    Edges from the first comparison on move by `shift` and follow each other by `period`.
+    """
     if count <= FIRST_COMPARISON:
         raise BenchError(f"{count} edges end before the first comparison")
     edges = np.empty(count)
     edges[:RUN_EDGE + 1] = FIRST_EDGE + PREAMBLE_PERIOD * np.arange(RUN_EDGE + 1)
-    edges[RUN_EDGE + 1:] = edges[RUN_EDGE] + TREF * np.arange(1, count - RUN_EDGE)
-    edges[FIRST_COMPARISON:] += shift
+    edges[RELEASE_EDGE] = edges[RUN_EDGE] + RELEASE_GAP
+    first = edges[RELEASE_EDGE] + TREF + shift
+    edges[FIRST_COMPARISON:] = first + period * np.arange(count - FIRST_COMPARISON)
     return edges
 
 
@@ -216,30 +253,89 @@ def preset_writes(code):
             (PRESET_EDGE + 1, ADDR_CONTROL, RESTART | PRESET_ENABLE | DUTY_50 | RATIO)]
 
 
-def logic_sources(code, edges, vdd):
-    """Sources on the driver inputs that give the logic's levels and clear timing of a preset run."""
-    fixed = {}
-    for name, width, value in (("coarse", 4, code[0]), ("medium", 5, code[1]), ("fine", 6, code[2]),
-                               ("ratio", 5, RATIO), ("duty_coarse", 4, DUTY_COARSE),
+def logic_history(code, edges):
+    """Levels of the logic's outputs up to the first comparison of a preset run, {node: [(time, level)]}.
+
+    The outputs sit at zero until the logic's first edge, take their reset levels on edge 0
+    (the clears on the falling edge after it), the preset code and tracking levels on the
+    edge after the restart, and the run and clear levels on their falling edges. The DCO's
+    first cycles depend on how its band switches got to the code, so the release run
+    replays this whole history, not only the final levels.
+    """
+    falls = falling_edges(edges)
+    reset_at = edges[0] + LOGIC_DELAY
+    load_at = edges[PRESET_EDGE + 2] + LOGIC_DELAY
+    reset = {"coarse": 8, "medium": 16, "fine": 32}
+    levels = {}
+    for name, width, value in (("coarse", 4, code[0]), ("medium", 5, code[1]), ("fine", 6, code[2])):
+        for bit, node in zip(range(width - 1, -1, -1), bus(name, width)):
+            levels[node] = [(reset_at, (reset[name] >> bit) & 1), (load_at, (value >> bit) & 1)]
+    for name, width, value in (("ratio", 5, RATIO), ("duty_coarse", 4, DUTY_COARSE),
                                ("duty_fine", 5, DUTY_FINE)):
         for bit, node in zip(range(width - 1, -1, -1), bus(name, width)):
-            fixed[node] = (value >> bit) & 1
-    fixed.update(pfd_replica=0, duty_cal=0, count_en=0)
-    lines = [f"vl_{node} l_{node} 0 {level * vdd:g}" for node, level in fixed.items()]
+            levels[node] = [(reset_at, (value >> bit) & 1)]
+    levels["pfd_replica"] = [(reset_at, 1), (load_at, 0)]
+    levels["duty_cal"] = []
+    levels["count_en"] = []
+    levels["dco_run"] = [(falls[RUN_EDGE] + LOGIC_DELAY, 1)]
+    levels["div_clear"] = [(falls[0] + LOGIC_DELAY, 1), (falls[RUN_EDGE] + LOGIC_DELAY, 0)]
+    levels["pfd_clear"] = [(falls[0] + LOGIC_DELAY, 1), (falls[RELEASE_EDGE] + LOGIC_DELAY, 0)]
+    return levels
 
-    def step(node, start, level_before):
-        low, high = (vdd, 0.0) if level_before else (0.0, vdd)
-        return (f"vl_{node} l_{node} 0 pwl(0 {low:g} {start:.6e} {low:g} "
-                f"{start + LOGIC_EDGE:.6e} {high:g})")
 
-    falls = falling_edges(edges)
-    lines.append(step("dco_run", falls[RUN_EDGE] + LOGIC_DELAY, 0))
-    lines.append(step("div_clear", falls[RUN_EDGE] + LOGIC_DELAY, 1))
-    lines.append(step("pfd_clear", falls[RELEASE_EDGE] + LOGIC_DELAY, 1))
+def logic_sources(code, edges, vdd):
+    """Sources on the driver inputs that replay the logic's outputs in a preset run."""
+    lines = []
+    for node, changes in logic_history(code, edges).items():
+        points, level = [(0.0, 0.0)], 0
+        for when, new in changes:
+            if new != level:
+                points += [(when, level * vdd), (when + LOGIC_EDGE, new * vdd)]
+                level = new
+        if len(points) == 1:
+            lines.append(f"vl_{node} l_{node} 0 0")
+        else:
+            body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+            lines.append(f"vl_{node} l_{node} 0 pwl({body})")
     return "\n".join(lines)
 
 
-EVENT_NODES = (["d_lock", "d_lol", "d_dco_run", "d_pfd_replica", "d_clk", "d_lead"]
+def replay_deviation(events, code, edges, until):
+    """Largest gap in s between the logic's output changes in a run and the replayed history.
+
+    Every change of the code bits, dco_run, div_clear, pfd_clear and pfd_replica before
+    `until` must have its replayed counterpart, and the reverse; a change that is missing on
+    either side fails.
+    """
+    times, table = events
+    history = logic_history(code, edges)
+    nodes = [n for name, width in (("coarse", 4), ("medium", 5), ("fine", 6)) for n in bus(name, width)]
+    nodes += ["dco_run", "div_clear", "pfd_clear", "pfd_replica"]
+    worst = 0.0
+    for node in nodes:
+        states = table.get("d_" + node)
+        if states is None:
+            raise BenchError(f"no event record of d_{node}")
+        changed = np.nonzero(np.diff(states) != 0)[0] + 1
+        seen = [(times[i], states[i]) for i in changed if times[i] < until]
+        if states[0] != 0 and times[0] < until:
+            seen.insert(0, (times[0], states[0]))
+        wanted, level = [], 0
+        for when, new in history[node]:
+            if new != level:
+                wanted.append((when, new))
+                level = new
+        wanted = [w for w in wanted if w[0] < until]
+        if [s for _, s in seen] != [s for _, s in wanted]:
+            raise BenchError(f"d_{node} changed as {[(f'{a * 1e9:.3f} ns', s) for a, s in seen]}, "
+                             f"replayed as {[(f'{a * 1e9:.3f} ns', s) for a, s in wanted]}")
+        for (a, _), (b, _) in zip(seen, wanted):
+            worst = max(worst, abs(a - b))
+    return worst
+
+
+EVENT_NODES = (["d_lock", "d_lol", "d_dco_run", "d_pfd_replica", "d_pfd_clear", "d_div_clear", "d_clk",
+                "d_lead"]
                + ["d_" + n for n in bus("coarse", 4) + bus("medium", 5) + bus("fine", 6)
                   + bus("integral", 18)])
 
@@ -255,19 +351,26 @@ def build_logic(folder):
 
 
 def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_release=None,
-         sources=None, method="trap"):
-    """A loop deck: with `writes` the logic runs through d_cosim, with `sources` it is replaced by them."""
+         sources=None, method="trap", fit=None, left_out=()):
+    """A loop deck: with `writes` the logic runs through d_cosim, with `sources` it is replaced by them.
+
+    `fit` gives parameters of the stand-ins, and `left_out` may name the blocks outside the loop.
+    """
     folder = Path(folder)
+    if set(left_out) - set(OUTSIDE):
+        raise BenchError("only the duty generator and buffer can be left out")
     header = spice.header_path(folder)
     blocks = netlist_without(frozen_netlist(folder), stand_ins, folder)
     lines = [
         f"medal closed loop, {name} (generated by benches/loop.py)",
         f".include {header}",
         f".include {blocks}",
-        stand_in_text(stand_ins),
+        stand_in_text(stand_ins, fit),
         reference_source(edges, corner["vdd"]),
         f".include {DECKS / 'loop_closed.sp'}",
     ]
+    if not left_out:
+        lines.append(f".include {DECKS / 'loop_duty.sp'}")
     if sources is None:
         registers = folder / f"{name}_registers.txt"
         register_file(registers, edges, writes, reset_release)
@@ -280,15 +383,16 @@ def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_
         lines.append(sources)
         events = []
     lines += [
-        f".options method={method} rshunt=1e12",
+        # klu takes half the cpu of the default sparse solver on the whole loop, at the same time points
+        f".options method={method} rshunt=1e12 klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save ref fb lead run vip#branch",
+        "save ref fb lead run outp vip#branch",
         # the whole loop has no operating point (the ring and the latches are bistable
         # with the clocks idle), so the run starts from zero and settles during the preamble
-        f"tran {step:.3g} {stop:.6e} 0 {step:.3g} uic",
-        f"wrdata {name}_analog.txt v(ref) v(fb) v(lead) v(run) i(vip)",
+        f"tran {step:.5g} {stop:.6e} 0 {step:.5g} uic",
+        f"wrdata {name}_analog.txt v(ref) v(fb) v(lead) v(run) v(outp) i(vip)",
         *events,
         "echo medal_done",
         ".endc",
@@ -342,6 +446,10 @@ def edges_of(analog, vdd):
     return (measure.crossings(t, analog["v(ref)"], vdd / 2, "rise"),
             measure.crossings(t, analog["v(fb)"], vdd / 2, "rise"),
             measure.crossings(t, analog["v(run)"], vdd / 2, "rise"))
+
+
+def dco_edges(analog, vdd):
+    return measure.crossings(analog["time"], analog["v(outp)"], vdd / 2, "rise")
 
 
 def start_of(analog, vdd, source_edges):
@@ -425,6 +533,14 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def missing(found, needed):
+    """Names in `needed` that `found` lacks, reported on stderr."""
+    absent = [n for n in needed if n not in found]
+    if absent:
+        print("# missing figures: " + ", ".join(absent), file=sys.stderr)
+    return absent
+
+
 def report(found):
     for key, value in found.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}", flush=True)
@@ -432,66 +548,112 @@ def report(found):
 
 # runs
 
-def release_run(folder, corner, stand_ins, code, steps):
+def timestep_failure(err, log):
+    """True when a failed run stopped on a time-step failure, which ngspice reports with exit 0 or 1."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        text = ""
+    return bool(TIMESTEP_FAILURE.search(str(err)) or TIMESTEP_FAILURE.search(text))
+
+
+def release_edges():
+    edges = preset_edges(FIRST_COMPARISON + BASELINE_CYCLES + 2)
+    return edges, edges[FIRST_COMPARISON + BASELINE_CYCLES] + TREF / 4
+
+
+def release_run(folder, corner, stand_ins, code, steps, fit=None, left_out=()):
     """Release offset from the blocks alone: fb minus ref at the first comparison, no shift.
 
-    Release flop, DCO at the lock code, divider, PFD and arbiter, with the duty generator and
-    buffer as the DCO's load, run through the preset run's preamble with sources in place of
-    the logic. Returns (offset, step), trying the steps in turn on a time-step failure.
+    The logic's outputs are replayed by sources through the preamble and then held, so the
+    run also gives the DCO's course without correction for BASELINE_CYCLES cycles. Returns
+    (offset, step, name), trying the steps in turn on a time-step failure.
     """
-    edges = preset_edges(FIRST_COMPARISON + 2)
+    edges, stop = release_edges()
     sources = logic_sources(code, edges, corner["vdd"])
-    stop = edges[FIRST_COMPARISON] + TREF / 4
     for step in steps:
         name = f"release_{step * 1e12:g}ps"
         try:
-            _, analog, _ = run_deck(folder, name, stop=stop, step=step, edges=edges,
-                                    stand_ins=stand_ins, corner=corner, sources=sources)
+            run_deck(folder, name, stop=stop, step=step, edges=edges, stand_ins=stand_ins, corner=corner,
+                     sources=sources, fit=fit, left_out=left_out)
         except spice.SimError as err:
-            if step != steps[-1] and TIMESTEP_FAILURE.search(str(err)):
+            if step != steps[-1] and timestep_failure(err, Path(folder) / f"{name}.log"):
                 print(f"# release run failed at a {step * 1e12:g} ps step: {err}", flush=True)
                 continue
             raise
-        offset, _ = start_of(analog, corner["vdd"], edges[edges < stop])
-        return offset, step
+        return release_offset(folder, name, corner), step, name
     raise BenchError("no step left for the release run")
 
 
-def preset_run(folder, corner, stand_ins, steps, cycles, given=None, closed=True):
+def release_offset(folder, name, corner):
+    edges, stop = release_edges()
+    analog = measure.load_wrdata(Path(folder) / f"{name}_analog.txt")
+    return start_of(analog, corner["vdd"], edges[edges < stop])[0]
+
+
+def closed_run(folder, corner, stand_ins, code, step, cycles, shift, name="loop", period=TREF, fit=None,
+               left_out=(), fallbacks=()):
+    """Preset run with the logic through d_cosim; edges from the first comparison on move by `shift`.
+
+    The preamble and the release edge stay as in the release run, so the ring starts at the
+    same instant and the first comparison sees fb minus ref at the release offset less the
+    shift. From there ref runs at `period`. A time-step failure moves on to the smaller
+    steps in `fallbacks`.
+    """
+    total = FIRST_COMPARISON + cycles + 1
+    edges = preset_edges(total + 1, shift, period)
+    steps = [step] + [s for s in fallbacks if s < step]
+    for step in steps:
+        try:
+            run_deck(folder, name, stop=edges[total] + TREF * 0.75, step=step, edges=edges, stand_ins=stand_ins,
+                     corner=corner, writes=preset_writes(code), reset_release=RESET_RELEASE, fit=fit,
+                     left_out=left_out)
+            break
+        except spice.SimError as err:
+            if step == steps[-1] or not timestep_failure(err, Path(folder) / f"{name}.log"):
+                raise
+            print(f"# {name} run failed at a {step * 1e12:g} ps step: {err}", flush=True)
+    return closed_figures(folder, name, corner, code, cycles, shift, period)
+
+
+def closed_figures(folder, name, corner, code, cycles, shift, period=TREF):
+    """Figures of a finished preset run from its files: (found, rows, analog, events, edges)."""
     vdd = corner["vdd"]
-    code, frequency = lock_code(stand_ins, corner, folder, given)
+    edges = preset_edges(FIRST_COMPARISON + cycles + 2, shift, period)
+    analog = measure.load_wrdata(Path(folder) / f"{name}_analog.txt")
+    events = loopmeasure.load_eprint(Path(folder) / f"{name}_events.txt")
+    start_error, first = start_of(analog, vdd, edges)
+    rows = cycle_table(analog, events, vdd, first)
+    write_csv(Path(folder) / f"{name}_cycles.csv", rows)
+    found = {"start_error_ps": start_error * 1e12,
+             "replay_deviation_ps": replay_deviation(events, code, edges, edges[FIRST_COMPARISON]) * 1e12}
+    found.update(figures_of(rows, analog, vdd, cycles))
+    return found, rows, analog, events, edges
+
+
+def announce_code(code, frequency):
     print(f"lock_code = {code[0] * 2048 + code[1] * 64 + code[2]}")
     print(f"lock_code_coarse = {code[0]}")
     print(f"lock_code_medium = {code[1]}")
     print(f"lock_code_fine = {code[2]}")
     print(f"lock_code_frequency_ghz = {frequency / 1e9:.6f}", flush=True)
 
+
+def preset_run(folder, corner, stand_ins, steps, cycles, given=None, closed=True):
+    code, frequency = lock_code(stand_ins, corner, folder, given)
+    announce_code(code, frequency)
     before = child_cpu()
-    release_offset, step = release_run(folder, corner, stand_ins, code, steps)
-    print(f"release_offset_ps = {release_offset * 1e12:.2f}")
+    offset, step, _ = release_run(folder, corner, stand_ins, code, steps)
+    print(f"release_offset_ps = {offset * 1e12:.2f}")
     print(f"step_ps = {step * 1e12:g}")
     print(f"cpu_release_run_s = {child_cpu() - before:.1f}", flush=True)
     if not closed:
         return None
-
-    # The reference source moves every rising edge of ref from the first comparison on by
-    # the release offset less 50 ps, a single phase step after the release edge. The
-    # preamble and the release edge stay as in the release run, so the ring starts at the
-    # same instant and the first comparison sees fb 50 ps behind ref.
-    shift = release_offset - START_TARGET
+    shift = offset - START_TARGET
     print(f"reference_shift_ps = {shift * 1e12:.2f}", flush=True)
-    total = FIRST_COMPARISON + cycles + 1
-    edges = preset_edges(total + 1, shift)
     before = child_cpu()
-    _, analog, events = run_deck(folder, "loop", stop=edges[total] + TREF * 0.75, step=step,
-                                 edges=edges, stand_ins=stand_ins, corner=corner,
-                                 writes=preset_writes(code), reset_release=RESET_RELEASE)
+    found, _, _, _, _ = closed_run(folder, corner, stand_ins, code, step, cycles, shift)
     print(f"cpu_loop_run_s = {child_cpu() - before:.1f}", flush=True)
-    start_error, first = start_of(analog, vdd, edges)
-    rows = cycle_table(analog, events, vdd, first)
-    write_csv(Path(folder) / "loop_cycles.csv", rows)
-    found = {"start_error_ps": start_error * 1e12}
-    found.update(figures_of(rows, analog, vdd, cycles))
     return found
 
 
@@ -553,8 +715,6 @@ def main():
         steps = (STAND_IN_STEP,)
     else:
         steps = STEPS.get(corner["name"], STEPS["ff_cold"])
-    closed = corner["name"] == "tt" or bool(stand_ins)
-    needed = []
     try:
         if args.acquire:
             build_logic(folder)
@@ -562,29 +722,19 @@ def main():
             needed = ["lock_cycle", "held_cycles", "static_phase_error_ps"]
         else:
             given = tuple(int(v) for v in args.code.split(",")) if args.code else None
-            if closed and not args.release_only:
+            if not args.release_only:
                 build_logic(folder)
             found = preset_run(folder, corner, stand_ins, steps, args.cycles or CYCLES, given,
-                               closed and not args.release_only)
-            needed = ["start_error_ps", "held_cycles", "static_phase_error_ps", "power_mw"]
-            needed += [f"reversals_window{i + 1}" for i in range((args.cycles or CYCLES) // WINDOW)]
+                               not args.release_only)
+            needed = [] if args.release_only else ["start_error_ps", "held_cycles", "static_phase_error_ps",
+                                                   "power_mw"]
     except (spice.SimError, measure.MeasureError, BenchError) as err:
         print(f"# loop failed: {err}", file=sys.stderr)
         return 1
-    if found is not None:
-        report(found)
+    found = found or {}
+    report(found)
     print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
-    if found is None:
-        if args.release_only:
-            return 0
-        print(f"the closed loop at {corner['name']} is planned as the two-run form, "
-              "which is not built yet", file=sys.stderr)
-        return 1
-    missing = [n for n in needed if n not in found]
-    if missing:
-        print("# missing figures: " + ", ".join(missing), file=sys.stderr)
-        return 1
-    return 0
+    return 1 if missing(found, needed) else 0
 
 
 if __name__ == "__main__":

@@ -1,9 +1,16 @@
 #!/usr/bin/env python3
 import argparse
-import re
+import dataclasses
+import importlib
+import importlib.util
+import json
+import os
+import resource
+import shutil
 import sys
-import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
@@ -14,146 +21,640 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 from medal import dco, loopmeasure, measure, spice  # noqa: E402
 
-# settling run: oscillator, divider and the oscillator's loads behavioural, the
-# detector, arbiter and release flop on transistors
-SETTLING_STAND_INS = ("buffer", "dco", "divider", "driver", "duty")
+# the settling run replaces the oscillator and divider by stand-ins fitted at the corner, and
+# leaves out the duty generator and buffer, whose load the oscillator's fit already carries
+SETTLING_STAND_INS = ("dco", "divider")
+LEFT_OUT = ("buffer", "duty")
+
+# settling step at each corner, the largest that its transistors allow and that keeps the
+# stand-ins' events clear of the time grid (no multiple within 4.8 fs of a whole picosecond up
+# to 250 ps, see STAND_IN_STEP); with the transistor drivers a step costs about 6 ms of CPU,
+# so 1.2304 ps at tt would take about 2,900 s for the 128 cycles
+SETTLING_STEPS = {"tt": 2 * loop.STAND_IN_STEP, "ss_hot": 2 * loop.STAND_IN_STEP, "ff_cold": 1.5886e-12}
+
+# transistor short runs
 SHORT_CYCLES = 10
+FREQUENCY_CYCLES = 10
+FREQUENCY_STEP_PPM = 250.0
+FREQUENCY_START = 0.0
 POWER_CYCLES = 8
-FINE_PROBE = 16
+
+# the first decision reaches the DCO about 60 ps after the edge after the first comparison
+CORRECTION_DELAY = 200e-12
+
+# fine codes each side of the lock code in the oscillator's period table
+TABLE_REACH = 4
+
+# the divider stand-in's own delay through its bridges and flop, which its late parameter adds to
+STAND_IN_DIVIDER_DELAY = 10e-12
+
+# mismatch on the detector, arbiter and release flop
+SEEDS = tuple(range(1, 9))
+MISMATCHED = ("pfd", "arbiter", "release")
+OFFSET_PERIOD = 2e-9
+OFFSET_PRIME_PS = -20.0
+OFFSET_DELTAS_PS = (-6.0, -3.0, -1.5, -0.5, 0.5, 1.5, 3.0, 6.0)
+OFFSET_SAMPLE = 0.65
+
+# one swing of each dco input, the run input last
+LOAD_PORTS = dco.PORTS + ["run"]
+LOAD_START = 0.3e-9
+LOAD_SPACING = 0.2e-9
+LOAD_RAMP = 20e-12
+LOAD_WINDOW = 150e-12
+
+PROCESSES = int(os.environ.get("MEDAL_LOOP_PROCESSES", "3"))
 
 
 class TwoRunError(RuntimeError):
     pass
 
 
-def fitted_stand_in(code, period, corner, folder):
-    """Stage weights of the behavioural DCO from the transistor DCO around the lock code."""
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def timed(task, *args):
+    """Run one task in a worker and return its result with the CPU seconds it took, children included."""
+    started = cpu_now()
+    result = task(*args)
+    result["cpu"] = cpu_now() - started
+    return result
+
+
+def prepare(folder, netlist_text, logic):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_netlist.spice").write_text(netlist_text)
+    if logic is not None:
+        (folder / "cosim").mkdir(exist_ok=True)
+        shutil.copyfile(logic, folder / "cosim" / "medal_cosim.so")
+    return folder
+
+
+def steps_of(corner):
+    return loop.STEPS.get(corner["name"], loop.STEPS["ff_cold"])
+
+
+# fitted oscillator
+
+def table_codes(code):
     coarse, medium, fine = code
-    probes = [(coarse, medium, fine + FINE_PROBE if fine + FINE_PROBE <= 63 else fine - FINE_PROBE),
-              (coarse, medium + 1 if medium < 31 else medium - 1, fine),
-              (coarse + 1 if coarse < 15 else coarse - 1, medium, fine)]
-    periods = dco.period_of_codes(probes, corner, Path(folder) / "fit")
-    weights = []
-    for probe, probe_period in zip(probes, periods):
-        moved = [p - c for p, c in zip(probe, code) if p != c][0]
-        weights.append((period - probe_period) / moved * 1e12)
-    wfine, wmedium, wcoarse = weights
-    if min(weights) <= 0:
-        raise TwoRunError(f"a stage weight of the fitted DCO is not positive: {weights}")
-    tslow = period * 1e12 + coarse * wcoarse + medium * wmedium + fine * wfine
-    return {"tslow": tslow, "wcoarse": wcoarse, "wmedium": wmedium, "wfine": wfine}
+    low = min(max(fine - TABLE_REACH, 0), 63 - 2 * TABLE_REACH)
+    return [(coarse, medium, f) for f in range(low, low + 2 * TABLE_REACH + 1)]
 
 
-def use_fit(fit):
-    """Point the loop bench's stand-in DCO at the fitted weights."""
-    original = loop.stand_in_text
-
-    def text(names):
-        body = original(names)
-        line = (f"+ params: tslow={fit['tslow']:.4f} wcoarse={fit['wcoarse']:.4f} "
-                f"wmedium={fit['wmedium']:.5f} wfine={fit['wfine']:.6f}")
-        body, count = re.subn(r"\+ params: tslow=\S+ wcoarse=\S+ wmedium=\S+ wfine=\S+", line, body)
-        if "dco" in names and count != 1:
-            raise TwoRunError("the stand-in DCO's parameter line was not found")
-        return body
-
-    loop.stand_in_text = text
-    loop.STAND_IN_DCO.update(tslow=fit["tslow"], coarse=fit["wcoarse"], medium=fit["wmedium"],
-                             fine=fit["wfine"])
+def probe_codes(code):
+    coarse, medium, fine = code
+    return [(coarse + 1 if coarse < 15 else coarse - 1, medium, fine),
+            (coarse, medium + 1 if medium < 31 else medium - 1, fine)]
 
 
-def short_run_checks(folder, period, corner):
-    """Count and sign of the correction in the ten transistor cycles."""
-    rows = read_cycles(Path(folder) / "loop_cycles.csv")
-    analog = measure.load_wrdata(Path(folder) / "loop_analog.txt")
-    ref, fb, _ = loop.edges_of(analog, corner["vdd"])
-    fb = fb[fb > rows["ref_ns"][0] * 1e-9 - loop.TREF / 4]
-    if fb.size < 3:
-        raise TwoRunError("too few fb edges in the ten-cycle run")
-    count = float(np.mean(np.diff(fb)) / period)
-    errors = rows["phase_error_ps"]
-    fine = rows["integral_fine_steps"]
-    # fb behind ref (positive error) must raise the code, fb ahead must lower it
-    wanted = np.sign(errors[0])
-    moved = np.sign(fine[min(3, fine.size - 1)] - fine[0])
-    shrank = abs(errors[-1]) < abs(errors[0])
-    power = measure.mean_power(analog["time"], -analog["i(vip)"], corner["vdd"],
-                               rows["ref_ns"][-POWER_CYCLES - 1] * 1e-9, rows["ref_ns"][-1] * 1e-9)
-    return {"short_run_count": count, "short_run_correction_sign": int(wanted == moved and wanted != 0),
-            "short_run_error_shrank": int(shrank), "power_mw": power * 1e3}
+def load_deck(folder, corner, step):
+    vdd = corner["vdd"]
+    sources = []
+    for i, port in enumerate(LOAD_PORTS):
+        start = LOAD_START + i * LOAD_SPACING
+        sources.append(f"vpin_{port} {port} 0 pwl(0 0 {start:.6e} 0 {start + LOAD_RAMP:.6e} {vdd:g})")
+    stop = LOAD_START + len(LOAD_PORTS) * LOAD_SPACING
+    text = Template((loop.DECKS / "loop_dco_load.sp").read_text()).substitute(
+        header=spice.header_path(folder), netlist=Path(folder) / "loop_netlist.spice",
+        sources="\n".join(sources), step=f"{step:.4g}", stop=f"{stop:.6e}", output="dco_load.txt",
+        currents=" ".join(f"i(vpin_{p})" for p in LOAD_PORTS))
+    return text
 
 
-def read_cycles(path):
-    lines = [l for l in Path(path).read_text().splitlines() if not l.startswith("#")]
+def input_loads(folder, corner, step):
+    """Capacitance in F that each DCO input shows to its driver, from the charge of one full swing."""
+    spice.run(load_deck(folder, corner, step), folder, "dco_load")
+    data = measure.load_wrdata(Path(folder) / "dco_load.txt")
+    return {port: loopmeasure.swing_capacitance(data["time"], data[f"i(vpin_{port})"],
+                                                LOAD_START + i * LOAD_SPACING - 5e-12, LOAD_WINDOW, corner["vdd"])
+            for i, port in enumerate(LOAD_PORTS)}
+
+
+def lock_search(corner, folder):
+    """Code nearest the target frequency, by the DCO bench's bisection; also every period it measured."""
+    periods = {}
+
+    def frequency_of(code):
+        result = dco.simulate([code], Path(folder) / f"step{len(periods) + 1}", "dco_search", corner)
+        periods[code] = result[0]["period"]
+        return 1.0 / periods[code]
+
+    code, _ = dco.nearest_code(loop.TARGET, frequency_of)
+    return code, 1.0 / periods[code], periods
+
+
+def task_fit(folder, corner, code, step, known):
+    """Periods of the table and probe codes, taking those that the search measured, and the input loads."""
+    codes = table_codes(code) + probe_codes(code)
+    missing = [c for c in codes if c not in known]
+    measured = dict(known)
+    if missing:
+        results = dco.simulate(missing, Path(folder) / "periods", "dco_fit", corner)
+        measured.update({c: r["period"] for c, r in zip(missing, results)})
+    loads = input_loads(folder, corner, step)
+    return {"codes": codes, "periods": [measured[c] for c in codes], "loads": loads}
+
+
+def stand_in_fit(code, fit, timing):
+    """Parameters of the behavioural DCO and divider from the fit runs and the transistor release run."""
+    table = [(c, p) for c, p in zip(fit["codes"], fit["periods"]) if c in table_codes(code)]
+    fines = np.array([c[2] for c, _ in table], dtype=float)
+    periods = np.array([p for _, p in table]) * 1e12
+    at = {c: p * 1e12 for c, p in zip(fit["codes"], fit["periods"])}
+    lock = at[tuple(code)]
+    coarse_probe, medium_probe = probe_codes(code)
+    wcoarse = (lock - at[coarse_probe]) / (coarse_probe[0] - code[0])
+    wmedium = (lock - at[medium_probe]) / (medium_probe[1] - code[1])
+    if not (wcoarse > 0 and wmedium > 0):
+        raise TwoRunError(f"a stage weight of the transistor DCO is not positive: {wcoarse:.4f}, {wmedium:.4f} ps")
+    slope = np.polyfit(fines, periods, 1)[0]
+    if not slope < 0:
+        raise TwoRunError(f"the fine code does not shorten the period ({slope:.5f} ps a step)")
+    x = [-1.0] + list(fines) + [64.0]
+    y = [periods[0] + slope * (-1.0 - fines[0])] + list(periods) + [periods[-1] + slope * (64.0 - fines[-1])]
+    restart = timing["restart"] / (lock * 1e-12)
+    if not 0.05 < restart < 0.95:
+        raise TwoRunError(f"restart delay of {timing['restart'] * 1e12:.1f} ps is outside 0.05 to 0.95 periods")
+    dco_fit = {"coarse_lock": code[0], "medium_lock": code[1], "wcoarse": wcoarse, "wmedium": wmedium,
+               "stop": 1.5 - restart}
+    for i, (xi, yi) in enumerate(zip(x, y)):
+        dco_fit[f"x{i}"] = xi
+        dco_fit[f"y{i}"] = yi
+    for port, value in fit["loads"].items():
+        dco_fit[f"c{port}"] = value
+    late = round((timing["latency"] - STAND_IN_DIVIDER_DELAY) * 1e12)
+    if late < 1:
+        raise TwoRunError(f"divider latency of {timing['latency'] * 1e12:.1f} ps is below the stand-in's own delay")
+    return {"dco": dco_fit, "divider": {"late": late * 1e-12}}, {"fit_wfine_ps": -slope, "fit_wmedium_ps": wmedium,
+                                                                 "fit_wcoarse_ps": wcoarse, "fit_period_lock_ps": lock}
+
+
+# release runs
+
+def task_release(folder, corner, code, steps, fit=None, left_out=(), stand_ins=()):
+    _, step, name = loop.release_run(folder, corner, list(stand_ins), code, steps, fit, left_out)
+    return release_figures(folder, name, corner, step)
+
+
+def release_figures(folder, name, corner, step):
+    vdd = corner["vdd"]
+    path = Path(folder) / f"{name}_analog.txt"
+    analog = measure.load_wrdata(path)
+    _, fb, run = loop.edges_of(analog, vdd)
+    rises = loop.dco_edges(analog, vdd)
+    timing = loopmeasure.divider_timing(rises, fb, run[0])
+    counts = loopmeasure.edges_per_period(rises, fb[fb > run[0]])
+    return {"offset": loop.release_offset(folder, name, corner), "step": step, "analog": str(path),
+            "timing": timing, "counts": counts.tolist()}
+
+
+def release_in(folder, corner):
+    """Figures of the release run in a folder, its step read from its name.
+
+    A run that stopped on a time-step failure leaves a record too, and the one at the smallest
+    step, the last tried, is taken.
+    """
+    found = {float(p.name[len("release_"):-len("ps_analog.txt")]): p
+             for p in Path(folder).glob("release_*ps_analog.txt")}
+    if not found:
+        raise TwoRunError(f"{folder}: no release record")
+    step = min(found)
+    return release_figures(folder, found[step].name[:-len("_analog.txt")], corner, step * 1e-12)
+
+
+# mismatch offsets
+
+def offset_deck(folder, corner, seed, step):
+    plan = [OFFSET_PRIME_PS] + list(OFFSET_DELTAS_PS)
+    ref = loop.FIRST_EDGE + OFFSET_PERIOD * np.arange(len(plan))
+    fb = ref + np.array(plan) * 1e-12
+    stop = ref[-1] + OFFSET_PERIOD
+    feedback = loop.reference_source(fb, corner["vdd"]).replace("vreference ref_source", "vfeedback fb_source", 1)
+    text = Template((loop.DECKS / "loop_offset.sp").read_text()).substitute(
+        header=spice.header_path(folder), netlist=Path(folder) / f"seed{seed}_netlist.spice",
+        reference=loop.reference_source(ref, corner["vdd"]), feedback=feedback, step=f"{step:.4g}",
+        stop=f"{stop:.6e}", output=f"seed{seed}.txt")
+    return text, len(plan)
+
+
+def offset_of(path, vdd, count):
+    data = measure.load_wrdata(path)
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    if ref.size != count or fb.size != count:
+        raise TwoRunError(f"{path}: {ref.size} ref and {fb.size} fb edges for {count} comparisons")
+    lead = np.interp(ref + OFFSET_SAMPLE * OFFSET_PERIOD, t, data["v(lead)"]) > vdd / 2
+    deltas = (fb - ref)[1:] * 1e12
+    return loopmeasure.switch_point(deltas, lead[1:].astype(int))
+
+
+def task_offsets(folder, corner, netlist_text, seeds):
+    from medal import mismatch
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    offsets, widths = {}, {}
+    for seed in seeds:
+        (folder / f"seed{seed}_netlist.spice").write_text(mismatch.vary(netlist_text, list(MISMATCHED), seed))
+        for step in steps_of(corner):
+            text, count = offset_deck(folder, corner, seed, step)
+            try:
+                spice.run(text, folder, f"seed{seed}")
+                break
+            except spice.SimError as err:
+                if step == steps_of(corner)[-1] or not loop.TIMESTEP_FAILURE.search(str(err)):
+                    raise
+        offsets[seed], widths[seed] = offset_of(folder / f"seed{seed}.txt", corner["vdd"], count)
+    return {"offsets": offsets, "widths": widths}
+
+
+# closed runs
+
+def task_settling(folder, corner, code, fit, cycles=loop.CYCLES):
+    folder = Path(folder)
+    stand_ins = list(SETTLING_STAND_INS)
+    steps = (SETTLING_STEPS.get(corner["name"], loop.STAND_IN_STEP), loop.STAND_IN_STEP)
+    release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins)
+    loop.closed_run(folder, corner, stand_ins, code, release["step"], cycles, release["offset"] - loop.START_TARGET,
+                    fit=fit, left_out=LEFT_OUT, fallbacks=steps)
+    return settling_figures(folder, corner, code, cycles)
+
+
+def settling_figures(folder, corner, code, cycles=loop.CYCLES):
+    release = release_in(folder, corner)
+    found, _, _, _, _ = loop.closed_figures(folder, "loop", corner, code, cycles,
+                                            release["offset"] - loop.START_TARGET)
+    found["step_ps"] = release["step"] * 1e12
+    found["release_offset_ps"] = release["offset"] * 1e12
+    found["stand_in_restart_ps"] = release["timing"]["restart"] * 1e12
+    found["stand_in_latency_ps"] = release["timing"]["latency"] * 1e12
+    return {"found": found}
+
+
+def logged_state(code, rows, analog, edges, vdd, period):
+    """State at the first comparison of a short run, for the model to start from.
+
+    The codes and integral come from the run's event record. The other registers come from
+    the logic's Python port driven by the same register writes; the decisions before tracking
+    do not reach them, and its codes and integral must agree with the record.
+    """
+    rises = loop.dco_edges(analog, vdd)
+    # the period over the first cycle, which the first correction has not reached yet; the
+    # cycles before it are still short from the restart
+    state = {"coarse": int(rows["coarse"][0]), "medium": int(rows["medium"][0]), "fine": int(rows["fine"][0]),
+             "integral": int(rows["integral"][0]), "phase_error_ps": float(rows["error"][0] * 1e12),
+             "dco_period_ps": loopmeasure.mean_period(rises, rows["ref"][0], rows["ref"][1]) * 1e12,
+             "reference_period_ps": period * 1e12, "ratio": loop.RATIO,
+             "instant": "after the rising edge of the first comparison, before its decision is applied"}
+    try:
+        controller = importlib.import_module("model.controller")
+    except ImportError as err:
+        state["registers"] = f"not logged: {err}"
+        return state
+    logic = controller.Controller()
+    writes = {edge: (addr, data) for edge, addr, data in loop.preset_writes(code)}
+    for edge in range(loop.FIRST_COMPARISON + 1):
+        addr, data = writes.get(edge, (0, 0))
+        logic.clock(0, we=int(edge in writes), addr=addr, wdata=data, rst_n=int(edge > 0))
+    registers = dataclasses.asdict(logic.q)
+    seen = (registers["dco_coarse"], registers["dco_medium"], registers["dco_fine"], registers["integral"])
+    logged = (state["coarse"], state["medium"], state["fine"], state["integral"])
+    if seen != logged:
+        raise TwoRunError(f"the logic's Python port holds {seen} at the first comparison, the run {logged}")
+    state["registers"] = registers
+    return state
+
+
+def task_short(folder, corner, code, step, shift, cycles, period, name, baseline=None):
+    loop.closed_run(folder, corner, [], code, step, cycles, shift, name=name, period=period,
+                    fallbacks=steps_of(corner))
+    return short_figures(folder, corner, code, shift, cycles, period, name, baseline)
+
+
+def short_figures(folder, corner, code, shift, cycles, period, name, baseline=None):
+    vdd = corner["vdd"]
+    found, rows, analog, _, edges = loop.closed_figures(folder, name, corner, code, cycles, shift, period)
+    _, fb, _ = loop.edges_of(analog, vdd)
+    rises = loop.dco_edges(analog, vdd)
+    fb = fb[fb >= rows["ref"][0] - loop.TREF / 4]
+    counts = loopmeasure.edges_per_period(rises, fb)
+    state = logged_state(code, rows, analog, edges, vdd, period)
+    (Path(folder) / f"{name}_state.json").write_text(json.dumps(state, indent=1) + "\n")
+    result = {"found": found, "counts": counts.tolist(), "state": state,
+              "errors_ps": (rows["error"] * 1e12).tolist(), "integral": rows["integral"].tolist()}
+    if baseline is not None:
+        reference = measure.load_wrdata(baseline)
+        start = edges[loop.FIRST_COMPARISON + 1] + CORRECTION_DELAY
+        stop = min(reference["time"][-1], analog["time"][-1]) - 50e-12
+        moved = loopmeasure.mean_period(rises, start, stop)
+        held = loopmeasure.mean_period(loop.dco_edges(reference, vdd), start, stop)
+        result["period_change"] = moved - held
+    ref = rows["ref"]
+    result["power"] = measure.mean_power(analog["time"], -analog["i(vip)"], vdd, ref[-POWER_CYCLES - 1], ref[-1])
+    return result
+
+
+# model comparison
+
+STEP_RUNS = (("phase_step_error_pct", "phase_step", loopmeasure.phase_step_features),
+             ("freq_step_error_pct", "freq_step", loopmeasure.freq_step_features))
+
+
+def step_record(folder, name):
+    """Phase errors (ps), integral (raw) and logged state of one short run, from its files."""
+    folder = Path(folder) / name
+    try:
+        state = json.loads((folder / f"{name}_state.json").read_text())
+        lines = [line for line in (folder / f"{name}_cycles.csv").read_text().splitlines()
+                 if line and not line.startswith("#")]
+    except (OSError, ValueError) as err:
+        raise TwoRunError(f"no record of the {name} run: {err}") from None
     names = lines[0].split(",")
-    data = np.array([[float(v) for v in l.split(",")] for l in lines[1:]], ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise TwoRunError(f"{path}: too few cycles or garbled columns")
-    return {n: data[:, i] for i, n in enumerate(names)}
+    try:
+        rows = [dict(zip(names, (float(v) for v in line.split(",")), strict=True)) for line in lines[1:]]
+        errors = [row["phase_error_ps"] for row in rows]
+        integral = [round(row["integral_fine_steps"] * 256) for row in rows]
+    except (ValueError, KeyError) as err:
+        raise TwoRunError(f"{folder / name}_cycles.csv: {err}") from None
+    if len(rows) < 2:
+        raise TwoRunError(f"{folder / name}_cycles.csv: fewer than two cycles")
+    return {"errors_ps": errors, "integral": integral, "state": state}
+
+
+def step_errors(folder, parameters_path):
+    """The model replayed from each short run's logged state, against the transistors."""
+    from model import parameters as model_parameters
+    from model import replay
+    parameters = model_parameters.CornerParameters.read(parameters_path)
+    found = {}
+    for figure, name, take in STEP_RUNS:
+        record = step_record(folder, name)
+        state = record["state"]
+        try:
+            transistors = take(record["errors_ps"], record["integral"])
+        except measure.MeasureError as err:
+            print(f"# {figure} not taken: {err}", file=sys.stderr)
+            continue
+        model = replay(parameters, state, len(record["errors_ps"]),
+                       reference_period_ps=state["reference_period_ps"], ratio=state["ratio"])
+        found[figure] = loopmeasure.step_error_pct(take(model["phase_errors_ps"], model["integral"]), transistors)
+    return found
+
+
+# the bench
+
+def run_parallel(tasks):
+    """Run (name, function, args) side by side, at most PROCESSES at once; failures come back as exceptions."""
+    results = {}
+    with ProcessPoolExecutor(max_workers=PROCESSES) as pool:
+        futures = {name: pool.submit(timed, function, *args) for name, function, args in tasks}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except Exception as err:  # every failure is reported and fails the bench below
+                results[name] = err
+    return results
+
+
+class Figures(dict):
+    """Figures of the bench, each printed once as soon as it is known."""
+
+    def __init__(self):
+        super().__init__()
+        self.printed = set()
+
+    def publish(self):
+        fresh = {k: v for k, v in self.items() if k not in self.printed}
+        loop.report(fresh)
+        self.printed.update(fresh)
+
+
+def failed(results):
+    return {name: value for name, value in results.items() if isinstance(value, Exception)}
+
+
+def compare(folder, parameters_path):
+    try:
+        found = step_errors(folder, parameters_path)
+    except Exception as err:  # the model's own errors come in its own types
+        print(f"# step comparison with the model failed: {err}", file=sys.stderr)
+        return {}
+    return found
+
+
+def analyse(folder, corner):
+    """Figures of a finished run folder from its records, without simulating."""
+    folder = Path(folder)
+    found = Figures()
+    problems = []
+    try:
+        state = json.loads((folder / "phase_step" / "phase_step_state.json").read_text())
+        code = (state["coarse"], state["medium"], state["fine"])
+        release = release_in(folder / "release", corner)
+        found["release_offset_ps"] = release["offset"] * 1e12
+        found["fit_restart_ps"] = release["timing"]["restart"] * 1e12
+        found["fit_latency_ps"] = release["timing"]["latency"] * 1e12
+        offsets = {}
+        for seed in SEEDS:
+            offsets[seed], _ = offset_of(folder / "offsets" / f"seed{seed}.txt", corner["vdd"],
+                                         len(OFFSET_DELTAS_PS) + 1)
+            found[f"offset_seed{seed}_ps"] = offsets[seed]
+        found["mismatch_worst_seed"], found["mismatch_worst_offset_ps"] = loopmeasure.worst_seed(offsets)
+        shift = release["offset"] - loop.START_TARGET
+        results = {}
+        for name, figures, args in (
+                ("settling", settling_figures, (folder / "settling", corner, code)),
+                ("phase_step", short_figures, (folder / "phase_step", corner, code, shift, SHORT_CYCLES, loop.TREF,
+                                               "phase_step", release["analog"])),
+                ("freq_step", short_figures, (folder / "freq_step", corner, code,
+                                              release["offset"] - FREQUENCY_START, FREQUENCY_CYCLES,
+                                              loop.TREF * (1 + FREQUENCY_STEP_PPM * 1e-6), "freq_step"))):
+            try:
+                results[name] = figures(*args)
+            except (OSError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError, ValueError) as err:
+                problems.append(f"{name}: {err}")
+        problems += figures_of_runs(found, results)
+    except (OSError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError, ValueError) as err:
+        problems.append(str(err))
+    found.publish()
+    for problem in problems:
+        print(f"# analysis failed: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed loop as two runs: settling and ten transistor cycles")
-    parser.parse_args()
-    started = time.process_time()
+    parser = argparse.ArgumentParser(description="closed loop as two runs: settling on the fitted oscillator and "
+                                                 "divider, short runs on transistors alone")
+    parser.add_argument("--parameters", help="model parameters of this corner (JSON from the model bench) "
+                                             "for the step comparison")
+    parser.add_argument("--compare-only", action="store_true",
+                        help="only compare the model with the step runs already in the run folder")
+    parser.add_argument("--analyse-only", action="store_true",
+                        help="only take the figures again from the records of a finished run folder")
+    args = parser.parse_args()
+    started = cpu_now()
     corner = spice.corner()
     folder = spice.workdir(ROOT / "build" / "loop_two_run" / corner["name"])
-    steps = loop.STEPS.get(corner["name"], loop.STEPS["ff_cold"])
+    if args.compare_only:
+        if not args.parameters:
+            print("# --compare-only needs --parameters", file=sys.stderr)
+            return 1
+        found = compare(folder, args.parameters)
+        loop.report(found)
+        return 0 if found else 1
+    if args.analyse_only:
+        return analyse(folder, corner)
+    found = Figures()
+    problems = []
     try:
+        stale = Path(folder) / "loop_netlist.spice"
+        if stale.exists():
+            stale.unlink()
         netlist = loop.frozen_netlist(folder)
         loop.choose_stand_ins(netlist, [])
-        code, frequency = loop.lock_code([], corner, folder)
-        period = 1.0 / frequency
-        print(f"lock_code = {code[0] * 2048 + code[1] * 64 + code[2]}")
-        print(f"lock_code_frequency_ghz = {frequency / 1e9:.6f}", flush=True)
-        if corner["name"] != "tt":
-            print(f"cpu_s = {time.process_time() - started + loop.child_cpu():.1f}")
-            print(f"the closed loop at {corner['name']} waits for its fitted settling run, "
-                  "which is not set up for this corner yet", file=sys.stderr)
-            return 1
+        netlist_text = Path(netlist).read_text()
 
-        fit = fitted_stand_in(code, period, corner, folder)
-        for key, value in fit.items():
-            print(f"fit_{key}_ps = {value:.5f}")
-        use_fit(fit)
+        before = cpu_now()
+        logic = loop.build_logic(folder)
+        found["cpu_logic_build_s"] = cpu_now() - before
+        before = cpu_now()
+        code, frequency, searched = lock_search(corner, Path(folder) / "dco_search")
+        found["cpu_lock_search_s"] = cpu_now() - before
+        loop.announce_code(code, frequency)
+        found.publish()
 
-        # run 1: settling, 128 cycles with the fitted behavioural oscillator and divider
-        settle_folder = Path(folder) / "settling"
-        settle_folder.mkdir(parents=True, exist_ok=True)
-        (settle_folder / "loop_netlist.spice").write_text(Path(netlist).read_text())
-        loop.build_logic(settle_folder)
-        stand_ins = loop.choose_stand_ins(settle_folder / "loop_netlist.spice", list(SETTLING_STAND_INS))
-        settling = loop.preset_run(settle_folder, corner, stand_ins, (1.3e-12,), loop.CYCLES, code, True)
+        # fit, transistor release run and mismatch offsets side by side
+        steps = steps_of(corner)
+        results = run_parallel([
+            ("release", task_release, (prepare(Path(folder) / "release", netlist_text, None), corner, code, steps)),
+            ("fit", task_fit, (prepare(Path(folder) / "fit", netlist_text, None), corner, code, steps[0], searched)),
+            ("offsets", task_offsets, (Path(folder) / "offsets", corner, netlist_text, SEEDS)),
+        ])
+        for name, value in results.items():
+            if not isinstance(value, Exception):
+                found[f"cpu_{name}_s"] = value["cpu"]
+        found.publish()
+        if failed(results):
+            raise TwoRunError("; ".join(f"{n}: {e}" for n, e in failed(results).items()))
+        release, fit, offsets = results["release"], results["fit"], results["offsets"]
 
-        # run 2: ten cycles on transistors alone, started at the lock code
-        short_folder = Path(folder) / "transistors"
-        short_folder.mkdir(parents=True, exist_ok=True)
-        (short_folder / "loop_netlist.spice").write_text(Path(netlist).read_text())
-        loop.build_logic(short_folder)
-        short = loop.preset_run(short_folder, corner, [], steps, SHORT_CYCLES, code, True)
-        checks = short_run_checks(short_folder, period, corner)
-    except (spice.SimError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError) as err:
+        timing = release["timing"]
+        if timing["first_count"] != loop.RATIO + 1:
+            raise TwoRunError(f"the transistor divider's first fb followed {timing['first_count']} DCO edges, "
+                              f"not {loop.RATIO + 1}")
+        found["release_offset_ps"] = release["offset"] * 1e12
+        found["step_ps"] = release["step"] * 1e12
+        found["fit_restart_ps"] = timing["restart"] * 1e12
+        found["fit_latency_ps"] = timing["latency"] * 1e12
+        stand_ins, weights = stand_in_fit(code, fit, timing)
+        found.update(weights)
+        for port in ("coarse3", "medium4", "fine5", "fine0", "run"):
+            found[f"fit_load_{port}_ff"] = fit["loads"][port] * 1e15
+        (Path(folder) / "stand_in_fit.json").write_text(json.dumps(stand_ins, indent=1) + "\n")
+
+        for seed in SEEDS:
+            found[f"offset_seed{seed}_ps"] = offsets["offsets"][seed]
+        seed, offset = loopmeasure.worst_seed(offsets["offsets"])
+        found["mismatch_worst_seed"] = seed
+        found["mismatch_worst_offset_ps"] = offset
+        found["mismatch_offset_resolution_ps"] = offsets["widths"][seed]
+        found.publish()
+
+        # settling run at the worst seed, and the transistor step runs, side by side
+        from medal import mismatch
+        varied = mismatch.vary(netlist_text, list(MISMATCHED), seed)
+        step = release["step"]
+        results = run_parallel([
+            ("settling", task_settling,
+             (prepare(Path(folder) / "settling", varied, logic), corner, code, stand_ins)),
+            ("phase_step", task_short,
+             (prepare(Path(folder) / "phase_step", netlist_text, logic), corner, code, step,
+              release["offset"] - loop.START_TARGET, SHORT_CYCLES, loop.TREF, "phase_step", release["analog"])),
+            ("freq_step", task_short,
+             (prepare(Path(folder) / "freq_step", netlist_text, logic), corner, code, step,
+              release["offset"] - FREQUENCY_START, FREQUENCY_CYCLES, loop.TREF * (1 + FREQUENCY_STEP_PPM * 1e-6),
+              "freq_step")),
+        ])
+        for name, value in results.items():
+            if isinstance(value, Exception):
+                problems.append(f"{name}: {value}")
+            else:
+                found[f"cpu_{name}_s"] = value["cpu"]
+        found.publish()
+    except (spice.SimError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError, ValueError) as err:
+        found.publish()
         print(f"# two-run loop failed: {err}", file=sys.stderr)
         return 1
 
-    found = {}
-    for key in ("start_error_ps", "held_cycles", "static_phase_error_ps", "first_lock_cycle"):
-        if key in settling:
-            found[key] = settling[key]
-    for key, value in settling.items():
-        if key.startswith("reversals_window"):
-            found[key] = value
-    found["start_error_transistor_ps"] = short.get("start_error_ps", float("nan"))
-    found.update(checks)
-    loop.report(found)
-    print(f"cpu_s = {time.process_time() - started + loop.child_cpu():.1f}")
-    needed = ["start_error_ps", "held_cycles", "static_phase_error_ps", "power_mw",
-              "short_run_count", "short_run_correction_sign"]
-    missing = [n for n in needed if n not in found]
-    if missing:
-        print("# missing figures: " + ", ".join(missing), file=sys.stderr)
-        return 1
-    return 0
+    try:
+        problems += figures_of_runs(found, results)
+    except (measure.MeasureError, TwoRunError, KeyError, ValueError) as err:
+        problems.append(f"figures: {err}")
+    if args.parameters:
+        found.update(compare(folder, args.parameters))
+    else:
+        print("# step comparison with the model not made: no model parameters given", flush=True)
+    found["cpu_s"] = cpu_now() - started
+    found.publish()
+    for problem in problems:
+        print(f"# run failed: {problem}", file=sys.stderr)
+    needed = ["start_error_ps", "held_cycles", "static_phase_error_ps", "power_mw", "short_run_count",
+              "short_run_correction_sign", "start_error_transistor_ps"]
+    return 1 if problems or loop.missing(found, needed) else 0
+
+
+def features(found, name, take, run):
+    """Step features for the model comparison; a response that does not give them is noted, and the
+    comparison's rows then lack their figures."""
+    try:
+        for key, value in take(run["errors_ps"], run["integral"]).items():
+            found[f"{name}_{key}"] = value
+    except measure.MeasureError as err:
+        print(f"# {name} features not taken: {err}", flush=True)
+
+
+def figures_of_runs(found, results):
+    problems = []
+    settling = results.get("settling")
+    if isinstance(settling, dict):
+        for key, value in settling["found"].items():
+            if key in ("start_error_ps", "held_cycles", "static_phase_error_ps", "first_lock_cycle",
+                       "replay_deviation_ps", "cycles_run") or key.startswith("reversals_window"):
+                found[key] = value
+            elif key in ("release_offset_ps", "step_ps"):
+                found[f"settling_{key}"] = value
+            elif key in ("stand_in_restart_ps", "stand_in_latency_ps"):
+                found[key] = value
+
+    phase = results.get("phase_step")
+    if isinstance(phase, dict):
+        e0 = phase["found"]["start_error_ps"]
+        found["start_error_transistor_ps"] = e0
+        found["transistor_replay_deviation_ps"] = phase["found"]["replay_deviation_ps"]
+        counts = np.array(phase["counts"])
+        found["short_run_count"] = float(np.mean(counts))
+        found["short_run_count_min"] = int(counts.min())
+        found["short_run_count_max"] = int(counts.max())
+        change = phase["period_change"]
+        found["short_run_period_change_ps"] = change * 1e12
+        found["short_run_correction_sign"] = loopmeasure.correction_sign(change, e0)
+        errors = phase["errors_ps"]
+        found["short_run_error_shrank"] = int(abs(errors[-1]) < abs(errors[0]))
+        found["power_mw"] = phase["power"] * 1e3
+        features(found, "phase_step", loopmeasure.phase_step_features, phase)
+
+    frequency = results.get("freq_step")
+    if isinstance(frequency, dict):
+        found["start_error_freq_step_ps"] = frequency["found"]["start_error_ps"]
+        found["freq_step_count"] = float(np.mean(frequency["counts"]))
+        features(found, "freq_step", loopmeasure.freq_step_features, frequency)
+
+    return problems
 
 
 if __name__ == "__main__":

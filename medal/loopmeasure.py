@@ -138,3 +138,183 @@ def release_edge(ref_times, run_rises, latest):
     if run_rises[0] - ref_times[index] > latest:
         raise MeasureError("the run input rose too long after a reference edge")
     return index
+
+
+def divider_timing(dco_rises, fb_rises, run_rise):
+    """Restart delay, first count and latency of the divider from one record.
+
+    The restart is the first DCO edge after the run input rose. The first count is the number
+    of DCO edges from the restart up to the one that fb follows, and the latency is fb minus
+    that edge, averaged over every fb edge after the restart.
+    """
+    dco_rises = np.asarray(dco_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    dco = dco_rises[dco_rises > run_rise]
+    fb = fb_rises[fb_rises > run_rise]
+    if dco.size < 2 or fb.size == 0:
+        raise MeasureError("no DCO or fb edge after the run input rose")
+    if np.any(np.diff(dco) <= 0) or np.any(np.diff(fb) <= 0):
+        raise MeasureError("edges must be given in rising order")
+    latencies = []
+    for edge in fb:
+        before = dco[dco < edge]
+        if before.size == 0:
+            raise MeasureError("an fb edge before the first DCO edge")
+        latencies.append(edge - before[-1])
+    return {"restart": float(dco[0] - run_rise),
+            "first_count": int(np.count_nonzero(dco < fb[0])),
+            "latency": float(np.mean(latencies))}
+
+
+def edges_per_period(dco_rises, fb_rises):
+    """DCO rising edges inside each fb period (between two rising edges of fb)."""
+    dco_rises = np.asarray(dco_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    if fb_rises.size < 2:
+        raise MeasureError("fewer than two fb edges")
+    if np.any(np.diff(fb_rises) <= 0):
+        raise MeasureError("fb edges must be given in rising order")
+    if dco_rises.size == 0 or dco_rises[0] > fb_rises[0] or dco_rises[-1] < fb_rises[-1]:
+        raise MeasureError("the DCO record does not span the fb periods")
+    return np.array([np.count_nonzero((dco_rises > a) & (dco_rises < b))
+                     for a, b in zip(fb_rises[:-1], fb_rises[1:])])
+
+
+def mean_period(rises, start, stop):
+    """Mean period of the rising edges that lie within [start, stop]."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges in the window, three or more needed")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def switch_point(deltas, decisions):
+    """fb minus ref where the arbiter turns from fb first (1) to ref first (0), from a sweep.
+
+    The decisions, sorted by delta, must be all ones and then all zeros; the result is the
+    midpoint of the two deltas around the turn.
+    """
+    deltas = np.asarray(deltas, dtype=float)
+    decisions = np.asarray(decisions)
+    if deltas.shape != decisions.shape or deltas.size < 2:
+        raise MeasureError("deltas and decisions must be equal and two or more")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    order = np.argsort(deltas, kind="stable")
+    deltas, decisions = deltas[order], decisions[order]
+    if np.any(np.diff(deltas) == 0):
+        raise MeasureError("a delta was tested twice")
+    turns = np.nonzero(np.diff(decisions) != 0)[0]
+    if turns.size != 1 or decisions[0] != 1:
+        raise MeasureError("the decisions do not turn once from fb first to ref first: "
+                           + " ".join(f"{d:g}:{int(v)}" for d, v in zip(deltas, decisions)))
+    i = turns[0]
+    return float((deltas[i] + deltas[i + 1]) / 2), float(deltas[i + 1] - deltas[i])
+
+
+def worst_seed(offsets):
+    """(seed, offset) of the largest offset magnitude; the lowest seed wins a tie."""
+    if not offsets:
+        raise MeasureError("no offsets")
+    for seed, value in offsets.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"offset of seed {seed} is not finite")
+    seed = min(offsets, key=lambda s: (-abs(offsets[s]), s))
+    return seed, float(offsets[seed])
+
+
+def _step_inputs(phase_errors_ps, integral, least):
+    errors = np.asarray(phase_errors_ps, dtype=float)
+    integral = np.asarray(integral, dtype=float)
+    if errors.ndim != 1 or errors.shape != integral.shape:
+        raise MeasureError("phase errors and integral must be equal 1-d records")
+    if errors.size < least:
+        raise MeasureError(f"{errors.size} cycles, at least {least} needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(integral))):
+        raise MeasureError("a cycle without a comparison or integral")
+    return errors, integral
+
+
+def phase_step_features(phase_errors_ps, integral):
+    """Response to a phase step that starts at cycle 0.
+
+    half_recovery_cycles: cycles until the error has fallen to half the step, interpolated
+    between cycles. integral_peak: the integral's largest move from cycle 0, with its sign
+    (positive where the integral rises).
+    """
+    errors, integral = _step_inputs(phase_errors_ps, integral, 3)
+    step = errors[0]
+    if step == 0:
+        raise MeasureError("no phase step at cycle 0")
+    toward = np.sign(step) * errors
+    half = abs(step) / 2
+    below = np.nonzero(toward <= half)[0]
+    if below.size == 0:
+        raise MeasureError("the error never fell to half the step")
+    k = below[0]
+    fraction = (toward[k - 1] - half) / (toward[k - 1] - toward[k])
+    moved = integral - integral[0]
+    return {"half_recovery_cycles": float(k - 1 + fraction),
+            "integral_peak": float(moved[np.argmax(np.abs(moved))])}
+
+
+def freq_step_features(phase_errors_ps, integral, settled=4):
+    """Response to a frequency step that starts at cycle 0.
+
+    phase_peak_ps: the largest move of the phase error from cycle 0, with its sign.
+    integral_change: the integral's mean over the last `settled` cycles less its value at cycle 0.
+    """
+    errors, integral = _step_inputs(phase_errors_ps, integral, settled + 1)
+    moved = errors - errors[0]
+    return {"phase_peak_ps": float(moved[np.argmax(np.abs(moved))]),
+            "integral_change": float(np.mean(integral[-settled:]) - integral[0])}
+
+
+def step_error_pct(model_features, transistor_features):
+    """Worst relative difference of the model's features from the transistors', in %."""
+    if not transistor_features:
+        raise MeasureError("no transistor features")
+    if set(model_features) != set(transistor_features):
+        raise MeasureError("the model and the transistors give different features: "
+                           f"{sorted(model_features)} and {sorted(transistor_features)}")
+    worst = 0.0
+    for name, reference in transistor_features.items():
+        value = model_features[name]
+        if not (np.isfinite(value) and np.isfinite(reference)):
+            raise MeasureError(f"feature {name} is not finite")
+        if reference == 0:
+            raise MeasureError(f"transistor feature {name} is zero, no relative difference")
+        worst = max(worst, abs(value - reference) / abs(reference) * 100)
+    return float(worst)
+
+
+def correction_sign(period_change, start_error):
+    """1 when the DCO period moved against the start error, 0 when it did not move or moved with it.
+
+    fb behind ref (a positive error) must shorten the period, fb ahead must lengthen it.
+    """
+    if not (np.isfinite(period_change) and np.isfinite(start_error)):
+        raise MeasureError("period change and start error must be finite")
+    if start_error == 0:
+        raise MeasureError("no start error to correct")
+    return int(period_change != 0 and np.sign(period_change) == -np.sign(start_error))
+
+
+def swing_capacitance(t, current, start, window, swing):
+    """Charge that a source delivered over [start, start + window], over the voltage swing it made.
+
+    `current` is the source's branch current as ngspice gives it, negative while it delivers
+    charge, so a load that draws no charge fails.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("time and current must be equal finite records")
+    inside = (t >= start) & (t <= start + window)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError("fewer than five samples in the swing")
+    charge = -np.trapezoid(current[inside], t[inside])
+    if not charge > 0 or not swing > 0:
+        raise MeasureError(f"no charge delivered ({charge:.3e} C) or no swing")
+    return float(charge / swing)

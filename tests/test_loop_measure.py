@@ -134,3 +134,188 @@ def test_release_edge_refuses_a_late_double_or_missing_run():
         loopmeasure.release_edge(ref, [0.5e-9], 100e-12)
     with pytest.raises(MeasureError):
         loopmeasure.release_edge(ref[::-1], [7.04e-9], 100e-12)
+
+
+def dco_and_fb(restart=45e-12, period=250e-12, latency=70e-12, first=17, ratio=16, edges=60):
+    run = 1e-9
+    dco = run + restart + period * np.arange(edges)
+    counted = np.arange(first - 1, edges, ratio)
+    return dco, dco[counted] + latency, run
+
+
+def test_divider_timing_known_answer():
+    dco, fb, run = dco_and_fb()
+    found = loopmeasure.divider_timing(dco, fb, run)
+    assert found["restart"] == pytest.approx(45e-12)
+    assert found["first_count"] == 17
+    assert found["latency"] == pytest.approx(70e-12)
+    found = loopmeasure.divider_timing(*dco_and_fb(restart=120e-12, latency=35e-12, first=16))
+    assert found["restart"] == pytest.approx(120e-12)
+    assert found["first_count"] == 16
+    assert found["latency"] == pytest.approx(35e-12)
+
+
+def test_divider_timing_refuses_missing_edges():
+    dco, fb, run = dco_and_fb()
+    with pytest.raises(MeasureError):
+        loopmeasure.divider_timing(dco, [], run)
+    with pytest.raises(MeasureError):
+        loopmeasure.divider_timing(dco, fb, dco[-1] + 1e-9)
+    with pytest.raises(MeasureError):
+        loopmeasure.divider_timing(dco[::-1], fb, run)
+
+
+def test_edges_per_period_counts_and_miscounts():
+    dco, fb, _ = dco_and_fb(edges=70)
+    assert loopmeasure.edges_per_period(dco, fb).tolist() == [16, 16, 16]
+    skipped = np.delete(dco, 40)
+    assert loopmeasure.edges_per_period(skipped, fb).tolist() == [16, 15, 16]
+    _, fb17, _ = dco_and_fb(edges=70, ratio=17)
+    assert loopmeasure.edges_per_period(dco, fb17).tolist() == [17, 17, 17]
+
+
+def test_edges_per_period_refuses_a_short_record():
+    dco, fb, _ = dco_and_fb(edges=70)
+    with pytest.raises(MeasureError):
+        loopmeasure.edges_per_period(dco[:40], fb)
+    with pytest.raises(MeasureError):
+        loopmeasure.edges_per_period(dco, fb[:1])
+
+
+def test_mean_period_of_a_window():
+    rises = 1e-9 + 250e-12 * np.arange(20)
+    assert loopmeasure.mean_period(rises, 1.5e-9, 4e-9) == pytest.approx(250e-12)
+    slower = 1e-9 + 251e-12 * np.arange(20)
+    assert loopmeasure.mean_period(slower, 0, 1) - loopmeasure.mean_period(rises, 0, 1) == pytest.approx(1e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.mean_period(rises, 1.1e-9, 1.4e-9)
+
+
+def test_correction_sign_both_ways():
+    assert loopmeasure.correction_sign(-0.2e-12, 50e-12) == 1
+    assert loopmeasure.correction_sign(0.2e-12, 50e-12) == 0
+    assert loopmeasure.correction_sign(0.2e-12, -50e-12) == 1
+    assert loopmeasure.correction_sign(-0.2e-12, -50e-12) == 0
+    assert loopmeasure.correction_sign(0.0, 50e-12) == 0
+    with pytest.raises(MeasureError):
+        loopmeasure.correction_sign(0.2e-12, 0.0)
+    with pytest.raises(MeasureError):
+        loopmeasure.correction_sign(float("nan"), 50e-12)
+
+
+def test_switch_point_both_signs_and_any_order():
+    deltas = [-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6]
+    assert loopmeasure.switch_point(deltas, [1, 1, 1, 1, 1, 0, 0, 0]) == (pytest.approx(1.0), pytest.approx(1.0))
+    assert loopmeasure.switch_point(deltas, [1, 1, 0, 0, 0, 0, 0, 0])[0] == pytest.approx(-2.25)
+    assert loopmeasure.switch_point(deltas[::-1], [0, 0, 0, 0, 0, 1, 1, 1])[0] == pytest.approx(-1.0)
+
+
+def test_switch_point_refuses_a_sweep_that_does_not_turn_once():
+    deltas = [-3, -1, 1, 3]
+    with pytest.raises(MeasureError):
+        loopmeasure.switch_point(deltas, [1, 0, 1, 0])
+    with pytest.raises(MeasureError):
+        loopmeasure.switch_point(deltas, [1, 1, 1, 1])
+    with pytest.raises(MeasureError):
+        loopmeasure.switch_point(deltas, [0, 0, 1, 1])
+    with pytest.raises(MeasureError):
+        loopmeasure.switch_point(deltas, [1, 1, 0])
+
+
+def test_worst_seed_in_both_orders_and_signs():
+    assert loopmeasure.worst_seed({1: -4.0, 2: 1.0, 3: 2.5}) == (1, -4.0)
+    assert loopmeasure.worst_seed({3: 2.5, 2: 1.0, 1: -4.0}) == (1, -4.0)
+    assert loopmeasure.worst_seed({1: 0.5, 2: -1.0, 8: 3.0}) == (8, 3.0)
+    assert loopmeasure.worst_seed({5: -2.0, 4: 2.0}) == (4, 2.0)
+    with pytest.raises(MeasureError):
+        loopmeasure.worst_seed({})
+    with pytest.raises(MeasureError):
+        loopmeasure.worst_seed({1: float("nan"), 2: 1.0})
+
+
+def test_phase_step_features_known_answer():
+    errors = [40, 30, 20, 10, 0, -5, -2]
+    integral = [8704, 8720, 8736, 8752, 8768, 8752, 8736]
+    found = loopmeasure.phase_step_features(errors, integral)
+    assert found["half_recovery_cycles"] == pytest.approx(2.0)
+    assert found["integral_peak"] == pytest.approx(64)
+
+
+def test_phase_step_features_negative_step_and_a_slower_loop():
+    errors = np.array([40, 30, 20, 10, 0, -5, -2.0])
+    integral = np.array([8704, 8720, 8736, 8752, 8768, 8752, 8736])
+    found = loopmeasure.phase_step_features(-errors, 2 * integral[0] - integral)
+    assert found["half_recovery_cycles"] == pytest.approx(2.0)
+    assert found["integral_peak"] == pytest.approx(-64)
+    slower = np.interp(np.arange(0, 7) / 2, np.arange(7), errors)
+    assert loopmeasure.phase_step_features(slower, integral)["half_recovery_cycles"] == pytest.approx(4.0)
+    assert loopmeasure.phase_step_features([40, 25, 10], [0, 1, 2])["half_recovery_cycles"] == pytest.approx(1 + 5 / 15)
+
+
+def test_phase_step_features_refuse_bad_records():
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_step_features([40, 30, 20], [1, 2])
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_step_features([40, float("nan"), 20], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_step_features([40, 35, 30], [1, 2, 3])
+    with pytest.raises(MeasureError):
+        loopmeasure.phase_step_features([0, 1, 2], [1, 2, 3])
+
+
+def test_freq_step_features_known_answer_both_signs():
+    errors = [0, -1, -2, -3, -3.5, -3, -2, -1.5]
+    integral = [8704, 8700, 8690, 8680, 8672, 8666, 8662, 8660]
+    found = loopmeasure.freq_step_features(errors, integral)
+    assert found["phase_peak_ps"] == pytest.approx(-3.5)
+    assert found["integral_change"] == pytest.approx(np.mean([8672, 8666, 8662, 8660]) - 8704)
+    mirrored = loopmeasure.freq_step_features([-e for e in errors], [2 * 8704 - v for v in integral])
+    assert mirrored["phase_peak_ps"] == pytest.approx(3.5)
+    assert mirrored["integral_change"] == pytest.approx(-found["integral_change"])
+    with pytest.raises(MeasureError):
+        loopmeasure.freq_step_features(errors[:4], integral[:4])
+
+
+def test_step_error_is_the_worst_feature_in_either_order():
+    transistors = {"half_recovery_cycles": 4.0, "integral_peak": 64.0}
+    assert loopmeasure.step_error_pct({"half_recovery_cycles": 8.0, "integral_peak": 64.0}, transistors) \
+        == pytest.approx(100.0)
+    assert loopmeasure.step_error_pct({"half_recovery_cycles": 4.0, "integral_peak": 32.0}, transistors) \
+        == pytest.approx(50.0)
+    assert loopmeasure.step_error_pct({"integral_peak": -64.0, "half_recovery_cycles": 4.4}, transistors) \
+        == pytest.approx(200.0)
+    assert loopmeasure.step_error_pct({"integral_peak": 70.4, "half_recovery_cycles": 3.0}, transistors) \
+        == pytest.approx(25.0)
+
+
+def test_step_error_refuses_missing_or_zero_features():
+    transistors = {"phase_peak_ps": -3.5, "integral_change": -30.0}
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct({"phase_peak_ps": -3.5}, transistors)
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct({"phase_peak_ps": 1.0, "integral_change": 2.0}, {"phase_peak_ps": 0.0,
+                                                                                   "integral_change": 2.0})
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct({"phase_peak_ps": float("nan"), "integral_change": -30.0}, transistors)
+    with pytest.raises(MeasureError):
+        loopmeasure.step_error_pct({}, {})
+
+
+def test_swing_capacitance_of_a_known_load():
+    t = np.linspace(0, 200e-12, 401)
+    ramp = np.clip((t - 20e-12) / 20e-12, 0, 1) * 0.7
+    current = -2e-15 * np.gradient(ramp, t)
+    assert loopmeasure.swing_capacitance(t, current, 10e-12, 150e-12, 0.7) == pytest.approx(2e-15, rel=1e-3)
+    assert loopmeasure.swing_capacitance(t, 2 * current, 10e-12, 150e-12, 0.7) == pytest.approx(4e-15, rel=1e-3)
+
+
+def test_swing_capacitance_refuses_a_reversed_current_or_no_samples():
+    t = np.linspace(0, 200e-12, 401)
+    ramp = np.clip((t - 20e-12) / 20e-12, 0, 1) * 0.7
+    current = -2e-15 * np.gradient(ramp, t)
+    with pytest.raises(MeasureError):
+        loopmeasure.swing_capacitance(t, -current, 10e-12, 150e-12, 0.7)
+    with pytest.raises(MeasureError):
+        loopmeasure.swing_capacitance(t, current, 1e-9, 150e-12, 0.7)
+    with pytest.raises(MeasureError):
+        loopmeasure.swing_capacitance(t, current[:-1], 10e-12, 150e-12, 0.7)

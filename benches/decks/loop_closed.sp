@@ -1,6 +1,7 @@
-* closed loop of the IP blocks, with one driver for each logic output
-* needs the corner header, the blocks, a reference source on node ref_source, and either
-* loop_logic.sp or sources on the driver inputs (nodes l_*)
+* closed loop of the IP blocks with a driver for each logic output they take
+* needs the corner header, the blocks, a reference source on node ref_source, either
+* loop_logic.sp or sources on the driver inputs (nodes l_*), and loop_duty.sp unless the
+* duty generator and buffer are left out
 
 * supplies: the IP's analog blocks on vdd_ip, the logic's drivers on their own vdd_logic
 vip vdd_ip 0 {vdd}
@@ -40,17 +41,6 @@ xdrive_ratio3 l_ratio3 ratio3 vdd_logic 0 driver
 xdrive_ratio2 l_ratio2 ratio2 vdd_logic 0 driver
 xdrive_ratio1 l_ratio1 ratio1 vdd_logic 0 driver
 xdrive_ratio0 l_ratio0 ratio0 vdd_logic 0 driver
-xdrive_duty_coarse3 l_duty_coarse3 duty_coarse3 vdd_logic 0 driver
-xdrive_duty_coarse2 l_duty_coarse2 duty_coarse2 vdd_logic 0 driver
-xdrive_duty_coarse1 l_duty_coarse1 duty_coarse1 vdd_logic 0 driver
-xdrive_duty_coarse0 l_duty_coarse0 duty_coarse0 vdd_logic 0 driver
-xdrive_duty_fine4 l_duty_fine4 duty_fine4 vdd_logic 0 driver
-xdrive_duty_fine3 l_duty_fine3 duty_fine3 vdd_logic 0 driver
-xdrive_duty_fine2 l_duty_fine2 duty_fine2 vdd_logic 0 driver
-xdrive_duty_fine1 l_duty_fine1 duty_fine1 vdd_logic 0 driver
-xdrive_duty_fine0 l_duty_fine0 duty_fine0 vdd_logic 0 driver
-xdrive_duty_cal l_duty_cal duty_cal vdd_logic 0 driver
-xdrive_count_en l_count_en count_en vdd_logic 0 driver
 
 * blocks
 xrelease dco_run ref run vdd_ip 0 release
@@ -58,13 +48,6 @@ xdco coarse3 coarse2 coarse1 coarse0 medium4 medium3 medium2 medium1 medium0 fin
 xdivider outp ratio4 ratio3 ratio2 ratio1 ratio0 div_clear fb vdd_ip 0 divider
 xpfd ref fb pfd_clear pfd_replica up dn vdd_ip 0 pfd
 xarbiter up dn lead vdd_ip 0 arbiter
-xduty outp duty_coarse3 duty_coarse2 duty_coarse1 duty_coarse0
-+ duty_fine4 duty_fine3 duty_fine2 duty_fine1 duty_fine0 duty_cal count_en
-+ count13 count12 count11 count10 count9 count8 count7 count6
-+ count5 count4 count3 count2 count1 count0
-+ duty_out vdd_ip 0 duty
-xbuffer duty_out sample vdd_ip 0 buffer
-csample sample 0 {25f*cfactor}
 
 * wires between blocks
 cw_ref ref 0 {1f*cfactor*wirescale}
@@ -75,21 +58,6 @@ cw_fb fb 0 {1f*cfactor*wirescale}
 cw_up up 0 {1f*cfactor*wirescale}
 cw_dn dn 0 {1f*cfactor*wirescale}
 cw_lead lead 0 {1f*cfactor*wirescale}
-cw_duty_out duty_out 0 {1f*cfactor*wirescale}
-cw_count13 count13 0 {1f*cfactor*wirescale}
-cw_count12 count12 0 {1f*cfactor*wirescale}
-cw_count11 count11 0 {1f*cfactor*wirescale}
-cw_count10 count10 0 {1f*cfactor*wirescale}
-cw_count9 count9 0 {1f*cfactor*wirescale}
-cw_count8 count8 0 {1f*cfactor*wirescale}
-cw_count7 count7 0 {1f*cfactor*wirescale}
-cw_count6 count6 0 {1f*cfactor*wirescale}
-cw_count5 count5 0 {1f*cfactor*wirescale}
-cw_count4 count4 0 {1f*cfactor*wirescale}
-cw_count3 count3 0 {1f*cfactor*wirescale}
-cw_count2 count2 0 {1f*cfactor*wirescale}
-cw_count1 count1 0 {1f*cfactor*wirescale}
-cw_count0 count0 0 {1f*cfactor*wirescale}
 cw_coarse3 coarse3 0 {1f*cfactor*wirescale}
 cw_coarse2 coarse2 0 {1f*cfactor*wirescale}
 cw_coarse1 coarse1 0 {1f*cfactor*wirescale}
@@ -114,14 +82,3 @@ cw_ratio3 ratio3 0 {1f*cfactor*wirescale}
 cw_ratio2 ratio2 0 {1f*cfactor*wirescale}
 cw_ratio1 ratio1 0 {1f*cfactor*wirescale}
 cw_ratio0 ratio0 0 {1f*cfactor*wirescale}
-cw_duty_coarse3 duty_coarse3 0 {1f*cfactor*wirescale}
-cw_duty_coarse2 duty_coarse2 0 {1f*cfactor*wirescale}
-cw_duty_coarse1 duty_coarse1 0 {1f*cfactor*wirescale}
-cw_duty_coarse0 duty_coarse0 0 {1f*cfactor*wirescale}
-cw_duty_fine4 duty_fine4 0 {1f*cfactor*wirescale}
-cw_duty_fine3 duty_fine3 0 {1f*cfactor*wirescale}
-cw_duty_fine2 duty_fine2 0 {1f*cfactor*wirescale}
-cw_duty_fine1 duty_fine1 0 {1f*cfactor*wirescale}
-cw_duty_fine0 duty_fine0 0 {1f*cfactor*wirescale}
-cw_duty_cal duty_cal 0 {1f*cfactor*wirescale}
-cw_count_en count_en 0 {1f*cfactor*wirescale}
