@@ -46,8 +46,8 @@ module medal_ctrl (
   // register defaults (gains in fine steps, 8 fraction bits)
   localparam logic [4:0]  RATIO_DEFAULT        = 5'd16;
   localparam logic [3:0]  DUTY_DEFAULT         = 4'd5;
-  localparam logic [15:0] KP_DEFAULT           = 16'h0040;
-  localparam logic [15:0] KI_DEFAULT           = 16'h0008;
+  localparam logic [15:0] KP_DEFAULT           = 16'h0030;
+  localparam logic [15:0] KI_DEFAULT           = 16'h0006;
   localparam logic [15:0] GEAR_KP_DEFAULT      = 16'h0200;
   localparam logic [15:0] GEAR_KI_DEFAULT      = 16'h0010;
   localparam logic [9:0]  GEAR_LENGTH_DEFAULT  = 10'd96;
