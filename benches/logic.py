@@ -11,6 +11,7 @@ import xml.etree.ElementTree as ElementTree
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
 MODULES = ("cocotb_medal_ctrl", "cocotb_search", "cocotb_tracking")
+LISTED_MISSES = ROOT / "tests" / "cases" / "logic_listed_misses.txt"
 
 
 def case_names(module_path):
@@ -51,6 +52,27 @@ def read_records(path):
         except (ValueError, KeyError, TypeError):
             garbled.append(line)
     return cases, garbled
+
+
+def read_listed_misses(path):
+    """(case, check) pairs that are known to fail, each with its reason."""
+    listed = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split("\t")
+        if len(fields) != 3 or not all(field.strip() for field in fields):
+            raise ValueError(f"{path}:{number}: expected case, check and reason separated by tabs")
+        listed[(fields[0], fields[1])] = fields[2]
+    return listed
+
+
+def split_listed(lines, listed, cases):
+    """Failed checks that are listed misses, and listed misses of finished cases that no longer fail."""
+    failed = {(name, check[0]) for name, _, _, checks, _, _ in lines for check in checks}
+    missed = [key for key in sorted(failed) if key in listed]
+    stale = [key for key in listed if key not in failed and cases.get(key[0], {}).get("done")]
+    return missed, stale
 
 
 def read_results(path):
@@ -142,6 +164,11 @@ def main():
     cases, garbled = read_records(record_path)
     results = read_results(results_path)
     failures, checks, lines = tally(expected, cases, garbled, results)
+    try:
+        listed = read_listed_misses(LISTED_MISSES)
+    except (OSError, ValueError) as error:
+        sys.exit(f"logic bench: listed misses unreadable: {error}")
+    missed, stale = split_listed(lines, listed, cases)
 
     for name, case_checks, case_failures, failed, problems, figures in lines:
         print(f"{name}_checks = {case_checks}")
@@ -157,8 +184,16 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    # a listed miss still counts as a check that failed, but not in the gated figure; a listed
+    # miss that passes again counts as a failure until it is taken off the list
+    for case, check in missed:
+        print(f"# listed miss {case}: {check} ({listed[(case, check)]})")
+    for case, check in stale:
+        print(f"# listed miss that no longer fails {case}: {check}")
     print(f"checks = {checks}")
-    print(f"failures = {failures}")
+    print(f"failed_checks = {failures}")
+    print(f"listed_misses = {len(missed)}")
+    print(f"failures = {failures - len(missed) + len(stale)}")
 
 
 if __name__ == "__main__":

@@ -36,13 +36,17 @@ offset is a phase error. The loop first slews on a proportional step of 4 fine s
 with the integral held until the first reversal, then runs the gear, so the integral
 is not wound past the lock code while that phase is pulled in. Tracking that has not
 locked 768 cycles after it starts (or after a release of hold) sets lol and starts a
-full search.
+full search. Once locked, lol is set by 128 equal decisions in a row, by 112 of the
+last 128 decisions going the same way (a run of cycle slips), or by a fine code within
+2 steps of either end.
 
 Hold acts only while tracking runs, and freezes every code and counter. A write
-that would restart the loop while hold is set is refused with reg_error. On the
-release of hold, lock clears, the loop slews in the same way on a step of 8 fine
-steps, since the phase may then be a large part of a reference period, runs the gear
-again, and the lock detector starts afresh.
+that would restart the loop while hold is set, or that sets hold in the same word,
+is refused with reg_error. On the release of hold, lock clears and the loop slews on a
+step of 8 fine steps, since the phase may then be a large part of a reference period. The DCO may also have drifted
+while held, so the integral runs on gear_ki during this slew, which lasts until 4
+reversals fall within 31 cycles. The gear then runs again, and the lock detector and
+the lock time-out start afresh.
 
 A fine code that reaches 52 (or 11) rolls into the medium code over 256 cycles:
 the medium code is dithered toward its neighbour with a ramping duty, the fine
@@ -98,9 +102,13 @@ ROLL_LAST = 255
 LOL_HIGH = 61
 LOL_LOW = 2
 LOL_RUN = 128
+LOL_SHARE_HIGH = 112
+LOL_SHARE_LOW = 16
+WINDOW_START = int("01" * 64, 2)
 LOCK_WAIT_LAST = 767
 SLEW_KP = 2048
 ENTRY_SLEW_KP = 1024
+HOLD_SLEW_REVERSALS = 4
 
 STOP, COARSE, MEDIUM, FINE, TRACK, PARK = range(6)
 STATE_NAMES = ("STOP", "COARSE", "MEDIUM", "FINE", "TRACK", "PARK")
@@ -219,6 +227,8 @@ class Registers:
     have_previous: int = 0
     previous_track_up: int = 0
     run_length: int = 0
+    decisions: int = WINDOW_START
+    decisions_up: int = 64
     lock_wait: int = 0
     held: int = 0
     slewing: int = 0
@@ -267,7 +277,7 @@ class Controller:
         write_control = we and addr == ADDR_CONTROL
         control_valid = 14 <= wdata & 31 <= 18 and 3 <= (wdata >> 8) & 15 <= 7
         restart_requested = bit(wdata, 15) or wdata & 31 != q.ratio
-        restart_refused = q.hold and restart_requested
+        restart_refused = (q.hold or bit(wdata, 12)) and restart_requested
         control_accepted = write_control and control_valid and not restart_refused
         start_preset = control_accepted and bit(wdata, 15) and bit(wdata, 13)
         start_search = control_accepted and not start_preset and restart_requested
@@ -349,7 +359,8 @@ class Controller:
             kp_active = ENTRY_SLEW_KP if q.entry_slew else SLEW_KP
         else:
             kp_active = q.gear_kp if gear_active else q.kp
-        ki_active = 0 if q.slewing else (q.gear_ki if gear_active or q.rolling else q.ki)
+        ki_active = 0 if q.slewing and q.entry_slew else (
+            q.gear_ki if q.slewing or gear_active or q.rolling else q.ki)
         roll_shift = q.medium_ratio << 8
         roll_sum = q.roll_accumulator + q.roll_count
         roll_carry = roll_sum >> 8
@@ -364,10 +375,15 @@ class Controller:
             run_length_next = LOL_RUN if q.run_length == LOL_RUN else q.run_length + 1
         else:
             run_length_next = 1
+        decisions_up_next = q.decisions_up + up - (q.decisions >> 127)
         lock_found = in_band and q.anchor_age >= 31 and transition_count >= 4
-        lock_lost = q.lock and (run_length_next == LOL_RUN or q.dco_fine <= LOL_LOW
-                                or q.dco_fine >= LOL_HIGH)
+        lock_lost = q.lock and (run_length_next == LOL_RUN or decisions_up_next >= LOL_SHARE_HIGH
+                                or decisions_up_next <= LOL_SHARE_LOW
+                                or q.dco_fine <= LOL_LOW or q.dco_fine >= LOL_HIGH)
         lock_timeout = not q.lock and not lock_found and q.lock_wait == LOCK_WAIT_LAST
+        hold_slew_end = (q.slewing and not q.entry_slew and transition_new
+                         and transition_count >= HOLD_SLEW_REVERSALS)
+        slew_end = q.slewing and transition_new and (q.entry_slew or hold_slew_end)
 
         # status
         if write_refused:
@@ -385,6 +401,7 @@ class Controller:
             d.lock = 0
             d.lol = 0
             d.cal_fail = 0
+            d.rolling = 0
         elif q.state == STOP:
             d.tick = 0
             d.div_clear_request = 1
@@ -395,6 +412,7 @@ class Controller:
             d.updates = 0
             d.visited = 0
             d.lock = 0
+            d.rolling = 0
             if q.launch_track:
                 d.state = TRACK
                 d.pfd_replica = 0
@@ -506,6 +524,8 @@ class Controller:
                 d.transitions = 0
                 d.have_previous = 0
                 d.run_length = 0
+                d.decisions = WINDOW_START
+                d.decisions_up = 64
                 d.lock_wait = 0
                 d.held = 0
                 d.slewing = 1
@@ -524,7 +544,7 @@ class Controller:
                 d.dco_fine = track_next.fine
                 if gear_active and not q.slewing:
                     d.gear_count = unsigned(q.gear_count + 1, 10)
-                if transition_new:
+                if slew_end:
                     d.slewing = 0
 
                 # roll into the medium code
@@ -554,7 +574,9 @@ class Controller:
                 d.have_previous = 1
                 d.previous_track_up = up
                 d.run_length = run_length_next
-                d.lock_wait = 0 if q.lock else unsigned(q.lock_wait + 1, 10)
+                d.decisions = unsigned((q.decisions << 1) | up, 128)
+                d.decisions_up = decisions_up_next
+                d.lock_wait = 0 if q.lock or hold_slew_end else unsigned(q.lock_wait + 1, 10)
 
                 if q.held:
                     d.held = 0
@@ -567,6 +589,8 @@ class Controller:
                     d.transitions = 0
                     d.have_previous = 0
                     d.run_length = 0
+                    d.decisions = WINDOW_START
+                    d.decisions_up = 64
                     d.lock_wait = 0
                 elif lock_lost or lock_timeout:
                     d.lock = 0
@@ -574,8 +598,12 @@ class Controller:
                     d.state = STOP
                     d.launch_track = 0
                     d.dco_run_request = 0
+                    d.rolling = 0
                 elif lock_found:
                     d.lock = 1
+                    if not q.lock:
+                        d.decisions = WINDOW_START
+                        d.decisions_up = 64
 
         # read port
         d.rdata = self.read(q, addr, gear_active)

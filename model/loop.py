@@ -59,9 +59,11 @@ def stage_updates():
 
 
 def search_bound(coarse_resteps, medium_resteps, limits=None):
-    """Worst-case search cycles as the controller's arithmetic gives them: a coarse re-step
-    runs the medium and fine stages again, a medium re-step the fine stage."""
-    limits = limits or stage_updates()
+    """Worst-case search cycles of the plan's search arithmetic, 448 + 399 Rc + 300 Rm: a coarse
+    re-step runs the medium and fine stages again, a medium re-step the fine stage. The stage
+    limits are the plan's fixed figures, never the port's constants, so that a port whose
+    limits drift fails against the bound instead of moving it."""
+    limits = limits or {"COARSE": (7, 7), "MEDIUM": (9, 11), "FINE": (20, 15)}
     if min(coarse_resteps, medium_resteps) < 0:
         raise ModelError("re-step counts cannot be negative")
     cost = {stage: updates * cycles for stage, (updates, cycles) in limits.items()}

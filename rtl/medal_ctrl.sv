@@ -75,9 +75,13 @@ module medal_ctrl (
   localparam logic [5:0] LOL_HIGH = 6'd61;
   localparam logic [5:0] LOL_LOW = 6'd2;
   localparam logic [7:0] LOL_RUN = 8'd128;
+  localparam logic [7:0] LOL_SHARE_HIGH = 8'd112;
+  localparam logic [7:0] LOL_SHARE_LOW = 8'd16;
+  localparam logic [127:0] WINDOW_START = {64{2'b01}};
   localparam logic [9:0] LOCK_WAIT_LAST = 10'd767;
   localparam logic signed [17:0] SLEW_KP = 18'sd2048;
   localparam logic signed [17:0] ENTRY_SLEW_KP = 18'sd1024;
+  localparam logic [5:0] HOLD_SLEW_REVERSALS = 6'd4;
 
   typedef enum logic [2:0] {
     STOP   = 3'd0,
@@ -131,12 +135,13 @@ module medal_ctrl (
   logic start_search;
   logic write_refused;
 
-  // a restart under hold would stop the ring until hold clears, so it is refused
+  // a restart under hold, stored or in the same word, would stop the ring until hold
+  // clears, so it is refused
   assign write_control = we && addr == ADDR_CONTROL;
   assign control_valid = wdata[4:0] >= 5'd14 && wdata[4:0] <= 5'd18
                       && wdata[11:8] >= 4'd3 && wdata[11:8] <= 4'd7;
   assign restart_requested = wdata[15] || wdata[4:0] != ratio;
-  assign restart_refused = hold && restart_requested;
+  assign restart_refused = (hold || wdata[12]) && restart_requested;
   assign control_accepted = write_control && control_valid && !restart_refused;
   assign start_preset = control_accepted && wdata[15] && wdata[13];
   assign start_search = control_accepted && !start_preset && restart_requested;
@@ -217,6 +222,8 @@ module medal_ctrl (
   logic        have_previous;
   logic        previous_track_up;
   logic [7:0]  run_length;
+  logic [127:0] decisions;
+  logic [7:0]  decisions_up;
   logic [9:0]  lock_wait;
   logic        held;
   logic        slewing;
@@ -392,20 +399,25 @@ module medal_ctrl (
   logic [5:0]         transition_count;
   logic               transition_new;
   logic [7:0]         run_length_next;
+  logic [7:0]         decisions_up_next;
   logic               lock_found;
   logic               lock_lost;
   logic               lock_timeout;
+  logic               slew_end;
+  logic               hold_slew_end;
 
   // on entry to tracking and after a hold the phase can be hundreds of ps off while the
-  // integral is close, so the loop slews on a proportional step with the integral still,
-  // and starts the gear at the first reversal, because an integral pull-in of that phase
-  // would wind the integral several steps past the lock code
+  // integral is close, so the loop slews on a proportional step and starts the gear at the
+  // end of the slew; on entry the integral stays still and the slew ends at the first
+  // reversal, because an integral pull-in of that phase would wind the integral several
+  // steps past the lock code
   // the entry slew of 4 fine steps outruns the bias that the search leaves, and overshoots
   // half as far as the 8 steps that a long hold needs
   assign gear_active = gear_count < gear_length;
   assign kp_active = slewing ? (entry_slew ? ENTRY_SLEW_KP : SLEW_KP)
                              : $signed({2'b00, gear_active ? gear_kp : kp});
-  assign ki_active = slewing ? 18'sd0 : $signed({2'b00, gear_active || rolling ? gear_ki : ki});
+  assign ki_active = slewing && entry_slew ? 18'sd0
+                   : $signed({2'b00, slewing || gear_active || rolling ? gear_ki : ki});
   assign roll_shift = $signed({4'b0000, medium_ratio, 8'h00});
 
   // a roll dithers the medium code toward its neighbour with a duty that ramps over 256
@@ -439,9 +451,21 @@ module medal_ctrl (
     else
       run_length_next = 8'd1;
 
+    // a cycle slip leaves short runs the other way, so the share of the last 128 decisions
+    // catches it long before a run of 128
+    decisions_up_next = decisions_up + {7'd0, up} - {7'd0, decisions[127]};
+
     lock_found = in_band && anchor_age >= 6'd31 && transition_count >= 6'd4;
-    lock_lost = lock && (run_length_next == LOL_RUN || dco_fine <= LOL_LOW || dco_fine >= LOL_HIGH);
+    lock_lost = lock && (run_length_next == LOL_RUN || decisions_up_next >= LOL_SHARE_HIGH
+                         || decisions_up_next <= LOL_SHARE_LOW
+                         || dco_fine <= LOL_LOW || dco_fine >= LOL_HIGH);
     lock_timeout = !lock && !lock_found && lock_wait == LOCK_WAIT_LAST;
+
+    // the slew after a hold also drifts the integral on gear_ki, so it runs on until the phase
+    // dithers (4 reversals in 31 cycles) and has pulled the integral back from its overshoot
+    hold_slew_end = slewing && !entry_slew && transition_new
+                 && transition_count >= HOLD_SLEW_REVERSALS;
+    slew_end = slewing && transition_new && (entry_slew || hold_slew_end);
   end
 
   // sequencer
@@ -481,6 +505,8 @@ module medal_ctrl (
       have_previous <= 1'b0;
       previous_track_up <= 1'b0;
       run_length <= '0;
+      decisions <= WINDOW_START;
+      decisions_up <= 8'd64;
       lock_wait <= '0;
       held <= 1'b0;
       slewing <= 1'b0;
@@ -507,6 +533,7 @@ module medal_ctrl (
         lock <= 1'b0;
         lol <= 1'b0;
         cal_fail <= 1'b0;
+        rolling <= 1'b0;
       end else begin
         case (state)
           STOP: begin
@@ -519,6 +546,7 @@ module medal_ctrl (
             updates <= '0;
             visited <= 1'b0;
             lock <= 1'b0;
+            rolling <= 1'b0;
             if (launch_track) begin
               state <= TRACK;
               pfd_replica <= 1'b0;
@@ -641,6 +669,8 @@ module medal_ctrl (
               transitions <= '0;
               have_previous <= 1'b0;
               run_length <= '0;
+              decisions <= WINDOW_START;
+              decisions_up <= 8'd64;
               lock_wait <= '0;
               held <= 1'b0;
               // the ring restarts here with the replica off, so the whole release offset
@@ -662,7 +692,7 @@ module medal_ctrl (
               sigma_delta <= sigma_next;
               dco_fine <= fine_next;
               if (gear_active && !slewing) gear_count <= gear_count + 10'd1;
-              if (transition_new) slewing <= 1'b0;
+              if (slew_end) slewing <= 1'b0;
 
               // roll into the medium code
               if (rolling) begin
@@ -690,7 +720,10 @@ module medal_ctrl (
               have_previous <= 1'b1;
               previous_track_up <= up;
               run_length <= run_length_next;
-              lock_wait <= lock ? 10'd0 : lock_wait + 10'd1;
+              decisions <= {decisions[126:0], up};
+              decisions_up <= decisions_up_next;
+              // the time-out after a hold counts from the end of its slew
+              lock_wait <= lock || hold_slew_end ? 10'd0 : lock_wait + 10'd1;
 
               if (held) begin
                 // released from hold: slew, then the gear, and the lock detector starts again
@@ -704,6 +737,8 @@ module medal_ctrl (
                 transitions <= '0;
                 have_previous <= 1'b0;
                 run_length <= '0;
+                decisions <= WINDOW_START;
+                decisions_up <= 8'd64;
                 lock_wait <= '0;
               end else if (lock_lost || lock_timeout) begin
                 lock <= 1'b0;
@@ -711,8 +746,15 @@ module medal_ctrl (
                 state <= STOP;
                 launch_track <= 1'b0;
                 dco_run_request <= 1'b0;
+                rolling <= 1'b0;
               end else if (lock_found) begin
                 lock <= 1'b1;
+                // the share counts only decisions made in lock, because a slew leaves long
+                // runs in the window
+                if (!lock) begin
+                  decisions <= WINDOW_START;
+                  decisions_up <= 8'd64;
+                end
               end
             end
           end

@@ -268,7 +268,7 @@ def test_stimulus_reaches_every_mode(records):
     # events inside the controller
     controller = Controller()
     events = dict.fromkeys(["roll", "entry slew", "slew after hold", "coarse re-step", "medium re-step",
-                            "time-out", "refused restart"], 0)
+                            "time-out", "refused restart", "refused restart with hold", "stop in roll"], 0)
     for rst_n, lead, we, addr, wdata, count in rows:
         before = controller.q
         controller.clock(lead, count, we, addr, wdata, rst_n)
@@ -281,6 +281,10 @@ def test_stimulus_reaches_every_mode(records):
         events["time-out"] += before.state == 4 and after.state == 0 and after.lol and not before.lock
         events["refused restart"] += (we and addr == 0 and before.hold and after.reg_error
                                       and bool(wdata >> 15 & 1))
+        events["refused restart with hold"] += (we and addr == 0 and not before.hold and after.reg_error
+                                                and not after.hold and bool(wdata >> 15 & 1)
+                                                and bool(wdata >> 12 & 1))
+        events["stop in roll"] += before.rolling and after.state == 0 and not after.rolling
     assert all(events.values()), events
 
 

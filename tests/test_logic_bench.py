@@ -290,3 +290,32 @@ def test_missing_parameter_file_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(cocotb_setup, "CASES", tmp_path)
     with pytest.raises(ValueError):
         cocotb_setup.corner_parameters("tt")
+
+
+def test_listed_misses_read_and_split(tmp_path):
+    path = tmp_path / "listed.txt"
+    path.write_text("# comment\ncase_a\tcheck one\twhy\ncase_b\tcheck two\twhy not\n")
+    listed = logic.read_listed_misses(path)
+    assert listed == {("case_a", "check one"): "why", ("case_b", "check two"): "why not"}
+    lines = [("case_a", 3, 2, [("check one", False, ""), ("check three", False, "")], [], {}),
+             ("case_b", 1, 0, [], [], {})]
+    cases = {"case_a": {"done": True}, "case_b": {"done": True}}
+    missed, stale = logic.split_listed(lines, listed, cases)
+    assert missed == [("case_a", "check one")]
+    assert stale == [("case_b", "check two")]
+    # a case that did not finish leaves its listed misses neither missed nor stale
+    missed, stale = logic.split_listed(lines[1:], listed, {"case_b": {"done": False}})
+    assert missed == [] and stale == []
+
+
+def test_listed_misses_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "listed.txt"
+    path.write_text("case_a check one why\n")
+    with pytest.raises(ValueError):
+        logic.read_listed_misses(path)
+    with pytest.raises(OSError):
+        logic.read_listed_misses(tmp_path / "absent.txt")
+
+
+def test_committed_listed_misses_parse():
+    assert len(logic.read_listed_misses(logic.LISTED_MISSES)) >= 1

@@ -36,6 +36,15 @@ def test_search_bound_of_the_plan():
         loop.search_bound(-1, 0, PLAN_LIMITS)
 
 
+def test_search_bound_uses_the_plan_not_the_port(monkeypatch):
+    assert loop.search_bound(0, 0) == 448
+    assert loop.search_bound(1, 2) == 448 + 399 + 600
+    monkeypatch.setattr(loop.port, "FINE_UPDATES", 40)
+    monkeypatch.setattr(loop.port, "LAST_COARSE", 9)
+    assert loop.search_bound(0, 0) == 448
+    assert loop.search_bound(2, 1) == 448 + 798 + 300
+
+
 def test_resteps_are_counted_up_to_tracking():
     trace = ([("STOP", 8, 16)] + [("COARSE", 8, 16)] * 3 + [("COARSE", 9, 16)] * 2
              + [("MEDIUM", 9, 16)] * 4 + [("MEDIUM", 9, 20)] + [("MEDIUM", 10, 16)] * 2

@@ -5,12 +5,13 @@ import cocotb
 from cocotb_loop import LOCK_LIMIT_CYCLES, Loop, Record, locked_or_failed, restart_search
 from cocotb_setup import (CORNERS, REFERENCE_PS, SEARCH_CYCLES, STAGE_UPDATES, Periods, corner_parameters, modified,
                           search_bound, search_runs)
-from model.loop import start_states
+from model.loop import resteps_of, search_bound as plan_search_bound, start_states
 from model.plant import Plant
 
 RATIOS = (14, 15, 16, 17, 18)
 HELD_CYCLES = 64
 PARK_CYCLES = 200
+ADDR_SEARCH = 0xB
 
 
 def coarse_stage_end(position, updates=STAGE_UPDATES["COARSE"]):
@@ -53,6 +54,26 @@ def periods_of(parameters):
     return PERIODS[id(parameters)][1]
 
 
+def resteps_check(loop, record, label, search, first, last):
+    """Re-steps counted from the codes against the register 0xB readback, and every re-step
+    placed right after a stage that stood at an end of its range. Returns the readback."""
+    read_back = (search >> 8 & 15, search & 63)
+    samples = loop.history[first:last]
+    counted = resteps_of([(s.model["state"], s.rtl["dco_coarse"], s.rtl["dco_medium"]) for s in samples])
+    record.check(f"{label}: re-steps read back from register 0xB", counted == read_back,
+                 f"counted {counted}, read {read_back}")
+    early = [after.cycle for before, after in zip(samples, samples[1:])
+             if (after.model["state"] == "MEDIUM" and before.model["state"] in ("MEDIUM", "FINE")
+                 and after.rtl["dco_coarse"] != before.rtl["dco_coarse"]
+                 and before.rtl["dco_medium"] not in (0, 31))
+             or (after.model["state"] == before.model["state"] == "FINE"
+                 and after.rtl["dco_medium"] != before.rtl["dco_medium"]
+                 and before.rtl["dco_fine"] not in (0, 63))]
+    record.check(f"{label}: every re-step follows a stage at the end of its range", not early,
+                 f"re-steps at cycles {early[:3]}")
+    return read_back
+
+
 async def acquire(loop, record, label, parameters, ratio, seed=1, start_phase_ps=0.0, lead_override=None,
                   reference_period_ps=REFERENCE_PS):
     """One search from reset with its checks. Returns the search's figures."""
@@ -62,6 +83,7 @@ async def acquire(loop, record, label, parameters, ratio, seed=1, start_phase_ps
     start = await restart_search(loop, ratio)
     ended = await loop.run(LOCK_LIMIT_CYCLES - (start - loop.released), until=locked_or_failed)
     end = loop.cycle
+    search = await loop.read(ADDR_SEARCH)
 
     track = next((s.cycle for s in loop.history[start:] if s.model["state"] == "TRACK"), None)
     runs = search_runs(loop.history, start, track if track is not None else end + 1)
@@ -77,6 +99,12 @@ async def acquire(loop, record, label, parameters, ratio, seed=1, start_phase_ps
                  f"lock {loop.rtl['lock']} cal_fail {loop.rtl['cal_fail']} after {lock_cycles} cycles")
     record.check(f"{label}: search within its arithmetic", track is not None and search_cycles <= bound,
                  f"{search_cycles} cycles against {bound}" if track is not None else "tracking never reached")
+
+    # re-steps against register 0xB, and the plan's bound for them
+    read_back = resteps_check(loop, record, label, search, start, track if track is not None else end + 1)
+    plan_bound = plan_search_bound(*read_back)
+    record.check(f"{label}: search within 448 + 399 Rc + 300 Rm", track is not None and search_cycles <= plan_bound,
+                 f"{search_cycles} cycles against {plan_bound}")
     over = [run for run in runs if run["updates"] > STAGE_UPDATES[run["state"]]]
     record.check(f"{label}: every stage run within its update limit", not over,
                  ", ".join(f"{run['state']} {run['updates']}" for run in over))
@@ -103,6 +131,7 @@ async def fail_to_calibrate(loop, record, label, parameters, ratio):
     start = loop.released
     await loop.run(LOCK_LIMIT_CYCLES - (loop.cycle - start), until=locked_or_failed)
     flagged = loop.cycle
+    resteps_check(loop, record, label, await loop.read(ADDR_SEARCH), start, flagged + 1)
     record.check(f"{label}: cal_fail within 3 us of reset and no lock",
                  loop.rtl["cal_fail"] == 1 and loop.rtl["lock"] == 0,
                  f"cal_fail {loop.rtl['cal_fail']} lock {loop.rtl['lock']} after {flagged - start} cycles")

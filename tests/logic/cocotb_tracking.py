@@ -14,12 +14,23 @@ BAND_PS = 15.0
 
 LOCK_TIMEOUT_CYCLES = 800
 
+DRIFT_CORNER = "ff_cold"
+DRIFT_RATIO = 14
+DRIFT_SHIFT_PS = 0.25
+DRIFT_HOLDS = (700, 950, 1200)
+DRIFT_WATCH = 1200
+
 # a step of 0.3 % drifts the phase about 12 ps a cycle, so the decisions stay equal until the
 # 128-decision rule trips; at 2 % the phase slips a reference period every 50 cycles
 JUMPS = (0.003, 0.02, -0.02)
 EQUAL_RUN_STEP = 0.005
 LOL_RUN_CYCLES = 136
 LOL_WATCH_CYCLES = 4096
+SLIP_PHASE_PS = 1000.0
+
+# a ramp of the period that reaches a roll in about two thousand cycles
+ROLL_RAMP_PS = 0.001
+ROLL_RAMP_CYCLES = 12000
 
 # the ring stops for the clear of each search update and never longer
 SEARCH_STOP_CYCLES = 4
@@ -74,6 +85,26 @@ async def holds_while_locked(dut):
             record.figure(f"{corner}_hold_{cycles}_relock_cycles", -1 if relock is None else relock)
             if before_release:
                 record.figure(f"{corner}_hold_{cycles}_phase_at_release_ps", before_release[-1])
+
+    # the ring drifts while held, so the phase at release is a large part of a period
+    parameters = corner_parameters(DRIFT_CORNER)
+    for cycles in DRIFT_HOLDS:
+        label = f"{DRIFT_CORNER} N={DRIFT_RATIO} hold {cycles} with {DRIFT_SHIFT_PS:g} ps drift"
+        if not await lock_from_reset(loop, record, label, parameters, ratio=DRIFT_RATIO):
+            continue
+        await loop.run(300)
+        start = loop.cycle
+        await loop.write(ADDR_CONTROL, control_word(DRIFT_RATIO, hold=1))
+        loop.plant.period_shift_ps += DRIFT_SHIFT_PS
+        await loop.run(cycles)
+        await loop.write(ADDR_CONTROL, control_word(DRIFT_RATIO))
+        released = loop.cycle
+        await loop.run(DRIFT_WATCH)
+        relock = relock_check(loop, record, label, released, loop.cycle)
+        record.check(f"{label}: ring never stopped", longest_stop(loop, start) == 0)
+        record.check(f"{label}: no loss of lock or restart",
+                     not any(s.rtl["lol"] or s.model["state"] != "TRACK" for s in loop.history[start:]))
+        record.figure(f"{DRIFT_CORNER}_drift_hold_{cycles}_relock_cycles", -1 if relock is None else relock)
     loop.report_comparison()
     record.done()
 
@@ -105,6 +136,47 @@ async def hold_with_ratio_write(dut):
         released = loop.cycle
         await loop.run(RELOCK_WATCH)
         relock_check(loop, record, "after hold", released, loop.cycle)
+
+        # hold and restart in one word, with the stored hold clear
+        start = loop.cycle
+        await loop.write(ADDR_CONTROL, control_word(RATIO, hold=1, restart=1))
+        await loop.step()
+        error = loop.rtl["reg_error"]
+        control = await loop.read(ADDR_CONTROL)
+        record.check("restart with hold in the same word: refused with reg_error, hold kept clear",
+                     error == 1 and not control >> 12 & 1, f"reg_error {error} control {control:#06x}")
+        await loop.write(ADDR_STATUS, STATUS_REG_ERROR)
+        await loop.run(100)
+        record.check("restart with hold in the same word: ring kept running and locked",
+                     longest_stop(loop, start) == 0
+                     and all(s.model["state"] == "TRACK" and s.rtl["lock"] for s in loop.history[start:]))
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def restart_in_roll(dut):
+    """A restart in the middle of a roll leaves no rolling flag in the status of the search."""
+    record = Record("restart_in_roll")
+    loop = Loop(dut, record)
+    await loop.start()
+    parameters = corner_parameters("tt")
+    if await lock_from_reset(loop, record, "tt", parameters):
+        await loop.run(100)
+        for _ in range(ROLL_RAMP_CYCLES):
+            loop.plant.period_shift_ps += ROLL_RAMP_PS
+            await loop.step()
+            if loop.controller.q.rolling:
+                break
+        record.check("roll under way in lock", loop.controller.q.rolling == 1 and loop.rtl["lock"] == 1)
+        await loop.run(20)
+        await loop.write(ADDR_CONTROL, control_word(RATIO, restart=1))
+        reads = [await loop.read(ADDR_STATUS) for _ in range(150)]
+        searching = [value for value in reads if value >> 8 & 7 != 4]
+        rolling = [value for value in searching if value >> 7 & 1]
+        record.check("status reads in the search without the rolling bit",
+                     len(searching) > 0 and not rolling,
+                     f"{len(rolling)} of {len(searching)} reads show rolling")
     loop.report_comparison()
     record.done()
 
@@ -255,6 +327,15 @@ async def lock_loss_and_relock(dut):
             if abs(jump) <= EQUAL_RUN_STEP:
                 record.check(f"{label}: lol on 128 equal decisions", lost - start <= LOL_RUN_CYCLES,
                              f"after {lost - start} cycles")
+            else:
+                record.check(f"{label}: lol through cycle slips within {LOL_RUN_CYCLES} cycles",
+                             lost - start <= LOL_RUN_CYCLES, f"after {lost - start} cycles")
+                slipped = [s.cycle - start for s in loop.history[start:lost + 1]
+                           if s.rtl["lock"] and s.phase_error_ps is not None
+                           and s.phase_error_ps == s.phase_error_ps
+                           and abs(s.phase_error_ps) > SLIP_PHASE_PS]
+                record.check(f"{label}: no cycle with lock and phase beyond {SLIP_PHASE_PS:g} ps",
+                             not slipped, f"{len(slipped)} cycles, first {slipped[:1]}")
             await loop.run(LOCK_LIMIT_CYCLES, until=locked)
             record.check(f"{label}: lock again within 3 us of lol", loop.rtl["lock"] == 1,
                          f"after {loop.cycle - lost} cycles")

@@ -401,6 +401,7 @@ module medal_ctrl_tb;
   logic [15:0] value;
   int lock_cycle;
   int lol_cycle;
+  int roll_reads;
   logic [4:0] medium_before;
 
   initial begin
@@ -470,7 +471,8 @@ module medal_ctrl_tb;
     end
     $display("jump: lol after %0d cycles, lock again %0d cycles later, code %0d/%0d/%0d", lol_cycle,
              lock_cycle, dco_coarse, dco_medium, dco_fine);
-    check(lol_cycle >= 120 && lol_cycle <= 140, "jump: lol after 128 equal decisions");
+    // from a balanced window, 112 of 128 decisions the same way take at least 80 cycles
+    check(lol_cycle >= 80 && lol_cycle <= 140, "jump: lol on the share of equal decisions");
     check(lock_cycle > 0 && lock_cycle < 750, "jump: lock again within 3 us");
     check(lol, "jump: lol kept until cleared");
     write_register(4'h1, 16'h0002);
@@ -564,6 +566,12 @@ module medal_ctrl_tb;
     wait_lock(750, lock_cycle);
     check(lock, "hold in search: lock after the release");
 
+    // a restart that sets hold in the same word is refused as well
+    write_register(4'h0, control_word(16, 5, 1'b1, 1'b0, 1'b1));
+    check(reg_error && !dut.hold && dco_run && dut.state == 3'd4 && lock,
+          "hold: restart with hold in the same word refused");
+    write_register(4'h1, 16'h0020);
+
     // holds while locked, the frozen code half a fine step off either way
     repeat (300) @(posedge clk);
     hold_case(20);
@@ -594,6 +602,27 @@ module medal_ctrl_tb;
     roll_case("roll ratio 22 dnl 2.5", 1.32, 0.15, 20);
     roll_case("roll ratio 17.5 dnl 2.5", 1.05, 0.15, 20);
     roll_case("roll ratio 25 set", 1.5, 0.15, 25);
+
+    // a restart in mid-roll leaves no rolling flag in the search
+    place_target(6, 21, 40.5);
+    apply_reset();
+    preset_restart(6, 21, 40);
+    wait_lock(300, lock_cycle);
+    lol_cycle = 0;
+    while (!dut.rolling && lol_cycle < 6000) begin
+      @(posedge clk);
+      drift_ps = drift_ps + 45.0 * FINE_PS / 4000.0;
+      lol_cycle++;
+    end
+    check(dut.rolling && lock, "restart in roll: roll under way");
+    write_register(4'h0, control_word(16, 5, 1'b0, 1'b0, 1'b1));
+    roll_reads = 0;
+    repeat (40) begin
+      read_register(4'h1, value);
+      if (value[7] || dut.rolling) roll_reads++;
+    end
+    check(roll_reads == 0 && dut.state != 3'd4, "restart in roll: status shows no roll in the search");
+    drift_ps = 0.0;
 
     $display("releases %0d, release timing violations %0d, run or clear changes off the falling edge %0d",
              releases, release_violations, off_edge_changes);
