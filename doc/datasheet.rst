@@ -11,15 +11,71 @@ names the run that made it. No layout exists, so no figure is extracted and no a
 Operation
 ---------
 
-After reset the logic searches the DCO's coarse, medium and fine codes by a binary search
-driven by the arbiter's lead decision, with the reference passed through a replica of the
-release path. It then tracks on the fine code through a PI filter whose fractional output
-drives a first-order sigma-delta. A tracking gear (kp = 2 fine steps, ki = kp/32) runs for the
-first 96 cycles of tracking, and the normal gains are kp = 0.25 and ki = kp/8 fine steps. Lock
-is declared when the integral stays within ±2 fine steps over 32 cycles with at least four
-reversals. When the fine code comes within four steps of an end, it is rolled into the medium
-code. Loss of lock (128 equal decisions, or the fine code within two steps of an end) starts a
-new search unless hold is set.
+Acquisition
+~~~~~~~~~~~
+
+After reset, a restart with preset = 0 or a change of ratio, the logic searches the DCO's coarse,
+medium and fine codes in turn, driven by the arbiter's lead decision. During the search the
+reference reaches the PFD through a replica of the release path. Every update stops the ring,
+clears the divider and the PFD and releases the ring again, and takes 7, 11 and 15 reference
+cycles in the coarse, medium and fine stages. Each stage starts at a step of a quarter of its
+range and halves the step at every reversal. The coarse and medium stages end at a reversal at
+step 1 or after 7 and 9 updates. The fine stage ends after six reversals at step 1 or after 20
+updates, and loads the mean of the extreme codes visited at step 1.
+
+A stage that is pushed against an end for the second time is pinned. A pinned coarse stage hands
+over to the medium stage. A pinned medium or fine stage steps the code above it one code toward the
+push and runs again (a re-step), and a fine stage pinned with the medium code at its end steps the
+coarse code. A medium stage pinned with the coarse code at its end hands over to the fine stage.
+The re-steps are counted at 0xB. cal_fail is set and the loop is parked with the ring running when
+a re-step reverses the one before it, or when the fine stage is pinned with the medium and coarse
+codes at their ends. The search reaches tracking or the parked state within 448 + 399 Rc + 300 Rm
+reference cycles of its start, where Rc and Rm are the coarse and medium re-steps, or 3 cycles more
+when counted from the release of rst_n.
+
+Tracking and lock
+~~~~~~~~~~~~~~~~~
+
+Tracking restarts the ring with the replica off, so the whole release offset appears as a phase
+error. The loop first slews on a proportional step of 4 fine steps with the integral held, until
+the first reversal. A tracking gear (kp = 2 fine steps, ki = kp/32) then runs for 96 cycles,
+followed by the normal gains kp = 0.1875 and ki = kp/8 fine steps. The PI output drives the fine
+code through a first-order sigma-delta on its 8 fraction bits. Lock is asserted when the integral
+has stayed within ±2 fine steps for 32 cycles with at least four reversals in the last 32
+decisions.
+
+When the integral reaches fine code 52 or 11, one medium step is rolled into the fine code. The
+medium code is dithered toward its neighbour with a duty that ramps over 256 cycles, the fine code
+steps back by the medium-to-fine ratio (0x9) in every dithered cycle, and the integral runs on the
+gear's ki during the ramp. At the end the medium code moves and the integral is shifted by the
+ratio. The integral thus takes up the difference between the measured medium step and the ratio as
+it appears, and the mean frequency does not jump. Status bit 7 is set while a roll is in progress.
+
+Loss of lock
+~~~~~~~~~~~~
+
+While lock is asserted, loss of lock (lol) is flagged after 128 equal decisions, when 112 or
+more of the last 128 decisions go one way, or when the fine code reaches 2 or 61, nine codes
+beyond the roll thresholds. The window of 128 decisions restarts at the entry to tracking, at the
+release of hold and when lock is first asserted. After a ±2 % frequency step lol follows within
+96 to 102 cycles in the logic bench. A loop that has not locked within 768
+cycles of tracking flags lol in the same way (lock time-out). Either case starts a new search,
+which stops the ring.
+
+Hold
+~~~~
+
+With hold set, tracking freezes every code and counter, including the run of equal decisions.
+Hold acts in tracking only, and a restart or a change of ratio is refused while hold is set or
+when the same control word sets it. On release the loop slews on a proportional step of 8 fine
+steps with the integral on the gear's ki, until a reversal that has at least 4 reversals within
+31 cycles. It then runs the gear again and restarts the lock detector, and the lock time-out
+counts from the end of the slew. In the logic bench, relock after holds of 20 to 900 cycles
+without drift took 33 to 42 cycles, and after holds of 700 to 1,200 cycles with a 0.25 ps drift
+of the DCO period at ff_cold, N = 14, 473 to 594 cycles, with the ring running throughout.
+
+Release timing
+~~~~~~~~~~~~~~
 
 The DCO's release is retimed onto the rising edge of the reference by a flip-flop beside the
 DCO (block release), so that the release offset depends on this flip-flop, the ring start and the
@@ -57,8 +113,9 @@ Blocks
      - tri-state PFD with a delayed reset and the replica path of the release
    * - arbiter
      - up dn lead
-     - 23
-     - mutual-exclusion pair with a metastability filter and a held output latch
+     - 32
+     - regenerative sense-amplifier latch, precharged while both inputs are low, whose buffered
+       outputs set a NOR latch that holds the decision through the precharge
    * - release
      - run_in ref run_out
      - 14
@@ -66,8 +123,9 @@ Blocks
    * - duty
      - clk coarse[3:0] fine[4:0] cal count_en count[13:0] out
      - 314
-     - one-shots on the DCO's and the line's rising edges set and reset a latch; the set edge runs
-       through a copy of the line at its lowest code; a 14-bit ripple counter for calibration
+     - one-shots on the DCO's and the line's rising edges set and reset a latch, the set edge
+       running through a copy of the line at its lowest code, and a 14-bit ripple counter for
+       calibration
    * - buffer
      - in out
      - 8
@@ -102,7 +160,8 @@ steps with 8 fraction bits.
      - status
      - R, write 1 to clear
      - [0] lock, [1] lol, [2] cal_fail, [3] duty_done, [4] duty_fail, [5] reg_error, [6] gear
-       active, [10:8] state (0 stop, 1 coarse, 2 medium, 3 fine, 4 tracking, 5 parked)
+       active, [7] roll in progress, [10:8] state (0 stop, 1 coarse, 2 medium, 3 fine,
+       4 tracking, 5 parked)
      - 0
    * - 0x2
      - DCO code
@@ -118,12 +177,12 @@ steps with 8 fraction bits.
      - kp
      - R/W
      - tracking proportional gain
-     - 0x0040 (0.25)
+     - 0x0030 (0.1875)
    * - 0x5
      - ki
      - R/W
      - tracking integral gain
-     - 0x0008 (kp/8)
+     - 0x0006 (kp/8)
    * - 0x6
      - gear kp
      - R/W
@@ -132,7 +191,7 @@ steps with 8 fraction bits.
    * - 0x7
      - gear ki
      - R/W
-     - integral gain of the gear
+     - integral gain of the gear, also used during a roll
      - 0x0010 (kp/32)
    * - 0x8
      - gear length
@@ -142,24 +201,32 @@ steps with 8 fraction bits.
    * - 0x9
      - medium-to-fine ratio
      - R/W
-     - [5:0] fine steps a medium step, used by the roll
+     - [5:0] fine steps in a medium step, used by the roll (16 to 26 measured over the corners)
      - 20
    * - 0xA
      - preset code
      - R/W
-     - same layout as 0x2; with preset = 1 a restart skips the search and tracks from this code
+     - same layout as 0x2. With preset = 1 a restart skips the search and tracks from this code,
+       whose fine code must lie in 12 to 51 to avoid an immediate roll.
      - 0x4420
+   * - 0xB
+     - search re-steps
+     - R
+     - [11:8] coarse re-steps (up to 15), [5:0] medium re-steps (up to 63) of the last search
+     - 0
 
 A control write with a ratio outside 14 to 18 or a duty setting outside 3 to 7 is refused whole,
-keeps the old values and sets reg_error, as does a write to 0x2 or to 0xB to 0xF. A restart
-with preset = 0, or any change of ratio, starts a full search.
+keeps the old values and sets reg_error. So is a restart or a change of ratio while hold is set,
+and a write to 0x2 or to 0xB to 0xF. A restart with preset = 0, or any accepted change of ratio,
+starts a full search.
 
 Measured figures
 ----------------
 
-The figures of every row of the specification, at each corner and with the run that made each,
-stand in the results table of the README, and the closed loop's figures and CPU time below it.
-The block figures measured by hand outside CI are these (schematic):
+The figures of every row of the specification at every corner stand in the README's results
+table, which is generated from the CI run. The block and model figures below were measured by
+running each bench by hand, one corner at a time (``MEDAL_CORNER=<corner> python3
+benches/<bench>.py``), on the blocks as committed with it.
 
 .. list-table::
    :header-rows: 1
@@ -168,60 +235,195 @@ The block figures measured by hand outside CI are these (schematic):
      - tt
      - ss_hot
      - ff_cold
-     - Run
+     - Run, kind
    * - DCO range
      - 1.82 to 7.44 GHz
      - 1.08 to 4.86 GHz
      - 3.15 to 11.27 GHz
-     - dco bench
+     - dco bench, schematic
    * - coarse, medium, fine step near 4 GHz
      - 344, 30.1, 1.49 MHz
      - 492, 49.0, 2.45 MHz
      - 210, 18.6, 0.92 MHz
-     - dco bench
+     - dco bench, schematic
    * - DCO start delay at the code nearest 4 GHz
      - 44.6 ps
      - 49.5 ps
      - 40.3 ps
-     - dco bench
+     - dco bench, schematic
    * - DCO power near 4 GHz
      - 0.24 mW
      - 0.15 mW
      - 0.40 mW
-     - dco bench
+     - dco bench, schematic
    * - divider ratios 14 to 18 miscounted
      - 0
      - 0
-     - not run (the bench's clock source stops)
-     - divider bench
+     - 0
+     - divider bench, schematic
    * - divider latency from the counted edge, worst
-     - 79.5 ps
-     - 111.4 ps
-     - 
-     - divider bench
+     - 76.0 ps
+     - 107.8 ps
+     - 55.2 ps
+     - divider bench, schematic
+   * - duty pulse at 30 % and 4.5 GHz, 70 % and 4.5 GHz, 70 % and 3.5 GHz, untrimmed codes
+     - 31.25, 73.93, 73.60 %
+     - 30.31, 69.78, 67.33 %
+     - 30.75, 72.36, 73.55 %
+     - duty_pulse bench, schematic
+   * - low time at 70 % and 4.5 GHz
+     - 57.9 ps
+     - 67.2 ps
+     - 61.4 ps
+     - duty_pulse bench, schematic
    * - arbiter offset and window
-     - -0.23 ps, under 0.04 ps
-     - -0.26 ps, under 0.04 ps
-     - -0.23 ps, under 0.05 ps
-     - arbiter bench
-   * - replica residual
-     - -10.2 to +9.1 ps
-     - -15.6 to +5.9 ps
-     - -4.7 to +11.6 ps
-     - arbiter bench
+     - -0.27 ps, under 0.035 ps
+     - -0.34 ps, under 0.040 ps
+     - -0.27 ps, under 0.040 ps
+     - arbiter bench, schematic
+   * - arbiter offset at the worst of seeds 1 to 8
+     - -1.98 ps
+     - -3.14 ps
+     - -1.36 ps
+     - arbiter bench with mismatch, schematic
+   * - replica residual, nominal and over seeds 1 to 8
+     - +12.1 ps, -10.7 to +17.8 ps
+     - -12.5 ps, -17.7 to +16.5 ps
+     - +11.8 ps, +9.3 to +16.3 ps
+     - arbiter bench, schematic
+   * - release offset of the blocks
+     - 137.2 ps
+     - 183.8 ps
+     - 109.5 ps
+     - model bench block runs, schematic
+   * - ring restart after a stop
+     - 43.4 ps
+     - 51.6 ps
+     - 40.9 ps
+     - model bench block runs, schematic
+   * - PFD reset pulse
+     - 241 ps
+     - 294 ps
+     - 187 ps
+     - model bench block runs, schematic
    * - buffer duty distortion at 4.5 GHz
      - +0.18 ps
      - +0.03 ps
      - +0.19 ps
-     - buffer check
+     - buffer check, schematic
+   * - lock time, worst ratio
+     - 1.728 us
+     - 1.872 us
+     - 1.852 us
+     - model bench, model
+   * - longest search, cycles under the search bound
+     - 63
+     - 18
+     - 29
+     - model bench, model
+   * - bandwidth at 1 ps rms, default gains
+     - 20.2 MHz
+     - 33.0 MHz
+     - 10.9 MHz
+     - model bench, model
+   * - lock, worst case of the logic bench
+     - 402 cycles
+     - 381 cycles
+     - 410 cycles
+     - logic bench (RTL around the model)
 
-The dco, divider, arbiter and buffer figures come from the benches run by hand one corner at a
-time (``MEDAL_CORNER=<corner> python3 benches/<bench>.py``) on the blocks as committed with
-them; the DCO's load has changed since, because the duty generator was revised.
+The DCO rows were measured before the last revision of the duty generator, which changed the
+DCO's load.
 
-Not built yet
--------------
+Phase noise
+-----------
 
-Duty calibration and the remap of the duty code, the edge-by-edge model, the duty, divider,
-model, logic and flow benches, the planted faults and the two-run form of the closed loop at
-ss_hot and ff_cold. Each stands in signoff/pending with its reason.
+The phase noise and jitter below are estimates from simulated sensitivities and device noise,
+not a noise simulation, because ngspice has no periodic noise analysis and its devices are silent
+in transient. The impulse sensitivity of every ring and stack node of the DCO is taken from charge
+kicks in one transient of the transistor DCO at a code near 4.0 GHz, and the drain current noise
+of every device on those nodes from .noise at frozen bias points across the cycle. The two are
+combined by the ISF relations (Hajimiri and Lee, A General Theory of Phase Noise in Electrical
+Oscillators) into the free-running phase noise and its white and flicker FM parts, which the
+model draws as one period error per DCO cycle and the loop then high-passes.
+
+Stage devices are those of the three ring stages, latch devices those of the cross-coupled
+latches, and run gates those that stop the ring. Band switches, output buffers and code drivers
+are not counted as sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - code (coarse, medium, fine)
+     - 11, 20, 34
+     - 15, 19, 36
+     - 4, 13, 31
+   * - L(1 MHz), stage thermal
+     - -88.0 dBc/Hz
+     - -85.0 dBc/Hz
+     - -91.2 dBc/Hz
+   * - L(1 MHz), stage flicker
+     - -88.6 dBc/Hz
+     - -87.5 dBc/Hz
+     - -89.9 dBc/Hz
+   * - L(1 MHz), latch thermal
+     - -91.1 dBc/Hz
+     - -87.7 dBc/Hz
+     - -94.4 dBc/Hz
+   * - L(1 MHz), latch flicker
+     - -106.4 dBc/Hz
+     - -103.2 dBc/Hz
+     - -108.6 dBc/Hz
+   * - L(1 MHz), run gate thermal
+     - -101.1 dBc/Hz
+     - -98.5 dBc/Hz
+     - -104.1 dBc/Hz
+   * - L(1 MHz), run gate flicker
+     - -106.8 dBc/Hz
+     - -107.4 dBc/Hz
+     - -106.9 dBc/Hz
+   * - L(1 MHz), total
+     - -84.1 dBc/Hz
+     - -81.6 dBc/Hz
+     - -86.5 dBc/Hz
+   * - random period jitter of the free-running DCO, per cycle
+     - 195 fs
+     - 279 fs
+     - 134 fs
+   * - loop jitter, 10 kHz to 125 MHz, default gains (estimate)
+     - 2.95 ps
+     - 3.59 ps
+     - 2.43 ps
+   * - loop jitter of the model run with noise
+     - 2.75 ps
+     - 3.81 ps
+     - 2.35 ps
+
+The DCO figures come from the phase-noise estimate, run by hand at each corner on the schematic.
+The loop jitter comes from the model bench at the default gains, run by hand, and is model.
+
+.. figure:: plots/phase_noise_tt.png
+
+   Phase noise of the free-running DCO at tt by source (estimate)
+
+Open items
+----------
+
+Each item below stands in signoff/pending under the names given.
+
+* Duty calibration and the remap of the duty code on a ratio or duty write are not built in the
+  logic (duty_calibration, duty_remap_on_ratio, duty_cal_time, logic_bench_duty_cases), and the
+  pulse differs from what calibration measures (duty_calibration_residue).
+* The duty bench with seeds 1 to 8 is not built (duty_bench, duty_50, duty_settings).
+* The flow bench is not built (flow_bench, flow_violations, flow_setup_slack, flow_hold_slack).
+* The model is not compared with the transistor step runs in CI (model_phase_step,
+  model_freq_step, model_loop_one_script, model_step_features).
+* The bandwidth at ss_hot is 33.0 MHz against 25 MHz (loop_bandwidth).
+* CI takes more than its CPU budget (ci_cpu_budget, model_bench_cpu).
+* After a 2 % frequency step lock stays asserted for about 13 cycles with the phase beyond 1 ns,
+  and a fast supply or temperature ramp can trip loss of lock during a roll (logic_lol_phase_1ns,
+  logic_ramp_roll). Both are in the design review, section Review of the changes to the logic.

@@ -2,10 +2,11 @@ Design review
 =============
 
 The architecture plan was reviewed before any circuit was drawn, by reviewers who saw only the
-specification and the plan, and again by a second reading of the plan. Each entry below is a fault
-shown with a failing case. The table gives the fix taken into the design and the test or run that
-covers it now. "Not yet covered" means that the part or bench is not built, and the entry also
-stands in signoff/pending.
+specification and the plan, and again by a second reading of the plan. The first closed loop and
+the later changes to the logic were reviewed in the same way. Each entry below is a fault shown
+with a failing case. The tables give the fix taken into the design and the bench, case or run that
+covers it. "Not yet covered" means that the part or bench is not built, and the entry also stands
+in signoff/pending. Figures in the tables are schematic unless they name the model.
 
 Severity is serious where the fault stops the loop from locking, from meeting a binding row, or
 from being judged, and minor otherwise.
@@ -28,29 +29,32 @@ First review
      - serious
      - The DCO is built for at most 2.45 GHz and at least 6.6 GHz at tt, and the measured spread
        replaces the assumed one.
-     - dco bench, rows range_low and range_high (tt in CI; ss_hot and ff_cold printed by the same run)
+     - dco bench, rows range_low and range_high at tt, ss_hot and ff_cold, and the DCO at the four
+       crossings of make crossings
    * - DR2
      - With coarse steps of 200 to 270 MHz and medium steps of 8 to 12 MHz, a target 0.9 coarse step
        away is out of reach of the medium and fine stages, both stages pin, and the loop never locks.
      - serious
      - Each lower stage reaches at least 1.2 steps of the stage above from its middle code, and a
        pinned stage steps the code above toward the push.
-     - dco bench rows reach_medium and reach_fine; the model sweep and the logic bench case are not
-       yet covered
+     - dco bench rows reach_medium and reach_fine, model bench sweep across one coarse step (16 of
+       16 positions lock at each corner), logic bench case coarse_step_away
    * - DR3
      - At ss_hot the coarse code is pushed against band 0 for N = 17 and 18 and parks with cal_fail,
        although medium and fine could still reach the target.
      - serious
-     - The coarse stage stops at its end code and hands over to the medium stage; cal_fail is set
-       only when the medium stage asks for a coarse code past the end.
-     - logic smoke bench (end-code case); the model lock time at ss_hot is not yet covered
+     - The coarse stage stops at its end code and hands over to the medium stage. cal_fail is set
+       only when the fine stage is pinned with the medium and coarse codes at their ends (RV6).
+     - model bench lock time at ss_hot for N = 17 and 18 (1.43 and 1.41 us) and at ff_cold for
+       N = 14 (1.75 us), logic bench case band_zero_ends
    * - DR4
      - A line driven by the latch output keeps the reset high for twice the pulse, so at 70 % and
        4.5 GHz the next set is swallowed and the load sees half the frequency.
      - serious
      - The DCO clock runs down the line, and matched one-shots on the DCO's and the line's rising
        edges set and reset the latch.
-     - duty_pulse bench (one output pulse per DCO cycle at 30 % and 70 %, 4.5 GHz, and 70 %, 3.5 GHz)
+     - duty_pulse bench at tt, ss_hot and ff_cold (one output pulse per DCO cycle at 30 % and 70 %,
+       4.5 GHz, and 70 %, 3.5 GHz, with the width of each)
    * - DR5
      - A 12-bit counter over a 256-cycle window wraps for any ring shorter than 250 ps.
      - serious
@@ -61,46 +65,53 @@ First review
      - serious
      - The run presets the integral within one fine step of the lock code, starts 40 to 60 ps out,
        runs 128 cycles, and uses a 32-cycle lock detector.
-     - loop bench at tt, rows lock_tt and lock_start (two-run form in CI); the whole transistor
-       loop run by hand at tt held 89 of 128 cycles
+     - loop bench settling run at tt, ss_hot and ff_cold (rows lock, lock_tt and lock_start), and
+       the whole transistor loop at tt (make loop-full, run by hand, 89 of 128 cycles held)
    * - DR7
      - Two cycles of latency give a 10 to 12 cycle limit cycle, too few reversals for a 64-cycle lock
        detector.
      - serious
      - One cycle of latency, and lock on at least 4 reversals in 32 cycles.
-     - loop bench at tt (reversals per window printed); logic smoke bench
+     - logic bench case started_in_lock (latencies 1 and 2), loop bench (reversals per window
+       printed)
    * - DR8
      - The arbiter settles up to 1 ns after the M-th edge, so an update costs c + M + 1 cycles, and
        noise at step 1 runs the fine stage to its time-out.
      - serious
-     - Update cost c + M + 1 and the fine time-out in the bound: 448 cycles plus 128 for tracking.
-     - not yet covered (model search_excess_cycles)
+     - Update cost c + M + 1 and the fine time-out in the bound: 448 cycles, plus 399 for each
+       coarse and 300 for each medium re-step, then 128 for tracking.
+     - model bench search_excess_cycles (-63, -18 and -29 at tt, ss_hot and ff_cold) and lock_time,
+       logic bench cases random_lead_at_one_fine_code and the searches at each corner
    * - DR9
      - The release path (driver, ring start, divider latency) biases each search decision by several
        fine steps.
      - serious
      - The reference reaches the PFD through a replica of the release path during acquisition, a
        tracking gear follows, and loss of lock is armed only after lock.
-     - arbiter bench (replica residual); logic smoke bench (gear); model not yet covered
+     - arbiter bench (replica residual at three corners, seeds 1 to 8), model bench lock time at
+       ss_hot with the measured offset (1.87 us), logic bench case release_offset_150
    * - DR10
      - A +500 ppm step trips loss of lock at 32 equal decisions, so the agreement figure is 0 or
        decided by one cycle.
      - serious
      - Loss of lock at 128 equal decisions, the model started from the logged transistor state,
        features that last at least 10 cycles.
-     - not yet covered (loop bench phase and frequency steps, model)
+     - model bench spread over the landing cycle, not met (15 to 22 % for the phase step, 48 to
+       92 % for the frequency step), loop bench step runs at three corners, comparison not yet
+       covered in CI
    * - DR11
      - kp of 1 ps gives a 40 to 50 MHz bandwidth with peaking.
      - serious
-     - kp of 0.25 fine steps after the gear, bandwidth taken at 1 ps rms modulation.
-     - not yet covered (model bandwidth)
+     - kp of 0.1875 fine steps after the gear, bandwidth taken at 1 ps rms modulation.
+     - model bench loop_bandwidth at 0.5, 1 and 5 ps (20.2, 33.0 and 10.9 MHz at tt, ss_hot and
+       ff_cold, so ss_hot is open)
    * - DR12
      - A ratio written while locked moves the period by 4.8 coarse steps, which the medium restart
        cannot reach.
      - serious
-     - A new ratio starts a full search; writes outside 14 to 18 or 30 to 70 % are refused with
+     - A new ratio starts a full search, and writes outside 14 to 18 or 30 to 70 % are refused with
        reg_error.
-     - logic smoke bench (refused writes); full logic bench not yet covered
+     - logic bench cases ratio_writes_locked and register_abuse, the duty remap not yet covered
    * - DR13
      - DCO edges landing in the ring's low phase shorten calibration ring cycles by about 10 %.
      - serious
@@ -110,28 +121,33 @@ First review
      - A half-step dither driven by the whole fraction leaves a half-step gap at each wrap.
      - minor
      - A first-order sigma-delta moves the fine code between k and k + 1.
-     - not yet covered (model fine-code histogram)
+     - model bench fine-code histogram (upper code 0.74 of the cycles for a target 0.75 step above a
+       code)
    * - DR15
      - The model cannot simulate all 32,768 DCO codes.
      - minor
      - Additive per-stage weights with the composition error printed at 20 random codes.
-     - not yet covered (model)
+     - model bench (composition error 0.44, 1.04 and 0.22 ps at tt, ss_hot and ff_cold)
    * - DR16
      - The halve-every-update fault and a swap of coarse bits 0 and 1 would not be caught.
      - minor
-     - The logic bench compares every update with the model; the coarse fault swaps bits 2 and 3.
-     - not yet covered (faults)
+     - The logic bench compares every update with the model, and the coarse fault swaps bits 2
+       and 3.
+     - faults search_halving (logic bench, 394 failed checks on the patched copy) and
+       coarse_bit_swap (band_overlap -80.4 % at tt), the fine bit reversal not yet in the
+       configuration
    * - DR17
      - The plan's CPU figures exceed 30 minutes on 8 cores before the loop run.
      - minor
-     - Re-budget from measured runs; faults aim at the shortest benches.
-     - the whole transistor loop took 112 minutes of CPU at tt, so CI runs the two-run form
-       (37 minutes); loop bench cpu_s
+     - Re-budget from measured runs, with faults aimed at the shortest benches.
+     - CPU time printed by every CI run and by each bench (cpu_s), not met: the loop bench takes 61
+       to 132 CPU-minutes a corner and the model bench 14 to 25
    * - DR18
      - The limit cycle grows at ss_hot and 4.5 GHz.
      - minor
-     - One cycle of latency and kp of 0.25 fine steps.
-     - not yet covered (model jitter at ss_hot)
+     - One cycle of latency and a kp below 0.25 fine steps.
+     - model bench deterministic jitter at ss_hot (1.76 ps at N = 18 with kp 0.25, 1.57 ps worst at
+       the default gains)
    * - DR19
      - Overlap was defined on the wider band in one place and on the lower band in another.
      - minor
@@ -159,57 +175,52 @@ Each was checked against the circuits and logic as built, by the shortest run th
        line's fixed delay (part of the pulse) from the ring's overhead (not part of it), about
        13 ps at ff_cold, or 6 % duty at 4.5 GHz.
      - serious
-     - Fixed in the circuit. The set edge runs through a matched copy of the line held at its
-       lowest code, so the pulse is line(code) less line(lowest) and equals the difference of two
-       ring periods. The calibration logic that uses it is not built yet. A residue between the
-       normal pulse and the ring difference stays open at ss_hot (see signoff/pending).
-     - duty_pulse bench at tt; the ring-difference check of the duty block outside CI
+     - The set edge runs through a copy of the line held at its lowest code. The normal pulse still
+       differs from the ring difference by -8 to +10 ps over the corners, and the duty generator's
+       redesign for RV1 must remove it. The calibration logic is not built.
+     - duty_pulse bench at tt, ss_hot and ff_cold, calibration not yet covered
    * - SR2
      - The replica of the release path started at the driver and left out the logic's clock tree
        and flip-flop, so the search was biased by several fine steps and could end at a fine code
        that tracking cannot leave, with no flag set.
      - serious
-     - Fixed. dco_run is retimed by a release flip-flop beside the DCO, clocked by ref, and the
-       PFD's replica contains a copy of that flip-flop's clock-to-output path. The logic changes
-       dco_run half a cycle before the release edge. The divider's first output follows N + 1
-       input edges, so the offset contains no DCO period.
-     - arbiter bench (replica_residual_ps) at tt, ss_hot and ff_cold, run by hand; loop bench
-       (release_offset_ps)
+     - Fixed. dco_run is retimed by a release flip-flop beside the DCO, the PFD's replica contains
+       a copy of its clock-to-output path, and the divider's first output follows N + 1 edges.
+     - arbiter bench (replica residual +12.1, -12.5 and +11.8 ps at tt, ss_hot and ff_cold, seeds 1
+       to 8 within -17.7 to +17.8 ps), loop bench (release_offset_ps)
    * - SR3
      - A ratio written after calibration leaves the duty pulse mapped for the old ratio (64 % duty
        at N = 18 after 50 % at N = 14, or a 22 ps low time from 70 %).
      - serious
-     - Not built yet. The rule stands in the logic's description: every accepted ratio change
-       remaps the duty code from the stored measurements, and the logic bench gets a ratio change
-       after calibration.
+     - Not built. Every accepted ratio change must remap the duty code from the stored
+       measurements, and the logic bench needs a ratio change after calibration.
      - not yet covered (signoff/pending)
    * - SR4
      - Dropping the replica at the handover makes fb late by the whole release path, about 100 ps.
        With a gear ki of kp/2 the loop swings and takes over 1,000 cycles to settle.
      - serious
-     - Fixed in the logic. The gear runs kp = 2 fine steps with ki = kp/32 for 96 cycles, all three
-       as registers. A 100 ps start settles to within 15 ps in 25 to 41 cycles from one fine step
-       off in the smoke bench's phase model. The model's handover step is not built yet.
-     - logic smoke bench; loop bench at tt (start 40 to 60 ps out)
+     - Fixed in the logic. Tracking opens with a proportional slew of 4 fine steps until the first
+       reversal, then the gear (kp = 2 fine steps, ki = kp/32, 96 cycles).
+     - logic bench case gear_at_each_corner, model bench lock time, loop bench settling run at
+       three corners (start 40 to 60 ps out)
    * - SR5
      - The coarse stage runs with medium and fine at mid-code, so at ss_hot, N = 18 the fastest
        coarse code gives about 4.1 GHz, the coarse code is pushed past its end and cal_fail parks
        the loop, although the medium stage could reach 4.5 GHz.
      - serious
      - Fixed in the logic. The coarse stage stops at its end code and hands over to the medium
-       stage; cal_fail is set only when the medium stage asks for a coarse code past the end.
-     - logic smoke bench (target in the outer half of the last band, and a target out of reach)
+       stage, and a pinned medium stage hands over to the fine stage (RV6).
+     - logic bench cases band_zero_ends and out_of_reach, model bench lock time at ss_hot for
+       N = 17 and 18
    * - SR6
      - A medium stage ending one step off leaves the fine code 4 steps from the loss-of-lock
        threshold, so a drift of 0.1 % (under 1 mV of supply) restarts the search and stops the
        ADC's clock for about 2 us.
      - serious
-     - Fixed in the logic. When the fine code comes within 4 steps of an end, the medium code steps
-       toward it and the fine integral moves by the medium step in fine steps (a register, 20 by
-       default against 20.2 measured at tt). The model's supply and temperature ramp is not built
-       yet.
-     - logic smoke bench (a drift of 40 fine steps rolls with lock kept); model ramp not yet
-       covered
+     - Fixed in the logic by the roll ramp (RV11), which starts at fine code 52 or 11, nine codes
+       short of the loss-of-lock band.
+     - model bench supply and temperature ramp across a roll at each corner (peak phase error 3.9,
+       5.3 and 2.0 ps at tt, ss_hot and ff_cold, no loss of lock)
 
 Changes made during the first implementation
 --------------------------------------------
@@ -217,11 +228,11 @@ Changes made during the first implementation
 The first implementation changed the plan in eight places: the release flip-flop and its copy in
 the replica, dco_run and div_clear on the falling edge, the divider's first count of N + 1, lead
 sampled on the falling edge, the tracking gear, the roll of the fine code into the medium code,
-the coarse end rule and the lowest-code copy of the duty line. A reviewer who had no part in
-these changes worked cases through them, with short ngspice runs of the DCO, release flop and
-divider at tt and ss_hot and cycle runs of the logic in Icarus. The release timing, the divider's
-first count, the falling-edge sample of lead, the gear and the coarse end rule held. ff_cold and
-the duty line's copy were not checked in simulation.
+the coarse end rule and the lowest-code copy of the duty line. These changes were reviewed by a
+reader who had no part in them, with short ngspice runs of the DCO, release flop and divider at tt
+and ss_hot and cycle runs of the logic in Icarus. The release timing, the divider's first count,
+the falling-edge sample of lead, the gear and the coarse end rule held. ff_cold and the duty
+line's copy were not checked in simulation then.
 
 .. list-table::
    :header-rows: 1
@@ -235,32 +246,264 @@ the duty line's copy were not checked in simulation.
    * - AR1
      - The roll shifts the fine integral by one register value (20 fine steps), but the medium
        step varies between codes by about ±2.5 fine steps. At ss_hot, coarse 15, rolling from
-       medium 14 to 15 leaves the DCO 2.49 fine steps slow. At 2.78 ps per fine step and cycle the
-       phase peaks at 264 ps, 129 equal decisions follow and loss of lock starts a full search.
-       At tt a 0.95-step error still takes the phase to 16.7 ps, outside ±15 ps.
+       medium 14 to 15 leaves the DCO 2.49 fine steps slow, the phase peaks at 264 ps and loss of
+       lock starts a full search.
      - serious
-     - Still open. Re-engaging the gear for 32 cycles after each roll, with the run of equal
-       decisions held off meanwhile, took the 2.49-step case to 28.5 ps and 58 equal decisions in a
-       trial on a copy of the logic, and a shift learned per medium code would remove the cause.
-       Neither is in the logic yet.
-     - not yet covered (signoff/pending)
+     - Fixed by the roll ramp (RV11). The medium code is dithered toward its neighbour over 256
+       cycles, so the integral takes up the medium step's departure from the ratio as it appears.
+     - model bench ramp across a roll at each corner (RV11)
    * - AR2
      - The replica was tuned against estimated start and divider delays. Measured, the release
-       path is about 140 ps at tt and 160 to 190 ps at ss_hot, so the 162.6 and 224.1 ps replica
-       leaves +17 to +30 ps at tt and +36 to +63 ps at ss_hot, over the 20 ps of the plan, and the
-       fine search ends 1.1 to 1.9 steps slow at ss_hot.
+       path is about 140 ps at tt and 160 to 190 ps at ss_hot, which left +17 to +63 ps of residual
+       and a fine search ending 1.1 to 1.9 steps slow at ss_hot.
      - minor
-     - Fixed. The replica's RC section was replaced by a copy of the DCO's run-pin gates and two
-       gate-loaded inverters, whose spread over corners follows the ring start and the divider.
-       The residual, from the release path measured at the covering coarse codes and ratios 14 to
-       18, is -10.2 to +9.1 ps at tt, -15.6 to +5.9 ps at ss_hot and -4.7 to +11.6 ps at ff_cold.
-       The restart of the ring after the stop was not measured at ff_cold.
-     - arbiter bench (replica_residual_ps), run by hand at tt, ss_hot and ff_cold
+     - Fixed. The replica copies the DCO's run-pin gates and two gate-loaded inverters. The ring's
+       restart was measured within 0.2 ps of a start from rest at every corner. The loop runs show
+       -2.5 ps (tt) and -8.0 ps (ss_hot) that this does not explain.
+     - arbiter bench (replica residual and restart deck) at tt, ss_hot and ff_cold, the difference
+       in the loop is not yet covered
    * - AR3
      - The logic smoke bench uses 0.06 ps per fine step and period, an exact medium step of 20
        fine steps and a 100 ps handover lag, against 0.093 to 0.17 ps, an uneven step and 130 to
        190 ps measured. Its drift and preset cases pass by construction and cannot show AR1 or AR2.
      - minor
-     - Still open. Per-corner parameter sets from the dco bench and a drift case with an uneven
-       medium step belong in the logic bench, which is not built yet.
-     - not yet covered (signoff/pending)
+     - Fixed. The logic bench closes its loops around the model with the parameter sets that the
+       model bench measured at tt, ss_hot and ff_cold.
+     - logic bench, every case with the per-corner parameter sets
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop (every block on first-cut transistors, locking at tt in its two-run form)
+was reviewed as a whole: the netlists, the benches, the logic, the loop's waveforms and the
+results, with short single-corner benches and Icarus cases where a figure settled a point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - RV1
+     - Duty calibration cannot see the pulse's intercept. At ss_hot the pulse less the ring
+       difference is +8.8 ps at line code 91 and +1.0 ps at code 213, 4 % duty at 4.5 GHz, and
+       the copy line's fixed capacitors follow neither corners nor wire loads.
+     - serious
+     - Open. The duty generator must be redesigned so that every part of the pulse is a
+       difference of measured ring periods, with real switch devices in the copy.
+     - not yet covered (duty bench, seeds 1 to 8, 3.5 and 4.5 GHz)
+   * - RV2
+     - The duty_pulse rows counted pulses only, at tt codes. At ff_cold the same codes give 20.9 %
+       for the 30 % code and 41.9 % for the 70 % code, and every row still passed.
+     - serious
+     - Fixed. The width is held to a band at every corner with codes from that corner's own ring
+       runs, and the low time at 70 % and 4.5 GHz has a row.
+     - duty_pulse bench at tt, ss_hot and ff_cold (rows duty_pulse_30_4g5, 70_4g5, 70_3g5,
+       low_70_4g5 and gap_70_4g5)
+   * - RV3
+     - The divider was unproven over the DCO's ff_cold range (3.15 to 11.27 GHz). Its bench stepped
+       at 4 ps where the kit needs 1.6 ps at ff_cold, and it was not in the configuration.
+     - serious
+     - Fixed. The step is capped per corner, the clock comes from a copy of the DCO's output stage
+       at the DCO's measured end periods, and the bench is in the configuration.
+     - divider bench, row divider_ratios at tt, ss_hot and ff_cold, and the divider at the four
+       crossings (no miscount)
+   * - RV4
+     - The settling run replaced more than the oscillator and divider (drivers, duty generator and
+       buffer behavioural, a divide-by-16 fitted to nothing), and its start error came from a
+       release run on the same stand-ins, so lock_start was met by construction.
+     - serious
+     - Fixed. Only the DCO and divider are behavioural, as described below the table, and the
+       transistor run's start error is gated (row start_error_transistor).
+     - loop bench at tt, ss_hot and ff_cold
+   * - RV5
+     - The ten transistor cycles could not show a DCO that moves the wrong way: the sign was read
+       from the logic's integral, and the count used a period from another bench.
+     - serious
+     - Fixed. The count is DCO rising edges per fb period in the transistor run, and the sign
+       compares the DCO's own period after the first correction with the release run at the
+       held codes.
+     - loop bench ten transistor cycles at tt, ss_hot and ff_cold (rows short_run_count and
+       short_run_correction)
+   * - RV6
+     - A medium stage pinned with the coarse code at an end parked with cal_fail without running
+       the fine stage, losing about 1.5 % of range at each end.
+     - serious
+     - Fixed. It hands over to the fine stage, and cal_fail is set only when the fine stage is
+       pinned too.
+     - logic bench cases band_zero_ends and out_of_reach
+   * - RV7
+     - With a gap between two coarse bands that the medium stage cannot bridge, the coarse code
+       alternated between them for ever, with neither lock nor cal_fail.
+     - serious
+     - Fixed. A re-step that reverses the one before sets cal_fail and parks, and re-steps are
+       counted in the search bound and read back at 0xB.
+     - logic bench case band_gap
+   * - RV8
+     - A ratio written with hold set stopped the DCO until hold was cleared, and hold set during a
+       search could freeze it with the ring stopped.
+     - serious
+     - Fixed. A restart or ratio change while hold is set is refused with reg_error, and hold acts
+       in tracking only.
+     - logic bench cases hold_with_ratio_write and hold_in_search
+   * - RV9
+     - Yosys's default Verilog front end, which the stock flow uses, rejected the RTL (return in a
+       function).
+     - serious
+     - Fixed. The RTL is plain SystemVerilog that both front ends read.
+     - make lint (Yosys through read_verilog -sv and through read_slang, Verilator)
+   * - RV10
+     - The arbiter was a mutual-exclusion pair, where the specification names a sense-amplifier
+       arbiter.
+     - serious
+     - Fixed. A regenerative sense-amplifier latch, whose offset and window per corner feed the
+       model.
+     - arbiter bench at tt, ss_hot and ff_cold and with seeds 1 to 8 (worst seed offset -3.14 ps
+       at ss_hot)
+   * - RV11
+     - The roll shifted by one register value while the medium step varies by about 2.5 fine steps
+       between codes, so a roll at ss_hot gave about 264 ps of excursion and tripped loss of lock.
+     - serious
+     - Fixed by the roll ramp, which moves the mean frequency by the medium step gradually over
+       256 cycles. A faster ramp of supply or temperature is open (CR3).
+     - model bench ramp across a roll at each corner (peak phase error 3.9, 5.3 and 2.0 ps, no loss
+       of lock)
+   * - RV12
+     - The untrimmed static phase error had no mismatch in it, although the PFD, arbiter and
+       replica offsets are its main source.
+     - serious
+     - Fixed. A short PFD and arbiter offset run for each of seeds 1 to 8 with fixed-seed mismatch
+       picks the worst seed, and the settling run runs at that seed. The offset run resolves about
+       1.5 ps.
+     - loop bench at tt, ss_hot and ff_cold (row static_phase_error)
+   * - RV13
+     - The README gave the static phase error of one run as 0.1085 ps and 1.10 ps, from a table
+       filled by hand.
+     - minor
+     - Fixed. The results table is generated from the run's values, one figure per row.
+     - results table generator and its unit tests, run by make test
+   * - RV14
+     - A tracking loop that never locks raised nothing, since loss of lock needs lock.
+     - minor
+     - Fixed. A lock time-out of 768 cycles in tracking sets lol and restarts the search.
+     - logic bench case never_locks
+   * - RV15
+     - The gear overshoots 17 to 19 ps at ss_hot with the measured steps, and the smoke bench used
+       tt steps.
+     - minor
+     - Fixed. The logic bench runs at each corner's measured steps. The overshoot (22.0 ps at
+       ss_hot after the entry slew) is printed but not gated.
+     - logic bench case gear_at_each_corner (10.8, 22.0 and 4.7 ps at tt, ss_hot and ff_cold)
+   * - RV16
+     - The fine bank loads a3 only and the medium bank stage 2 only, which could raise the DC part
+       of the ISF.
+     - minor
+     - No split. The flicker contributions through a3 and b3 differ by 1.1 % at most.
+     - DCO phase-noise estimate by source at tt, ss_hot and ff_cold
+   * - RV17
+     - The CI script only checked that iverilog, verilator, yosys and g++ exist, and printed the
+       pending list only after a pass.
+     - minor
+     - Fixed. CI installs what is missing from Debian and prints the pending list and its CPU and
+       wall time on every exit.
+     - CI script (a run on a fresh machine is not recorded)
+   * - RV18
+     - Tests picked the worst last in both orders, tested one sign of the start error and missed a
+       missing-file case.
+     - minor
+     - Fixed. Worst first in one order and last in the other, both signs, a missing file.
+     - unit tests of the measurements, the DCO measurements, the ngspice runner and the tables
+   * - RV19
+     - The README's two commands did not install the Python packages, gave no time per command,
+       make overwrote a committed plot, and make plots read a file that no run wrote.
+     - minor
+     - Fixed. make setup installs the packages, each command lists its CPU time, and only
+       make plots writes the committed plots.
+     - the README's command table
+   * - RV20
+     - In a hold the run of equal decisions kept counting, so loss of lock tripped after release,
+       and after a long hold nothing restarted the loop, which the normal gains took over 3 us to
+       pull in.
+     - serious
+     - Fixed. Hold freezes the loss-of-lock count, and the release slews at 8 fine steps, runs the
+       gear and restarts the lock detector. Relock takes 33 to 122 cycles without drift.
+     - logic bench case holds_while_locked (holds of 20 to 900 cycles at each corner), drift
+       during the hold is open (CR1)
+
+In the settling run of the loop bench only the DCO and the divider are behavioural, each fitted
+at the corner. The DCO stand-in carries the period of each fine code within 4 of the lock code,
+the coarse and medium weights, the restart delay and the gate load of each input. The divider
+stand-in honours ratio[4:0] with the measured latency. The drivers are transistors. The duty
+generator and buffer are left out, and the DCO is fitted with their load.
+
+Review of the changes to the logic
+----------------------------------
+
+The repaired search, hold, roll and tracking entry were reviewed by a reader with no part in
+them, with cases run in Icarus against the model. The stage limits, the search bound, relock after
+a hold without drift (32 to 519 cycles), the arbiter at ss_hot and ff_cold and the reset held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - CR1
+     - At ff_cold, N = 14, a hold of 800 cycles during which the DCO period drifts by 0.25 ps ends
+       in the lock time-out, because the release slew holds the integral. The full search that
+       follows stops the ring.
+     - serious
+     - Fixed. After a hold the integral runs on gear ki during the slew, which ends at a reversal
+       with at least 4 reversals in 31 cycles, and the lock time-out counts from there.
+     - logic bench holds_while_locked, ff_cold, N = 14, 0.25 ps drift over holds of 700, 950 and
+       1,200 cycles (relock in 473 to 594 cycles, ring running)
+   * - CR2
+     - After a 2 % frequency step (tt, N = 16, +5 ps) lock stays asserted through 15 cycle slips,
+       888 cycles with the phase over 1 ns, and lol follows 1,269 cycles later, because each slip
+       breaks the run of equal decisions.
+     - serious
+     - Fixed in part. While locked, 112 or more of the last 128 decisions in one direction set lol
+       (96 to 102 cycles after a ±2 % step). Lock still stands about 13 cycles with the phase over
+       1 ns, which this rule cannot catch (logic_lol_phase_1ns in signoff/pending).
+     - logic bench lock_loss_and_relock (lol within 136 cycles passes; no cycle with lock and the
+       phase over 1 ns is a listed miss at each corner and sign); smoke case jump
+   * - CR3
+     - A supply or temperature ramp of 0.024 to 0.031 fine steps a cycle at ss_hot, N = 14, trips
+       loss of lock during a roll, because the integral takes the shift only at the roll's end.
+     - minor
+     - Open (logic_ramp_roll in signoff/pending). With the share rule of CR2 the model now loses
+       lock at ramps of 0.015 to 0.02 fine steps a cycle.
+     - not yet covered (ramp across a roll at each corner and ratio up to 0.03 fine steps a cycle)
+   * - CR4
+     - A control word with restart and hold set together is accepted while hold is clear, and
+       stops the ring with hold set.
+     - minor
+     - Fixed. A restart is refused when hold is stored or set in the same word.
+     - smoke case with hold and restart in one word; logic bench hold_with_ratio_write
+   * - CR5
+     - The status bit of a roll in progress stays set through the search that follows a restart or
+       a loss of lock during a roll.
+     - minor
+     - Fixed. The bit clears on a restart, on loss of lock and in the stop state.
+     - smoke case restart in roll; logic bench restart_in_roll
+   * - CR6
+     - The model's search bound and the logic bench's bound come from the port's constants and from
+       observed runs, so neither can fail on its own.
+     - minor
+     - Fixed. The model's bound uses the fixed figures 448 + 399 Rc + 300 Rm, and every search of
+       the logic bench compares Rc and Rm with the 0xB readback and each re-step with a stage at
+       its range end.
+     - tests/test_model_loop.py (bound unchanged when the port's limits change); logic bench
+       search cases
+   * - CR7
+     - The logic bench passes with CR1 and CR2 present.
+     - minor
+     - Fixed. The checks of CR1 and CR2 are in the logic bench.
+     - logic bench holds_while_locked and lock_loss_and_relock

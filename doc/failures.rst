@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed and the loop was closed, with its cause
-and the fix that was taken. Figures name the bench and corner that showed them.
+and the fix that was taken, or a statement that it stays open. Figures name the bench and corner
+that showed them.
 
 Sizing tables and buffer
 ------------------------
@@ -52,14 +53,37 @@ Decisions lost near zero phase error
 
 Replica tracking over corners
    A replica made of 1-fin gates loaded by capacitors spread 1.59 and 0.62 times over the corners
-   against about 1.3 and 0.8 for the release path, a residual of +40 and -25 ps. The replica now
-   uses an RC section for most of its delay.
+   against about 1.3 and 0.8 for the release path, a residual of +40 and -25 ps. The replica was
+   given an RC section for most of its delay, and later copies of the DCO's run-pin gates and
+   gate-loaded inverters, whose spread follows the ring start and the divider.
 
 Release offset that depends on the DCO period
    The divider counted the DCO's first edge after the release, so the release offset was the
    release, ring start and divider delays less one DCO period, about -94 ps at tt. A replica can
    only delay the reference and cannot cancel that. The divider's first output now follows N + 1
    input edges after clear.
+
+Arbiter topology
+   The mutual-exclusion pair was not the sense-amplifier arbiter that the specification names.
+   It was replaced by a regenerative sense-amplifier latch. Its outputs drive buffers into a NOR
+   latch that holds the decision through the precharge, so the held result cannot load the pair.
+
+Replica spread with mismatch
+   With 1-fin slow stages the replica's delay spread over 16 ps across mismatch seeds 1 to 8 at
+   ss_hot. The slow stages have 2 fins and gate loads of 203 fins. With mismatch the residual
+   still reaches -20.8 ps (ss, -40 °C, seed 5) and +22.7 ps (ss, 105 °C, passives -15 %, seed 2),
+   over the 20 ps of the plan, and this stays open.
+
+Divider record ends before the stop
+   The arbiter bench's release-path run ended its record short of the schedule, because the
+   divider deck writes its stop time to six significant digits. The schedule's end is rounded
+   the same way.
+
+Ring restart in the loop
+   The restart deck shows the ring restarting within 0.2 ps of a start from rest at every corner,
+   while the loop runs showed -2.5 ps at tt and -8.0 ps at ss_hot. The difference comes from
+   outside the ring and is not explained. The arbiter bench enters the loop's figures at tt and
+   ss_hot and the deck's own at ff_cold.
 
 Divider
 -------
@@ -98,9 +122,15 @@ First count after clear
 
 Clock source of the divider bench at ff_cold
    ngspice stopped with a time-step failure in the bench's own clock source at ff_cold, on nodes
-   of about 0.13 fF. A sine source through 2 kOhm and 2 fF into a copy of the DCO's output buffer
-   passed single-ratio checks but still stopped in the full ff_cold run. This stays open, and the
-   divider bench is not yet part of the signoff configuration.
+   of about 0.13 fF, and a sine source through 2 kOhm and 2 fF still stopped in the full run. The
+   clock is now a ramp of a sixth of the period through 1 kOhm into 3.3 fF and a copy of the
+   DCO's output stage, at the DCO's measured end periods, with the step capped per corner. Every
+   ratio counts right at tt, ss_hot and ff_cold and at the four crossings.
+
+Divider clocked by the transistor DCO
+   Clocking the divider bench from the transistor DCO at every ratio and corner cost too much CPU
+   time. The copy of the DCO's output stage, run at the DCO's measured end periods, gives the
+   divider the same edges and drive.
 
 DCO
 ---
@@ -131,6 +161,11 @@ Long first period after a stop
 Hold devices
    With 1-fin hold devices the stopped ring had not settled by the release at ss_hot and code 0.
    They have 4 fins.
+
+Code far slower than its estimate
+   With the coarse bits 2 and 3 swapped (the planted fault) the dco bench crashed, because a code
+   far slower than its estimate did not run for enough edges. Such a code now runs again, sized
+   for the slowest code, and the fault gives a band overlap of -80.4 % at tt.
 
 Duty generator
 --------------
@@ -184,6 +219,17 @@ Replica gate loads
    Gate loads of 16 fins gave only 45 ps of replica delay at tt, because the gate capacitance per
    fin is small. Each stage is loaded by 96 fins.
 
+Linear code fit
+   Duty codes taken from a fit linear in the line code missed their widths, because a fine step
+   is about a fifth longer at coarse 8 than at coarse 0. The duty_pulse bench fits the ring
+   periods of four codes bilinearly in the coarse and fine codes.
+
+Pulse and ring difference over the corners
+   The trim of the copy line, chosen at tt, does not hold elsewhere. The normal pulse differs from
+   the ring difference by -8 to +10 ps over the corners and with the coarse-fine split of the
+   code. The fixed copy units follow neither corners nor wire loads, and the redesign of the duty
+   generator (review finding RV1) is open.
+
 Co-simulation and the closed loop
 ---------------------------------
 
@@ -217,8 +263,8 @@ Start error of the transistor runs
    The whole transistor run and the ten transistor cycles started 79.6 ps out instead of 50 ps.
    The release run that sets the reference shift held the logic's outputs at their final levels
    from the start, while in the loop the band switches move through the reset code first, which
-   moves the DCO's first edge by about 30 ps. Replaying the outputs' history in the release run
-   predicted the loop's offset exactly at tt; that change is not in the committed bench yet.
+   moves the DCO's first edge by about 30 ps. The release run now replays the logic's output
+   history, and the start errors of the transistor runs are 49.9 to 50.0 ps.
 
 Release race
    The logic raised dco_run just after the rising edge that the release flop samples, so the
@@ -228,8 +274,28 @@ Release race
 CPU time of the transistor loop
    At a 1 ps step the whole loop cost about 19 s of CPU per simulated ns, about 2.9 h for 128
    reference cycles, and the duty generator took about 70 % of it. A 2.5 ps step brought it to
-   about 12 s per ns, 112 minutes for the run, too close to CI's limit of 120 minutes. CI runs the two-run
-   form at tt, and the whole transistor run is the make target loop-full.
+   about 12 s per ns, 112 minutes for the run, too long for CI. CI runs the two-run form, and the
+   whole transistor run is the make target loop-full.
+
+Loop benches
+------------
+
+Settling run with transistor drivers
+   With the drivers on transistors the settling run cost about 6.8 ms of CPU a step at 1.2304 ps,
+   of which 3.7 ms came without the drivers. The settling step is set per corner: 2.4608 ps at tt
+   and ss_hot, 1.5886 ps at ff_cold.
+
+Solver of the whole loop
+   The Sparse solver took 162 s for the release run at tt, and KLU 82 s with the same time points.
+   The loop benches use KLU.
+
+Time-step failure at ff_cold
+   At 1.6 ps the release run at ff_cold stopped at 4.99 ns with exit code 1. The bench reads the
+   log and falls back to 1.5 ps.
+
+DCO period for the model
+   The DCO period handed to the model was read over the 2 ns before the comparison, where the ring
+   was still settling. It is read over the first cycle.
 
 Control logic
 -------------
@@ -249,3 +315,57 @@ Half-cycle path from the decision
 Tracking gear overshoot
    With a gear ki of kp/16 a start two fine steps off overshot by up to 21.9 ps in the cycle model
    of the smoke bench. The gear uses ki = kp/32 for 96 cycles.
+
+Fine code 63 at a negative control word
+   A control word below zero gave fine code 63 instead of 0, because the sigma-delta's carry was an
+   unsigned operand and turned the arithmetic shift of the signed word into a logical one. The
+   carry is cast to signed.
+
+Hidden name in the wrapper
+   Verilator warned (VARHIDDEN) that a function local named control hid the wrapper's control
+   vector. The local was renamed.
+
+Lock late at ss_hot in band 0
+   In the logic bench at ss_hot, band 0, medium 6, the loop did not lock within 750 cycles, and the
+   model locked only at cycle 824 (3.3 us). The release offset, a phase error once the replica is
+   off, was pulled in through the integral, which wound several steps past the lock code, and a
+   roll then held off the lock detector. Tracking now opens with a proportional slew of 4 fine
+   steps, the integral held until the first reversal, and the worst lock over the corners is 381
+   to 410 cycles.
+
+Model
+-----
+
+DCO tables from a running ring
+   The model's DCO tables step the code while the ring runs. A step that moves many bits (15 to
+   16) left a transient of up to 0.7 ps lasting several periods. The stage sweeps go in Gray-code
+   order, and a step of one of a stage's two top bits waits one more period.
+
+Model bandwidth at ss_hot
+   At kp = 0.25 fine steps the model's bandwidth at ss_hot was 46.7 MHz, because it scales with kp
+   times the fine step, which is 0.17 ps (about 2.5 MHz) there against the 1 MHz planned. kp of
+   0.1875 gives 33.0 MHz. Under 25 MHz needs kp of about 0.14, where the model's jitter passes 4 ps
+   with the estimated DCO noise, so this stays open.
+
+Phase noise
+-----------
+
+Kick train locked the ring
+   Kicks that crept slowly through the cycle injection-locked the ring, because each kick's own
+   shift cancelled the creep, and every kick landed at one phase. Each node's next kick lands a
+   golden-ratio fraction of a cycle later in phase.
+
+Node capacitance from an AC analysis
+   An AC analysis at the frozen bias could not give the node capacitance, because the frozen
+   circuit left capacitor plates floating. The capacitance is the kick charge over the voltage
+   step that the kick leaves.
+
+Search at ss_hot ran at tt
+   A DCO code search at ss_hot run by hand simulated tt, because the model header follows
+   MEDAL_CORNER and not the corner handed to the script. The noise estimate sets MEDAL_CORNER for
+   its own runs.
+
+Tolerance of pytest.approx
+   The default absolute tolerance of pytest.approx (1e-12) passed any two values in ps or fF. The
+   noise tests give the tolerance on every such value. Some comparisons in the arbiter and DCO
+   measurement tests still lack it.
