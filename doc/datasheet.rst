@@ -396,15 +396,12 @@ are not counted as sources.
      - 134 fs
    * - loop jitter, 10 kHz to 125 MHz, default gains (estimate)
      - 2.95 ps
-     - 3.59 ps
+     - 4.05 ps
      - 2.43 ps
-   * - loop jitter of the model run with noise
-     - 2.75 ps
-     - 3.81 ps
-     - 2.35 ps
 
 The DCO figures come from the phase-noise estimate, run by hand at each corner on the schematic.
-The loop jitter comes from the model bench at the default gains, run by hand, and is model.
+The loop jitter is the model bench's jitter_rms_ps at the default gains in the CI run named in the
+README, and is model. At ss_hot it misses the specification's 4 ps (see signoff/pending, jitter).
 
 .. figure:: plots/phase_noise_tt.png
 
@@ -422,7 +419,8 @@ Each item below stands in signoff/pending under the names given.
 * The flow bench is not built (flow_bench, flow_violations, flow_setup_slack, flow_hold_slack).
 * The model is not compared with the transistor step runs in CI (model_phase_step,
   model_freq_step, model_loop_one_script, model_step_features).
-* The bandwidth at ss_hot is 33.0 MHz against 25 MHz (loop_bandwidth).
+* At ss_hot the model's bandwidth is 33.0 MHz against 25 MHz and its jitter 4.05 ps against 4 ps
+  (loop_bandwidth, jitter).
 * CI takes more than its CPU budget (ci_cpu_budget, model_bench_cpu).
 * After a 2 % frequency step lock stays asserted for about 13 cycles with the phase beyond 1 ns,
   and a fast supply or temperature ramp can trip loss of lock during a roll (logic_lol_phase_1ns,

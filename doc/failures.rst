@@ -341,11 +341,18 @@ DCO tables from a running ring
    16) left a transient of up to 0.7 ps lasting several periods. The stage sweeps go in Gray-code
    order, and a step of one of a stage's two top bits waits one more period.
 
-Model bandwidth at ss_hot
-   At kp = 0.25 fine steps the model's bandwidth at ss_hot was 46.7 MHz, because it scales with kp
-   times the fine step, which is 0.17 ps (about 2.5 MHz) there against the 1 MHz planned. kp of
-   0.1875 gives 33.0 MHz. Under 25 MHz needs kp of about 0.14, where the model's jitter passes 4 ps
-   with the estimated DCO noise, so this stays open.
+Bandwidth and jitter at ss_hot
+   The model's bandwidth at 1 ps rms scales with kp times the fine step, which is 0.17 ps (about
+   2.5 MHz) at ss_hot against the 1 MHz planned, while its random jitter grows as kp falls,
+   because the bang-bang loop then slews slower than the DCO's own phase wander (about 1.1 ps rms a
+   reference cycle at ss_hot). Three attempts are recorded, each from the model on parameters
+   measured at ss_hot. With kp = 0.25 fine steps (ki = kp/8) the bandwidth was 46.7 MHz and the
+   jitter 2.9 ps (model bench). A sweep of kp from 0.094 to 0.25 found no value that meets 25 MHz
+   and 4 ps together: 25 MHz needs kp of about 0.14, and 4 ps needs at least about 0.17. With kp
+   = 0.1875 the bandwidth is 33.0 MHz and the jitter 4.05 ps (model bench in the CI run named in
+   the README). Both rows stay open at ss_hot. Meeting both needs kp scaled by a fine-step figure
+   that the search can measure, and about half the DCO's FM noise at ss_hot (the sweep with the
+   noise halved gave 21.8 MHz and 2.5 ps at kp = 0.125).
 
 Phase noise
 -----------
