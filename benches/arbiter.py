@@ -39,6 +39,10 @@ SEED_COARSE_PS = [-10, -5, -2.5, -1, 0, 1, 2.5, 5, 10]
 SEED_REFINE_POINTS = 4
 SEED_REFINE_ROUNDS = 1
 SEEDS = range(1, 9)
+
+# the model bench's reading at the seed settings: one primed pass up the coarse points, then
+# two rounds of four points from both sides, 28 cycles in all
+MODEL_COARSE_PS = [-300, -3, -1, 0, 1, 3, 300]
 MISMATCH_CELLS = ("pfd", "arbiter", "release")
 
 # release path parts beyond the release flop, measured once a corner with
@@ -234,12 +238,14 @@ def simulate(plan, folder, name, netlist, vdd, period=PERIOD, step=STEP, settle_
     return results
 
 
-def sweep(folder, prefix, netlist, vdd, coarse, refine_points, rounds, both_ways, period, step, settle_limit):
+def sweep(folder, prefix, netlist, vdd, coarse, refine_points, rounds, both_ways, period, step, settle_limit,
+          first_both_ways=None):
     """Sweeps that narrow the switching interval round by round; its ends, every result, the lead changes."""
     every, changes, pulses = [], [], []
     points = coarse
     for round_index in range(rounds + 1):
-        plan, tested = sweep_plan(points, both_ways)
+        ways = both_ways if round_index or first_both_ways is None else first_both_ways
+        plan, tested = sweep_plan(points, ways)
         results = simulate(plan, folder, f"{prefix}{round_index}", netlist, vdd, period, step, settle_limit)
         shift = np.mean([r["delta"] - d * 1e-12 for r, d in zip(results, plan)])
         every += [r for r, flag in zip(results, tested) if flag]
@@ -250,22 +256,29 @@ def sweep(folder, prefix, netlist, vdd, coarse, refine_points, rounds, both_ways
     return low, high, every, changes, min(pulses)
 
 
-def offset_and_window(corner, folder, seed=None, details=None):
+def offset_and_window(corner, folder, seed=None, details=None, short=False):
     """Switching point of lead in fb minus ref (ps) and the width of the interval that holds it (ps).
 
     The width is an upper bound on the metastable window, set by the spacing of the last round,
     since every tested decision outside it was clean, repeatable from both sides and settled
-    1 ns after the later edge. With a seed, the detector, arbiter and release flop carry that
-    seed's mismatch. A dict given as details receives the settle and lead change times and the
-    narrowest up or dn pulse.
+    1 ns after the later edge. short runs the model bench's reading at the seed settings, where
+    the check comes 0.45 ns after the later edge and the coarse points are met from below only.
+    With a seed, the detector, arbiter and release flop carry that seed's mismatch. A dict given
+    as details receives the settle and lead change times and the narrowest up or dn pulse.
     """
     with at_corner(corner) as found:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         netlist = netlist_for(folder, seed)
         prefix = "sweep" if seed is None else f"sweep_seed{seed}_"
-        low, high, every, changes, pulse = sweep(folder, prefix, netlist, found["vdd"], COARSE_PS, REFINE_POINTS,
-                                          REFINE_ROUNDS, True, PERIOD, STEP, SETTLE_LIMIT)
+        if short:
+            low, high, every, changes, pulse = sweep(
+                folder, prefix, netlist, found["vdd"], MODEL_COARSE_PS, REFINE_POINTS, REFINE_ROUNDS, True,
+                SEED_PERIOD, SEED_STEP, SEED_SETTLE_LIMIT, first_both_ways=False)
+        else:
+            low, high, every, changes, pulse = sweep(
+                folder, prefix, netlist, found["vdd"], COARSE_PS, REFINE_POINTS, REFINE_ROUNDS, True, PERIOD,
+                STEP, SETTLE_LIMIT)
     if not changes:
         raise measure.MeasureError("lead never changed")
     if details is not None:
@@ -316,12 +329,26 @@ def middle_code(coarse):
     return (coarse, dco_tuning.MIDDLE["medium"], dco_tuning.MIDDLE["fine"])
 
 
-def replica(folder, netlist, corner, covering):
+def with_max_step(text, step):
+    """The deck with the maximum step of its one transient set to step (s)."""
+    lines = text.splitlines()
+    transient = [k for k, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(transient) != 1 or len(lines[transient[0]].split()) < 5:
+        raise spice.SimError("deck: expected one transient with a maximum step")
+    fields = lines[transient[0]].split()
+    fields[4] = f"{step:.4g}"
+    lines[transient[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+def replica(folder, netlist, corner, covering, step=None):
     """Reference to up directly and through the replica, and the release flop's set and clear delays (s)."""
     code = middle_code(covering[len(covering) // 2])
     text = Template((DECKS / "pfd_replica.sp").read_text()).substitute(
         header=spice.header_path(folder), netlist=netlist, half=f"{corner['vdd'] / 2:.4f}",
         dco_ports=" ".join(DCO_PORTS), codes=code_lines(code, corner["vdd"]))
+    if step:
+        text = with_max_step(text, step)
     log = spice.run(text, folder, "pfd_replica")
     found = spice.figures(log)
     direct, through, release, clear = spice.need(found, "direct_s", "through_s", "release_s", "release_clear_s")
@@ -349,13 +376,15 @@ def table_parts(name):
             "restart": RESTART_PS[name]}
 
 
-def release_offsets(corner, folder, seed=None, parts=None):
+def release_offsets(corner, folder, seed=None, parts=None, short=False):
     """Release path and replica delays (ps), with the replica's residual against the path.
 
     release is the mean of the shortest and the longest path (release flop, ring start, divider
     and restart), replica the extra delay of the replica over the direct reference path, and
     residual the replica less the path at the end that leaves it larger in size. The parts come
-    from the tables above unless a dict from measure_parts is given.
+    from the tables above unless a dict from measure_parts is given. short runs the deck at the
+    seed step of 2.5 ps, which moved the replica and release flop delays by 0.05 ps at tt and
+    halves the CPU time.
     """
     with at_corner(corner) as found:
         parts = parts or table_parts(found["name"])
@@ -363,7 +392,8 @@ def release_offsets(corner, folder, seed=None, parts=None):
             raise spice.SimError(f"no measured release path parts for corner {found['name']}")
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        direct, through, release, clear = replica(folder, netlist_for(folder, seed), found, parts["covering"])
+        direct, through, release, clear = replica(folder, netlist_for(folder, seed), found, parts["covering"],
+                                                  SEED_STEP if short else None)
     replica_ps = (through - direct) * 1e12
     shortest, longest, residual = residuals(replica_ps, release * 1e12, parts["start"], parts["divider"],
                                             parts["restart"])

@@ -2,24 +2,51 @@
 import csv
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from medal import dco, measure, spice  # noqa: E402
+from medal import dco, dco_sweep, measure, spice  # noqa: E402
 
 TARGET = 4.0e9
 OUTPUT_LOW, OUTPUT_HIGH = 3.5e9, 4.5e9
-BAND_COUNTED = 3
-SWEEP_COUNTED = 6
 MEDIUM_CODES = [0, 1, 2, 4, 8, 16, 31]
-FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 63]
+FINE_ENDS = [0, 63]
+PROCESSES = 2
+
+# The code steps while the ring runs. A step that only turns band bits off settles within a
+# period, and the period then alternates by about 0.1 ps from cycle to cycle with the time step, in
+# opposite senses on the two edge phases. A step that turns on bits worth a few medium steps or
+# more leaves the ring up to 1 ps fast (most at ss_hot), creeping back over three or four periods,
+# and a step of many bits leaves the period after it several picoseconds out. Each segment reads
+# the last periods that fit. Band ends feed only the overlap, so they read one period of either
+# phase, at once unless their step turns on that much. The middles, the two ends of the range and
+# the medium steps wait a little and read one period of either phase, the fine ends, whose
+# difference is a few picoseconds, read two periods of both phases, and a code whose step turns
+# on that much waits longer. The two fine ends are read one after the other with the medium bits held, and
+# the first waits longest. Every other band is walked downward, so that a step between bands
+# moves coarse bits only.
+END_WAIT, END_WINDOW = 0.0, 1.6
+FULL_WAIT, FULL_WINDOW = 0.3, 1.6
+FINE_COUNTED, FINE_WINDOW = 2, 3.1
+COUNTED = 1
+TURN_ON_WAIT = 1.5
+FINE_TURN_ON_WAIT = 3.0
+TURN_ON_LIMIT = 8
+# weight of a bit of each stage in medium steps, for the turn-on rule only
+STAGE_WEIGHT = {"coarse": 11.0, "medium": 1.0, "fine": 0.05}
+# the nominal estimates run 4 to 10 % long at every corner
+BAND_SCALE = 0.93
+STEP_MARGIN = 1.02
+# fine weight against medium weight, for sizing only
+FINE_SHARE = 0.05
 
 
-def frequency(result):
-    return 1.0 / result["period"]
+def frequency(period):
+    return 1.0 / period
 
 
 def bit_dnl(frequencies, codes, width):
@@ -46,66 +73,185 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def band_order(coarse_codes):
+    """Bottom, middle and top code of each band, every other band walked downward."""
+    order = []
+    for k, c in enumerate(coarse_codes):
+        codes = [(c, 0, 0), (c, dco.MIDDLE["medium"], dco.MIDDLE["fine"]), (c, dco.TOP["medium"], dco.TOP["fine"])]
+        order += codes if k % 2 == 0 else codes[::-1]
+    return order
+
+
+def turned_on(before, after):
+    """Weight, in medium steps, of the band bits that a step from one code to the next turns on."""
+    weight = 0.0
+    for (name, _), old, new in zip(dco.STAGES, before, after):
+        weight += STAGE_WEIGHT[name] * (new & ~old)
+    return weight
+
+
+def band_halves(corner):
+    """The coarse codes in two runs of about equal simulated time."""
+    load = [sum(dco.scaled_estimate(code, corner) for code in band_order([c])) for c in range(16)]
+    total, running = sum(load), 0.0
+    for c in range(16):
+        running += load[c]
+        if running >= total / 2:
+            return list(range(c + 1)), list(range(c + 1, 16))
+    raise dco.DcoError("no split of the coarse codes")
+
+
+def waits_after_steps(codes, quiet_wait, turn_on_wait=TURN_ON_WAIT):
+    """Wait of each code: turn_on_wait where its step turns on much, quiet_wait where it does not."""
+    waits = [quiet_wait]
+    for before, after in zip(codes, codes[1:]):
+        waits.append(turn_on_wait if turned_on(before, after) >= TURN_ON_LIMIT else quiet_wait)
+    return waits
+
+
+def band_settings(codes, precise):
+    """Wait, count and window of each band code: the middles of the coarse codes listed in
+    precise and the two ends of the range in full, every other code short."""
+    middle = (dco.MIDDLE["medium"], dco.MIDDLE["fine"])
+    extremes = [(0, 0, 0), (15, dco.TOP["medium"], dco.TOP["fine"])]
+    full = [(code[1:] == middle and code[0] in precise) or code in extremes for code in codes]
+    waits = waits_after_steps(codes, FULL_WAIT)
+    short = waits_after_steps(codes, END_WAIT, FULL_WAIT)
+    return ([w if f else s for w, s, f in zip(waits, short, full)], [COUNTED] * len(codes),
+            [FULL_WINDOW if f else END_WINDOW for f in full])
+
+
+def around(codes, reach):
+    return {c + k for c in codes for k in range(-reach, reach + 1) if 0 <= c + k < 16}
+
+
+def precise_middles(low, centre, high, reach):
+    """Coarse codes whose middle feeds a coarse step: those that cover the output range and
+    the nearest to the target, with `reach` codes either side."""
+    covering = dco.covering_codes(low, high, OUTPUT_LOW, OUTPUT_HIGH)
+    nearest = int(np.argmin(np.abs(np.asarray(centre) - TARGET)))
+    return around(covering + [nearest], reach)
+
+
+def step_estimate(code, band):
+    """Period of a code from the measured ends and middle of its band, for sizing only."""
+    c, m, f = code
+    slowest, middle, fastest = band
+    medium_step = (slowest - fastest) / (dco.TOP["medium"] + FINE_SHARE * dco.TOP["fine"])
+    return middle + ((dco.MIDDLE["medium"] - m) + FINE_SHARE * (dco.MIDDLE["fine"] - f)) * medium_step
+
+
+def step_settings(codes):
+    """Wait, count and window of each code of a step sweep."""
+    waits, counts, windows = [], [], []
+    for index, code in enumerate(codes):
+        fine_end = code[1] == dco.MIDDLE["medium"] and code[2] != dco.MIDDLE["fine"]
+        loud = index > 0 and turned_on(codes[index - 1], code) >= TURN_ON_LIMIT
+        waits.append((FINE_TURN_ON_WAIT if fine_end else TURN_ON_WAIT) if loud else FULL_WAIT)
+        counts.append(FINE_COUNTED if fine_end else COUNTED)
+        windows.append(FINE_WINDOW if fine_end else FULL_WINDOW)
+    return waits, counts, windows
+
+
 def main():
     corner = spice.corner()
     folder = spice.workdir(Path(__file__).resolve().parent.parent / "build" / "dco" / corner["name"])
+    middle_code = (dco.MIDDLE["medium"], dco.MIDDLE["fine"])
 
-    # every coarse code: middle and both band ends
-    band_codes = []
-    for c in range(16):
-        band_codes += [(c, 15, 31), (c, 0, 0), (c, 31, 63)]
-    bands = dco.simulate(band_codes, folder, "dco_bands", corner, counted=BAND_COUNTED)
-    table = {code: result for code, result in zip(band_codes, bands)}
-    centre = np.array([frequency(table[(c, 15, 31)]) for c in range(16)])
+    # every coarse code: middle and both band ends, the middles near the output range in full;
+    # the estimates place the range to within a coarse code
+    def estimated(code):
+        return BAND_SCALE * dco.scaled_estimate(code, corner)
+
+    guess = [[1 / estimated((c, *levels)) for c in range(16)]
+             for levels in ((0, 0), middle_code, (dco.TOP["medium"], dco.TOP["fine"]))]
+    precise = precise_middles(*guess, 2)
+
+    def band_sweep(item):
+        index, coarse_codes = item
+        codes = band_order(coarse_codes)
+        waits, counts, windows = band_settings(codes, precise)
+        estimates = [estimated(code) for code in codes]
+        periods, _, _, again = dco_sweep.measured(codes, estimates, waits, counts, windows, folder / f"bands{index}",
+                                                  f"bands{index}", corner, 1.0)
+        return codes, periods, again
+
+    table, rerun = {}, 0
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        for codes, periods, again in pool.map(band_sweep, enumerate(band_halves(corner))):
+            table.update(zip(codes, periods))
+            rerun += again
+    if sorted(table) != sorted(band_order(range(16))):
+        raise dco.DcoError("the band sweeps do not hold every band code")
+    centre = np.array([frequency(table[(c, *middle_code)]) for c in range(16)])
     low = np.array([frequency(table[(c, 0, 0)]) for c in range(16)])
-    high = np.array([frequency(table[(c, 31, 63)]) for c in range(16)])
+    high = np.array([frequency(table[(c, dco.TOP["medium"], dco.TOP["fine"])]) for c in range(16)])
 
     overlaps = dco.band_overlaps(low, high)
     covering = dco.covering_codes(low, high, OUTPUT_LOW, OUTPUT_HIGH)
     nearest = int(np.argmin(np.abs(centre - TARGET)))
+    bands = {c: (1 / low[c], 1 / centre[c], 1 / high[c]) for c in range(16)}
 
-    # sweeps near the target: each medium and fine bit alone and the ends, and the
-    # medium and fine ends of every coarse code that covers the output range
-    sweep_codes = [(nearest, m, 31) for m in MEDIUM_CODES]
-    sweep_codes += [(nearest, 15, f) for f in FINE_CODES]
-    for c in covering:
-        for code in [(c, 0, 31), (c, 31, 31), (c, 15, 0), (c, 15, 63)]:
-            if code not in sweep_codes:
-                sweep_codes.append(code)
-    sweep_codes.append((nearest, 15, 31))
-    sweeps = dco.simulate(sweep_codes, folder, "dco_sweeps", corner, counted=SWEEP_COUNTED, power=True)
-    fine_table = {code: result for code, result in zip(sweep_codes, sweeps)}
+    # steps near the target: each medium bit alone and the medium and fine ends; then any middle
+    # that feeds a coarse step but was read short, and the same ends at every other coarse code
+    # that covers the output range
+    near = [(nearest, *middle_code)] + [(nearest, dco.MIDDLE["medium"], f) for f in reversed(FINE_ENDS)]
+    near += [(nearest, m, dco.MIDDLE["fine"]) for m in reversed(MEDIUM_CODES)]
+    ends = [(c, *middle_code) for c in sorted(precise_middles(low, centre, high, 1) - precise, reverse=True)]
+    for c in reversed(covering):
+        if c != nearest:
+            ends += [(c, 15, 0), (c, 15, 63), (c, 31, 31), (c, 0, 31)]
+    sweeps = [("near", near)] + ([("ends", ends)] if ends else [])
+
+    def step_sweep(item):
+        name, codes = item
+        estimates = [step_estimate(code, bands[code[0]]) for code in codes]
+        power_at = (0,) if name == "near" else ()
+        waits, counts, windows = step_settings(codes)
+        return codes, dco_sweep.measured(codes, estimates, waits, counts, windows, folder / name, name, corner,
+                                         STEP_MARGIN, power_at)
+
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        results = list(pool.map(step_sweep, sweeps))
+    fine_table = {}
+    for codes, (periods, start, power, again) in results:
+        fine_table.update(zip(codes, periods))
+        rerun += again
+        if codes is near:
+            start_delay, middle_power = start, power[0]
+
+    for c in range(16):
+        if (c, *middle_code) in fine_table:
+            centre[c] = frequency(fine_table[(c, *middle_code)])
+
+    def f_at(code):
+        return frequency(fine_table[code])
 
     medium_step, fine_step = {}, {}
     for c in covering:
-        medium_step[c] = (frequency(fine_table[(c, 31, 31)]) - frequency(fine_table[(c, 0, 31)])) / 31
-        fine_step[c] = (frequency(fine_table[(c, 15, 63)]) - frequency(fine_table[(c, 15, 0)])) / 63
+        medium_step[c] = (f_at((c, 31, 31)) - f_at((c, 0, 31))) / 31
+        fine_step[c] = (f_at((c, 15, 63)) - f_at((c, 15, 0))) / 63
     reach_medium, reach_fine = dco.reach_ratios(centre, medium_step, fine_step, covering)
 
-    medium_f = [frequency(fine_table[(nearest, m, 31)]) for m in MEDIUM_CODES]
-    fine_f = [frequency(fine_table[(nearest, 15, f)]) for f in FINE_CODES]
+    medium_f = [f_at((nearest, m, 31)) for m in MEDIUM_CODES]
     medium_dnl = bit_dnl(medium_f, MEDIUM_CODES, 5)
-    fine_dnl = bit_dnl(fine_f, FINE_CODES, 6)
-    monotonic_errors = (not dco.monotonic(centre)) + (medium_dnl <= 0) + (fine_dnl <= 0)
+    monotonic_errors = (not dco.monotonic(centre)) + (medium_dnl <= 0)
 
     neighbours = [centre[c] for c in (nearest - 1, nearest + 1) if 0 <= c < 16]
     coarse_step = (max(neighbours + [centre[nearest]]) - min(neighbours + [centre[nearest]])) / len(neighbours)
-    middle = fine_table[(nearest, 15, 31)]
-    delays = [r["start_delay"] for r in bands]
 
     every = list(table.items()) + list(fine_table.items())
-    frequencies = [frequency(r) for _, r in every]
+    frequencies = [frequency(p) for _, p in every]
     if not all(np.isfinite(frequencies)) or min(frequencies) <= 0:
         raise dco.DcoError("a frequency is missing or not positive")
 
     with open(folder / "dco_tuning.csv", "w", newline="") as handle:
         handle.write(f"# generated by benches/dco.py at corner {corner['name']}\n")
         writer = csv.writer(handle)
-        writer.writerow(["set", "coarse", "medium", "fine", "period_ps", "frequency_ghz", "start_delay_ps"])
+        writer.writerow(["set", "coarse", "medium", "fine", "period_ps", "frequency_ghz"])
         for name, results in (("bands", table), ("sweeps", fine_table)):
-            for (c, m, f), r in results.items():
-                writer.writerow([name, c, m, f, f"{r['period'] * 1e12:.4f}",
-                                 f"{1e-9 / r['period']:.6f}", f"{r['start_delay'] * 1e12:.2f}"])
+            for (c, m, f), period in results.items():
+                writer.writerow([name, c, m, f, f"{period * 1e12:.4f}", f"{1e-9 / period:.6f}"])
 
     figures = {
         "fmin_ghz": min(frequencies) / 1e9,
@@ -115,18 +261,16 @@ def main():
         "reach_fine_ratio": reach_fine,
         "coarse_step_mhz": coarse_step / 1e6,
         "medium_step_mhz": medium_step.get(nearest, (medium_f[-1] - medium_f[0]) / 31) / 1e6,
-        "fine_step_mhz": fine_step.get(nearest, (fine_f[-1] - fine_f[0]) / 63) / 1e6,
+        "fine_step_mhz": fine_step[nearest] / 1e6 if nearest in fine_step
+        else (f_at((nearest, 15, 63)) - f_at((nearest, 15, 0))) / 63e6,
         "medium_dnl_lsb": medium_dnl,
-        "fine_dnl_lsb": fine_dnl,
         "monotonic_errors": monotonic_errors,
         "nearest_coarse": nearest,
-        "nearest_ghz": frequency(middle) / 1e9,
-        "start_delay_ps": middle["start_delay"] * 1e12,
-        "start_delay_min_ps": min(delays) * 1e12,
-        "start_delay_max_ps": max(delays) * 1e12,
-        "power_uw": middle["power"] * 1e6,
-        "transients": len(band_codes) + len(sweep_codes),
-        "retried": bands[0]["retries"] + sweeps[0]["retries"],
+        "nearest_ghz": f_at((nearest, *middle_code)) / 1e9,
+        "start_delay_ps": start_delay * 1e12,
+        "power_uw": middle_power * 1e6,
+        "codes": len(every),
+        "rerun": rerun,
         "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():

@@ -20,23 +20,29 @@ CODES = {"lowest": (0, 0, 0), "highest": (15, 31, 63)}
 STEADY_PERIODS = 1
 PROCESSES = 2
 SLOW_MARGIN = 2.5
+# the dco period only sets the clock, to well under a picosecond
+DCO_COUNTED = 3
 
 # sequence of one ratio, as in the loop: the clock stops and clear rises, the ratio changes
-# under clear, clear falls on a falling reference edge and the clock starts on the next rising one
+# under clear, clear falls and the clock starts. In the loop the clock starts half a reference
+# period (2 ns) after clear falls. The bench waits 0.5 ns, which leaves the cells less time to
+# settle from clear and cuts the idle time of each ratio from 2.5 to 1 ns
 CLEAR_HOLD = 0.5e-9
 RATIO_CHANGE = 0.2e-9
-RELEASE_DELAY = 2.0e-9
+RELEASE_DELAY = 0.5e-9
 # slow control edges: with a step of several picoseconds on a slow clock, a 20 ps edge into
 # the 1 ps source node of a control stalled the step at ss_hot
 EDGE = 100e-12
-TAIL_PERIODS = 1
+# the record runs one period and 200 ps past the last counted input edge, more than the latency
+TAIL_PERIODS = 0
 TAIL = 200e-12
 MIN_HIGH = 100e-12
 
 # the kit fails above about 2.5 ps at tt and 1.6 ps at ff_cold, where edges are fastest.
 # a slow clock steps at a hundredth of its period instead, which keeps the slowest run near
-# 20,000 steps; at ss_hot it moved no count against a 2.5 ps run but read latencies 3 ps long,
-# so latency_ps comes from its own run at the cap
+# 17,000 steps; at ss_hot it moved no count against a 2.5 ps run but read latencies 3 ps long,
+# so latency_ps comes from its own run at the cap. At tt the slow clock failed on the clock
+# source's nodes at 6.4, 8 and 15 ps, and with gear at 11 and 15 ps.
 STEP_CAP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 1.6e-12}
 STEPS_PER_SLOW_PERIOD = 100
 RETRY_SCALES = (1.0, 0.8, 0.65)
@@ -385,7 +391,8 @@ def dco_periods(corner, folder):
             # at two and a half times the ss_hot period
             slowest = dco.END_PERIODS["ss_hot"][0 if label == "highest" else 1]
             estimate = [SLOW_MARGIN * slowest]
-        return dco.simulate([code], Path(folder) / f"dco_{label}", "dco_tune", corner, estimate)[0]["period"]
+        return dco.simulate([code], Path(folder) / f"dco_{label}", "dco_tune", corner, estimate,
+                            counted=DCO_COUNTED)[0]["period"]
 
     with ThreadPoolExecutor(PROCESSES) as pool:
         return dict(zip(CODES, pool.map(one, CODES)))

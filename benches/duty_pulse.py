@@ -24,8 +24,9 @@ CASES = {
     "70_4g5": (4.5e9, 70),
     "70_3g5": (3.5e9, 70),
 }
-SETTLE_CYCLES = 4
-MEASURED_CYCLES = 8
+# the pulse and the low phase are within 0.2 ps of their final widths from the third cycle on
+SETTLE_CYCLES = 3
+MEASURED_CYCLES = 3
 BAND_PCT = 5.0
 PROCESSES = 2
 

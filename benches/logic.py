@@ -120,10 +120,11 @@ def tally(expected, cases, garbled, results):
 def simulate(folder, record_path, results_path, cases=None):
     from cocotb_tools.runner import get_runner
 
-    # the runner hands its own sys.path to the simulator as PYTHONPATH
-    for folder_on_path in (str(ROOT), str(TESTS)):
-        if folder_on_path not in sys.path:
-            sys.path.insert(0, folder_on_path)
+    # the runner hands its own sys.path to the simulator as PYTHONPATH; benches/ must not come
+    # before the root there, or "model" names benches/model.py in place of the model package
+    front = [str(TESTS), str(ROOT)]
+    sys.path[:] = front + [folder for folder in sys.path
+                           if folder not in front and pathlib.Path(folder or ".").resolve() != ROOT / "benches"]
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / "medal_ctrl.sv"], hdl_toplevel="medal_ctrl",
                  build_dir=folder / "sim", timescale=("1ns", "1ps"), always=True,
@@ -159,6 +160,9 @@ def main():
     except Exception as error:
         sys.exit(f"logic bench: could not run: {error}")
     if not results_path.exists() and not record_path.exists():
+        for log in (folder / "build.log", folder / "sim.log"):
+            text = log.read_text(errors="replace").splitlines() if log.exists() else ["(missing)"]
+            print(f"# last lines of {log}:", *text[-30:], sep="\n", file=sys.stderr)
         sys.exit(f"logic bench: no results, see {folder / 'sim.log'}")
 
     cases, garbled = read_records(record_path)

@@ -5,6 +5,7 @@ import importlib
 import importlib.util
 import json
 import os
+import re
 import resource
 import shutil
 import sys
@@ -15,29 +16,44 @@ from string import Template
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# benches last, so that the model package is not shadowed by the model bench
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from medal import dco, loopmeasure, measure, spice  # noqa: E402
+from medal import dco, loopmeasure, loopmodel, measure, spice  # noqa: E402
 
-# the settling run replaces the oscillator and divider by stand-ins fitted at the corner, and
-# leaves out the duty generator and buffer, whose load the oscillator's fit already carries
+# the settling run replaces the oscillator and divider by stand-ins fitted at the corner; every
+# run leaves out the duty generator and buffer, which lie outside the loop. The fitted
+# oscillator carries their load, and the transistor one keeps their clock selects on outp.
 SETTLING_STAND_INS = ("dco", "divider")
 LEFT_OUT = ("buffer", "duty")
 
-# settling step at each corner, the largest that its transistors allow and that keeps the
-# stand-ins' events clear of the time grid (no multiple within 4.8 fs of a whole picosecond up
-# to 250 ps, see STAND_IN_STEP); with the transistor drivers a step costs about 6 ms of CPU,
-# so 1.2304 ps at tt would take about 2,900 s for the 128 cycles
-SETTLING_STEPS = {"tt": 2 * loop.STAND_IN_STEP, "ss_hot": 2 * loop.STAND_IN_STEP, "ff_cold": 1.5886e-12}
+# lock came 33 cycles into the settling run at every corner, and held_cycles needs 32 after
+# it; the rest is margin
+SETTLING_CYCLES = {"tt": 74, "ss_hot": 74, "ff_cold": 74}
+
+# settling steps at each corner, largest first, each keeping the stand-ins' events clear of
+# the time grid (see STAND_IN_STEP); a step costs about 6 ms of CPU with the transistor drivers.
+# The stand-in divider takes outp at the time points, so fb moves on the step's grid: at
+# 3.6912 ps the phase error at tt came in steps of 3.7 ps, and at 4.9216 ps the detector
+# stopped on a time-step failure. At ff_cold the run stopped that way 1.06 or 5.06 ns in at
+# 2.4608, 2.1826, 2.1453 and 1.9084 ps (at the node ref_in where one was named), and it ran
+# through at 2.0813 ps.
+SETTLING_STEPS = {"tt": (2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
+                  "ss_hot": (2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
+                  "ff_cold": (2.0813e-12, 1.5886e-12)}
 
 # transistor short runs
-SHORT_CYCLES = 10
-FREQUENCY_CYCLES = 10
+SHORT_CYCLES = 8
+FREQUENCY_CYCLES = 6
 FREQUENCY_STEP_PPM = 250.0
 FREQUENCY_START = 0.0
-POWER_CYCLES = 8
+
+# power over the last reference cycle of the phase-step run, the duty generator and buffer
+# taken from their own run on its recorded outp after a lead-in that lets them settle from rest
+POWER_CYCLES = 1
+POWER_LEAD_IN = 1e-9
 
 # the first decision reaches the DCO about 60 ps after the edge after the first comparison
 CORRECTION_DELAY = 200e-12
@@ -51,10 +67,19 @@ STAND_IN_DIVIDER_DELAY = 10e-12
 # mismatch on the detector, arbiter and release flop
 SEEDS = tuple(range(1, 9))
 MISMATCHED = ("pfd", "arbiter", "release")
-OFFSET_PERIOD = 2e-9
+OFFSET_PERIOD = 1e-9
 OFFSET_PRIME_PS = -20.0
 OFFSET_DELTAS_PS = (-6.0, -3.0, -1.5, -0.5, 0.5, 1.5, 3.0, 6.0)
 OFFSET_SAMPLE = 0.65
+
+# The model takes the switch point of the arbiter without mismatch as the loop drives it, with
+# fb replayed from the transistor release run's record in place of the bench inverter and the
+# sweep 0.1 ps apart. The bench-inverter sweep at 1 ps gave -0.21 ps at ff_cold, while the
+# transistor step run decided both ways between -1.19 and -0.56 ps.
+SWITCH_DELTAS_PS = tuple(round(-3.0 + 0.1 * i, 1) for i in range(36))
+SWITCH_EDGE_BEFORE = 15e-12
+SWITCH_EDGE_AFTER = 30e-12
+FEEDBACK_BENCH = re.compile(r"^(?:rfeedback|Nfb_n|Nfb_p|cfb_in) .*\n", re.M)
 
 # one swing of each dco input, the run input last
 LOAD_PORTS = dco.PORTS + ["run"]
@@ -135,8 +160,87 @@ def input_loads(folder, corner, step):
             for i, port in enumerate(LOAD_PORTS)}
 
 
+# lock search
+
+def nearest_in_stage(target, frequency_at, top, start, slope):
+    """Code of one stage whose frequency is nearest the target, from a start code and a guess
+    of the frequency step per code.
+
+    Up to three secant jumps bring the code near the target, and single steps then find the two
+    neighbours around it. The stage's frequency must rise with its code; the choice between the
+    neighbours is that of the DCO bench's bisection (the lower on a tie).
+    """
+    if not slope > 0:
+        raise TwoRunError("the stage's frequency step must be positive")
+    code = min(max(int(start), 0), top)
+    frequency = frequency_at(code)
+    for _ in range(3):
+        jump = min(max(int(round(code + (target - frequency) / slope)), 0), top)
+        if abs(jump - code) <= 1:
+            break
+        measured = frequency_at(jump)
+        if not (measured - frequency) / (jump - code) > 0:
+            raise TwoRunError("the stage does not rise with its code")
+        slope = max((measured - frequency) / (jump - code), slope / 4)
+        code, frequency = jump, measured
+    direction = 1 if frequency < target else -1
+    while 0 <= code + direction <= top:
+        other = frequency_at(code + direction)
+        if not (other - frequency) * direction > 0:
+            raise TwoRunError("the stage does not rise with its code")
+        if (other >= target) if direction == 1 else (other <= target):
+            low, f_low, high, f_high = ((code, frequency, code + direction, other) if direction == 1
+                                        else (code + direction, other, code, frequency))
+            return low if target - f_low <= f_high - target else high
+        code, frequency = code + direction, other
+    return code
+
+
+def nearest_code(target, frequency_of, corner_name):
+    """Code (coarse, medium, fine) nearest the target, stage by stage as the DCO bench's bisection
+    picks it (coarse with the lower stages at their middle, then medium with fine at its middle),
+    started from the nominal weights scaled to the corner's period range; about 8 evaluations
+    instead of 21. Returns the code and every frequency measured."""
+    cache = {}
+
+    def at(code):
+        code = dco.check_code(code)
+        if code not in cache:
+            value = float(frequency_of(code))
+            if not (np.isfinite(value) and value > 0):
+                raise TwoRunError(f"frequency {value!r} at code {code}")
+            cache[code] = value
+        return cache[code]
+
+    middle_medium, middle_fine = dco.MIDDLE["medium"], dco.MIDDLE["fine"]
+    estimate = {c: 1.0 / dco.scaled_estimate((c, middle_medium, middle_fine), {"name": corner_name})
+                for c in range(dco.TOP["coarse"] + 1)}
+    start = min(estimate, key=lambda c: abs(estimate[c] - target))
+    coarse_slope = (estimate[dco.TOP["coarse"]] - estimate[0]) / dco.TOP["coarse"]
+    coarse = nearest_in_stage(target, lambda c: at((c, middle_medium, middle_fine)), dco.TOP["coarse"], start,
+                              coarse_slope)
+
+    # measured coarse step at the chosen code, scaled by the nominal weights to the lower stages
+    neighbour = coarse + 1 if coarse < dco.TOP["coarse"] else coarse - 1
+    known = [(c, cache[(c, middle_medium, middle_fine)]) for c in (neighbour, coarse - 1, coarse + 1)
+             if (c, middle_medium, middle_fine) in cache and c != coarse]
+    step = (abs(known[0][1] - at((coarse, middle_medium, middle_fine))) / abs(known[0][0] - coarse)
+            if known else coarse_slope)
+    medium_slope = step * dco.NOMINAL_STEP["medium"] / dco.NOMINAL_STEP["coarse"]
+    base = at((coarse, middle_medium, middle_fine))
+    medium = nearest_in_stage(target, lambda m: at((coarse, m, middle_fine)), dco.TOP["medium"],
+                              middle_medium + (target - base) / medium_slope, medium_slope)
+
+    fine_slope = medium_slope * dco.NOMINAL_STEP["fine"] / dco.NOMINAL_STEP["medium"]
+    base = at((coarse, medium, middle_fine))
+    fine = nearest_in_stage(target, lambda f: at((coarse, medium, f)), dco.TOP["fine"],
+                            middle_fine + (target - base) / fine_slope, fine_slope)
+    return (coarse, medium, fine), cache
+
+
 def lock_search(corner, folder):
-    """Code nearest the target frequency, by the DCO bench's bisection; also every period it measured."""
+    """Code nearest the target frequency and every period measured on the way, each code one
+    short DCO transient."""
     periods = {}
 
     def frequency_of(code):
@@ -144,7 +248,7 @@ def lock_search(corner, folder):
         periods[code] = result[0]["period"]
         return 1.0 / periods[code]
 
-    code, _ = dco.nearest_code(loop.TARGET, frequency_of)
+    code, _ = nearest_code(loop.TARGET, frequency_of, corner["name"])
     return code, 1.0 / periods[code], periods
 
 
@@ -242,6 +346,72 @@ def offset_deck(folder, corner, seed, step):
     return text, len(plan)
 
 
+def reference_delay(analog, vdd):
+    """Mean delay in s from the reference source's edges to the rising edges of ref in a release
+    run's record."""
+    edges, stop = loop.release_edges()
+    ref = measure.crossings(analog["time"], analog["v(ref)"], vdd / 2, "rise")
+    edges = edges[edges < min(stop, analog["time"][-1]) - loop.TREF / 4]
+    if ref.size < edges.size or edges.size == 0:
+        raise TwoRunError(f"{ref.size} ref edges in the release record for {edges.size} source edges")
+    delays = np.array([ref[np.searchsorted(ref, e)] - e for e in edges if np.searchsorted(ref, e) < ref.size])
+    if delays.size != edges.size or not np.all((delays > 0) & (delays < 50e-12)):
+        raise TwoRunError("ref does not follow each source edge within 50 ps in the release record")
+    return float(np.mean(delays))
+
+
+def feedback_replay(analog, vdd, fb):
+    """PWL source on fb with the rising and falling edges of the last full fb period of a
+    release run's record, the rising edges crossing mid-swing at the times in `fb`."""
+    t, level = analog["time"], analog["v(fb)"]
+    rises = measure.crossings(t, level, vdd / 2, "rise")
+    falls = measure.crossings(t, level, vdd / 2, "fall")
+    rises = rises[rises < t[-1] - SWITCH_EDGE_AFTER]
+    if rises.size == 0 or not np.any(falls < rises[-1] - SWITCH_EDGE_BEFORE):
+        raise TwoRunError("no full fb period to replay in the release record")
+    fall = falls[falls < rises[-1] - SWITCH_EDGE_BEFORE][-1]
+    shapes = [loopmeasure.edge_shape(t, level, when, SWITCH_EDGE_BEFORE, SWITCH_EDGE_AFTER)
+              for when in (rises[-1], fall)]
+    low = shapes[0][1][0]
+    points = [(0.0, low)]
+    for when in fb:
+        for (offsets, levels), at in zip(shapes, (when, when + OFFSET_PERIOD / 2)):
+            points += [(at + o, v) for o, v in zip(offsets, levels)]
+    times = np.array([p[0] for p in points])
+    if np.any(np.diff(times) <= 0):
+        raise TwoRunError("the replayed fb edges overlap")
+    body = " ".join(f"{a:.7e} {b:.5g}" for a, b in points)
+    wrapped = re.sub(r"((?:\S+ \S+ ){6})", r"\1\n+ ", body)
+    return f"vfeedback fb 0 pwl(\n+ {wrapped})"
+
+
+def switch_deck(folder, corner, record, step):
+    """Offset deck of the netlist without mismatch with fb replayed from a release run's record."""
+    analog = measure.load_wrdata(record)
+    plan = [OFFSET_PRIME_PS] + list(SWITCH_DELTAS_PS)
+    ref = loop.FIRST_EDGE + OFFSET_PERIOD * np.arange(len(plan))
+    fb = ref + reference_delay(analog, corner["vdd"]) + np.array(plan) * 1e-12
+    stop = ref[-1] + OFFSET_PERIOD
+    text = Template((loop.DECKS / "loop_offset.sp").read_text()).substitute(
+        header=spice.header_path(folder), netlist=Path(folder) / "loop_netlist.spice",
+        reference=loop.reference_source(ref, corner["vdd"]), feedback=feedback_replay(analog, corner["vdd"], fb),
+        step=f"{step:.4g}", stop=f"{stop:.6e}", output="switch.txt")
+    text, removed = FEEDBACK_BENCH.subn("", text)
+    title, rest = text.split("\n", 1)
+    text = title.replace("with mismatch", "without mismatch, fb replayed") + "\n" + rest
+    if removed != 4:
+        raise TwoRunError(f"the offset deck's fb inverter has {removed} of its 4 lines")
+    return text, len(plan)
+
+
+def task_switch(folder, corner, record, step):
+    """Switch point of the arbiter without mismatch and its resolution, fb as in the loop."""
+    text, count = switch_deck(folder, corner, record, step)
+    spice.run(text, folder, "switch")
+    offset, width = offset_of(Path(folder) / "switch.txt", corner["vdd"], count)
+    return {"offset": offset, "width": width}
+
+
 def offset_of(path, vdd, count):
     data = measure.load_wrdata(path)
     t = data["time"]
@@ -255,12 +425,14 @@ def offset_of(path, vdd, count):
 
 
 def task_offsets(folder, corner, netlist_text, seeds):
+    """Switch point and its resolution for each seed, fb and ref through alike bench inverters."""
     from medal import mismatch
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     offsets, widths = {}, {}
     for seed in seeds:
-        (folder / f"seed{seed}_netlist.spice").write_text(mismatch.vary(netlist_text, list(MISMATCHED), seed))
+        varied = mismatch.vary(netlist_text, list(MISMATCHED), seed)
+        (folder / f"seed{seed}_netlist.spice").write_text(varied)
         for step in steps_of(corner):
             text, count = offset_deck(folder, corner, seed, step)
             try:
@@ -275,17 +447,21 @@ def task_offsets(folder, corner, netlist_text, seeds):
 
 # closed runs
 
-def task_settling(folder, corner, code, fit, cycles=loop.CYCLES):
+def settling_cycles(corner):
+    return SETTLING_CYCLES.get(corner["name"], max(SETTLING_CYCLES.values()))
+
+
+def task_settling(folder, corner, code, fit, cycles):
     folder = Path(folder)
     stand_ins = list(SETTLING_STAND_INS)
-    steps = (SETTLING_STEPS.get(corner["name"], loop.STAND_IN_STEP), loop.STAND_IN_STEP)
+    steps = SETTLING_STEPS.get(corner["name"], (loop.STAND_IN_STEP,))
     release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins)
     loop.closed_run(folder, corner, stand_ins, code, release["step"], cycles, release["offset"] - loop.START_TARGET,
                     fit=fit, left_out=LEFT_OUT, fallbacks=steps)
     return settling_figures(folder, corner, code, cycles)
 
 
-def settling_figures(folder, corner, code, cycles=loop.CYCLES):
+def settling_figures(folder, corner, code, cycles):
     release = release_in(folder, corner)
     found, _, _, _, _ = loop.closed_figures(folder, "loop", corner, code, cycles,
                                             release["offset"] - loop.START_TARGET)
@@ -332,8 +508,20 @@ def logged_state(code, rows, analog, edges, vdd, period):
 
 def task_short(folder, corner, code, step, shift, cycles, period, name, baseline=None):
     loop.closed_run(folder, corner, [], code, step, cycles, shift, name=name, period=period,
-                    fallbacks=steps_of(corner))
+                    left_out=LEFT_OUT, fallbacks=steps_of(corner))
     return short_figures(folder, corner, code, shift, cycles, period, name, baseline)
+
+
+def task_outside_power(folder, corner, record, start, stop, step):
+    """Mean supply power in W of the duty generator and buffer over [start, stop] of a loop run,
+    from their own run on the run's recorded outp."""
+    analog = measure.load_wrdata(record)
+    lead_in = start - POWER_LEAD_IN
+    text = loop.outside_deck(folder, corner, analog, lead_in, stop, step)
+    spice.run(text, folder, "outside")
+    data = measure.load_wrdata(Path(folder) / "outside_analog.txt")
+    end = min(stop - lead_in, data["time"][-1])
+    return {"power": measure.mean_power(data["time"], -data["i(vip)"], corner["vdd"], POWER_LEAD_IN, end)}
 
 
 def short_figures(folder, corner, code, shift, cycles, period, name, baseline=None):
@@ -355,7 +543,9 @@ def short_figures(folder, corner, code, shift, cycles, period, name, baseline=No
         held = loopmeasure.mean_period(loop.dco_edges(reference, vdd), start, stop)
         result["period_change"] = moved - held
     ref = rows["ref"]
-    result["power"] = measure.mean_power(analog["time"], -analog["i(vip)"], vdd, ref[-POWER_CYCLES - 1], ref[-1])
+    result["power_window"] = (float(ref[-POWER_CYCLES - 1]), float(ref[-1]))
+    result["power"] = measure.mean_power(analog["time"], -analog["i(vip)"], vdd, *result["power_window"])
+    result["analog"] = str(Path(folder) / f"{name}_analog.txt")
     return result
 
 
@@ -363,6 +553,22 @@ def short_figures(folder, corner, code, shift, cycles, period, name, baseline=No
 
 STEP_RUNS = (("phase_step_error_pct", "phase_step", loopmeasure.phase_step_features),
              ("freq_step_error_pct", "freq_step", loopmeasure.freq_step_features))
+
+
+def model_parameters(corner, code, fit, weights, timing, release_offset, arbiter_offset_ps):
+    """Model parameters of the corner from this bench's own runs: the DCO fit around the lock
+    code, the transistor release run and the switch point of the arbiter without mismatch.
+
+    The step runs compare noiseless transients in tracking, so the DCO noise is left out,
+    the arbiter decides on its switch point alone (no window), the replica path is off,
+    and the PFD's reset, far shorter than a reference period, never masks an edge.
+    """
+    table = {c[2]: p * 1e12 for c, p in zip(fit["codes"], fit["periods"]) if c in table_codes(code)}
+    delays = {"restart_ps": timing["restart"] * 1e12, "release_offset_ps": release_offset * 1e12,
+              "replica_offset_ps": 0.0, "divider_latency_ps": timing["latency"] * 1e12,
+              "arbiter_offset_ps": arbiter_offset_ps, "arbiter_window_ps": 0.0, "pfd_reset_ps": 0.0}
+    return loopmodel.corner_parameters(corner["name"], corner["vdd"], tuple(code), table,
+                                       weights["fit_wcoarse_ps"], weights["fit_wmedium_ps"], delays)
 
 
 def step_record(folder, name):
@@ -386,23 +592,23 @@ def step_record(folder, name):
     return {"errors_ps": errors, "integral": integral, "state": state}
 
 
-def step_errors(folder, parameters_path):
-    """The model replayed from each short run's logged state, against the transistors."""
-    from model import parameters as model_parameters
+def step_errors(folder, parameters):
+    """The model replayed from each short run's logged state, against the transistors; the two
+    courses are written beside each run's record."""
     from model import replay
-    parameters = model_parameters.CornerParameters.read(parameters_path)
     found = {}
-    for figure, name, take in STEP_RUNS:
+    for figure, name, _ in STEP_RUNS:
         record = step_record(folder, name)
         state = record["state"]
-        try:
-            transistors = take(record["errors_ps"], record["integral"])
-        except measure.MeasureError as err:
-            print(f"# {figure} not taken: {err}", file=sys.stderr)
-            continue
         model = replay(parameters, state, len(record["errors_ps"]),
                        reference_period_ps=state["reference_period_ps"], ratio=state["ratio"])
-        found[figure] = loopmeasure.step_error_pct(take(model["phase_errors_ps"], model["integral"]), transistors)
+        lines = ["# generated by benches/loop_two_run.py: transistor run and model replay from its logged state",
+                 "cycle,transistor_ps,model_ps,transistor_integral,model_integral"]
+        for i, (a, b, c, d) in enumerate(zip(record["errors_ps"], model["phase_errors_ps"], record["integral"],
+                                             model["integral"])):
+            lines.append(f"{i},{a:.3f},{b:.3f},{c},{d}")
+        (Path(folder) / name / f"{name}_model.csv").write_text("\n".join(lines) + "\n")
+        found[figure] = loopmeasure.trajectory_error_pct(model["phase_errors_ps"], record["errors_ps"])
     return found
 
 
@@ -438,9 +644,12 @@ def failed(results):
     return {name: value for name, value in results.items() if isinstance(value, Exception)}
 
 
-def compare(folder, parameters_path):
+def compare(folder, parameters):
+    """Step errors of the model against the transistors, from a parameter set or a file of one."""
     try:
-        found = step_errors(folder, parameters_path)
+        if not isinstance(parameters, loopmodel.model_parameters.CornerParameters):
+            parameters = loopmodel.model_parameters.CornerParameters.read(parameters)
+        found = step_errors(folder, parameters)
     except Exception as err:  # the model's own errors come in its own types
         print(f"# step comparison with the model failed: {err}", file=sys.stderr)
         return {}
@@ -465,10 +674,12 @@ def analyse(folder, corner):
                                          len(OFFSET_DELTAS_PS) + 1)
             found[f"offset_seed{seed}_ps"] = offsets[seed]
         found["mismatch_worst_seed"], found["mismatch_worst_offset_ps"] = loopmeasure.worst_seed(offsets)
+        found["arbiter_switch_ps"], found["arbiter_switch_resolution_ps"] = offset_of(
+            folder / "switch" / "switch.txt", corner["vdd"], len(SWITCH_DELTAS_PS) + 1)
         shift = release["offset"] - loop.START_TARGET
         results = {}
         for name, figures, args in (
-                ("settling", settling_figures, (folder / "settling", corner, code)),
+                ("settling", settling_figures, (folder / "settling", corner, code, settling_cycles(corner))),
                 ("phase_step", short_figures, (folder / "phase_step", corner, code, shift, SHORT_CYCLES, loop.TREF,
                                                "phase_step", release["analog"])),
                 ("freq_step", short_figures, (folder / "freq_step", corner, code,
@@ -479,6 +690,17 @@ def analyse(folder, corner):
             except (OSError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError, ValueError) as err:
                 problems.append(f"{name}: {err}")
         problems += figures_of_runs(found, results)
+        phase = results.get("phase_step")
+        if isinstance(phase, dict):
+            outside = measure.load_wrdata(folder / "outside" / "outside_analog.txt")
+            start, stop = phase["power_window"]
+            power = measure.mean_power(outside["time"], -outside["i(vip)"], corner["vdd"], POWER_LEAD_IN,
+                                       min(stop - start + POWER_LEAD_IN, outside["time"][-1]))
+            found["power_loop_mw"] = phase["power"] * 1e3
+            found["power_outside_mw"] = power * 1e3
+            found["power_mw"] = (phase["power"] + power) * 1e3
+        if (folder / "model_parameters.json").exists():
+            found.update(compare(folder, folder / "model_parameters.json"))
     except (OSError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError, ValueError) as err:
         problems.append(str(err))
     found.publish()
@@ -490,8 +712,8 @@ def analyse(folder, corner):
 def main():
     parser = argparse.ArgumentParser(description="closed loop as two runs: settling on the fitted oscillator and "
                                                  "divider, short runs on transistors alone")
-    parser.add_argument("--parameters", help="model parameters of this corner (JSON from the model bench) "
-                                             "for the step comparison")
+    parser.add_argument("--parameters", help="model parameters of this corner (JSON) for the step comparison "
+                                             "instead of those that the bench builds from its own runs")
     parser.add_argument("--compare-only", action="store_true",
                         help="only compare the model with the step runs already in the run folder")
     parser.add_argument("--analyse-only", action="store_true",
@@ -501,10 +723,7 @@ def main():
     corner = spice.corner()
     folder = spice.workdir(ROOT / "build" / "loop_two_run" / corner["name"])
     if args.compare_only:
-        if not args.parameters:
-            print("# --compare-only needs --parameters", file=sys.stderr)
-            return 1
-        found = compare(folder, args.parameters)
+        found = compare(folder, args.parameters or Path(folder) / "model_parameters.json")
         loop.report(found)
         return 0 if found else 1
     if args.analyse_only:
@@ -531,7 +750,8 @@ def main():
         # fit, transistor release run and mismatch offsets side by side
         steps = steps_of(corner)
         results = run_parallel([
-            ("release", task_release, (prepare(Path(folder) / "release", netlist_text, None), corner, code, steps)),
+            ("release", task_release, (prepare(Path(folder) / "release", netlist_text, None), corner, code, steps,
+                                       None, LEFT_OUT)),
             ("fit", task_fit, (prepare(Path(folder) / "fit", netlist_text, None), corner, code, steps[0], searched)),
             ("offsets", task_offsets, (Path(folder) / "offsets", corner, netlist_text, SEEDS)),
         ])
@@ -559,19 +779,21 @@ def main():
 
         for seed in SEEDS:
             found[f"offset_seed{seed}_ps"] = offsets["offsets"][seed]
-        seed, offset = loopmeasure.worst_seed(offsets["offsets"])
+        seed, offset = loopmeasure.worst_seed({s: offsets["offsets"][s] for s in SEEDS})
         found["mismatch_worst_seed"] = seed
         found["mismatch_worst_offset_ps"] = offset
         found["mismatch_offset_resolution_ps"] = offsets["widths"][seed]
         found.publish()
 
-        # settling run at the worst seed, and the transistor step runs, side by side
+        # settling run at the worst seed, the transistor step runs and the switch point side by side
         from medal import mismatch
         varied = mismatch.vary(netlist_text, list(MISMATCHED), seed)
         step = release["step"]
         results = run_parallel([
+            ("switch", task_switch, (prepare(Path(folder) / "switch", netlist_text, None), corner, release["analog"],
+                                     step)),
             ("settling", task_settling,
-             (prepare(Path(folder) / "settling", varied, logic), corner, code, stand_ins)),
+             (prepare(Path(folder) / "settling", varied, logic), corner, code, stand_ins, settling_cycles(corner))),
             ("phase_step", task_short,
              (prepare(Path(folder) / "phase_step", netlist_text, logic), corner, code, step,
               release["offset"] - loop.START_TARGET, SHORT_CYCLES, loop.TREF, "phase_step", release["analog"])),
@@ -585,6 +807,10 @@ def main():
                 problems.append(f"{name}: {value}")
             else:
                 found[f"cpu_{name}_s"] = value["cpu"]
+        switch = results["switch"]
+        if not isinstance(switch, Exception):
+            found["arbiter_switch_ps"] = switch["offset"]
+            found["arbiter_switch_resolution_ps"] = switch["width"]
         found.publish()
     except (spice.SimError, measure.MeasureError, loop.BenchError, TwoRunError, KeyError, ValueError) as err:
         found.publish()
@@ -595,16 +821,43 @@ def main():
         problems += figures_of_runs(found, results)
     except (measure.MeasureError, TwoRunError, KeyError, ValueError) as err:
         problems.append(f"figures: {err}")
-    if args.parameters:
-        found.update(compare(folder, args.parameters))
-    else:
-        print("# step comparison with the model not made: no model parameters given", flush=True)
+
+    # the duty generator and buffer on the phase-step run's outp, for the power in lock
+    phase = results.get("phase_step")
+    if isinstance(phase, dict):
+        before = cpu_now()
+        try:
+            outside = task_outside_power(prepare(Path(folder) / "outside", netlist_text, None), corner,
+                                         phase["analog"], *phase["power_window"], step)
+            found["power_loop_mw"] = phase["power"] * 1e3
+            found["power_outside_mw"] = outside["power"] * 1e3
+            found["power_mw"] = (phase["power"] + outside["power"]) * 1e3
+        except (spice.SimError, measure.MeasureError, loop.BenchError) as err:
+            problems.append(f"power of the duty generator and buffer: {err}")
+        found["cpu_outside_power_s"] = cpu_now() - before
+
+    # the model from this bench's own runs, replayed from each step run's logged state
+    try:
+        if isinstance(switch, Exception):
+            raise measure.MeasureError("no switch point of the arbiter")
+        parameters = model_parameters(corner, code, fit, weights, timing, release["offset"], switch["offset"])
+        (Path(folder) / "model_parameters.json").write_text(parameters.to_json() + "\n")
+    except measure.MeasureError as err:
+        problems.append(f"model parameters: {err}")
+        parameters = None
+    before = cpu_now()
+    if args.parameters or parameters is not None:
+        compared = compare(folder, args.parameters or parameters)
+        if len(compared) != len(STEP_RUNS):
+            problems.append("the step comparison with the model gave no figures")
+        found.update(compared)
+    found["cpu_model_replay_s"] = cpu_now() - before
     found["cpu_s"] = cpu_now() - started
     found.publish()
     for problem in problems:
         print(f"# run failed: {problem}", file=sys.stderr)
     needed = ["start_error_ps", "held_cycles", "static_phase_error_ps", "power_mw", "short_run_count",
-              "short_run_correction_sign", "start_error_transistor_ps"]
+              "short_run_correction_sign", "start_error_transistor_ps", "phase_step_error_pct", "freq_step_error_pct"]
     return 1 if problems or loop.missing(found, needed) else 0
 
 
@@ -645,7 +898,6 @@ def figures_of_runs(found, results):
         found["short_run_correction_sign"] = loopmeasure.correction_sign(change, e0)
         errors = phase["errors_ps"]
         found["short_run_error_shrank"] = int(abs(errors[-1]) < abs(errors[0]))
-        found["power_mw"] = phase["power"] * 1e3
         features(found, "phase_step", loopmeasure.phase_step_features, phase)
 
     frequency = results.get("freq_step")

@@ -132,6 +132,12 @@ Divider clocked by the transistor DCO
    time. The copy of the DCO's output stage, run at the DCO's measured end periods, gives the
    divider the same edges and drive.
 
+Slow clock of the divider bench
+   Above a hundredth of the DCO's longest period the divider bench stopped with "timestep too
+   small" at tt, at an edge of clear or of the first clock (6.4, 8 and 15 ps, with gear as well).
+   The step of the slow-clock run stays at a hundredth of the period, so this run sets most of the
+   bench's CPU time.
+
 DCO
 ---
 
@@ -166,6 +172,15 @@ Code far slower than its estimate
    With the coarse bits 2 and 3 swapped (the planted fault) the dco bench crashed, because a code
    far slower than its estimate did not run for enough edges. Such a code now runs again, sized
    for the slowest code, and the fault gives a band overlap of -80.4 % at tt.
+
+Code steps in the DCO bench
+   Reading every band of the DCO in one transient with the code stepping left band ends up to
+   13 ps out at tt, where a step between bands turned on every medium and fine bit and the period
+   was read at once. A step that turns on band bits worth eight medium steps or more leaves the
+   ring up to 1 ps fast for three or four periods, most at ss_hot. The bench reads the last
+   periods of each segment, walks every other band downward, and waits 1.5 periods after such a
+   step. Against starts from rest the band ends read within 3.7 ps, the codes that feed a row
+   within 1.2 ps, and the reach ratios within 2 %.
 
 Duty generator
 --------------
@@ -229,6 +244,10 @@ Pulse and ring difference over the corners
    the ring difference by -8 to +10 ps over the corners and with the coarse-fine split of the
    code. The fixed copy units follow neither corners nor wire loads, and the redesign of the duty
    generator (review finding RV1) is open.
+
+Ring window of the duty_pulse bench
+   No shorter window of the ring records gave the same codes at all three corners, because a
+   code moves with 0.1 ps of ring period, so the ring runs were not shortened.
 
 Co-simulation and the closed loop
 ---------------------------------
@@ -297,6 +316,39 @@ DCO period for the model
    The DCO period handed to the model was read over the 2 ns before the comparison, where the ring
    was still settling. It is read over the first cycle.
 
+Settling step at ff_cold
+   With trap the settling run at ff_cold stopped with "timestep too small" at 2.4608, 2.1826,
+   2.1453 and 1.9084 ps, 1.06 or 5.06 ns into the run and at node ref_in where one was named, so
+   it had stepped at 1.5886 ps. It runs 74 cycles at 2.0813 ps. Gear ran at 2.4608 ps but slowed
+   the transistor ring by about 1 ps a period, so every run stays on trap.
+
+Settling step and the stand-in divider
+   The stand-in divider reads outp at the time points, so fb moves on the step's grid. At 3.6912
+   ps the phase error came in 3.7 ps steps, and 4.9216 ps stopped on a time-step failure in the
+   detector. The settling step is kept at 2.4608 ps at tt and ss_hot.
+
+Duty generator in the transistor runs
+   The duty generator and buffer cost about 53 % of the whole deck's CPU at tt. They are left out
+   of the transistor runs with their clock selects kept on outp, and their power comes from their
+   own run on the recorded outp edges (0.4644 mW at tt either way).
+
+Code change within a DCO cycle
+   The model's plant applied a new code one DCO cycle late, while the transistor ring takes about
+   60 % of the change in the cycle already running at tt. The replay of the step runs switches the
+   cycle in progress. The model bench's plant is unchanged.
+
+Arbiter switch point in the loop
+   The offset run with bench inverters on ref and fb gave a switch point of -0.21 ps at ff_cold at
+   about 1 ps resolution, while the transistor frequency-step run decided both ways between -1.19
+   and -0.56 ps, and the model's frequency-step error was 72 %. The switch point is now swept
+   0.1 ps apart with fb replayed from the release run's record and ref through the loop's own
+   reference inverter (-1.25, -2.15 and -0.67 ps at tt, ss_hot and ff_cold), and the error at
+   ff_cold is 5.05 %.
+
+Release records of an earlier run
+   The bench took the release record at the smallest step in its folder, and at ff_cold that was
+   a record of an earlier run at 1.5886 ps. The release run now deletes earlier records first.
+
 Control logic
 -------------
 
@@ -333,6 +385,13 @@ Lock late at ss_hot in band 0
    steps, the integral held until the first reversal, and the worst lock over the corners is 381
    to 410 cycles.
 
+Logic bench with the project root on PYTHONPATH
+   In signoff's copy of the project the logic bench stopped before any case ran, so the planted
+   search fault was not caught. With the root already on the path, the bench left benches/ ahead
+   of it, and the simulator's Python imported benches/model.py as the model package. The bench
+   now puts tests/logic and the root first and drops benches/ from the path it hands to the
+   simulator. The fault run with PYTHONPATH set to the root gives failures = 942.
+
 Model
 -----
 
@@ -354,6 +413,28 @@ Bandwidth and jitter at ss_hot
    that the search can measure, and about half the DCO's FM noise at ss_hot (the sweep with the
    noise halved gave 21.8 MHz and 2.5 ps at kp = 0.125).
 
+Output edges in the DCO tables
+   Single periods read on outp and outn alternated by about 0.1 ps from one period to the next at
+   the kit's step, which roughened the fine tables (step deviation 0.015 to 0.019 ps). The tables
+   are read on the six ring nodes, one period of each edge type, which repeat within 0.01 ps.
+
+History of a code in the DCO tables
+   A code reached by a step runs 0.35 to 0.53 ps faster than the same code held from the start of
+   a run, and a medium step leaves up to 1 ps in the first period after it. The sweep waits half
+   a period after a medium step and 1.5 periods after a coarse or random step, and this history
+   limits the tables to a few tenths of a ps. The model's figures move with smaller detail than
+   that: 0.01 ps rms added to the fine tables at tt moved the bandwidth from 17.1 to 20.7 and
+   23.2 MHz (two seeds).
+
+Longer steps in the DCO sweeps
+   A step of 3.0 ps cost as much CPU as 2.33 ps, and at 3.5 ps ngspice stopped without an error
+   and with exit code 0. A sweep whose record stops short is run again at 0.8 times the step.
+
+Model bench on a fine stage out of order
+   With the fine bits reversed (the planted fault) the model bench stopped with an error for want
+   of a steady lock, which is no catch. The bench now prints the acquisition figures when runs do
+   not lock or lose lock, and leaves out the tracking figures with a note.
+
 Phase noise
 -----------
 
@@ -371,6 +452,12 @@ Search at ss_hot ran at tt
    A DCO code search at ss_hot run by hand simulated tt, because the model header follows
    MEDAL_CORNER and not the corner handed to the script. The noise estimate sets MEDAL_CORNER for
    its own runs.
+
+Kick phases at ss_hot
+   With 50 kicks the first ss_hot run failed the gap check of the kick phases, because the kicks'
+   own shifts pushed the gaps on the stack nodes to 0.34 of a cycle. The limits are 0.3 of a cycle
+   for the three-harmonic fits of the ring nodes and 0.4 for the one-harmonic fits of the stack
+   nodes, and the condition-number check stays.
 
 Tolerance of pytest.approx
    The default absolute tolerance of pytest.approx (1e-12) passed any two values in ps or fF. The

@@ -44,6 +44,9 @@ xload_select outp vdd 0 0 load_select vdd 0 duty_select
 xload_select_ref outp vdd 0 0 load_select_ref vdd 0 duty_select
 xload_n outn vdd 0 dco_bench_load"""
 
+# gate loads of the same fin count on both outputs
+GATE_LOADS = "xload_p outp vdd 0 dco_bench_load\nxload_n outn vdd 0 dco_bench_load"
+
 # gate loads of the same fin count: 11 fins of divider cell and 16 fins of clock selects
 LOAD_CELL = """.subckt dco_bench_load in vdd vss
 Nn_divider out_divider in vss vss nmos_lvt l=20n nfin=6
@@ -101,7 +104,7 @@ def _loads(netlist_text):
     text = netlist_text.lower()
     if ".subckt div23 " in text and ".subckt duty_select " in text:
         return REAL_LOADS, "real"
-    return "xload_p outp vdd 0 dco_bench_load\nxload_n outn vdd 0 dco_bench_load", "equivalent"
+    return GATE_LOADS, "equivalent"
 
 
 def deck_text(codes, header, netlist, vdd, periods, output_prefix, counted=COUNTED_PERIODS, step_scale=1.0,

@@ -189,6 +189,21 @@ def mean_period(rises, start, stop):
     return float((inside[-1] - inside[0]) / (inside.size - 1))
 
 
+def edge_shape(t, level, crossing, before, after):
+    """Samples of one edge as (time from its mid-swing crossing, level), from `before` ahead of
+    the crossing to `after` past it, with the levels at both ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if t.shape != level.shape or t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("the record must have rising times, one level each")
+    start, stop = crossing - before, crossing + after
+    if not (before > 0 and after > 0) or start < t[0] or stop > t[-1]:
+        raise MeasureError("the edge window does not lie inside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    return times - crossing, np.interp(times, t, level)
+
+
 def switch_point(deltas, decisions):
     """fb minus ref where the arbiter turns from fb first (1) to ref first (0), from a sweep.
 
@@ -318,3 +333,26 @@ def swing_capacitance(t, current, start, window, swing):
     if not charge > 0 or not swing > 0:
         raise MeasureError(f"no charge delivered ({charge:.3e} C) or no swing")
     return float(charge / swing)
+
+
+def trajectory_error_pct(model_errors_ps, transistor_errors_ps, start_tolerance_ps=0.01):
+    """rms difference of the model's phase error from the transistors' over the cycles after the
+    common start, as a share of the largest transistor phase error, in %.
+
+    Both records start at the logged comparison, so their first entries must agree within
+    start_tolerance_ps; that entry is left out of the rms.
+    """
+    model = np.asarray(model_errors_ps, dtype=float)
+    transistors = np.asarray(transistor_errors_ps, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape:
+        raise MeasureError("model and transistor records must be equal 1-d records")
+    if model.size < 3:
+        raise MeasureError(f"{model.size} cycles, at least 3 needed")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise MeasureError("a cycle without a comparison")
+    if abs(model[0] - transistors[0]) > start_tolerance_ps:
+        raise MeasureError(f"the model starts at {model[0]:.3f} ps, the transistors at {transistors[0]:.3f} ps")
+    scale = float(np.max(np.abs(transistors)))
+    if scale == 0:
+        raise MeasureError("no phase error in the transistor run to compare against")
+    return float(100 * np.sqrt(np.mean((model[1:] - transistors[1:]) ** 2)) / scale)

@@ -6,8 +6,9 @@ function (ISF) relations of Hajimiri and Lee (A General Theory of Phase Noise in
 Oscillators, IEEE Journal of Solid-State Circuits, 1998):
 
 - the ISF of every ring node (a1 to b3) and stack node (stack_a, stack_b), from charge kicks
-  in one transient of the transistor DCO at the code, loaded as the dco bench loads it, each
-  kick's phase shift read from the settled edge times that follow it;
+  in one transient of the transistor DCO at the code, its outputs carrying gate loads of the
+  same fin count as the divider cell and the clock selects, each kick's phase shift read from
+  the settled edge times that follow it;
 - the drain current noise of every device on those nodes, thermal and flicker apart, from
   .noise with each terminal held at the voltages of one of POINTS instants of the cycle.
 
@@ -91,18 +92,23 @@ STATIC_NODES = {"run": 1.0, "run_bar": 0.0, "vdd": 1.0, "vss": 0.0}
 SOURCE_CLASSES = (("latch", re.compile(r"(?i)^nl")), ("run gate", re.compile(r"(?i)r$")),
                   ("stage", re.compile(r".")))
 
-KICKS_PER_NODE = 20
+# 50 kicks: seven on each ring node, which fit three harmonics exactly, and four on each
+# stack node, whose devices carry about 3 % of the noise and take one harmonic
+RING_KICKS = 7
+STACK_KICKS = 4
 LINEARITY_KICKS = 8
 KICK_CHARGE = 1.0e-15
 KICK_WIDTH = 2.0e-12
 KICK_SPACING = 0.625
+ADVANCE = 3 / 7
 SETTLE = 0.5
 START_CYCLES = 3
 BASELINE_CYCLES = 2
 STEPS_PER_PERIOD = 200
-GOLDEN = (math.sqrt(5) - 1) / 2
 HARMONICS = 5
-LARGEST_GAP = 0.25
+# the kicks' own shifts move the later kicks up to about 0.05 cycle off their planned phases
+LARGEST_GAP = 0.3
+ONE_HARMONIC_GAP = 0.4
 LARGEST_CONDITION = 30
 LINEARITY_TOLERANCE = 0.05
 SETTLED_SHARE = 0.02
@@ -123,20 +129,24 @@ class NoiseError(ValueError):
 # isf fit and formulas
 
 def fit_isf(phases, values, harmonics=None):
-    """Fourier coefficients [a0, a1, b1, a2, b2, ...] of values at phases (in cycles)."""
-    harmonics = harmonics or HARMONICS
+    """Fourier coefficients [a0, a1, b1, a2, b2, ...] of values at phases (in cycles).
+
+    Without a count of harmonics, the samples set it: as many as they fit, up to HARMONICS.
+    """
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
     if phases.ndim != 1 or phases.shape != values.shape:
         raise NoiseError("phases and values must be equal 1-d arrays")
     if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
         raise NoiseError("non-finite ISF samples")
-    if phases.size < 2 * harmonics + 2:
+    harmonics = harmonics or min(HARMONICS, (phases.size - 1) // 2)
+    if harmonics < 1 or phases.size < 2 * harmonics + 1:
         raise NoiseError(f"{phases.size} samples cannot fit {harmonics} harmonics")
     spread = np.sort(np.mod(phases, 1.0))
     gaps = np.diff(np.concatenate([spread, [spread[0] + 1.0]]))
     matrix = isf_basis(phases, harmonics)
-    if gaps.max() > LARGEST_GAP or np.linalg.cond(matrix) > LARGEST_CONDITION:
+    widest = ONE_HARMONIC_GAP if harmonics == 1 else LARGEST_GAP
+    if gaps.max() > widest or np.linalg.cond(matrix) > LARGEST_CONDITION:
         raise NoiseError("the kicks leave part of the cycle unsampled")
     coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
     return coefficients
@@ -354,18 +364,41 @@ def source_class(name):
     return next(label for label, pattern in SOURCE_CLASSES if pattern.search(name))
 
 
-def kick_schedule(period, start, nodes=NODES, per_node=None, spacing=KICK_SPACING):
-    """(node, time) of every kick, the nodes taking turns.
+def kick_counts(nodes=NODES):
+    return {node: RING_KICKS if node in RING_NODES else STACK_KICKS for node in nodes}
 
-    Each node's next kick lands a golden-ratio fraction of a cycle later in phase. A kick train
-    that crept slowly through the cycle would injection-lock the ring, since the kicks' own
-    shifts would then cancel the creep, and every kick would land at one phase.
+
+def kick_rounds(count, rounds, advance=ADVANCE):
+    """Rounds in which a node with `count` kicks takes them, spread evenly over the phases
+    that the rounds reach."""
+    phases = np.mod(np.arange(rounds) * advance, 1.0)
+    chosen = []
+    for target in np.arange(count) / count:
+        distance = np.abs(np.mod(phases - target + 0.5, 1.0) - 0.5)
+        distance[chosen] = np.inf
+        chosen.append(int(np.argmin(distance)))
+    return sorted(chosen)
+
+
+def kick_schedule(period, start, nodes=NODES, counts=None, spacing=KICK_SPACING, advance=ADVANCE):
+    """(node, time) of every kick, the nodes taking turns in rounds.
+
+    Each node's next round lands `advance` of a cycle later in phase, so seven rounds place
+    a ring node's kicks a seventh of a cycle apart. A kick train that crept slowly through
+    the cycle would injection-lock the ring, since the kicks' own shifts would then cancel
+    the creep, and every kick would land at one phase. A node with fewer kicks skips the
+    rounds that leave its phases least spread, and its slots stay empty.
     """
-    per_node = per_node or KICKS_PER_NODE
+    counts = counts or kick_counts(nodes)
     if (spacing * len(nodes)) % 1:
         raise NoiseError("the spacing times the number of nodes must be a whole number of cycles")
-    step = (spacing + GOLDEN / len(nodes)) * period
-    return [(nodes[k % len(nodes)], start + k * step) for k in range(len(nodes) * per_node)]
+    rounds = max(counts[node] for node in nodes)
+    if any(not 0 < counts[node] <= rounds for node in nodes):
+        raise NoiseError("every node needs at least one kick")
+    taken = {node: set(kick_rounds(counts[node], rounds, advance)) for node in nodes}
+    step = (spacing + advance / len(nodes)) * period
+    return [(node, start + (r * len(nodes) + i) * step) for r in range(rounds)
+            for i, node in enumerate(nodes) if r in taken[node]]
 
 
 def kick_source(node, times, charge, width=KICK_WIDTH):
@@ -382,7 +415,6 @@ def kick_deck(code, corner, folder, period, schedule, charge, output):
     probe, _ = probe_subcircuit(netlist_text)
     driver = dco._driver_name(netlist_text)
     cells = dco.LOAD_CELL + ("" if driver == "driver" else dco.FALLBACK_DRIVER)
-    loads, _ = dco._loads(netlist_text)
     codes = []
     for port, level in zip(dco.PORTS, dco.bits(code)):
         codes += [f"vcode_{port} {port}_in 0 {corner['vdd'] * level:g}",
@@ -394,7 +426,7 @@ def kick_deck(code, corner, folder, period, schedule, charge, output):
     text = KICK_DECK.read_text().format(
         header=header, netlist=netlist, cells=cells, probe=probe, codes="\n".join(codes),
         run_start=f"{dco.RUN_START:g}", run_stop=f"{dco.RUN_START + dco.RUN_EDGE:g}", driver=driver,
-        ports=" ".join(dco.PORTS), nodes=" ".join(NODES), loads=loads, kicks="\n".join(kicks),
+        ports=" ".join(dco.PORTS), nodes=" ".join(NODES), loads=dco.GATE_LOADS, kicks="\n".join(kicks),
         stop=stop, step=min(period / STEPS_PER_PERIOD, dco.MAX_STEP), output=output,
         vectors=" ".join(f"v({node})" for node in NODES))
     return text, stop

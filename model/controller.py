@@ -54,7 +54,8 @@ code stepping back by medium_ratio in each dithered cycle, and the integral runs
 on gear_ki and takes up the difference between the medium step and medium_ratio.
 """
 
-from dataclasses import dataclass, replace
+import copy
+from dataclasses import dataclass
 
 # register map
 ADDR_CONTROL = 0x0
@@ -270,7 +271,9 @@ class Controller:
         if not q.reset_sync >> 1:
             self.q = Registers(reset_sync=reset_sync)
             return self.outputs()
-        d = replace(q, reset_sync=reset_sync)
+        # a shallow copy, as dataclasses.replace makes, at a third of its cost
+        d = copy.copy(q)
+        d.reset_sync = reset_sync
         up = 0 if lead else 1
 
         # register writes

@@ -318,6 +318,49 @@ PLANT_KEYS = ("phase_error_ps", "dco_period_ps")
 NOTE_KEYS = ("reference_period_ps", "ratio", "instant")
 
 
+class SwitchingPlant(Plant):
+    """The plant with a code change that reaches the DCO cycle in progress.
+
+    In the transistor loop the band switches act on the ring within the cycle that runs when
+    they move: at tt the cycle across the change took about 60 % of the new period's change,
+    and the next cycle all of it. The cycle in progress at the change therefore runs at the old
+    rate up to the change and at the new rate for the rest of its phase.
+    """
+
+    def _advance(self, until, code_time, code):
+        if not self.running:
+            return
+        scale = 1.0 + self.fractional
+        before = (self.period_of(self.code) + self.period_shift_ps) * scale
+        after = (self.period_of(code) + self.period_shift_ps) * scale
+        latency = self.parameters.divider_latency_ps
+        white = self.white_s
+        normal = self.noise_random.standard_normal
+        edge, count, target, ratio = self.next_edge, self.count, self.target, self.ratio
+        counting = not self.div_clear
+        pending = self.fb_pending
+        edges = 0
+        while edge <= until:
+            edges += 1
+            if counting:
+                count += 1
+                if count == target:
+                    pending.append(edge + latency)
+                    count = 0
+                    target = ratio
+            if edge >= code_time:
+                period = after
+            elif edge + before > code_time:
+                period = (code_time - edge) + (1 - (code_time - edge) / before) * after
+            else:
+                period = before
+            if white:
+                period += math.sqrt(white * period * 1e-12) * 1e12 * normal()
+            edge += period
+        self.next_edge, self.count, self.target = edge, count, target
+        self.dco_edges += edges
+
+
 def set_registers(registers, values):
     for key, value in values.items():
         name = ALIASES.get(key, key)
@@ -337,7 +380,8 @@ def replay(parameters, logged_state, cycles, reference_period_ps=REFERENCE_PERIO
     dco_coarse, dco_medium and dco_fine), optionally registers (every register of the
     controller port, which the codes and integral then override) and dco_period_ps (the
     plant's periods are shifted so that the logged code has that period). reference_period_ps,
-    ratio and instant are notes; the arguments set the run. Entry i of phase_errors_ps is the
+    ratio and instant are notes; the arguments set the run. A code change reaches the DCO cycle
+    in progress, as in the transistor ring. Entry i of phase_errors_ps is the
     comparison i cycles after the logged one, and entry i of integral the value in force
     before its rising edge, as the transistor run records them.
     """
@@ -369,7 +413,7 @@ def replay(parameters, logged_state, cycles, reference_period_ps=REFERENCE_PERIO
     error = logged_state["phase_error_ps"]
     if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
         raise ModelError(f"phase_error_ps = {error!r}")
-    plant = Plant(parameters, ratio, reference_period_ps=reference_period_ps, noise=False)
+    plant = SwitchingPlant(parameters, ratio, reference_period_ps=reference_period_ps, noise=False)
     code = (registers.dco_coarse, registers.dco_medium, registers.dco_fine)
     if "dco_period_ps" in logged_state:
         plant.period_shift_ps = float(logged_state["dco_period_ps"]) - parameters.period_ps(*code)

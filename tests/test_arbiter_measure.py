@@ -229,3 +229,23 @@ def test_covering_middles_keeps_codes_within_a_step_of_the_range():
         arbiter.covering_middles(middles[::-1])
     with pytest.raises(MeasureError):
         arbiter.covering_middles([1.0e9, 1.2e9, 1.4e9])
+
+
+def test_with_max_step_sets_the_one_transient():
+    deck = "title\n.control\ntran 1p 2.6n 0 1p uic\nmeas tran x find v(a) at=1n\n.endc\n"
+    assert "tran 1p 2.6n 0 2.5e-12 uic\n" in arbiter.with_max_step(deck, 2.5e-12)
+    assert "meas tran x" in arbiter.with_max_step(deck, 2.5e-12)
+    with pytest.raises(arbiter.spice.SimError):
+        arbiter.with_max_step(deck.replace("tran 1p 2.6n 0 1p uic\n", ""), 2.5e-12)
+    with pytest.raises(arbiter.spice.SimError):
+        arbiter.with_max_step(deck + "tran 1p 2n 0 1p\n", 2.5e-12)
+    with pytest.raises(arbiter.spice.SimError):
+        arbiter.with_max_step(deck.replace("tran 1p 2.6n 0 1p uic", "tran 1p 2.6n"), 2.5e-12)
+
+
+def test_model_coarse_points_fit_the_seed_period():
+    plan, tested = arbiter.sweep_plan(arbiter.MODEL_COARSE_PS, both_ways=False)
+    assert tested.count(True) == len(arbiter.MODEL_COARSE_PS)
+    ref, fb = arbiter.schedule(plan, arbiter.SEED_PERIOD)
+    arbiter.clock_pwl(fb, ref[-1] + arbiter.SEED_PERIOD, period=arbiter.SEED_PERIOD)
+    assert min(arbiter.MODEL_COARSE_PS) < 0 < max(arbiter.MODEL_COARSE_PS)

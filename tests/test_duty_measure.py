@@ -65,7 +65,8 @@ def test_duty_reads_the_high_phase_not_the_low():
 def test_too_few_cycles_fail():
     period = 1 / 4.5e9
     with pytest.raises(MeasureError):
-        duty_pulse.pulse_figures(record(period, period, 0.5 * period, cycles=6), VDD, period, period)
+        duty_pulse.pulse_figures(record(period, period, 0.5 * period, cycles=duty_pulse.MEASURED_CYCLES + 1), VDD,
+                                 period, period)
 
 
 def test_flat_output_fails():

@@ -203,6 +203,30 @@ def test_correction_sign_both_ways():
         loopmeasure.correction_sign(float("nan"), 50e-12)
 
 
+def test_edge_shape_of_a_ramp():
+    t = np.arange(0.0, 100e-12, 1e-12)
+    level = np.clip((t - 40e-12) / 20e-12, 0.0, 1.0) * 0.7
+    times, levels = loopmeasure.edge_shape(t, level, 50e-12, 15.5e-12, 20e-12)
+    assert times[0] == pytest.approx(-15.5e-12) and times[-1] == pytest.approx(20e-12)
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(0.0, times, levels) == pytest.approx(0.35)
+    assert levels[0] == pytest.approx(0.0) and levels[-1] == pytest.approx(0.7)
+    assert np.interp(-5e-12, times, levels) == pytest.approx(0.175)
+
+
+def test_edge_shape_refuses_a_window_outside_or_a_garbled_record():
+    t = np.arange(0.0, 100e-12, 1e-12)
+    level = t * 7e9
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_shape(t, level, 10e-12, 15e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_shape(t, level, 90e-12, 15e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_shape(t[::-1], level, 50e-12, 15e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        loopmeasure.edge_shape(t, level[:-1], 50e-12, 15e-12, 20e-12)
+
+
 def test_switch_point_both_signs_and_any_order():
     deltas = [-6, -3, -1.5, -0.5, 0.5, 1.5, 3, 6]
     assert loopmeasure.switch_point(deltas, [1, 1, 1, 1, 1, 0, 0, 0]) == (pytest.approx(1.0), pytest.approx(1.0))
@@ -319,3 +343,44 @@ def test_swing_capacitance_refuses_a_reversed_current_or_no_samples():
         loopmeasure.swing_capacitance(t, current, 1e-9, 150e-12, 0.7)
     with pytest.raises(MeasureError):
         loopmeasure.swing_capacitance(t, current[:-1], 10e-12, 150e-12, 0.7)
+
+
+def test_trajectory_error_known_answer_and_a_loop_twice_as_fast():
+    transistors = [50.0, 44.0, 38.0, 32.0, 26.0]
+    assert loopmeasure.trajectory_error_pct(transistors, transistors) == pytest.approx(0.0)
+    offset = [transistors[0]] + [e + 2.5 for e in transistors[1:]]
+    assert loopmeasure.trajectory_error_pct(offset, transistors) == pytest.approx(5.0)
+    twice = [50.0, 38.0, 26.0, 14.0, 2.0]
+    expected = 100 * np.sqrt(np.mean(np.array([6.0, 12.0, 18.0, 24.0]) ** 2)) / 50
+    assert loopmeasure.trajectory_error_pct(twice, transistors) == pytest.approx(expected)
+    assert loopmeasure.trajectory_error_pct(transistors, twice) == pytest.approx(expected)
+
+
+def test_trajectory_error_of_a_wrong_sign_and_of_a_negative_step():
+    transistors = np.array([50.0, 44.0, 38.0, 32.0])
+    wrong = np.array([50.0, 56.0, 62.0, 68.0])
+    assert loopmeasure.trajectory_error_pct(wrong, transistors) == pytest.approx(
+        100 * np.sqrt(np.mean(np.array([12.0, 24.0, 36.0]) ** 2)) / 50)
+    assert loopmeasure.trajectory_error_pct(-wrong, -transistors) == pytest.approx(
+        loopmeasure.trajectory_error_pct(wrong, transistors))
+
+
+def test_trajectory_error_scale_is_the_largest_transistor_error():
+    transistors = [0.0, -2.0, -8.0, -4.0]
+    model = [0.0, -2.0, -6.0, -4.0]
+    assert loopmeasure.trajectory_error_pct(model, transistors) == pytest.approx(100 * np.sqrt(4 / 3) / 8)
+
+
+def test_trajectory_error_refuses_garbled_records():
+    with pytest.raises(MeasureError):
+        loopmeasure.trajectory_error_pct([50, 40, 30], [50, 40])
+    with pytest.raises(MeasureError):
+        loopmeasure.trajectory_error_pct([50, 40], [50, 40])
+    with pytest.raises(MeasureError):
+        loopmeasure.trajectory_error_pct([50, float("nan"), 30], [50, 40, 30])
+    with pytest.raises(MeasureError):
+        loopmeasure.trajectory_error_pct([49, 40, 30], [50, 40, 30])
+    with pytest.raises(MeasureError):
+        loopmeasure.trajectory_error_pct([0, 0, 0], [0, 0, 0])
+    with pytest.raises(MeasureError):
+        loopmeasure.trajectory_error_pct([[50, 40, 30]], [[50, 40, 30]])

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
 import loop_two_run  # noqa: E402
@@ -178,3 +178,177 @@ def test_step_record_missing_or_garbled_fails(tmp_path):
     path.write_text(path.read_text().replace("-1.0,", "-1.0,7,"))
     with pytest.raises(loop_two_run.TwoRunError):
         loop_two_run.step_record(tmp_path, "freq_step")
+
+
+def additive_dco(slowest_ps=560.0, seed=3):
+    """Frequency of an additive DCO with uneven stage weights, and a counter of its evaluations."""
+    generator = np.random.default_rng(seed)
+    coarse = generator.uniform(18, 30, 16)
+    medium = generator.uniform(1.6, 2.4, 32)
+    fine = generator.uniform(0.08, 0.12, 64)
+    calls = []
+
+    def frequency(code):
+        calls.append(code)
+        period = slowest_ps - coarse[:code[0]].sum() - medium[:code[1]].sum() - fine[:code[2]].sum()
+        return 1e12 / period
+
+    return frequency, calls
+
+
+@pytest.mark.parametrize("period_ps", [249.93, 250.0, 262.4, 231.7, 300.2])
+def test_lock_search_picks_the_code_of_the_bisection_in_fewer_steps(period_ps):
+    frequency, calls = additive_dco()
+    target = 1e12 / period_ps
+    wanted, _ = loop_two_run.dco.nearest_code(target, frequency)
+    bisection = len(set(calls))
+    calls.clear()
+    found, measured = loop_two_run.nearest_code(target, frequency, "tt")
+    assert found == wanted
+    assert len(measured) < bisection
+
+
+def test_lock_search_stops_at_the_ends_of_a_stage():
+    frequency, _ = additive_dco()
+    top = frequency((15, 31, 63))
+    found, _ = loop_two_run.nearest_code(top * 1.01, frequency, "tt")
+    assert found == (15, 31, 63)
+    bottom = frequency((0, 0, 0))
+    found, _ = loop_two_run.nearest_code(bottom * 0.99, frequency, "ss_hot")
+    assert found == (0, 0, 0)
+
+
+def test_stage_search_refuses_a_stage_that_falls():
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.nearest_in_stage(10.5, lambda c: 20.0 - c, 15, 8, 1.0)
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.nearest_in_stage(10.5, lambda c: float(c), 15, 8, 0.0)
+
+
+def test_model_parameters_from_the_fit_known_answer():
+    fit = fitted_periods()
+    weights = {"fit_wcoarse_ps": 23.0, "fit_wmedium_ps": 2.0}
+    parameters = loop_two_run.model_parameters({"name": "tt", "vdd": 0.7}, CODE, fit, weights, TIMING, 160e-12,
+                                               -0.5)
+    assert parameters.period_ps(*CODE) == pytest.approx(250.0)
+    assert parameters.period_ps(11, 20, 36) == pytest.approx(249.8)
+    assert parameters.period_ps(11, 21, 34) == pytest.approx(248.0)
+    assert parameters.period_ps(12, 20, 34) == pytest.approx(227.0)
+    assert parameters.period_ps(11, 20, 60) == pytest.approx(247.4)
+    assert parameters.divider_latency_ps == pytest.approx(70.0)
+    assert parameters.arbiter_offset_ps == pytest.approx(-0.5)
+    assert parameters.noise == {}
+
+
+def test_model_parameters_refuse_a_backward_weight():
+    with pytest.raises(MeasureError):
+        loop_two_run.model_parameters({"name": "tt", "vdd": 0.7}, CODE, fitted_periods(),
+                                      {"fit_wcoarse_ps": 23.0, "fit_wmedium_ps": -2.0}, TIMING, 160e-12, 0.0)
+
+
+def square_outp(period=250e-12, ramp=20e-12, stop=5e-9, vdd=0.7):
+    t = np.arange(0, stop, 1e-12)
+    phase = (t / period) % 1.0
+    level = np.clip((np.abs(phase - 0.5) * 2 - 0.5) * period / (2 * ramp) + 0.5, 0, 1) * vdd
+    return {"time": t, "v(outp)": level}
+
+
+def test_outside_deck_replays_every_edge_in_the_window(tmp_path):
+    analog = square_outp()
+    text = loop.outside_deck(tmp_path, {"name": "tt", "vdd": 0.7}, analog, 1e-9, 3e-9, 2.5e-12)
+    body = text[text.index("voutp outp 0 pwl(") + len("voutp outp 0 pwl("):text.index(")", text.index("voutp"))]
+    values = [float(v) for line in body.splitlines() for v in line.lstrip("+ ").split()]
+    times = np.array(values[0::2])
+    assert np.all(np.diff(times) > 0)
+    assert (len(times) - 1) // 2 == 16
+    assert times[2] - times[1] == pytest.approx(20e-12, rel=0.05)
+    assert "tran 2.5e-12 2.000000e-09" in text
+
+
+def test_outside_deck_refuses_a_record_without_edges(tmp_path):
+    analog = {"time": np.arange(0, 5e-9, 1e-12), "v(outp)": np.zeros(5000)}
+    with pytest.raises(loop.BenchError):
+        loop.outside_deck(tmp_path, {"name": "tt", "vdd": 0.7}, analog, 1e-9, 3e-9, 2.5e-12)
+
+
+def release_record(ref_delay=7e-12, vdd=0.7, fb_rises=(10.05e-9, 14.05e-9), ramp=10e-12):
+    edges, stop = loop.release_edges()
+    t = np.arange(0.0, stop + 1e-9, 0.5e-12)
+
+    def square(rises, falls):
+        level = np.zeros_like(t)
+        for rise, fall in zip(rises, falls):
+            level += np.clip((t - rise) / ramp + 0.5, 0, 1) - np.clip((t - fall) / ramp + 0.5, 0, 1)
+        return level * vdd
+
+    ref = square(edges + ref_delay, loop.falling_edges(edges) + ref_delay)
+    fb = square(fb_rises, np.array(fb_rises) + 2e-9)
+    return {"time": t, "v(ref)": ref, "v(fb)": fb}
+
+
+def test_reference_delay_of_a_release_record():
+    assert loop_two_run.reference_delay(release_record(7e-12), 0.7) == pytest.approx(7e-12, abs=0.1e-12)
+    assert loop_two_run.reference_delay(release_record(12e-12), 0.7) == pytest.approx(12e-12, abs=0.1e-12)
+
+
+def test_reference_delay_refuses_a_missing_edge():
+    analog = release_record()
+    analog["v(ref)"][analog["time"] > 3e-9] = 0.0
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.reference_delay(analog, 0.7)
+
+
+def pwl_points(text):
+    body = text[text.index("pwl(") + 4:text.rindex(")")]
+    values = [float(v) for line in body.splitlines() for v in line.lstrip("+ ").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_feedback_replay_crosses_at_the_planned_times():
+    planned = 1e-9 + np.arange(4) * loop_two_run.OFFSET_PERIOD + np.array([-20, -1.5, 0.0, 0.3]) * 1e-12
+    text = loop_two_run.feedback_replay(release_record(), 0.7, planned)
+    assert text.startswith("vfeedback fb 0 pwl(")
+    times, levels = pwl_points(text)
+    assert np.all(np.diff(times) > 0)
+    rises = times[:-1][(levels[:-1] < 0.35) & (levels[1:] >= 0.35)]
+    assert rises.size == 4 and np.all(np.abs(rises - planned) < 1e-12)
+    crossing = [np.interp(0.35, levels[(times > p - 10e-12) & (times < p + 10e-12)],
+                          times[(times > p - 10e-12) & (times < p + 10e-12)]) for p in planned]
+    assert np.allclose(crossing, planned, atol=0.01e-12)
+    falls = times[:-1][(levels[:-1] >= 0.35) & (levels[1:] < 0.35)]
+    assert np.allclose(falls - planned, loop_two_run.OFFSET_PERIOD / 2, atol=1e-12)
+
+
+def test_feedback_replay_refuses_a_record_without_a_full_period():
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.feedback_replay(release_record(fb_rises=()), 0.7, [1e-9])
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.feedback_replay(release_record(fb_rises=(10.05e-9,)), 0.7, [1e-9])
+
+
+def test_switch_deck_drops_the_feedback_inverter(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_two_run.spice, "header_path", lambda folder=None: Path(folder) / "header.spice")
+    record = tmp_path / "release_analog.txt"
+    analog = release_record()
+    np.savetxt(record, np.column_stack([analog["time"], analog["v(ref)"], analog["v(fb)"]]),
+               header="time v(ref) v(fb)", comments="")
+    text, count = loop_two_run.switch_deck(tmp_path, {"name": "tt", "vdd": 0.7}, record, 2.5e-12)
+    assert count == len(loop_two_run.SWITCH_DELTAS_PS) + 1
+    assert "vfeedback fb 0 pwl(" in text and "fb_source" not in text
+    assert "Nref_n ref ref_in" in text and "Nfb_n" not in text
+    assert "without mismatch" in text.splitlines()[0]
+    times, levels = pwl_points(text[text.index("vfeedback"):text.index(")", text.index("vfeedback")) + 1])
+    rises = times[:-1][(levels[:-1] < 0.35) & (levels[1:] >= 0.35)]
+    source = 1e-9 + np.arange(count) * loop_two_run.OFFSET_PERIOD
+    planned = np.array((loop_two_run.OFFSET_PRIME_PS,) + loop_two_run.SWITCH_DELTAS_PS) * 1e-12
+    assert rises.size == count and np.all(np.abs(rises - source - 7e-12 - planned) < 1e-12)
+
+
+def test_release_run_drops_the_records_of_an_earlier_run(tmp_path, monkeypatch):
+    (tmp_path / "release_1.5886ps_analog.txt").write_text("earlier run\n")
+    monkeypatch.setattr(loop, "run_deck", lambda folder, name, **kwargs: (Path(folder) / f"{name}_analog.txt")
+                        .write_text("this run\n"))
+    monkeypatch.setattr(loop, "release_offset", lambda folder, name, corner: 110e-12)
+    offset, step, name = loop.release_run(tmp_path, {"name": "ff_cold", "vdd": 0.735}, [], CODE, (2.0813e-12,))
+    assert (name, step) == ("release_2.0813ps", 2.0813e-12)
+    assert sorted(p.name for p in tmp_path.glob("release_*ps_analog.txt")) == ["release_2.0813ps_analog.txt"]

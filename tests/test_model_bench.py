@@ -18,26 +18,69 @@ def edges(start, period, count, phase=0.0):
     return start + phase + period * np.arange(count)
 
 
-def test_segment_period_reads_two_periods_after_the_settle():
-    settled, end = 1040 * PS, 1040 * PS + 2.6 * 250 * PS
+def test_segment_period_reads_one_period_of_each_edge_after_the_settle():
+    settled, end = 1040 * PS, 1040 * PS + 1.3 * 250 * PS
     # a slow period before the settled code must not leak in
     rises = np.concatenate([edges(0.0, 260 * PS, 4), edges(1050 * PS, 250 * PS, 4)])
     falls = rises + 125 * PS
     found = bench.segment_period([rises, falls, falls + 2 * PS, rises + 2 * PS], settled, end)
-    assert found == pytest.approx(250 * PS)
+    assert found == pytest.approx(250 * PS, rel=1e-9, abs=0)
+    assert bench.segment_period([rises], settled, 1040 * PS + 2.6 * 250 * PS, counted=2) == pytest.approx(
+        250 * PS, rel=1e-9, abs=0)
 
 
 def test_segment_period_averages_the_edge_types():
-    settled, end = 0.0, 2.6 * 250 * PS
-    one = edges(50 * PS, 250.0 * PS, 3)
-    other = edges(60 * PS, 250.2 * PS, 3)
-    assert bench.segment_period([one, other], settled, end) == pytest.approx(250.1 * PS)
+    settled, end = 0.0, 1.3 * 250 * PS
+    one = edges(50 * PS, 250.0 * PS, 2)
+    other = edges(60 * PS, 250.2 * PS, 2)
+    # a third type holds a single edge in the segment and is left out
+    single = edges(200 * PS, 250.0 * PS, 1)
+    assert bench.segment_period([single, one, other], settled, end) == pytest.approx(250.1 * PS, rel=1e-9, abs=0)
+    assert bench.segment_period([other, one, single], settled, end) == pytest.approx(250.1 * PS, rel=1e-9, abs=0)
 
 
-def test_segment_period_fails_without_two_periods():
-    settled, end = 0.0, 1.5 * 250 * PS
+def test_segment_period_fails_without_a_whole_period():
+    settled, end = 0.0, 1.3 * 250 * PS
     with pytest.raises(bench.BenchError):
-        bench.segment_period([edges(50 * PS, 250 * PS, 2)], settled, end)
+        bench.segment_period([edges(200 * PS, 250 * PS, 2), edges(300 * PS, 250 * PS, 2)], settled, end)
+
+
+def ring_record(plan, periods, vdd=0.7, step=0.5 * PS, nodes=bench.RING_NODES):
+    """Ring nodes six phases apart and an output, each period changing with its code."""
+    time = np.arange(0.0, plan[-1][2] + 10 * PS, step)
+    period = np.full(time.size, periods[0])
+    for (_, change, _, _), value in zip(plan, periods):
+        period[time >= change] = value
+    phase = np.concatenate([[0.0], np.cumsum(np.diff(time) / period[1:])])
+    run = np.where(time > 400 * PS, vdd, 0.0)
+    data = {"time": time, "v(outp)": vdd / 2 * (1 + np.sin(2 * np.pi * phase)), "v(run)": run}
+    for k, node in enumerate(nodes):
+        data[f"v(xdco.{node})"] = vdd / 2 * (1 + np.sin(2 * np.pi * (phase - k / 6)))
+    return data
+
+
+def test_analyse_sweep_reads_each_code_on_the_ring_nodes():
+    codes = [(11, 16, 32), (11, 16, 33), (11, 16, 35)]
+    plan = bench.sweep_plan(codes, [250 * PS] * 3, 1e-9, 1.04)
+    found, start = bench.analyse_sweep(ring_record(plan, [250 * PS, 249.9 * PS, 249.7 * PS]), plan, 0.7)
+    assert found == pytest.approx([250 * PS, 249.9 * PS, 249.7 * PS], rel=0, abs=0.002 * PS)
+    found, _ = bench.analyse_sweep(ring_record(plan, [249.7 * PS, 249.9 * PS, 250 * PS]), plan, 0.7)
+    assert found == pytest.approx([249.7 * PS, 249.9 * PS, 250 * PS], rel=0, abs=0.002 * PS)
+    with pytest.raises(bench.BenchError):
+        bench.analyse_sweep(ring_record(plan, [250 * PS] * 3, nodes=()), plan, 0.7)
+    # a record that stops inside the last segment
+    short = {name: values[:-200] for name, values in ring_record(plan, [250 * PS] * 3).items()}
+    with pytest.raises(bench.BenchError):
+        bench.analyse_sweep(short, plan, 0.7)
+
+
+def test_ring_nodes_must_all_be_in_the_dco():
+    body = ".subckt dco run outp outn vdd vss\nN1 a1 a3 vdd vdd p\nN2 a2 a1 b1 b2 b3 a3 vss\n.ends dco\n"
+    assert bench.ring_nodes(".subckt other a\n.ends\n" + body) == bench.RING_NODES
+    with pytest.raises(bench.BenchError):
+        bench.ring_nodes(body.replace("b3", "c3"))
+    with pytest.raises(bench.BenchError):
+        bench.ring_nodes(body.replace(".subckt dco", ".subckt ring"))
 
 
 def test_sweep_plan_lengths():
@@ -127,3 +170,50 @@ def test_sweep_points_give_three_medium_codes_where_the_range_fits_two():
     medium, fine = bench.sweep_points(coarse)
     assert len(set(medium)) == 3 and {14, 15} <= set(medium)
     assert [c for c, _ in fine] == [14, 15]
+
+
+def test_run_sweep_runs_again_when_the_record_stops_short(tmp_path, monkeypatch):
+    corner = bench.spice.corner_by_name("tt")
+    codes = [(11, 16, 32), (11, 16, 33)]
+    estimates = [250 * PS, 249.9 * PS]
+    margin = bench.MARGIN["fine"]
+    start = bench.dco.RUN_START + bench.dco.RUN_EDGE + bench.LEAD_IN_PERIODS * estimates[0] * margin
+    plan = bench.sweep_plan(codes, estimates, start, margin, bench.SETTLE_PERIODS["fine"])
+    record = ring_record(plan, estimates)
+    attempts = []
+
+    def fake_run(deck, folder, name):
+        attempts.append(name)
+        keep = record["time"].size // 2 if len(attempts) == 1 else record["time"].size
+        names = list(record)
+        rows = np.column_stack([record[n][:keep] for n in names])
+        np.savetxt(Path(folder) / f"{name}.txt", rows, header=" ".join(names), comments="")
+
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    found, _ = bench.run_sweep(codes, estimates, tmp_path, "fine", corner, "fine")
+    assert len(attempts) == 2
+    assert found == pytest.approx(estimates, rel=0, abs=0.002 * PS)
+    attempts.clear()
+    record = {n: v[: v.size // 2] for n, v in record.items()}
+    with pytest.raises(bench.BenchError):
+        bench.run_sweep(codes, estimates, tmp_path, "fine", corner, "fine")
+
+
+def test_model_figures_leave_out_bandwidth_only_where_lock_is_not_held(monkeypatch):
+    def acquisition(unlocked, dropped):
+        def fill(model_parameters, found, log):
+            found.update(lock_time_us=8.0 if unlocked else 1.7, unlocked_runs=unlocked, lock_dropped_runs=dropped)
+        return fill
+
+    def no_steady_lock(*args):
+        raise bench.loop.ModelError("no steady lock at ratio 14 to start from")
+
+    monkeypatch.setattr(bench, "bandwidth_figures", no_steady_lock)
+    for unlocked, dropped in ((32, 0), (0, 5)):
+        monkeypatch.setattr(bench, "acquisition_figures", acquisition(unlocked, dropped))
+        found = bench.model_figures(None, [])
+        assert "bandwidth_mhz" not in found and found["unlocked_runs"] == unlocked
+        assert bench.unsteady(found)
+    monkeypatch.setattr(bench, "acquisition_figures", acquisition(0, 0))
+    with pytest.raises(bench.loop.ModelError):
+        bench.model_figures(None, [])

@@ -202,3 +202,27 @@ def test_random_jitter_falls_as_the_loop_tracks_harder():
     assert loop.random_jitter_ps(noise, fast) < loop.random_jitter_ps(noise, slow)
     with pytest.raises(ModelError):
         loop.random_jitter_ps(noise, {})
+
+
+@pytest.mark.parametrize("new_fine, change_ps", [(40, 100.0), (24, 100.0), (40, 20.0)])
+def test_code_change_reaches_the_dco_cycle_in_progress(new_fine, change_ps):
+    p = parameters.ideal()
+    plant = loop.SwitchingPlant(p, 16, noise=False)
+    plant.start_running((12, 9, 32), 0.0)
+    plant.div_clear = 0
+    plant.next_edge = 0.0
+    old, new = p.period_ps(12, 9, 32), p.period_ps(12, 9, new_fine)
+    plant._advance(old * 1.5, change_ps, (12, 9, new_fine))
+    first = change_ps + (1 - change_ps / old) * new
+    assert plant.next_edge == pytest.approx(first + new)
+    assert abs(first - old) > 0.2
+
+
+def test_code_change_after_the_cycle_leaves_it_alone():
+    p = parameters.ideal()
+    plant = loop.SwitchingPlant(p, 16, noise=False)
+    plant.start_running((12, 9, 32), 0.0)
+    plant.next_edge = 0.0
+    old, new = p.period_ps(12, 9, 32), p.period_ps(12, 9, 40)
+    plant._advance(old * 1.5, old, (12, 9, 40))
+    assert plant.next_edge == pytest.approx(old + new)

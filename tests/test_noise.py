@@ -47,7 +47,7 @@ def synthetic_edges(schedule_times, gamma, classes=4, cycles=None, garbage=True)
 
 
 def schedule(count, start=10 * PERIOD):
-    return start + np.arange(count) * (1 + noise.GOLDEN) * PERIOD
+    return start + np.arange(count) * (1 + (np.sqrt(5) - 1) / 2) * PERIOD
 
 
 def test_isf_recovered_from_settled_edges():
@@ -89,14 +89,35 @@ def test_halving_ratio_of_a_linear_and_a_saturated_ring():
 
 def test_kick_schedule_spreads_every_node_over_the_cycle():
     schedule = noise.kick_schedule(PERIOD, 0.0)
-    assert len(schedule) == len(noise.NODES) * noise.KICKS_PER_NODE
+    assert 20 <= len(schedule) <= 50
+    assert [n for n, _ in schedule[:len(noise.NODES)]] == list(noise.NODES)
+    times = [t for _, t in schedule]
+    assert np.all(np.diff(times) >= noise.KICK_SPACING * PERIOD)
     for node in noise.NODES:
-        times = np.array([t for n, t in schedule if n == node])
-        phases = np.mod(times / PERIOD, 1.0)
-        assert np.ptp(np.diff(times)) < 1e-18
-        assert noise.fit_isf(phases, known_gamma(phases)) is not None
+        phases = np.sort(np.mod(np.array([t for n, t in schedule if n == node]) / PERIOD, 1.0))
+        assert phases.size == (noise.RING_KICKS if node in noise.RING_NODES else noise.STACK_KICKS)
+        gaps = np.diff(np.concatenate([phases, phases[:1] + 1.0]))
+        if node in noise.RING_NODES:
+            # a seventh of a cycle apart: three harmonics come out exactly
+            assert gaps == pytest.approx(np.full(7, 1 / 7), abs=1e-9)
+            coefficients = noise.fit_isf(phases, known_gamma(phases))
+            assert coefficients.size == 7
+            assert coefficients[:5] == pytest.approx(KNOWN, abs=1e-9)
+        else:
+            assert gaps.max() <= noise.ONE_HARMONIC_GAP
+            assert noise.fit_isf(phases, known_gamma(phases)).size == 3
     with pytest.raises(noise.NoiseError):
         noise.kick_schedule(PERIOD, 0.0, spacing=0.8)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_schedule(PERIOD, 0.0, counts={node: 0 for node in noise.NODES})
+
+
+def test_kick_rounds_spread_the_phases_in_either_count():
+    assert noise.kick_rounds(7, 7) == list(range(7))
+    rounds = noise.kick_rounds(4, 7)
+    assert len(set(rounds)) == 4 and rounds[0] == 0
+    phases = np.sort(np.mod(np.array(rounds) * noise.ADVANCE, 1.0))
+    assert np.diff(np.concatenate([phases, phases[:1] + 1.0])).max() < 0.3
 
 
 def test_isf_sign_follows_the_delay():
@@ -182,6 +203,12 @@ def test_isf_fit_refuses_bad_samples():
     values = known_gamma(x)
     with pytest.raises(noise.NoiseError):
         noise.fit_isf(x[:6], values[:6], harmonics=3)
+    with pytest.raises(noise.NoiseError):
+        noise.fit_isf(x[::10], values[::10])
+    # four samples fit one harmonic, but not with a third of the cycle unsampled
+    four = np.array([0.0, 0.1, 0.2, 0.5])
+    with pytest.raises(noise.NoiseError):
+        noise.fit_isf(four, known_gamma(four))
     broken = values.copy()
     broken[4] = np.inf
     with pytest.raises(noise.NoiseError):

@@ -130,7 +130,8 @@ allow, so its 128 reference cycles took 112 minutes of CPU at tt (`make loop-ful
 hand on the blocks of an earlier revision). CI therefore runs the two-run
 form of the specification at tt, ss_hot and ff_cold (benches/loop_two_run.py, the bench loop).
 
-The settling run closes the loop for 128 reference cycles around the logic through d_cosim. The
+The settling run closes the loop for 74 reference cycles around the logic through d_cosim, enough
+for lock at cycle 33 and the 32 held cycles of the row lock after it. The
 release flop, PFD, arbiter, the reference inverter and the driver of every logic output into them
 are transistors, and the PFD, arbiter and release flop carry the threshold mismatch of the worst
 of seeds 1 to 8 (delvtrand with a sigma of 20 mV for one fin over the square root of the fin
@@ -143,13 +144,37 @@ blocks are behavioural, each fitted at the corner of the run:
 | DCO | the period of each fine code within 4 of the lock code, the coarse and medium weights, the restart delay, and the gate load of each code input and of run | DCO transients at those codes with the divider's first cell and the duty clock selects on outp, the transistor release run, and one swing of each input of the stopped DCO |
 | divider | ratio[4:0] (the first fb after ratio + 1 DCO edges, then every ratio edges) and the latency from the counted edge to fb | the transistor release run |
 
-Two runs of ten reference cycles on the whole transistor deck, started at the lock code, run
-beside the settling run, one ngspice process each. The first starts 50 ps out and gives the
-transistor start error, the DCO edges per fb period, the sign of the DCO period's change against
-the release run at the same codes, and the power. The second starts in phase with the reference
-period stepped by +250 ppm, and logs the state that the model needs to replay the step. The
-settling run steps at 2.4608 ps at tt and ss_hot and 1.5886 ps at ff_cold, and the whole deck
-at 2.5 ps (1.6 or 1.5 ps at ff_cold).
+Three runs on the whole transistor deck start at the lock code, each after the eight reference
+cycles of the release sequence. The release run holds the codes and gives the release offset,
+the restart delay and the divider latency. The phase-step run starts 50 ps out and gives ten
+comparisons: the transistor start error, the DCO edges per fb period, the sign of the DCO period's
+change against the release run at the same codes, and the power. The frequency-step run starts in
+phase with the reference period stepped by +250 ppm and gives eight comparisons. Both step runs
+log the state that the model needs to replay them. The duty generator and buffer are left out of
+these runs too, with their two clock selects kept on outp as the DCO bench loads it, and the power
+adds their own run, clocked by the phase-step run's recorded outp edges, to the loop's supply over
+its last reference cycle. The switch point of the arbiter without mismatch, which the model takes,
+is swept 0.1 ps apart with fb replayed from the release run's record and ref through the loop's
+reference inverter.
+
+The settling run steps at 2.4608 ps at tt and ss_hot and 2.0813 ps at ff_cold, and the transistor
+runs at 2.5 ps (2.0813 ps at ff_cold, with 1.5 and 1.2304 ps as fallbacks after a time-step
+failure). The runs of a corner go side by side, at most three ngspice processes at once. One run
+of the bench at each corner on a loaded machine split its CPU time as follows (seconds, schematic):
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| logic build | 19 | 19 | 17 |
+| lock search | 53 | 69 | 62 |
+| release | 95 | 95 | 111 |
+| DCO fit | 53 | 64 | 93 |
+| mismatch offsets, seeds 1 to 8 | 115 | 93 | 109 |
+| arbiter switch point | 71 | 59 | 64 |
+| settling | 706 | 861 | 1,047 |
+| phase step | 275 | 298 | 326 |
+| frequency step | 219 | 276 | 275 |
+| duty generator and buffer power | 27 | 40 | 41 |
+| whole bench | 1,634 | 1,872 | 2,145 |
 
 The whole transistor loop stays as `make loop-full` (benches/loop.py).
 
@@ -174,10 +199,22 @@ from the start of the search to tracking, with Rc coarse and Rm medium re-steps:
 
     7 x 7 + (1 + Rc) x 9 x 11 + (1 + Rc + Rm) x 20 x 15 = 448 + 399 Rc + 300 Rm
 
-The comparison with the transistors takes the features of the architecture: for the phase step
-the cycles to recover half the step and the peak excursion of the integral path, and for the
-frequency step the peak phase excursion and the settled change of the integral path. The error
-is the worst relative difference of the features (medal/loopmeasure.py).
+The loop bench compares the model with the transistors on both short runs. The model is
+started from the state logged at the first comparison of each transistor run (codes, integral,
+sigma-delta accumulator, gear count, phase error and DCO period), with parameters that the loop
+bench takes from its own runs at the corner: the fitted period table and code weights, the
+release run's restart delay and divider latency, and the switch point of the detector without
+mismatch (medal/loopmodel.py). The error of a run is
+
+    error = 100 % x sqrt(mean over k >= 1 of (e_model[k] - e_transistor[k])^2) / max over k of |e_transistor[k]|
+
+where e[k] is fb minus ref at comparison k (medal/loopmeasure.py, trajectory_error_pct). A whole
+trajectory is compared, not features such as the cycles to recover half the step, because both
+courses start from the same logged state, so the figure does not move with the landing cycle of
+the limit cycle, and it is defined at ff_cold too, where the phase step does not halve within the
+run. It weighs the slew, the first reversal and the integral path together. A bang-bang detector
+flips a decision on a sub-picosecond difference near zero phase, so the frequency step, which
+starts in phase, is the more sensitive of the two runs to the detector's switch point.
 
 The logic bench (benches/logic.py) runs cocotb on Icarus around the same plant with the tt, ss_hot
 and ff_cold parameter sets of tests/cases, and compares every output of the RTL with the port on
@@ -201,16 +238,16 @@ command or of the script behind it. A command with no such run is marked not mea
 
 | Command | What it does | CPU time |
 |---|---|---|
-| `make` | builds the logic for d_cosim and runs the closed loop at tt in its two-run form (benches/loop_two_run.py), printing its figures and writing its plot into build/loop_two_run/tt/ | 61 minutes at tt (run by hand on a loaded machine; see also the CI run under the results table) |
+| `make` | builds the logic for d_cosim and runs the closed loop at tt in its two-run form (benches/loop_two_run.py), printing its figures and writing its plot into build/loop_two_run/tt/ | 27 minutes at tt (run by hand on a loaded machine) |
 | `make test` | what CI runs: the unit tests, the logic smoke bench, lint, then `signoff run signoff/medal.toml` whole | see the CI run under the results table |
 | `make unit` | the unit tests | 15 s |
 | `make logic` | the Icarus smoke bench of medal_ctrl | 6 s |
 | `make lint` | Verilator with -Wall, and Yosys through read_verilog -sv and through read_slang | 5 s |
-| `make dco` | the DCO bench, writing build/dco/CORNER/dco_tuning.csv | 11.0 minutes at tt |
-| `make divider` | the divider bench | 6.1 to 6.6 minutes a corner (run by hand at each corner on a loaded machine) |
-| `make model` | the model bench, with block benches and the DCO's noise estimate at the corner | 14 to 25 minutes a corner (run by hand on a loaded machine) |
+| `make dco` | the DCO bench, writing build/dco/CORNER/dco_tuning.csv | 2.1 to 3.4 minutes a corner (run by hand at each corner on a loaded machine) |
+| `make divider` | the divider bench | 3.5 to 4.8 minutes a corner (run by hand at each corner on a loaded machine) |
+| `make model` | the model bench, with block benches and the DCO's noise estimate at the corner | 7.5 to 9.5 minutes a corner (run by hand at each corner on a loaded machine) |
 | `make logic-bench` | the cocotb bench of the logic around the model | 52 s |
-| `make noise` | the DCO's phase-noise estimate at one code (CODE) and corner, into build/noise/CORNER/ | 3.2 to 3.5 minutes a corner |
+| `make noise` | the DCO's phase-noise estimate at one code (CODE) and corner, into build/noise/CORNER/ | not measured on its own; inside the model bench its runs took 0.8 to 1.2 minutes a corner |
 | `make loop-full` | the whole transistor loop for 128 reference cycles (benches/loop.py), plot into build/loop/CORNER/ | 112 minutes at tt (run by hand) |
 | `make crossings` | the DCO bench and the buffer and driver check at the four crossings below, into build/crossings/ | 97.6 minutes |
 | `make plots` | rewrites the plots in doc/plots from the last dco, loop and loop-full runs at CORNER | 6 s (about 2 s a plot) |
