@@ -224,9 +224,9 @@ Measured figures
 ----------------
 
 The figures of every row of the specification at every corner stand in the README's results
-table, which is generated from the CI run. The block and model figures below were measured by
-running each bench by hand, one corner at a time (``MEDAL_CORNER=<corner> python3
-benches/<bench>.py``), on the blocks as committed with it.
+table, which is generated from the CI run. The figures below whose run says "in the CI run" come
+from that run. The others were measured by running each bench by hand, one corner at a time
+(``MEDAL_CORNER=<corner> python3 benches/<bench>.py``), on the blocks as committed with it.
 
 .. list-table::
    :header-rows: 1
@@ -292,40 +292,50 @@ benches/<bench>.py``), on the blocks as committed with it.
      - +11.8 ps, +9.3 to +16.3 ps
      - arbiter bench, schematic
    * - release offset of the blocks
-     - 137.2 ps
-     - 183.8 ps
-     - 109.5 ps
-     - model bench block runs, schematic
+     - 137.5 ps
+     - 184.2 ps
+     - 110.0 ps
+     - model bench block runs in the CI run, schematic
    * - ring restart after a stop
-     - 43.4 ps
-     - 51.6 ps
-     - 40.9 ps
-     - model bench block runs, schematic
+     - 43.7 ps
+     - 52.0 ps
+     - 41.3 ps
+     - model bench block runs in the CI run, schematic
    * - PFD reset pulse
      - 241 ps
      - 294 ps
      - 187 ps
-     - model bench block runs, schematic
+     - model bench block runs in the CI run, schematic
    * - buffer duty distortion at 4.5 GHz
      - +0.18 ps
      - +0.03 ps
      - +0.19 ps
      - buffer check, schematic
    * - lock time, worst ratio
-     - 1.728 us
-     - 1.872 us
-     - 1.852 us
-     - model bench, model
+     - 1.904 us
+     - 1.828 us
+     - 1.780 us
+     - model bench in the CI run, model
    * - longest search, cycles under the search bound
-     - 63
      - 18
-     - 29
-     - model bench, model
+     - 33
+     - 59
+     - model bench in the CI run, model
    * - bandwidth at 1 ps rms, default gains
-     - 20.2 MHz
-     - 33.0 MHz
-     - 10.9 MHz
-     - model bench, model
+     - 17.1 MHz
+     - 32.0 MHz
+     - 10.3 MHz
+     - model bench in the CI run, model
+   * - arbiter switch point in the loop, no mismatch
+     - -1.25 ps
+     - -2.15 ps
+     - -0.67 ps
+     - loop bench in the CI run, schematic
+   * - model against transistors, phase step and +250 ppm frequency step
+     - 3.3 %, 8.2 %
+     - 6.9 %, 16.8 %
+     - 0.6 %, 5.1 %
+     - loop bench in the CI run, model and schematic
    * - lock, worst case of the logic bench
      - 402 cycles
      - 381 cycles
@@ -395,9 +405,9 @@ are not counted as sources.
      - 279 fs
      - 134 fs
    * - loop jitter, 10 kHz to 125 MHz, default gains (estimate)
-     - 2.95 ps
-     - 4.05 ps
-     - 2.43 ps
+     - 2.75 ps
+     - 4.01 ps
+     - 2.07 ps
 
 The DCO figures come from the phase-noise estimate, run by hand at each corner on the schematic.
 The loop jitter is the model bench's jitter_rms_ps at the default gains in the CI run named in the
@@ -417,11 +427,11 @@ Each item below stands in signoff/pending under the names given.
   pulse differs from what calibration measures (duty_calibration_residue).
 * The duty bench with seeds 1 to 8 is not built (duty_bench, duty_50, duty_settings).
 * The flow bench is not built (flow_bench, flow_violations, flow_setup_slack, flow_hold_slack).
-* The model is not compared with the transistor step runs in CI (model_phase_step,
-  model_freq_step, model_loop_one_script, model_step_features).
-* At ss_hot the model's bandwidth is 33.0 MHz against 25 MHz and its jitter 4.05 ps against 4 ps
+* At ss_hot the model's bandwidth is 32.0 MHz against 25 MHz and its jitter 4.01 ps against 4 ps
   (loop_bandwidth, jitter).
-* CI takes more than its CPU budget (ci_cpu_budget, model_bench_cpu).
+* In the transistor step runs the DCO period drifts below the fit table at ss_hot, which sets
+  most of the model's frequency-step error there (loop_dco_restart_drift).
+* CI takes more than its CPU budget (ci_cpu_budget).
 * After a 2 % frequency step lock stays asserted for about 13 cycles with the phase beyond 1 ns,
   and a fast supply or temperature ramp can trip loss of lock during a roll (logic_lol_phase_1ns,
   logic_ramp_roll). Both are in the design review, section Review of the changes to the logic.

@@ -142,8 +142,9 @@ First review
      - The plan's CPU figures exceed 30 minutes on 8 cores before the loop run.
      - minor
      - Re-budget from measured runs, with faults aimed at the shortest benches.
-     - CPU time printed by every CI run and by each bench (cpu_s), not met: the loop bench takes 61
-       to 132 CPU-minutes a corner and the model bench 14 to 25
+     - CPU time printed by every CI run and by each bench (cpu_s), not met: the CI run of commit
+       d9dbc8f took 215.9 CPU-minutes (loop bench 33 to 40 a corner, model bench 8 to 10, the
+       three faults 36.5)
    * - DR18
      - The limit cycle grows at ss_hot and 4.5 GHz.
      - minor

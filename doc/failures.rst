@@ -408,8 +408,9 @@ Bandwidth and jitter at ss_hot
    measured at ss_hot. With kp = 0.25 fine steps (ki = kp/8) the bandwidth was 46.7 MHz and the
    jitter 2.9 ps (model bench). A sweep of kp from 0.094 to 0.25 found no value that meets 25 MHz
    and 4 ps together: 25 MHz needs kp of about 0.14, and 4 ps needs at least about 0.17. With kp
-   = 0.1875 the bandwidth is 33.0 MHz and the jitter 4.05 ps (model bench in the CI run named in
-   the README). Both rows stay open at ss_hot. Meeting both needs kp scaled by a fine-step figure
+   = 0.1875 the bandwidth was 33.0 MHz and the jitter 4.05 ps (model bench in the CI run of
+   commit b74a498), and with the model bench's finer DCO tables 32.0 MHz and 4.01 ps (CI run of
+   commit d9dbc8f). Both rows stay open at ss_hot. Meeting both needs kp scaled by a fine-step figure
    that the search can measure, and about half the DCO's FM noise at ss_hot (the sweep with the
    noise halved gave 21.8 MHz and 2.5 ps at kp = 0.125).
 

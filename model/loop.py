@@ -327,38 +327,7 @@ class SwitchingPlant(Plant):
     rate up to the change and at the new rate for the rest of its phase.
     """
 
-    def _advance(self, until, code_time, code):
-        if not self.running:
-            return
-        scale = 1.0 + self.fractional
-        before = (self.period_of(self.code) + self.period_shift_ps) * scale
-        after = (self.period_of(code) + self.period_shift_ps) * scale
-        latency = self.parameters.divider_latency_ps
-        white = self.white_s
-        normal = self.noise_random.standard_normal
-        edge, count, target, ratio = self.next_edge, self.count, self.target, self.ratio
-        counting = not self.div_clear
-        pending = self.fb_pending
-        edges = 0
-        while edge <= until:
-            edges += 1
-            if counting:
-                count += 1
-                if count == target:
-                    pending.append(edge + latency)
-                    count = 0
-                    target = ratio
-            if edge >= code_time:
-                period = after
-            elif edge + before > code_time:
-                period = (code_time - edge) + (1 - (code_time - edge) / before) * after
-            else:
-                period = before
-            if white:
-                period += math.sqrt(white * period * 1e-12) * 1e12 * normal()
-            edge += period
-        self.next_edge, self.count, self.target = edge, count, target
-        self.dco_edges += edges
+    code_within_cycle = True
 
 
 def set_registers(registers, values):

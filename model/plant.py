@@ -122,8 +122,13 @@ class Plant:
         self.fb_pending = []
         self.up = self.dn = None
 
+    # a code change reaches only the cycles that start after it, unless a subclass sets this
+    code_within_cycle = False
+
     def _advance(self, until, code_time, code):
-        """DCO edges up to `until`; each cycle takes the code in force at its starting edge."""
+        """DCO edges up to `until`; each cycle takes the code in force at its starting edge, or,
+        with code_within_cycle, the cycle in progress at the change runs at the old rate up to
+        the change and at the new rate for the rest of its phase."""
         if not self.running:
             return
         scale = 1.0 + self.fractional
@@ -135,6 +140,7 @@ class Plant:
         edge, count, target, ratio = self.next_edge, self.count, self.target, self.ratio
         counting = not self.div_clear
         pending = self.fb_pending
+        within = self.code_within_cycle
         edges = 0
         while edge <= until:
             edges += 1
@@ -144,7 +150,12 @@ class Plant:
                     pending.append(edge + latency)
                     count = 0
                     target = ratio
-            period = after if edge >= code_time else before
+            if edge >= code_time:
+                period = after
+            elif within and edge + before > code_time:
+                period = (code_time - edge) + (1 - (code_time - edge) / before) * after
+            else:
+                period = before
             if white:
                 period += math.sqrt(white * period * 1e-12) * 1e12 * normal()
             edge += period
