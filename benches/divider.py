@@ -358,26 +358,28 @@ def clocked_run(ratios, period, corner, folder, name, periods=STEADY_PERIODS, st
     return simulate(text_at, folder, name), plan
 
 
-def latency_ps(corner, folder, ratio=16, frequency=LATENCY_FREQUENCY, with_power=False):
+def latency_ps(corner, folder, ratio=16, frequency=LATENCY_FREQUENCY, with_power=False, cycles=LATENCY_CYCLES):
     """Delay from the rising clock edge at the divider's input to the fb edge that answers it.
 
     corner is a dict as medal.spice.corner() gives it, and folder takes the run's files. The
     clock comes through a copy of the dco's output stage, and the delay is the mean over the
-    first fb edge after clear and the one after it. With with_power the divider's mean supply
-    power over the fb period between them comes back too, as (latency_ps, power_w).
+    first fb edge after clear and the `cycles` fb edges after it. With with_power the divider's
+    mean supply power over the first fb period comes back too, as (latency_ps, power_w), and
+    that needs one cycle or more.
     """
+    if cycles < 0 or (with_power and cycles < 1):
+        raise CountError(f"{cycles} fb periods after the first fb edge are too few")
     period = 1.0 / frequency
-    data, plan = clocked_run([ratio], period, corner, Path(folder), f"latency_r{ratio}", LATENCY_CYCLES)
+    data, plan = clocked_run([ratio], period, corner, Path(folder), f"latency_r{ratio}", cycles)
     in_rises, fb_rises = intervals(data, plan, corner["vdd"])[ratio]
     indices = counted_edges(in_rises, fb_rises, period)
-    found = period_counts(indices)[:LATENCY_CYCLES + 1]
-    if found != expected_counts(ratio, LATENCY_CYCLES):
+    found = period_counts(indices)[:cycles + 1]
+    if found != expected_counts(ratio, cycles):
         raise CountError(f"latency run miscounts: {found}")
-    delay = float(np.mean(latencies(in_rises, fb_rises, indices)[:LATENCY_CYCLES + 1])) * 1e12
+    delay = float(np.mean(latencies(in_rises, fb_rises, indices)[:cycles + 1])) * 1e12
     if not with_power:
         return delay
-    power = measure.mean_power(data["time"], -data["i(vdiv)"], corner["vdd"],
-                               fb_rises[0], fb_rises[LATENCY_CYCLES])
+    power = measure.mean_power(data["time"], -data["i(vdiv)"], corner["vdd"], fb_rises[0], fb_rises[1])
     return delay, power
 
 

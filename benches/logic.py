@@ -186,8 +186,8 @@ def main():
     for line in garbled:
         print(f"# garbled record line: {line[:120]}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
     # a listed miss still counts as a check that failed, but not in the gated figure; a listed
     # miss that passes again counts as a failure until it is taken off the list
     for case, check in missed:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import hashlib
 import re
 import resource
 import shutil
@@ -18,6 +19,8 @@ from medal import loopmeasure, measure, spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "decks"
 BUILD_LOGIC = ROOT / "cosim" / "build.sh"
+BUILT_LOGIC = ROOT / "build" / "cosim"
+LOGIC_SOURCES = ("rtl/medal_cosim.sv", "rtl/medal_ctrl.sv", "cosim/build.sh")
 BLOCKS = ("release", "dco", "divider", "pfd", "arbiter", "duty", "buffer", "driver")
 
 TREF = 4e-9
@@ -350,9 +353,39 @@ EVENT_NODES = (["d_lock", "d_lol", "d_dco_run", "d_pfd_replica", "d_pfd_clear", 
                   + bus("integral", 18)])
 
 
+def built_logic(built=None, root=None):
+    """The shared object that cosim/build.sh made under build/cosim, or None unless the hashes
+    it recorded beside it name every logic source and match each file now."""
+    built, root = Path(built or BUILT_LOGIC), Path(root or ROOT)
+    product = built / "medal_cosim.so"
+    try:
+        lines = (built / "medal_cosim.sha256").read_text().splitlines()
+        if not product.is_file():
+            return None
+        recorded = {}
+        for line in lines:
+            digest, name = line.split(maxsplit=1)
+            recorded[name.lstrip("*")] = digest
+        if not set(LOGIC_SOURCES) <= set(recorded):
+            return None
+        for name, digest in recorded.items():
+            if hashlib.sha256((root / name).read_bytes()).hexdigest() != digest:
+                return None
+    except (OSError, ValueError):
+        return None
+    return product
+
+
 def build_logic(folder):
-    """The logic compiled from source into the run folder, so no run reads another's build."""
+    """The logic in the run folder, so no run reads another's build: a copy of the product
+    of `make build` while its sources are unchanged, else compiled from source."""
     output = Path(folder) / "cosim"
+    built = built_logic()
+    if built is not None:
+        output.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, output / "medal_cosim.so")
+        print(f"# logic copied from {built}", flush=True)
+        return output / "medal_cosim.so"
     result = subprocess.run([str(BUILD_LOGIC), str(output)], capture_output=True, text=True)
     product = output / "medal_cosim.so"
     if result.returncode != 0 or not product.exists():
@@ -666,15 +699,15 @@ def release_offset(folder, name, corner):
 
 
 def closed_run(folder, corner, stand_ins, code, step, cycles, shift, name="loop", period=TREF, fit=None,
-               left_out=(), fallbacks=()):
+               left_out=(), fallbacks=(), tail=2):
     """Preset run with the logic through d_cosim; edges from the first comparison on move by `shift`.
 
     The preamble and the release edge stay as in the release run, so the ring starts at the
     same instant and the first comparison sees fb minus ref at the release offset less the
-    shift. From there ref runs at `period`. A time-step failure moves on to the smaller
-    steps in `fallbacks`.
+    shift. From there ref runs at `period` for cycles + tail comparisons. A time-step failure
+    moves on to the smaller steps in `fallbacks`.
     """
-    total = FIRST_COMPARISON + cycles + 1
+    total = FIRST_COMPARISON + cycles + tail - 1
     edges = preset_edges(total + 1, shift, period)
     steps = [step] + [s for s in fallbacks if s < step]
     for step in steps:
@@ -687,13 +720,13 @@ def closed_run(folder, corner, stand_ins, code, step, cycles, shift, name="loop"
             if step == steps[-1] or not timestep_failure(err, Path(folder) / f"{name}.log"):
                 raise
             print(f"# {name} run failed at a {step * 1e12:g} ps step: {err}", flush=True)
-    return closed_figures(folder, name, corner, code, cycles, shift, period)
+    return closed_figures(folder, name, corner, code, cycles, shift, period, tail)
 
 
-def closed_figures(folder, name, corner, code, cycles, shift, period=TREF):
+def closed_figures(folder, name, corner, code, cycles, shift, period=TREF, tail=2):
     """Figures of a finished preset run from its files: (found, rows, analog, events, edges)."""
     vdd = corner["vdd"]
-    edges = preset_edges(FIRST_COMPARISON + cycles + 2, shift, period)
+    edges = preset_edges(FIRST_COMPARISON + cycles + tail, shift, period)
     analog = measure.load_wrdata(Path(folder) / f"{name}_analog.txt")
     events = loopmeasure.load_eprint(Path(folder) / f"{name}_events.txt")
     start_error, first = start_of(analog, vdd, edges)

@@ -30,8 +30,8 @@ SETTLING_STAND_INS = ("dco", "divider")
 LEFT_OUT = ("buffer", "duty")
 
 # lock came 33 cycles into the settling run at every corner, and held_cycles needs 32 after
-# it; the rest is margin
-SETTLING_CYCLES = {"tt": 74, "ss_hot": 74, "ff_cold": 74}
+# it. 68 cycles leave a margin of 3.
+SETTLING_CYCLES = {"tt": 68, "ss_hot": 68, "ff_cold": 68}
 
 # settling steps at each corner, largest first, each keeping the stand-ins' events clear of
 # the time grid (see STAND_IN_STEP); a step costs about 6 ms of CPU with the transistor drivers.
@@ -67,7 +67,9 @@ STAND_IN_DIVIDER_DELAY = 10e-12
 # mismatch on the detector, arbiter and release flop
 SEEDS = tuple(range(1, 9))
 MISMATCHED = ("pfd", "arbiter", "release")
-OFFSET_PERIOD = 1e-9
+# at 0.5 ns a comparison every seed's offset came out as at 1 ns at tt and ff_cold, and within
+# 0.0002 ps at ss_hot. The 0.1 ps switch sweep at tt came out as at 1 ns too.
+OFFSET_PERIOD = 0.5e-9
 OFFSET_PRIME_PS = -20.0
 OFFSET_DELTAS_PS = (-6.0, -3.0, -1.5, -0.5, 0.5, 1.5, 3.0, 6.0)
 OFFSET_SAMPLE = 0.65
@@ -76,7 +78,11 @@ OFFSET_SAMPLE = 0.65
 # fb replayed from the transistor release run's record in place of the bench inverter and the
 # sweep 0.1 ps apart. The bench-inverter sweep at 1 ps gave -0.21 ps at ff_cold, while the
 # transistor step run decided both ways between -1.19 and -0.56 ps.
-SWITCH_DELTAS_PS = tuple(round(-3.0 + 0.1 * i, 1) for i in range(36))
+# A sweep 0.5 ps apart finds the step where the decision turns, and a second run fills that
+# step in at 0.1 ps, with 12 comparisons in place of 36. At every corner the turn fell between
+# the same two deltas as in one sweep of 36, and the switch point moved by 0.0004 ps at most.
+SWITCH_COARSE_PS = tuple(round(-3.0 + 0.5 * i, 1) for i in range(8))
+SWITCH_FINE_PS = 0.1
 SWITCH_EDGE_BEFORE = 15e-12
 SWITCH_EDGE_AFTER = 30e-12
 FEEDBACK_BENCH = re.compile(r"^(?:rfeedback|Nfb_n|Nfb_p|cfb_in) .*\n", re.M)
@@ -385,17 +391,17 @@ def feedback_replay(analog, vdd, fb):
     return f"vfeedback fb 0 pwl(\n+ {wrapped})"
 
 
-def switch_deck(folder, corner, record, step):
+def switch_deck(folder, corner, record, step, deltas, name):
     """Offset deck of the netlist without mismatch with fb replayed from a release run's record."""
     analog = measure.load_wrdata(record)
-    plan = [OFFSET_PRIME_PS] + list(SWITCH_DELTAS_PS)
+    plan = [OFFSET_PRIME_PS] + list(deltas)
     ref = loop.FIRST_EDGE + OFFSET_PERIOD * np.arange(len(plan))
     fb = ref + reference_delay(analog, corner["vdd"]) + np.array(plan) * 1e-12
     stop = ref[-1] + OFFSET_PERIOD
     text = Template((loop.DECKS / "loop_offset.sp").read_text()).substitute(
         header=spice.header_path(folder), netlist=Path(folder) / "loop_netlist.spice",
         reference=loop.reference_source(ref, corner["vdd"]), feedback=feedback_replay(analog, corner["vdd"], fb),
-        step=f"{step:.4g}", stop=f"{stop:.6e}", output="switch.txt")
+        step=f"{step:.4g}", stop=f"{stop:.6e}", output=f"{name}.txt")
     text, removed = FEEDBACK_BENCH.subn("", text)
     title, rest = text.split("\n", 1)
     text = title.replace("with mismatch", "without mismatch, fb replayed") + "\n" + rest
@@ -404,15 +410,42 @@ def switch_deck(folder, corner, record, step):
     return text, len(plan)
 
 
+def fine_deltas(coarse, decisions):
+    """Deltas in ps, SWITCH_FINE_PS apart, strictly inside the coarse step where the decision turns."""
+    middle, width = loopmeasure.switch_point(coarse, decisions)
+    count = int(round(width / SWITCH_FINE_PS))
+    if count < 2 or abs(count * SWITCH_FINE_PS - width) > 1e-9:
+        raise TwoRunError(f"a coarse step of {width:g} ps is not a multiple of {SWITCH_FINE_PS:g} ps")
+    low = middle - width / 2
+    return tuple(round(low + SWITCH_FINE_PS * i, 6) for i in range(1, count))
+
+
+def switch_of(folder, vdd, coarse, fine):
+    """Switch point and resolution of the two sweeps taken together, from their records."""
+    deltas, decisions = decisions_of(Path(folder) / "switch_coarse.txt", vdd, len(coarse) + 1)
+    more, turned = decisions_of(Path(folder) / "switch_fine.txt", vdd, len(fine) + 1)
+    return loopmeasure.switch_point(np.concatenate([deltas, more]), np.concatenate([decisions, turned]))
+
+
 def task_switch(folder, corner, record, step):
     """Switch point of the arbiter without mismatch and its resolution, fb as in the loop."""
-    text, count = switch_deck(folder, corner, record, step)
-    spice.run(text, folder, "switch")
-    offset, width = offset_of(Path(folder) / "switch.txt", corner["vdd"], count)
+    folder = Path(folder)
+    for old in [*folder.glob("switch_*.txt"), folder / "switch_plan.json"]:
+        old.unlink(missing_ok=True)
+    text, count = switch_deck(folder, corner, record, step, SWITCH_COARSE_PS, "switch_coarse")
+    spice.run(text, folder, "switch_coarse")
+    _, decisions = decisions_of(folder / "switch_coarse.txt", corner["vdd"], count)
+    fine = fine_deltas(SWITCH_COARSE_PS, decisions)
+    text, count = switch_deck(folder, corner, record, step, fine, "switch_fine")
+    spice.run(text, folder, "switch_fine")
+    (folder / "switch_plan.json").write_text(json.dumps({"coarse": SWITCH_COARSE_PS, "fine": fine}) + "\n")
+    offset, width = switch_of(folder, corner["vdd"], SWITCH_COARSE_PS, fine)
     return {"offset": offset, "width": width}
 
 
-def offset_of(path, vdd, count):
+def decisions_of(path, vdd, count):
+    """Measured fb minus ref in ps and the arbiter's decisions (1 for fb first) of an offset
+    sweep, without its priming comparison."""
     data = measure.load_wrdata(path)
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
@@ -420,8 +453,11 @@ def offset_of(path, vdd, count):
     if ref.size != count or fb.size != count:
         raise TwoRunError(f"{path}: {ref.size} ref and {fb.size} fb edges for {count} comparisons")
     lead = np.interp(ref + OFFSET_SAMPLE * OFFSET_PERIOD, t, data["v(lead)"]) > vdd / 2
-    deltas = (fb - ref)[1:] * 1e12
-    return loopmeasure.switch_point(deltas, lead[1:].astype(int))
+    return (fb - ref)[1:] * 1e12, lead[1:].astype(int)
+
+
+def offset_of(path, vdd, count):
+    return loopmeasure.switch_point(*decisions_of(path, vdd, count))
 
 
 def task_offsets(folder, corner, netlist_text, seeds):
@@ -456,15 +492,16 @@ def task_settling(folder, corner, code, fit, cycles):
     stand_ins = list(SETTLING_STAND_INS)
     steps = SETTLING_STEPS.get(corner["name"], (loop.STAND_IN_STEP,))
     release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins)
+    # the settling run ends on its last counted comparison, as only the step runs use the two after it
     loop.closed_run(folder, corner, stand_ins, code, release["step"], cycles, release["offset"] - loop.START_TARGET,
-                    fit=fit, left_out=LEFT_OUT, fallbacks=steps)
+                    fit=fit, left_out=LEFT_OUT, fallbacks=steps, tail=0)
     return settling_figures(folder, corner, code, cycles)
 
 
 def settling_figures(folder, corner, code, cycles):
     release = release_in(folder, corner)
     found, _, _, _, _ = loop.closed_figures(folder, "loop", corner, code, cycles,
-                                            release["offset"] - loop.START_TARGET)
+                                            release["offset"] - loop.START_TARGET, tail=0)
     found["step_ps"] = release["step"] * 1e12
     found["release_offset_ps"] = release["offset"] * 1e12
     found["stand_in_restart_ps"] = release["timing"]["restart"] * 1e12
@@ -674,8 +711,9 @@ def analyse(folder, corner):
                                          len(OFFSET_DELTAS_PS) + 1)
             found[f"offset_seed{seed}_ps"] = offsets[seed]
         found["mismatch_worst_seed"], found["mismatch_worst_offset_ps"] = loopmeasure.worst_seed(offsets)
-        found["arbiter_switch_ps"], found["arbiter_switch_resolution_ps"] = offset_of(
-            folder / "switch" / "switch.txt", corner["vdd"], len(SWITCH_DELTAS_PS) + 1)
+        plan = json.loads((folder / "switch" / "switch_plan.json").read_text())
+        found["arbiter_switch_ps"], found["arbiter_switch_resolution_ps"] = switch_of(
+            folder / "switch", corner["vdd"], plan["coarse"], plan["fine"])
         shift = release["offset"] - loop.START_TARGET
         results = {}
         for name, figures, args in (

@@ -357,7 +357,9 @@ def measure_blocks(corner, folder, pool):
         if not hasattr(module, function):
             raise BenchError(f"benches/{name}.py has no {function}()")
     jobs = {
-        "latency": lambda: divider.latency_ps(corner, folder / "divider"),
+        # the latency is read from the first fb edge alone, because the second moved the mean
+        # by under 0.004 ps at tt, ss_hot and ff_cold and takes 4 ns more of the transient
+        "latency": lambda: divider.latency_ps(corner, folder / "divider", cycles=0),
         "pfd_reset": lambda: pfd_reset_ps(corner, folder / "pfd", arbiter),
     }
     found = dict(zip(jobs, pool.map(lambda key: jobs[key](), jobs)))

@@ -191,8 +191,11 @@ def test_ratio_bits_and_controls_follow_the_plan():
     assert falls == pytest.approx([plan[0]["clear_fall"], plan[1]["clear_fall"]])
 
 
-def synthetic_record(plan, period, latency, miss=None):
-    """outp and fb of a divider that counts right, or skips one input edge in the ratio `miss`."""
+def synthetic_record(plan, period, latency, miss=None, periods=None):
+    """outp and fb of a divider that counts right, or skips one input edge in the ratio `miss`.
+    latency is one delay for every fb edge or a list of them in order."""
+    periods = divider.STEADY_PERIODS if periods is None else periods
+    delays = np.broadcast_to(np.asarray(latency, dtype=float), (periods + 1,))
     step = period / 20
     t = np.arange(0, plan[-1]["end"] + step, step)
     outp = np.zeros_like(t)
@@ -202,11 +205,11 @@ def synthetic_record(plan, period, latency, miss=None):
         inside = (t >= interval["release"]) & (t < interval["end"])
         outp[inside] = np.where(((t[inside] - interval["release"]) % period) < period / 2, VDD, 0.0)
         extra = 1 if ratio == miss else 0
-        answers = [ratio + extra + ratio * k for k in range(divider.STEADY_PERIODS + 1)]
+        answers = [ratio + extra + ratio * k for k in range(periods + 1)]
         window = (t > interval["clear_fall"]) & (t < interval["end"])
         fb[window] = VDD
-        for index in answers:
-            rise = interval["release"] + index * period + latency
+        for index, delay in zip(answers, delays):
+            rise = interval["release"] + index * period + delay
             fb[(t >= rise - period * 4) & (t < rise) & window] = 0.0
     return {"time": t, "v(outp)": outp, "v(fb)": fb, "v(clear)": np.zeros_like(t), "i(vdiv)": np.zeros_like(t)}
 
@@ -232,3 +235,24 @@ def test_short_record_fails():
     cut = {name: values[: values.size // 2] for name, values in data.items()}
     with pytest.raises(divider.CountError):
         divider.intervals(cut, plan, VDD)
+
+
+def test_latency_from_one_or_two_fb_edges(monkeypatch, tmp_path):
+    corner = {"name": "tt", "process": "tt", "vdd": VDD}
+
+    def record(ratios, period, corner, folder, name, periods):
+        plan = divider.schedule(ratios, period, periods)
+        return synthetic_record(plan, period, [50e-12, 75e-12], periods=1), plan
+
+    monkeypatch.setattr(divider, "clocked_run", record)
+    assert divider.latency_ps(corner, tmp_path, cycles=0) == pytest.approx(50.0, abs=0.01)
+    assert divider.latency_ps(corner, tmp_path, cycles=1) == pytest.approx(62.5, abs=0.01)
+    assert divider.latency_ps(corner, tmp_path, with_power=True)[0] == pytest.approx(62.5, abs=0.01)
+
+
+def test_latency_power_needs_a_period_after_the_first_edge(tmp_path):
+    corner = {"name": "tt", "process": "tt", "vdd": VDD}
+    for cycles, power in ((0, True), (-1, False)):
+        with pytest.raises(divider.CountError):
+            divider.latency_ps(corner, tmp_path, with_power=power, cycles=cycles)
+    assert not any(tmp_path.iterdir())

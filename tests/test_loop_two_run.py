@@ -1,3 +1,4 @@
+import hashlib
 import sys
 from pathlib import Path
 
@@ -60,16 +61,20 @@ def test_table_codes_stay_inside_the_fine_stage():
     assert [c[2] for c in loop_two_run.table_codes(CODE)] == list(range(30, 39))
 
 
-def write_sweep(path, deltas_ps, decisions, vdd=0.7):
+def write_sweep(path, deltas_ps, decisions, vdd=0.7, ramp=10e-12):
     period = loop_two_run.OFFSET_PERIOD
     t = np.arange(0.0, 1e-9 + period * len(deltas_ps) + 1e-9, 1e-12)
     ref = np.zeros_like(t)
     fb = np.zeros_like(t)
     lead = np.zeros_like(t)
+
+    def pulse(start):
+        return np.clip((t - start) / ramp + 0.5, 0, 1) - np.clip((t - start - period / 2) / ramp + 0.5, 0, 1)
+
     for k, (delta, decision) in enumerate(zip(deltas_ps, decisions)):
         start = 1e-9 + k * period + 0.5e-12
-        ref[(t >= start) & (t < start + period / 2)] = vdd
-        fb[(t >= start + delta * 1e-12) & (t < start + delta * 1e-12 + period / 2)] = vdd
+        ref += vdd * pulse(start)
+        fb += vdd * pulse(start + delta * 1e-12)
         lead[(t >= start + 0.3e-9) & (t < start + period + 0.3e-9)] = vdd * decision
     rows = np.column_stack([t, ref, fb, lead])
     np.savetxt(path, rows, header="time v(ref) v(fb) v(lead)", comments="")
@@ -85,6 +90,49 @@ def test_offset_of_a_sweep_in_both_signs(tmp_path):
     assert loop_two_run.offset_of(tmp_path / "seed.txt", 0.7, len(plan))[0] == pytest.approx(-4.5, abs=0.02)
     write_sweep(tmp_path / "seed.txt", plan, [1, 1, 1, 1, 1, 1, 1, 0, 0])
     assert loop_two_run.offset_of(tmp_path / "seed.txt", 0.7, len(plan))[0] == pytest.approx(2.5, abs=0.02)
+
+
+def test_fine_deltas_fill_the_coarse_step_of_the_turn():
+    coarse = loop_two_run.SWITCH_COARSE_PS
+    assert coarse[0] == -3.0 and coarse[-1] == 0.5
+    assert loop_two_run.fine_deltas(coarse, [1, 1, 1, 1, 0, 0, 0, 0]) == (-1.4, -1.3, -1.2, -1.1)
+    assert loop_two_run.fine_deltas(coarse, [1, 0, 0, 0, 0, 0, 0, 0]) == (-2.9, -2.8, -2.7, -2.6)
+    assert loop_two_run.fine_deltas(coarse[::-1], [0, 1, 1, 1, 1, 1, 1, 1]) == (0.1, 0.2, 0.3, 0.4)
+
+
+def test_fine_deltas_refuse_a_sweep_without_one_turn_or_off_the_grid():
+    coarse = loop_two_run.SWITCH_COARSE_PS
+    for decisions in ([1] * 8, [0] * 8, [1, 1, 0, 0, 1, 1, 0, 0], [0, 0, 0, 0, 1, 1, 1, 1]):
+        with pytest.raises(MeasureError):
+            loop_two_run.fine_deltas(coarse, decisions)
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.fine_deltas((-1.0, -0.75, -0.5), [1, 0, 0])
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.fine_deltas((-1.0, -0.9, -0.8), [1, 0, 0])
+
+
+def test_switch_of_the_coarse_and_fine_records_together(tmp_path):
+    coarse = list(loop_two_run.SWITCH_COARSE_PS)
+    fine = loop_two_run.fine_deltas(coarse, [1, 1, 1, 1, 1, 1, 0, 0])
+    assert fine == (-0.4, -0.3, -0.2, -0.1)
+    write_sweep(tmp_path / "switch_coarse.txt", [-20] + coarse, [1, 1, 1, 1, 1, 1, 1, 0, 0])
+    write_sweep(tmp_path / "switch_fine.txt", [-20, *fine], [1, 1, 1, 0, 0])
+    offset, width = loop_two_run.switch_of(tmp_path, 0.7, coarse, fine)
+    assert offset == pytest.approx(-0.25, abs=0.002)
+    assert width == pytest.approx(0.1, abs=0.002)
+    write_sweep(tmp_path / "switch_fine.txt", [-20, *fine], [1, 1, 1, 1, 1])
+    assert loop_two_run.switch_of(tmp_path, 0.7, coarse, fine)[0] == pytest.approx(-0.05, abs=0.002)
+    write_sweep(tmp_path / "switch_fine.txt", [-20, *fine], [1, 0, 0, 0, 0])
+    assert loop_two_run.switch_of(tmp_path, 0.7, coarse, fine)[0] == pytest.approx(-0.45, abs=0.002)
+    write_sweep(tmp_path / "switch_fine.txt", [-20, *fine], [1, 0, 1, 0, 0])
+    with pytest.raises(MeasureError):
+        loop_two_run.switch_of(tmp_path, 0.7, coarse, fine)
+    write_sweep(tmp_path / "switch_fine.txt", [-20, *fine[:3]], [1, 1, 1, 0])
+    with pytest.raises(loop_two_run.TwoRunError):
+        loop_two_run.switch_of(tmp_path, 0.7, coarse, fine)
+    (tmp_path / "switch_fine.txt").unlink()
+    with pytest.raises(MeasureError):
+        loop_two_run.switch_of(tmp_path, 0.7, coarse, fine)
 
 
 def test_offset_of_a_missing_or_short_record_fails(tmp_path):
@@ -332,15 +380,18 @@ def test_switch_deck_drops_the_feedback_inverter(tmp_path, monkeypatch):
     analog = release_record()
     np.savetxt(record, np.column_stack([analog["time"], analog["v(ref)"], analog["v(fb)"]]),
                header="time v(ref) v(fb)", comments="")
-    text, count = loop_two_run.switch_deck(tmp_path, {"name": "tt", "vdd": 0.7}, record, 2.5e-12)
-    assert count == len(loop_two_run.SWITCH_DELTAS_PS) + 1
+    deltas = loop_two_run.SWITCH_COARSE_PS
+    text, count = loop_two_run.switch_deck(tmp_path, {"name": "tt", "vdd": 0.7}, record, 2.5e-12, deltas,
+                                           "switch_coarse")
+    assert count == len(deltas) + 1
+    assert "wrdata switch_coarse.txt" in text
     assert "vfeedback fb 0 pwl(" in text and "fb_source" not in text
     assert "Nref_n ref ref_in" in text and "Nfb_n" not in text
     assert "without mismatch" in text.splitlines()[0]
     times, levels = pwl_points(text[text.index("vfeedback"):text.index(")", text.index("vfeedback")) + 1])
     rises = times[:-1][(levels[:-1] < 0.35) & (levels[1:] >= 0.35)]
     source = 1e-9 + np.arange(count) * loop_two_run.OFFSET_PERIOD
-    planned = np.array((loop_two_run.OFFSET_PRIME_PS,) + loop_two_run.SWITCH_DELTAS_PS) * 1e-12
+    planned = np.array((loop_two_run.OFFSET_PRIME_PS,) + deltas) * 1e-12
     assert rises.size == count and np.all(np.abs(rises - source - 7e-12 - planned) < 1e-12)
 
 
@@ -352,3 +403,58 @@ def test_release_run_drops_the_records_of_an_earlier_run(tmp_path, monkeypatch):
     offset, step, name = loop.release_run(tmp_path, {"name": "ff_cold", "vdd": 0.735}, [], CODE, (2.0813e-12,))
     assert (name, step) == ("release_2.0813ps", 2.0813e-12)
     assert sorted(p.name for p in tmp_path.glob("release_*ps_analog.txt")) == ["release_2.0813ps_analog.txt"]
+
+
+def test_closed_run_ends_its_tail_after_the_counted_cycles(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(loop, "run_deck", lambda folder, name, **kwargs: seen.update(kwargs))
+    monkeypatch.setattr(loop, "closed_figures", lambda *args: args)
+    for tail in (0, 2):
+        args = loop.closed_run(tmp_path, {"name": "tt", "vdd": 0.7}, [], CODE, 2.5e-12, 10, 0.0, tail=tail)
+        edges = seen["edges"]
+        assert edges.size - loop.FIRST_COMPARISON == 10 + tail
+        assert seen["stop"] == pytest.approx(edges[-1] + 0.75 * loop.TREF)
+        assert args[-1] == tail
+
+
+def logic_build(folder, sources, record=None):
+    for name in sources:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text(f"source {name}\n")
+    built = folder / "build" / "cosim"
+    built.mkdir(parents=True)
+    (built / "medal_cosim.so").write_bytes(b"shared object")
+    lines = [f"{hashlib.sha256((folder / n).read_bytes()).hexdigest()}  {n}" for n in (record or sources)]
+    (built / "medal_cosim.sha256").write_text("\n".join(lines) + "\n")
+    return built
+
+
+def test_built_logic_is_taken_while_every_source_matches(tmp_path):
+    built = logic_build(tmp_path, loop.LOGIC_SOURCES)
+    assert loop.built_logic(built, tmp_path) == built / "medal_cosim.so"
+    (tmp_path / "rtl" / "medal_ctrl.sv").write_text("source changed\n")
+    assert loop.built_logic(built, tmp_path) is None
+
+
+def test_built_logic_without_a_full_record_or_product_is_not_taken(tmp_path):
+    built = logic_build(tmp_path, loop.LOGIC_SOURCES, record=loop.LOGIC_SOURCES[:2])
+    assert loop.built_logic(built, tmp_path) is None
+    (built / "medal_cosim.sha256").write_text("garbled\n")
+    assert loop.built_logic(built, tmp_path) is None
+    (built / "medal_cosim.sha256").unlink()
+    assert loop.built_logic(built, tmp_path) is None
+    assert loop.built_logic(tmp_path / "elsewhere", tmp_path) is None
+    other = tmp_path / "other"
+    built = logic_build(other, loop.LOGIC_SOURCES)
+    (built / "medal_cosim.so").unlink()
+    assert loop.built_logic(built, other) is None
+
+
+def test_build_logic_copies_a_matching_product(tmp_path, monkeypatch):
+    built = logic_build(tmp_path, loop.LOGIC_SOURCES)
+    monkeypatch.setattr(loop, "BUILT_LOGIC", built)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    monkeypatch.setattr(loop, "BUILD_LOGIC", tmp_path / "no_build.sh")
+    product = loop.build_logic(tmp_path / "run")
+    assert product == tmp_path / "run" / "cosim" / "medal_cosim.so"
+    assert product.read_bytes() == b"shared object"
