@@ -238,6 +238,60 @@ def reference_source(edges, vdd):
     return f"vreference ref_source 0 pwl(\n+ {wrapped})"
 
 
+def grid_windows(edges, stop, grid):
+    """Windows [start, end] in s around each edge of the reference source, merged where they meet:
+    grid["rise"] before and after a rising edge, grid["fall"] around a falling one, and
+    grid["clear"] after a falling edge before the first comparison, where the logic's clears
+    change and the detector's reset settles slowly. The first window opens at the start."""
+    spacing = grid["spacing"]
+    if not spacing > 0:
+        raise BenchError(f"grid spacing of {spacing!r} s")
+    falls = falling_edges(edges)
+    windows = [(0.0, edges[0])]
+    windows += [(e - grid["rise"][0], e + grid["rise"][1]) for e in edges]
+    windows += [(m - grid["fall"][0], m + (grid["clear"] if i < FIRST_COMPARISON else grid["fall"][1]))
+                for i, m in enumerate(falls)]
+    merged = []
+    for start, end in sorted(windows):
+        start, end = max(start, spacing), min(end, stop - spacing)
+        if end <= start:
+            continue
+        if merged and start <= merged[-1][1] + spacing:
+            merged[-1][1] = max(merged[-1][1], end)
+        else:
+            merged.append([start, end])
+    return merged
+
+
+def grid_source(edges, stop, grid):
+    """A source on a node of its own with a corner every grid["spacing"] s in each window, and
+    at most grid["fine"] s apart from grid["count"][0] before to grid["count"][1] after each
+    rising edge from the first comparison on, where the divider counts the DCO edge that its fb
+    follows."""
+    # After a corner ngspice restarts at a tenth of the shorter of its last step and the next
+    # corner's distance, and doubles the step, so no step between corners exceeds 8/15 of them.
+    spacing, fine = grid["spacing"], grid["fine"]
+    if not 0 < fine <= spacing:
+        raise BenchError(f"grid spacings of {spacing!r} and {fine!r} s")
+    counts = [(e - grid["count"][0], e + grid["count"][1]) for e in edges[FIRST_COMPARISON:]]
+    times = []
+    for start, end in grid_windows(edges, stop, grid):
+        lattice = start + spacing * np.arange(int((end - start) / spacing) + 1)
+        keep = np.ones(lattice.size, bool)
+        for a, b in counts:
+            if b < start or a > end:
+                continue
+            first = max(int(np.floor((a - start) / spacing)), 0)
+            last = min(int(np.ceil((b - start) / spacing)), lattice.size - 1)
+            keep[first + 1:last] = False
+            intervals = int(np.ceil((lattice[last] - lattice[first]) / fine))
+            times += list(np.linspace(lattice[first], lattice[last], intervals + 1)[1:-1])
+        times += list(lattice[keep])
+    body = " ".join(f"{t:.7e} 0" for t in sorted(times))
+    wrapped = re.sub(r"((?:\S+ \S+ ){6})", r"\1\n+ ", body)
+    return f"vgrid grid 0 pwl(0 0\n+ {wrapped})"
+
+
 def register_file(path, edges, writes, reset_release):
     """d_source table for rst_n, we, addr and wdata; each write is sampled at its edge.
 
@@ -394,10 +448,12 @@ def build_logic(folder):
 
 
 def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_release=None,
-         sources=None, method="trap", fit=None, left_out=()):
+         sources=None, method="trap", fit=None, left_out=(), grid=None):
     """A loop deck: with `writes` the logic runs through d_cosim, with `sources` it is replaced by them.
 
     `fit` gives parameters of the stand-ins, and `left_out` may name the blocks outside the loop.
+    With `grid` (see grid_windows) the step is held short near the edges of the reference source
+    and may reach `step` between them.
     """
     folder = Path(folder)
     if set(left_out) - set(OUTSIDE):
@@ -412,6 +468,8 @@ def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_
         reference_source(edges, corner["vdd"]),
         f".include {DECKS / 'loop_closed.sp'}",
     ]
+    if grid:
+        lines.append(grid_source(edges, stop, grid))
     if not left_out:
         lines.append(f".include {DECKS / 'loop_duty.sp'}")
     elif "dco" not in stand_ins:
@@ -427,9 +485,12 @@ def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_
     else:
         lines.append(sources)
         events = []
+    # Trap rings on stiff nodes such as ref_in (about 0.1 ps) at the long steps between the
+    # grid's windows, and at 39.4 ps the release run stopped 5.07 ns in on it; xmu 0.45 damps it.
+    damping = " xmu=0.45" if grid else ""
     lines += [
         # klu takes half the cpu of the default sparse solver on the whole loop, at the same time points
-        f".options method={method} rshunt=1e12 klu",
+        f".options method={method}{damping} rshunt=1e12 klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -666,7 +727,7 @@ def release_edges():
     return edges, edges[FIRST_COMPARISON + BASELINE_CYCLES] + TREF / 4
 
 
-def release_run(folder, corner, stand_ins, code, steps, fit=None, left_out=()):
+def release_run(folder, corner, stand_ins, code, steps, fit=None, left_out=(), grid=None):
     """Release offset from the blocks alone: fb minus ref at the first comparison, no shift.
 
     The logic's outputs are replayed by sources through the preamble and then held, so the
@@ -682,7 +743,7 @@ def release_run(folder, corner, stand_ins, code, steps, fit=None, left_out=()):
         name = f"release_{step * 1e12:g}ps"
         try:
             run_deck(folder, name, stop=stop, step=step, edges=edges, stand_ins=stand_ins, corner=corner,
-                     sources=sources, fit=fit, left_out=left_out)
+                     sources=sources, fit=fit, left_out=left_out, grid=grid_for(grid, step))
         except spice.SimError as err:
             if step != steps[-1] and timestep_failure(err, Path(folder) / f"{name}.log"):
                 print(f"# release run failed at a {step * 1e12:g} ps step: {err}", flush=True)
@@ -698,8 +759,13 @@ def release_offset(folder, name, corner):
     return start_of(analog, corner["vdd"], edges[edges < stop])[0]
 
 
+def grid_for(grid, step):
+    """The grid for a run at `step`, none for a step that the grid would not lengthen."""
+    return grid if grid and step > grid["spacing"] / 2 else None
+
+
 def closed_run(folder, corner, stand_ins, code, step, cycles, shift, name="loop", period=TREF, fit=None,
-               left_out=(), fallbacks=(), tail=2):
+               left_out=(), fallbacks=(), tail=2, grid=None):
     """Preset run with the logic through d_cosim; edges from the first comparison on move by `shift`.
 
     The preamble and the release edge stay as in the release run, so the ring starts at the
@@ -714,7 +780,7 @@ def closed_run(folder, corner, stand_ins, code, step, cycles, shift, name="loop"
         try:
             run_deck(folder, name, stop=edges[total] + TREF * 0.75, step=step, edges=edges, stand_ins=stand_ins,
                      corner=corner, writes=preset_writes(code), reset_release=RESET_RELEASE, fit=fit,
-                     left_out=left_out)
+                     left_out=left_out, grid=grid_for(grid, step))
             break
         except spice.SimError as err:
             if step == steps[-1] or not timestep_failure(err, Path(folder) / f"{name}.log"):

@@ -34,15 +34,27 @@ LEFT_OUT = ("buffer", "duty")
 SETTLING_CYCLES = {"tt": 68, "ss_hot": 68, "ff_cold": 68}
 
 # settling steps at each corner, largest first, each keeping the stand-ins' events clear of
-# the time grid (see STAND_IN_STEP); a step costs about 6 ms of CPU with the transistor drivers.
-# The stand-in divider takes outp at the time points, so fb moves on the step's grid: at
-# 3.6912 ps the phase error at tt came in steps of 3.7 ps, and at 4.9216 ps the detector
-# stopped on a time-step failure. At ff_cold the run stopped that way 1.06 or 5.06 ns in at
-# 2.4608, 2.1826, 2.1453 and 1.9084 ps (at the node ref_in where one was named), and it ran
-# through at 2.0813 ps.
-SETTLING_STEPS = {"tt": (2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
+# the time grid (see STAND_IN_STEP); a time point costs about 6.7 ms of CPU with the transistor
+# drivers. The stand-in divider takes outp at the time points, so fb moves on the step's grid:
+# at 3.6912 ps the phase error at tt came in steps of 3.7 ps, and at 4.9216 ps the detector
+# stopped on a time-step failure. At tt the first step runs with SETTLING_GRID, which holds the
+# step below 3.3 ps near every edge of the reference and below 2 ps where the divider counts the
+# DCO edge that fb follows, and the fallbacks run without it.
+# At ff_cold the run stopped that way 1.06 or 5.06 ns in at 2.4608, 2.1826, 2.1453 and
+# 1.9084 ps (at the node ref_in where one was named), and it ran through at 2.0813 ps.
+SETTLING_STEPS = {"tt": (32 * loop.STAND_IN_STEP, 2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
                   "ss_hot": (2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
                   "ff_cold": (2.0813e-12, 1.5886e-12)}
+
+# Windows of short steps around the edges of the reference (see loop.grid_windows): from the
+# divider's last count before fb to the detector's reset and the code change after a rising
+# edge, and the reference inverter at a falling one. Without them, steps of 9.8432 ps left a
+# floating stack node in the detector's reference gate at 1.05 V and stopped the release run,
+# and a window that ended 480 ps after the rising edge stopped it at its first comparison.
+SETTLING_GRID = {"spacing": 5 * loop.STAND_IN_STEP, "rise": (150e-12, 550e-12), "fall": (40e-12, 110e-12),
+                 "clear": 600e-12, "fine": 3 * loop.STAND_IN_STEP, "count": (150e-12, 0.0)}
+# the release run's fb comes about 150 ps after ref, not 50 ps, and falls one period later
+SETTLING_RELEASE_GRID = dict(SETTLING_GRID, rise=(150e-12, 800e-12), count=(150e-12, 100e-12))
 
 # transistor short runs
 SHORT_CYCLES = 8
@@ -61,8 +73,10 @@ CORRECTION_DELAY = 200e-12
 # fine codes each side of the lock code in the oscillator's period table
 TABLE_REACH = 4
 
-# the divider stand-in's own delay through its bridges and flop, which its late parameter adds to
+# the divider stand-in's own delay through its bridges and flop, which its late parameter adds to;
+# under the settling grid it reads outp at shorter steps and comes about 1.5 ps sooner
 STAND_IN_DIVIDER_DELAY = 10e-12
+STAND_IN_DIVIDER_DELAY_GRID = 8.5e-12
 
 # mismatch on the detector, arbiter and release flop
 SEEDS = tuple(range(1, 9))
@@ -270,8 +284,9 @@ def task_fit(folder, corner, code, step, known):
     return {"codes": codes, "periods": [measured[c] for c in codes], "loads": loads}
 
 
-def stand_in_fit(code, fit, timing):
-    """Parameters of the behavioural DCO and divider from the fit runs and the transistor release run."""
+def stand_in_fit(code, fit, timing, own_delay=STAND_IN_DIVIDER_DELAY):
+    """Parameters of the behavioural DCO and divider from the fit runs and the transistor release
+    run; `own_delay` is the divider stand-in's delay at the settling run's step."""
     table = [(c, p) for c, p in zip(fit["codes"], fit["periods"]) if c in table_codes(code)]
     fines = np.array([c[2] for c, _ in table], dtype=float)
     periods = np.array([p for _, p in table]) * 1e12
@@ -297,7 +312,7 @@ def stand_in_fit(code, fit, timing):
         dco_fit[f"y{i}"] = yi
     for port, value in fit["loads"].items():
         dco_fit[f"c{port}"] = value
-    late = round((timing["latency"] - STAND_IN_DIVIDER_DELAY) * 1e12)
+    late = round((timing["latency"] - own_delay) * 1e12)
     if late < 1:
         raise TwoRunError(f"divider latency of {timing['latency'] * 1e12:.1f} ps is below the stand-in's own delay")
     return {"dco": dco_fit, "divider": {"late": late * 1e-12}}, {"fit_wfine_ps": -slope, "fit_wmedium_ps": wmedium,
@@ -306,8 +321,8 @@ def stand_in_fit(code, fit, timing):
 
 # release runs
 
-def task_release(folder, corner, code, steps, fit=None, left_out=(), stand_ins=()):
-    _, step, name = loop.release_run(folder, corner, list(stand_ins), code, steps, fit, left_out)
+def task_release(folder, corner, code, steps, fit=None, left_out=(), stand_ins=(), grid=None):
+    _, step, name = loop.release_run(folder, corner, list(stand_ins), code, steps, fit, left_out, grid)
     return release_figures(folder, name, corner, step)
 
 
@@ -483,6 +498,12 @@ def task_offsets(folder, corner, netlist_text, seeds):
 
 # closed runs
 
+def settling_divider_delay(corner):
+    """The divider stand-in's own delay at the first settling step of the corner."""
+    steps = SETTLING_STEPS.get(corner["name"], (loop.STAND_IN_STEP,))
+    return STAND_IN_DIVIDER_DELAY_GRID if loop.grid_for(SETTLING_GRID, steps[0]) else STAND_IN_DIVIDER_DELAY
+
+
 def settling_cycles(corner):
     return SETTLING_CYCLES.get(corner["name"], max(SETTLING_CYCLES.values()))
 
@@ -491,10 +512,10 @@ def task_settling(folder, corner, code, fit, cycles):
     folder = Path(folder)
     stand_ins = list(SETTLING_STAND_INS)
     steps = SETTLING_STEPS.get(corner["name"], (loop.STAND_IN_STEP,))
-    release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins)
+    release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins, SETTLING_RELEASE_GRID)
     # the settling run ends on its last counted comparison, as only the step runs use the two after it
     loop.closed_run(folder, corner, stand_ins, code, release["step"], cycles, release["offset"] - loop.START_TARGET,
-                    fit=fit, left_out=LEFT_OUT, fallbacks=steps, tail=0)
+                    fit=fit, left_out=LEFT_OUT, fallbacks=steps, tail=0, grid=SETTLING_GRID)
     return settling_figures(folder, corner, code, cycles)
 
 
@@ -809,7 +830,7 @@ def main():
         found["step_ps"] = release["step"] * 1e12
         found["fit_restart_ps"] = timing["restart"] * 1e12
         found["fit_latency_ps"] = timing["latency"] * 1e12
-        stand_ins, weights = stand_in_fit(code, fit, timing)
+        stand_ins, weights = stand_in_fit(code, fit, timing, settling_divider_delay(corner))
         found.update(weights)
         for port in ("coarse3", "medium4", "fine5", "fine0", "run"):
             found[f"fit_load_{port}_ff"] = fit["loads"][port] * 1e15

@@ -458,3 +458,76 @@ def test_build_logic_copies_a_matching_product(tmp_path, monkeypatch):
     product = loop.build_logic(tmp_path / "run")
     assert product == tmp_path / "run" / "cosim" / "medal_cosim.so"
     assert product.read_bytes() == b"shared object"
+
+
+GRID = {"spacing": 5e-12, "rise": (100e-12, 200e-12), "fall": (50e-12, 100e-12), "clear": 300e-12, "fine": 2e-12,
+        "count": (60e-12, 10e-12)}
+
+
+def test_grid_windows_around_the_edges():
+    edges = loop.preset_edges(loop.FIRST_COMPARISON + 4, 97e-12)
+    stop = edges[-1] + 0.15e-9
+    windows = np.array(loop.grid_windows(edges, stop, GRID)) * 1e9
+    # the preamble's edges and clears overlap up to the run edge
+    assert windows[0] == pytest.approx([0.005, 4.2])
+    assert windows[1] == pytest.approx([4.95, 5.3])
+    assert windows[2] == pytest.approx([5.9, 6.2])
+    assert windows[3] == pytest.approx([(6.0 + 10.097) / 2 - 0.05, (6.0 + 10.097) / 2 + 0.3])
+    first = edges[loop.FIRST_COMPARISON] * 1e9
+    assert windows[4] == pytest.approx([first - 0.1, first + 0.2])
+    assert windows[5] == pytest.approx([first + 1.95, first + 2.1])
+    assert windows[-1] == pytest.approx([edges[-1] * 1e9 - 0.1, stop * 1e9 - 0.005])
+    assert np.all(np.diff(windows.ravel()) > 0)
+
+
+def test_grid_source_has_corners_only_inside_the_windows():
+    edges = loop.preset_edges(loop.FIRST_COMPARISON + 4, 97e-12)
+    stop = edges[-1] + 0.15e-9
+    text = loop.grid_source(edges, stop, GRID)
+    times, levels = pwl_points(text)
+    windows = loop.grid_windows(edges, stop, GRID)
+    assert np.all(levels == 0) and np.all(np.diff(times) > 0)
+    assert all(any(a - 1e-15 <= t <= b + 1e-15 for a, b in windows) for t in times[1:])
+    gaps = np.diff(times[1:])
+    inside = gaps[gaps < 20e-12]
+    assert inside.max() == pytest.approx(5e-12, rel=1e-4)
+    assert np.count_nonzero(gaps >= 20e-12) == len(windows) - 1
+    # the divider's count before each comparison sits on the fine corners, the preamble does not
+    for edge in edges[loop.FIRST_COMPARISON:]:
+        near = times[(times > edge - 60e-12) & (times < edge + 10e-12)]
+        assert np.diff(near).max() <= 2e-12 * (1 + 1e-4) and near.size >= 30
+    preamble = times[(times > edges[2] - 60e-12) & (times < edges[2] + 10e-12)]
+    assert np.diff(preamble).min() == pytest.approx(5e-12, rel=1e-4)
+
+
+def test_grid_refuses_a_spacing_that_is_not_positive():
+    edges = loop.preset_edges(loop.FIRST_COMPARISON + 2)
+    with pytest.raises(loop.BenchError):
+        loop.grid_windows(edges, edges[-1], dict(GRID, spacing=0.0))
+    with pytest.raises(loop.BenchError):
+        loop.grid_source(edges, edges[-1], dict(GRID, fine=10e-12))
+
+
+def test_fallback_steps_run_without_the_grid(tmp_path, monkeypatch):
+    calls = []
+
+    def run_deck(folder, name, **kwargs):
+        calls.append((kwargs["step"], kwargs["grid"]))
+        if len(calls) == 1:
+            raise loop.spice.SimError("doAnalyses: TRAN: Timestep too small")
+
+    monkeypatch.setattr(loop, "run_deck", run_deck)
+    monkeypatch.setattr(loop, "closed_figures", lambda *args, **kwargs: "figures")
+    steps = loop_two_run.SETTLING_STEPS["tt"]
+    grid = loop_two_run.SETTLING_GRID
+    assert loop.closed_run(tmp_path, {"name": "tt", "vdd": 0.7}, [], CODE, steps[0], 4, 0.0, fallbacks=steps,
+                           grid=grid) == "figures"
+    assert calls == [(steps[0], grid), (steps[1], None)]
+    assert loop.grid_for(grid, steps[0]) is grid and loop.grid_for(None, steps[0]) is None
+
+
+def test_stand_in_fit_takes_the_divider_delay_of_the_settling_step():
+    stand_ins, _ = loop_two_run.stand_in_fit(CODE, fitted_periods(), TIMING, 8e-12)
+    assert stand_ins["divider"]["late"] == pytest.approx(62e-12)
+    assert loop_two_run.settling_divider_delay({"name": "tt"}) == loop_two_run.STAND_IN_DIVIDER_DELAY_GRID
+    assert loop_two_run.settling_divider_delay({"name": "ss_hot"}) == loop_two_run.STAND_IN_DIVIDER_DELAY
