@@ -349,6 +349,39 @@ Release records of an earlier run
    The bench took the release record at the smallest step in its folder, and at ff_cold that was
    a record of an earlier run at 1.5886 ps. The release run now deletes earlier records first.
 
+Truncation check in the loop decks
+   The settling run's step sat at its cap everywhere, and sharper stand-in DCO edges (sharpness
+   40) took no fewer points, because chgtol (1e-14 C) exceeds the charge swing of a 1 fF node and
+   the truncation check never acts. With chgtol at 1e-17 C and a 9.8432 ps cap the check stepped
+   over the 2 ps DCO edges, and the start error came out at 56.7 ps. Neither is used.
+
+Long steps through the detector
+   At a 9.8432 ps cap the stand-in release run at tt stopped 1.41 ns in with trap and gear alike.
+   A replica-path input had fallen within one step and left the stack node of the reference NAND
+   at 1.05 V. The settling run at tt keeps the step short in windows around the reference edges,
+   set by the breakpoints of a 0 V source, and lets it reach 39.3728 ps between them. Windows that
+   ended 400 or 480 ps after a rising edge, or 150 to 300 ps after a falling edge of the
+   preamble, stopped the run while the detector reset. They reach 550 ps (800 ps in the release
+   run) and 600 ps.
+
+Trapezoidal ringing between windows
+   With the windows and plain trap the stand-in release run at tt stopped 5.067 ns in at ref_in,
+   the node and instant of the old stops at ff_cold. More Newton iterations, a smaller pivot
+   tolerance, shunts and minbreak did not help, while gear and xmu 0.45 ran through. Windowed
+   decks use xmu 0.45.
+
+Step across the counted DCO edge
+   With corners 6.152 ps apart the step across the DCO edge that fb follows reached 3.28 ps,
+   above the old settling step, since a step between corners can reach 8/15 of their spacing.
+   From 150 ps before each rising edge the corners are at most 3.69 ps apart, and the step there
+   was at most 1.89 ps in a 74-cycle run at tt.
+
+Static phase error of the settling run
+   Four 74-cycle settling runs at tt that differed only in their time grid gave static phase
+   errors of 0.46, 1.99, 2.34 and 3.47 ps, each locking at cycle 33 and holding 41 cycles. The
+   figure is the mean of a limit cycle of about 3 ps whose levels move with the time grid, so it
+   is known to within about 1.5 ps.
+
 Control logic
 -------------
 

@@ -161,15 +161,15 @@ def table(config, values_path, pending_path, label):
     return "\n".join(lines)
 
 
-def replace_between_markers(readme, text):
+def replace_between_markers(readme, text, begin=BEGIN, end=END):
     path = Path(readme)
     try:
         lines = path.read_text().splitlines()
     except OSError as err:
         raise TableError(f"{path}: {err}") from err
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1 or lines.index(BEGIN) > lines.index(END):
-        raise TableError(f"{path}: needs one line {BEGIN!r} followed by one line {END!r}")
-    start, stop = lines.index(BEGIN), lines.index(END)
+    if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
+        raise TableError(f"{path}: needs one line {begin!r} followed by one line {end!r}")
+    start, stop = lines.index(begin), lines.index(end)
     path.write_text("\n".join(lines[:start + 1] + text.splitlines() + lines[stop:]) + "\n")
 
 
