@@ -447,6 +447,15 @@ def build_logic(folder):
     return product
 
 
+def simulator_options(method, grid=None):
+    # Trap rings on stiff nodes such as ref_in (about 0.1 ps) at the long steps between the
+    # grid's windows, and at 39.4 ps the release run at tt stopped 5.07 ns in on it; the grid's
+    # xmu 0.45 damps it.
+    damping = f" xmu={grid['xmu']:g}" if grid and grid.get("xmu") else ""
+    # klu takes half the cpu of the default sparse solver on the whole loop, at the same time points
+    return f".options method={method}{damping} rshunt=1e12 klu"
+
+
 def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_release=None,
          sources=None, method="trap", fit=None, left_out=(), grid=None):
     """A loop deck: with `writes` the logic runs through d_cosim, with `sources` it is replaced by them.
@@ -485,12 +494,8 @@ def deck(folder, name, stop, step, edges, stand_ins, corner, writes=None, reset_
     else:
         lines.append(sources)
         events = []
-    # Trap rings on stiff nodes such as ref_in (about 0.1 ps) at the long steps between the
-    # grid's windows, and at 39.4 ps the release run stopped 5.07 ns in on it; xmu 0.45 damps it.
-    damping = " xmu=0.45" if grid else ""
     lines += [
-        # klu takes half the cpu of the default sparse solver on the whole loop, at the same time points
-        f".options method={method}{damping} rshunt=1e12 klu",
+        simulator_options(method, grid),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -761,7 +766,7 @@ def release_offset(folder, name, corner):
 
 def grid_for(grid, step):
     """The grid for a run at `step`, none for a step that the grid would not lengthen."""
-    return grid if grid and step > grid["spacing"] / 2 else None
+    return grid if grid and step > grid["spacing"] else None
 
 
 def closed_run(folder, corner, stand_ins, code, step, cycles, shift, name="loop", period=TREF, fit=None,

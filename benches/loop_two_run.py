@@ -37,24 +37,37 @@ SETTLING_CYCLES = {"tt": 68, "ss_hot": 68, "ff_cold": 68}
 # the time grid (see STAND_IN_STEP); a time point costs about 6.7 ms of CPU with the transistor
 # drivers. The stand-in divider takes outp at the time points, so fb moves on the step's grid:
 # at 3.6912 ps the phase error at tt came in steps of 3.7 ps, and at 4.9216 ps the detector
-# stopped on a time-step failure. At tt the first step runs with SETTLING_GRID, which holds the
-# step below 3.3 ps near every edge of the reference and below 2 ps where the divider counts the
-# DCO edge that fb follows, and the fallbacks run without it.
-# At ff_cold the run stopped that way 1.06 or 5.06 ns in at 2.4608, 2.1826, 2.1453 and
-# 1.9084 ps (at the node ref_in where one was named), and it ran through at 2.0813 ps.
+# stopped on a time-step failure. The first step runs with the corner's settling grid, which
+# holds the step short near every edge of the reference, and the fallbacks run without it.
+# At ff_cold uniform steps stopped that way 1.06 or 5.06 ns in at 2.4608, 2.1826, 2.1453 and
+# 1.9084 ps (at the node ref_in where one was named), and ran through at 2.0813 ps.
 SETTLING_STEPS = {"tt": (32 * loop.STAND_IN_STEP, 2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
-                  "ss_hot": (2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
-                  "ff_cold": (2.0813e-12, 1.5886e-12)}
+                  "ss_hot": (32 * loop.STAND_IN_STEP, 2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP),
+                  "ff_cold": (32 * loop.STAND_IN_STEP, 2.0813e-12, 1.5886e-12)}
 
 # Windows of short steps around the edges of the reference (see loop.grid_windows): from the
 # divider's last count before fb to the detector's reset and the code change after a rising
 # edge, and the reference inverter at a falling one. Without them, steps of 9.8432 ps left a
 # floating stack node in the detector's reference gate at 1.05 V and stopped the release run,
 # and a window that ended 480 ps after the rising edge stopped it at its first comparison.
+# A step between corners stays below 8/15 of their spacing: below 3.3 ps in a window and below
+# 2 ps where the divider counts the DCO edge that fb follows.
 SETTLING_GRID = {"spacing": 5 * loop.STAND_IN_STEP, "rise": (150e-12, 550e-12), "fall": (40e-12, 110e-12),
-                 "clear": 600e-12, "fine": 3 * loop.STAND_IN_STEP, "count": (150e-12, 0.0)}
-# the release run's fb comes about 150 ps after ref, not 50 ps, and falls one period later
-SETTLING_RELEASE_GRID = dict(SETTLING_GRID, rise=(150e-12, 800e-12), count=(150e-12, 100e-12))
+                 "clear": 600e-12, "fine": 3 * loop.STAND_IN_STEP, "count": (150e-12, 0.0), "xmu": 0.45}
+# ss_hot switches until about 600 ps after a rising edge while fb is still 50 ps late, so its
+# windows reach 650 ps. At ff_cold no step in a window may exceed the 2.0813 ps that runs there,
+# so the corners are 3.6912 ps apart throughout, and the windows are shorter because switching
+# ends about 350 ps after a rising edge. With xmu 0.45 the run there stopped 5.06 ns in on the
+# stack node of the arbiter's held latch, and plain trap ran through.
+SETTLING_GRIDS = {"tt": SETTLING_GRID, "ss_hot": dict(SETTLING_GRID, rise=(150e-12, 650e-12)),
+                  "ff_cold": dict(SETTLING_GRID, spacing=3 * loop.STAND_IN_STEP, rise=(100e-12, 400e-12),
+                                  count=(100e-12, 50e-12), xmu=None)}
+# the release run's fb comes about 150 ps after ref (200 ps at ss_hot), not 50 ps, and falls one
+# period later
+SETTLING_RELEASE_GRIDS = {
+    "tt": dict(SETTLING_GRIDS["tt"], rise=(150e-12, 800e-12), count=(150e-12, 100e-12)),
+    "ss_hot": dict(SETTLING_GRIDS["ss_hot"], rise=(150e-12, 900e-12), count=(150e-12, 150e-12)),
+    "ff_cold": dict(SETTLING_GRIDS["ff_cold"], rise=(100e-12, 600e-12), count=(100e-12, 100e-12))}
 
 # transistor short runs
 SHORT_CYCLES = 8
@@ -74,7 +87,8 @@ CORRECTION_DELAY = 200e-12
 TABLE_REACH = 4
 
 # the divider stand-in's own delay through its bridges and flop, which its late parameter adds to;
-# under the settling grid it reads outp at shorter steps and comes about 1.5 ps sooner
+# under a settling grid it reads outp at shorter steps and comes about 1.5 ps sooner, between
+# 8.3 and 8.6 ps at every corner
 STAND_IN_DIVIDER_DELAY = 10e-12
 STAND_IN_DIVIDER_DELAY_GRID = 8.5e-12
 
@@ -501,7 +515,19 @@ def task_offsets(folder, corner, netlist_text, seeds):
 def settling_divider_delay(corner):
     """The divider stand-in's own delay at the first settling step of the corner."""
     steps = SETTLING_STEPS.get(corner["name"], (loop.STAND_IN_STEP,))
-    return STAND_IN_DIVIDER_DELAY_GRID if loop.grid_for(SETTLING_GRID, steps[0]) else STAND_IN_DIVIDER_DELAY
+    if loop.grid_for(SETTLING_GRIDS.get(corner["name"]), steps[0]):
+        return STAND_IN_DIVIDER_DELAY_GRID
+    return STAND_IN_DIVIDER_DELAY
+
+
+def check_count_window(grid, latency):
+    """Refuse a grid whose fine corners miss the DCO edge that fb follows at the start error."""
+    if not grid:
+        return
+    counted = loop.START_TARGET - latency
+    if not -grid["count"][0] < counted < grid["count"][1]:
+        raise TwoRunError(f"the DCO edge counted for fb lies {counted * 1e12:.1f} ps from ref, outside the "
+                          f"grid's count window of {-grid['count'][0] * 1e12:g} to {grid['count'][1] * 1e12:g} ps")
 
 
 def settling_cycles(corner):
@@ -512,10 +538,13 @@ def task_settling(folder, corner, code, fit, cycles):
     folder = Path(folder)
     stand_ins = list(SETTLING_STAND_INS)
     steps = SETTLING_STEPS.get(corner["name"], (loop.STAND_IN_STEP,))
-    release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins, SETTLING_RELEASE_GRID)
+    release = task_release(folder, corner, code, steps, fit, LEFT_OUT, stand_ins,
+                           SETTLING_RELEASE_GRIDS.get(corner["name"]))
+    check_count_window(loop.grid_for(SETTLING_GRIDS.get(corner["name"]), release["step"]),
+                       release["timing"]["latency"])
     # the settling run ends on its last counted comparison, as only the step runs use the two after it
     loop.closed_run(folder, corner, stand_ins, code, release["step"], cycles, release["offset"] - loop.START_TARGET,
-                    fit=fit, left_out=LEFT_OUT, fallbacks=steps, tail=0, grid=SETTLING_GRID)
+                    fit=fit, left_out=LEFT_OUT, fallbacks=steps, tail=0, grid=SETTLING_GRIDS.get(corner["name"]))
     return settling_figures(folder, corner, code, cycles)
 
 

@@ -368,7 +368,31 @@ Trapezoidal ringing between windows
    With the windows and plain trap the stand-in release run at tt stopped 5.067 ns in at ref_in,
    the node and instant of the old stops at ff_cold. More Newton iterations, a smaller pivot
    tolerance, shunts and minbreak did not help, while gear and xmu 0.45 ran through. Windowed
-   decks use xmu 0.45.
+   decks at tt and ss_hot use xmu 0.45.
+
+Damped trapezoidal rule at ff_cold
+   With the windows and xmu 0.45 the settling run at ff_cold stopped 5.06 ns in, after the falling
+   edge on which dco_run rises, with a singular matrix at the stack node of the arbiter's held
+   latch. It stopped so with rise windows ending 550 and 400 ps after the edge and corners 3.6912
+   ps apart, and ran through with corners 3.076 ps apart. Plain trap ran through at both
+   spacings, so the windows at ff_cold use plain trap.
+
+Grid spacing at ff_cold
+   A step inside a window at ff_cold must stay below the 2.0813 ps that runs there. With corners
+   2.4608 ps apart a 12-cycle run took 32,171 points against 27,803 at the uniform step, because
+   ngspice restarts at a tenth of the step after every corner. The corners are 3.6912 ps apart,
+   and the windows run from 100 ps before to 400 ps after a rising edge, where switching ends
+   about 355 ps after it.
+
+Window end at ss_hot
+   With the windows of tt the supply current at ss_hot was still switching 550 ps after a rising
+   edge in the first cycles, where fb is 50 ps late. The windows at ss_hot reach 650 ps.
+
+Count window of the release run at ss_hot
+   In the stand-in release run at ss_hot the DCO edge that fb follows came about 95 ps after ref,
+   at the end of the 100 ps count window of tt, and the stand-in latency came out 108.56 ps
+   against the transistor fit's 107.72 ps. With the count window reaching 150 ps after the edge
+   it came out 107.56 ps.
 
 Step across the counted DCO edge
    With corners 6.152 ps apart the step across the DCO edge that fb follows reached 3.28 ps,

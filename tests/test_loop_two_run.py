@@ -508,7 +508,8 @@ def test_grid_refuses_a_spacing_that_is_not_positive():
         loop.grid_source(edges, edges[-1], dict(GRID, fine=10e-12))
 
 
-def test_fallback_steps_run_without_the_grid(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
+def test_fallback_steps_run_without_the_grid(tmp_path, monkeypatch, name):
     calls = []
 
     def run_deck(folder, name, **kwargs):
@@ -518,16 +519,47 @@ def test_fallback_steps_run_without_the_grid(tmp_path, monkeypatch):
 
     monkeypatch.setattr(loop, "run_deck", run_deck)
     monkeypatch.setattr(loop, "closed_figures", lambda *args, **kwargs: "figures")
-    steps = loop_two_run.SETTLING_STEPS["tt"]
-    grid = loop_two_run.SETTLING_GRID
-    assert loop.closed_run(tmp_path, {"name": "tt", "vdd": 0.7}, [], CODE, steps[0], 4, 0.0, fallbacks=steps,
+    steps = loop_two_run.SETTLING_STEPS[name]
+    grid = loop_two_run.SETTLING_GRIDS[name]
+    assert loop.closed_run(tmp_path, {"name": name, "vdd": 0.7}, [], CODE, steps[0], 4, 0.0, fallbacks=steps,
                            grid=grid) == "figures"
     assert calls == [(steps[0], grid), (steps[1], None)]
     assert loop.grid_for(grid, steps[0]) is grid and loop.grid_for(None, steps[0]) is None
+    assert all(loop.grid_for(grid, step) is None for step in steps[1:])
+    assert loop.grid_for(loop_two_run.SETTLING_RELEASE_GRIDS[name], steps[0]) is not None
 
 
-def test_stand_in_fit_takes_the_divider_delay_of_the_settling_step():
+def test_grid_keeps_the_step_of_each_corner_near_the_edges():
+    # a step between corners reaches 8/15 of their spacing
+    for grid in loop_two_run.SETTLING_GRIDS.values():
+        assert grid["fine"] * 8 / 15 < 2e-12 and grid["spacing"] * 8 / 15 < 3.3e-12
+    assert loop_two_run.SETTLING_GRIDS["ff_cold"]["spacing"] * 8 / 15 <= loop_two_run.SETTLING_STEPS["ff_cold"][1]
+
+
+def test_stand_in_fit_takes_the_divider_delay_of_the_settling_step(monkeypatch):
     stand_ins, _ = loop_two_run.stand_in_fit(CODE, fitted_periods(), TIMING, 8e-12)
     assert stand_ins["divider"]["late"] == pytest.approx(62e-12)
-    assert loop_two_run.settling_divider_delay({"name": "tt"}) == loop_two_run.STAND_IN_DIVIDER_DELAY_GRID
+    for name in ("tt", "ss_hot", "ff_cold"):
+        assert loop_two_run.settling_divider_delay({"name": name}) == loop_two_run.STAND_IN_DIVIDER_DELAY_GRID
+    assert loop_two_run.settling_divider_delay({"name": "nocorner"}) == loop_two_run.STAND_IN_DIVIDER_DELAY
+    monkeypatch.setitem(loop_two_run.SETTLING_STEPS, "ss_hot", (2 * loop.STAND_IN_STEP, loop.STAND_IN_STEP))
     assert loop_two_run.settling_divider_delay({"name": "ss_hot"}) == loop_two_run.STAND_IN_DIVIDER_DELAY
+
+
+def test_count_window_holds_the_counted_dco_edge():
+    grid = dict(GRID, count=(150e-12, 0.0))
+    loop_two_run.check_count_window(grid, 76e-12)
+    loop_two_run.check_count_window(grid, 190e-12)
+    loop_two_run.check_count_window(None, 10e-12)
+    # fb 50 ps after ref follows a DCO edge 10 ps after it, or 160 ps before it
+    with pytest.raises(loop_two_run.TwoRunError, match="10.0 ps"):
+        loop_two_run.check_count_window(grid, 40e-12)
+    with pytest.raises(loop_two_run.TwoRunError, match="-160.0 ps"):
+        loop_two_run.check_count_window(grid, 210e-12)
+
+
+def test_only_a_grid_with_xmu_damps_the_trapezoidal_rule():
+    assert loop.simulator_options("trap", dict(GRID, xmu=0.45)) == ".options method=trap xmu=0.45 rshunt=1e12 klu"
+    assert loop.simulator_options("trap", GRID) == ".options method=trap rshunt=1e12 klu"
+    assert loop.simulator_options("gear") == ".options method=gear rshunt=1e12 klu"
+    assert loop_two_run.SETTLING_GRIDS["tt"]["xmu"] == 0.45
