@@ -406,6 +406,22 @@ Static phase error of the settling run
    figure is the mean of a limit cycle of about 3 ps whose levels move with the time grid, so it
    is known to within about 1.5 ps.
 
+CPU time of CI
+   CI must finish within 100 minutes on 2 cores, which its budget of 180 CPU-minutes stands for.
+   The CI run of commit d9dbc8f took 215.9 CPU-minutes (422 before its cuts), with the loop bench
+   at 33 to 40 a corner. The next cuts ran the settling run for 68 cycles, the offset runs at
+   0.5 ns a comparison, the switch sweep as two short runs, the divider latency of the model from
+   one fb edge, and the settling run with long steps between the reference edges at every
+   corner (863, 837 and 1,023 CPU-s before, 462, 342 and 528 s in single runs at tt, ss_hot and
+   ff_cold). Studies at tt that found no further cut that keeps the figures are recorded here.
+   Forty ISF kicks moved the model's jitter at ss_hot from 4.01 to 6.09 ps. Taking the noise
+   estimate's period from the coarse table saved 3 CPU-s a run and moved the jitter by 0.2 ps.
+   Long steps in the transistor runs' preamble saved 1 to 3 % of their Newton iterations, because
+   the detector's replica path draws current at every preamble edge. A shorter preamble and
+   release gap (1.5 ns) moved the frequency-step error at tt from 8.2 to 15.3 % for a reason not
+   found, and DCO tables at the visited codes only moved the lock time and search excess by tens
+   of cycles.
+
 Control logic
 -------------
 

@@ -159,9 +159,15 @@ is found in two short runs with fb replayed from the release run's record and re
 loop's reference inverter. The first sweeps from -3 to 0.5 ps in steps of 0.5 ps, and the second
 fills in the step where the decision turns at 0.1 ps.
 
-The settling run steps at 2.4608 ps at tt and ss_hot and 2.0813 ps at ff_cold, and the transistor
-runs at 2.5 ps (2.0813 ps at ff_cold, with 1.5 and 1.2304 ps as fallbacks after a time-step
-failure). The runs of a corner go side by side, at most three ngspice processes at once. The CPU
+ngspice's truncation check does not act in these decks, because its charge tolerance exceeds the
+charge swing of a femtofarad node, so the step cap sets both the accuracy and the cost. The
+settling run therefore holds its step short only in windows around each reference edge, with the
+breakpoints of a 0 V source on a node of its own (corners 6.152 ps apart at tt and ss_hot and
+3.6912 ps at ff_cold, and at most 3.69 ps apart where the divider counts the DCO edge that fb
+follows), and lets it reach 39.3728 ps between them. Should such a run stop on a time-step
+failure, it runs again at the uniform steps of 2.4608 ps (tt, ss_hot) or 2.0813 ps (ff_cold). The
+transistor runs step at 2.5 ps (2.0813 ps at ff_cold, with 1.5 and 1.2304 ps as fallbacks after a
+time-step failure). The runs of a corner go side by side, at most three ngspice processes at once. The CPU
 time of each run at each corner is in the CPU tables under the results table.
 
 The whole transistor loop stays as `make loop-full` (benches/loop.py).
