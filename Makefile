@@ -9,7 +9,7 @@ RTL := rtl/medal_ctrl.sv
 COSIM_RTL := rtl/medal_cosim.sv $(RTL)
 
 .PHONY: all setup build cosim loop loop-full test unit logic lint logic-bench model divider dco \
-        buffer noise crossings signoff results cpu plots plot-dco plot-loop plot-loop-full plot-noise tables clean
+        buffer noise crossings signoff results cpu figures plots plot-dco plot-loop plot-loop-full plot-noise tables clean
 
 all: loop
 
@@ -80,6 +80,9 @@ results:
 
 cpu:
 	$(PYTHON) tools/cpu_table.py $(RUN) $(CI_LOG) --label "$(LABEL)"
+
+figures:
+	$(PYTHON) tools/figures_table.py $(RUN)/spec --label "$(LABEL)"
 
 # crossings of the specification's ranges, run by hand and kept out of CI
 # name: process, supply (V), temperature (C), rfactor and cfactor

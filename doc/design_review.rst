@@ -142,9 +142,10 @@ First review
      - The plan's CPU figures exceed 30 minutes on 8 cores before the loop run.
      - minor
      - Re-budget from measured runs, with faults aimed at the shortest benches.
-     - CPU time printed by every CI run and by each bench (cpu_s), not met: the CI run of commit
-       d9dbc8f took 215.9 CPU-minutes (loop bench 33 to 40 a corner, model bench 8 to 10, the
-       three faults 36.5)
+     - CPU time printed by every CI run and by each bench (cpu_s): the CI run of commit 9d48054
+       took 179.2 CPU-minutes against 180 (215.9 in that of d9dbc8f), a margin smaller than the
+       spread of CPU time with the machine's load, since the unchanged dco bench took 136 to
+       192 CPU-s at tt in the two runs
    * - DR18
      - The limit cycle grows at ss_hot and 4.5 GHz.
      - minor

@@ -319,7 +319,7 @@ DCO period for the model
 Settling step at ff_cold
    With trap the settling run at ff_cold stopped with "timestep too small" at 2.4608, 2.1826,
    2.1453 and 1.9084 ps, 1.06 or 5.06 ns into the run and at node ref_in where one was named, so
-   it had stepped at 1.5886 ps. It runs 74 cycles at 2.0813 ps. Gear ran at 2.4608 ps but slowed
+   it had stepped at 1.5886 ps. It runs at 2.0813 ps. Gear ran at 2.4608 ps but slowed
    the transistor ring by about 1 ps a period, so every run stays on trap.
 
 Settling step and the stand-in divider
@@ -413,7 +413,9 @@ CPU time of CI
    0.5 ns a comparison, the switch sweep as two short runs, the divider latency of the model from
    one fb edge, and the settling run with long steps between the reference edges at every
    corner (863, 837 and 1,023 CPU-s before, 462, 342 and 528 s in single runs at tt, ss_hot and
-   ff_cold). Studies at tt that found no further cut that keeps the figures are recorded here.
+   ff_cold). The CI run of commit 9d48054 took 179.2 CPU-minutes, under the budget by less than
+   the spread of CPU time with the machine's load. Studies that found no further cut that keeps
+   the figures are recorded here.
    Forty ISF kicks moved the model's jitter at ss_hot from 4.01 to 6.09 ps. Taking the noise
    estimate's period from the coarse table saved 3 CPU-s a run and moved the jitter by 0.2 ps.
    Long steps in the transistor runs' preamble saved 1 to 3 % of their Newton iterations, because
