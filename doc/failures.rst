@@ -319,7 +319,7 @@ DCO period for the model
 Settling step at ff_cold
    With trap the settling run at ff_cold stopped with "timestep too small" at 2.4608, 2.1826,
    2.1453 and 1.9084 ps, 1.06 or 5.06 ns into the run and at node ref_in where one was named, so
-   it had stepped at 1.5886 ps. It runs at 2.0813 ps. Gear ran at 2.4608 ps but slowed
+   it had stepped at 1.5886 ps. The uniform step there is 2.0813 ps. Gear ran at 2.4608 ps but slowed
    the transistor ring by about 1 ps a period, so every run stays on trap.
 
 Settling step and the stand-in divider
