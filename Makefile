@@ -9,7 +9,7 @@ RTL := rtl/medal_ctrl.sv
 COSIM_RTL := rtl/medal_cosim.sv $(RTL)
 
 .PHONY: all setup build cosim loop loop-full test unit logic lint logic-bench model divider dco \
-        buffer noise crossings signoff results cpu figures plots plot-dco plot-loop plot-loop-full plot-noise tables clean
+        buffer noise crossings signoff results cpu figures area plots plot-dco plot-loop plot-loop-full plot-noise tables clean
 
 all: loop
 
@@ -83,6 +83,9 @@ cpu:
 
 figures:
 	$(PYTHON) tools/figures_table.py $(RUN)/spec --label "$(LABEL)"
+
+area:
+	$(PYTHON) tools/area.py
 
 # crossings of the specification's ranges, run by hand and kept out of CI
 # name: process, supply (V), temperature (C), rfactor and cfactor

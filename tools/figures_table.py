@@ -60,7 +60,8 @@ def table(spec, label):
                 raise CpuError(f"{path}: no {', '.join(missing)}")
             cells.append(cell.format(*[logs[path][name] * scale for name, scale in wanted]))
         lines += [f"   * - {title}", *[f"     - {c}" for c in cells], f"     - {bench} bench, {kind}"]
-    return "\n".join(lines)
+    # blank lines part the table from the comments that mark it
+    return "\n".join([""] + lines + [""]) + "\n"
 
 
 def main():
