@@ -9,7 +9,7 @@ RTL := rtl/medal_ctrl.sv
 COSIM_RTL := rtl/medal_cosim.sv $(RTL)
 
 .PHONY: all setup build cosim loop loop-full test unit logic lint logic-bench model divider dco \
-        buffer noise crossings signoff results cpu figures area plots plot-dco plot-loop plot-loop-full plot-noise tables clean
+        buffer noise crossings signoff results cpu figures area wires wires-table plots plot-dco plot-loop plot-loop-full plot-noise tables clean
 
 all: loop
 
@@ -86,6 +86,14 @@ figures:
 
 area:
 	$(PYTHON) tools/area.py
+
+# the dco and loop benches with every wire load doubled, into build/signoff/medal.sim.BENCH/
+wires: setup cosim
+	signoff sim signoff/medal.toml dco --corner $(CORNER) --at wirescale=2
+	signoff sim signoff/medal.toml loop --corner $(CORNER) --at wirescale=2
+
+wires-table:
+	$(PYTHON) tools/wires_table.py $(RUN)/spec $(DOUBLED) --single-label "$(LABEL)" --doubled-label "$(DOUBLED_LABEL)"
 
 # crossings of the specification's ranges, run by hand and kept out of CI
 # name: process, supply (V), temperature (C), rfactor and cfactor

@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import wires_table  # noqa: E402
+from cpu_table import CpuError  # noqa: E402
+
+
+def write(folder, suffix, scale):
+    for offset, corner in enumerate(wires_table.CORNERS):
+        for _, bench, names, _ in wires_table.ROWS:
+            path = folder / bench / f"{corner}{suffix}" / "command.log"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            old = path.read_text() if path.exists() else "# log\n"
+            path.write_text(old + "".join(f"{n} = {scale * (offset + 1)}\n" for n in names))
+
+
+def rows(text, title):
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line == f"   * - {title}"]
+    return [[line.removeprefix("     - ") for line in lines[i + 1:i + 6]] for i in found]
+
+
+def test_each_wirescale_reads_its_own_runs(tmp_path):
+    write(tmp_path / "one", "", 1.0)
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    text = wires_table.table(tmp_path / "one", tmp_path / "two", "run A", "run B")
+    assert rows(text, "static phase error of the settling run") == [
+        ["1", "1.00 ps", "2.00 ps", "3.00 ps", "loop bench, schematic"],
+        ["2", "2.00 ps", "4.00 ps", "6.00 ps", "loop bench, schematic"]]
+    assert "Wirescale 1 is run A, and wirescale 2 is run B." in text
+
+
+def test_a_missing_corner_or_figure_fails(tmp_path):
+    write(tmp_path / "one", "", 1.0)
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    (tmp_path / "two" / "dco" / f"ff_cold{wires_table.DOUBLED}" / "command.log").unlink()
+    with pytest.raises(CpuError, match="ff_cold"):
+        wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    path = tmp_path / "one" / "loop" / "tt" / "command.log"
+    path.write_text(path.read_text().replace("held_cycles", "other"))
+    with pytest.raises(CpuError, match="held_cycles"):
+        wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")

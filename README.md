@@ -284,6 +284,8 @@ command or of the script behind it. A command with no such run is marked not mea
 | `make cpu RUN=... CI_LOG=... LABEL=...` | the CPU tables of this README from the build/signoff/medal folder and the output of a run of .ci/run | under 1 s |
 | `make figures RUN=... LABEL=...` | the figures table of doc/datasheet.rst from the same folder | under 1 s |
 | `make area` | the area table of doc/datasheet.rst from the netlists of spice/ | under 1 s |
+| `make wires` | the dco and loop benches at CORNER with every wire load doubled, through `signoff sim`, into build/signoff/medal.sim.dco/ and build/signoff/medal.sim.loop/ | see the datasheet's section on doubled wire loads |
+| `make wires-table RUN=... DOUBLED=... LABEL=... DOUBLED_LABEL=...` | the datasheet's table of doubled wire loads from a CI run and a spec folder of `make wires` runs | under 1 s |
 
 `make crossings` is kept out of CI. It runs the DCO bench and the buffer and driver check at the
 crossings that the specification's ranges allow beyond the three corners of the limits. The passives
