@@ -108,6 +108,7 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | replica_residual_crossings | with mismatch the replica residual reaches -20.8 ps (ss, -40 C, seed 5) and +22.7 ps (ss, 105 C, passives -15 %, seed 2), over the 20 ps of the plan; nominal within 20 ps at every crossing; the ff, 105 C, 0.665 V crossing was not rerun with the final replica |
 | logic_lol_phase_1ns | after a 2 % frequency step lock stays set for about 13 cycles with the phase beyond 1 ns, because loss of lock on 112 of the last 128 decisions needs 96 to 102 cycles (review finding CR2; six listed misses of the logic bench, tests/cases/logic_listed_misses.txt) |
 | logic_ramp_roll | a supply or temperature ramp of 0.015 to 0.02 fine steps a cycle trips loss of lock in the model, and the roll's medium shift reaches the integral only at the end of the roll (review finding CR3) |
+| dco_range_wires_doubled | with every wire load doubled (signoff sim of the dco bench at wirescale 2, by hand) the DCO reaches 4.36 GHz at ss_hot against the 4.5 GHz of range_high, and the medium reach falls to 1.18 at tt and 1.11 at ff_cold against the project's 1.2; the design keeps its margins at wirescale 1 only |
 <!-- end of results table -->
 
 That run ended SIGNOFF OPEN, with every failed row in signoff/pending and the three planted
