@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
-MODULES = ("cocotb_medal_ctrl", "cocotb_search", "cocotb_tracking")
+MODULES = ("cocotb_medal_ctrl", "cocotb_search", "cocotb_tracking", "cocotb_duty")
 LISTED_MISSES = ROOT / "tests" / "cases" / "logic_listed_misses.txt"
 
 

@@ -52,6 +52,26 @@ A fine code that reaches 52 (or 11) rolls into the medium code over 256 cycles:
 the medium code is dithered toward its neighbour with a ramping duty, the fine
 code stepping back by medium_ratio in each dithered cycle, and the integral runs
 on gear_ki and takes up the difference between the medium step and medium_ratio.
+
+Duty calibration
+----------------
+The calibration leaves its start state on the same edge as the search leaves STOP,
+and runs beside it. It counts four windows of the ring: the copy of the line
+(duty_copy), then the line at (low, 0), (high, 0) and (low, 31). Each window costs
+4 settle + 256 count + 2 read + 33 divide + 1 store = 296 cycles, and the three
+divisions for the code 34 cycles each, so duty_done or duty_fail comes 1,289 edges
+after the release of rst_n (5.16 us), whatever the ratio. The counter is never
+cleared, so a window is the difference of the reads before and after it, modulo
+2^14. A window of 0 or 16383 counts fails the calibration.
+
+Periods are P = floor(2^26 / count), in units of 2^-18 Tref. With D = high - low,
+the pulse p = round(2^18 d / (10 N)) for a setting of d tenths, and the target
+y = p + P_copy - P(low, 0), the coarse code is low + floor(y D / (P(high, 0) - P(low, 0)))
+and the fine code round(31 r / (D (P(low, 31) - P(low, 0)))), with r the remainder of
+the coarse division. duty_fail is set for y < 0 (code low, 0), for a code past the top
+of the line (code 15, 31) and for a failed window or a line that does not grow with
+its code (code kept). A control write that changes the setting or the ratio remaps
+the code from the stored periods in 103 cycles, without a window.
 """
 
 import copy
@@ -92,6 +112,25 @@ COARSE_UPDATES = 7
 MEDIUM_UPDATES = 9
 FINE_UPDATES = 20
 FINE_REVERSALS = 6
+
+# duty calibration
+DUTY_LOW_COARSE = 0
+DUTY_HIGH_COARSE = 15
+DUTY_FINE_TOP = 31
+DUTY_SPAN = DUTY_HIGH_COARSE - DUTY_LOW_COARSE
+DUTY_SETTLE_LAST = 3
+DUTY_WINDOW_LAST = 255
+DUTY_READ_LAST = 1
+COUNT_FULL = 0x3FFF
+DUTY_K = 18
+PERIOD_BITS = DUTY_K + 9
+DIVIDE_BITS = PERIOD_BITS + 6
+DIVIDE_LAST = DIVIDE_BITS - 1
+PERIOD_MASK = (1 << PERIOD_BITS) - 1
+DIVIDE_MASK = (1 << DIVIDE_BITS) - 1
+
+DUTY_START, DUTY_SETTLE, DUTY_COUNT, DUTY_READ, DUTY_DIVIDE, DUTY_STORE, DUTY_IDLE = range(7)
+STEP_COPY, STEP_LOW, STEP_HIGH, STEP_FINE, STEP_PULSE, STEP_COARSE, STEP_FINE_CODE = range(7)
 
 # tracking limits
 TRACK_VALID = 3
@@ -240,6 +279,28 @@ class Registers:
     roll_count: int = 0
     roll_accumulator: int = 0
 
+    # duty calibration
+    duty_state: int = DUTY_START
+    duty_step: int = STEP_COPY
+    duty_tick: int = 0
+    duty_cal: int = 0
+    count_en: int = 0
+    count_before: int = 0
+    measure_bad: int = 0
+    measured: int = 0
+    remap_pending: int = 0
+    period_copy: int = 0
+    period_low: int = 0
+    period_high: int = 0
+    period_fine: int = 0
+    pulse: int = 0
+    coarse_result: int = 0
+    div_remainder: int = 0
+    div_quotient: int = 0
+    div_divisor: int = 0
+    duty_done: int = 0
+    duty_fail: int = 0
+
     # status and read port
     lock: int = 0
     lol: int = 0
@@ -285,7 +346,8 @@ class Controller:
         start_preset = control_accepted and bit(wdata, 15) and bit(wdata, 13)
         start_search = control_accepted and not start_preset and restart_requested
         write_refused = we and ((addr == ADDR_CONTROL and (not control_valid or restart_refused))
-                                or addr == ADDR_DCO_CODE or addr > ADDR_PRESET)
+                                or addr == ADDR_DCO_CODE or addr == ADDR_DUTY_CODE
+                                or addr > ADDR_PRESET)
 
         if we:
             if addr == ADDR_CONTROL:
@@ -294,9 +356,6 @@ class Controller:
                     d.duty_setting = (wdata >> 8) & 15
                     d.hold = bit(wdata, 12)
                     d.preset_enable = bit(wdata, 13)
-            elif addr == ADDR_DUTY_CODE:
-                d.duty_coarse_code = (wdata >> 5) & 15
-                d.duty_fine_code = wdata & 31
             elif addr == ADDR_KP:
                 d.kp = wdata
             elif addr == ADDR_KI:
@@ -608,10 +667,147 @@ class Controller:
                         d.decisions = WINDOW_START
                         d.decisions_up = 64
 
+        remap_request = control_accepted and (((wdata >> 8) & 15) != q.duty_setting or wdata & 31 != q.ratio)
+        if q.duty_state != DUTY_IDLE or q.remap_pending or remap_request:
+            self.duty(q, d, remap_request, count)
+
         # read port
         d.rdata = self.read(q, addr, gear_active)
         self.q = d
         return self.outputs()
+
+    @staticmethod
+    def duty(q, d, remap_request, count):
+        """Duty calibration for one edge: the registers q before it into d."""
+        if remap_request:
+            d.remap_pending = 1
+        state = q.duty_state
+
+        if state == DUTY_IDLE:
+            if q.remap_pending:
+                d.remap_pending = int(bool(remap_request))
+                if q.measured:
+                    d.duty_done = 0
+                    d.duty_fail = 0
+                    Controller.start_division(d, *Controller.pulse_division(q))
+                    d.duty_step = STEP_PULSE
+                    d.duty_state = DUTY_DIVIDE
+            return
+
+        if state == DUTY_COUNT:
+            d.duty_tick = unsigned(q.duty_tick + 1, 8)
+            if q.duty_tick == DUTY_WINDOW_LAST:
+                d.duty_tick = 0
+                d.count_en = 0
+                d.duty_state = DUTY_READ
+            return
+
+        if state == DUTY_DIVIDE:
+            d.duty_tick = unsigned(q.duty_tick + 1, 8)
+            shifted = (q.div_remainder << 1) | (q.div_quotient >> DIVIDE_LAST)
+            fits = int(shifted >= q.div_divisor)
+            d.div_remainder = (shifted - q.div_divisor if fits else shifted) & DIVIDE_MASK
+            d.div_quotient = ((q.div_quotient << 1) & DIVIDE_MASK) | fits
+            if q.duty_tick == DIVIDE_LAST:
+                d.duty_tick = 0
+                d.duty_state = DUTY_STORE
+            return
+
+        if state == DUTY_START:
+            d.duty_state = DUTY_SETTLE
+            d.duty_step = STEP_COPY
+            d.duty_tick = 0
+            d.duty_cal = 1
+            d.measure_bad = 0
+        elif state == DUTY_SETTLE:
+            d.duty_tick = unsigned(q.duty_tick + 1, 8)
+            if q.duty_tick == DUTY_SETTLE_LAST:
+                d.duty_tick = 0
+                d.count_before = count & COUNT_FULL
+                d.count_en = 1
+                d.duty_state = DUTY_COUNT
+        elif state == DUTY_READ:
+            d.duty_tick = unsigned(q.duty_tick + 1, 8)
+            if q.duty_tick == DUTY_READ_LAST:
+                d.duty_tick = 0
+                measured = ((count & COUNT_FULL) - q.count_before) & COUNT_FULL
+                if measured in (0, COUNT_FULL):
+                    d.measure_bad = 1
+                Controller.start_division(d, 1 << (DUTY_K + 8), measured)
+                d.duty_state = DUTY_DIVIDE
+        elif state == DUTY_STORE:
+            step = q.duty_step
+            quotient = q.div_quotient
+            if step <= STEP_HIGH:
+                setattr(d, ("period_copy", "period_low", "period_high")[step], quotient & PERIOD_MASK)
+                d.duty_step = step + 1
+                d.duty_state = DUTY_SETTLE
+            elif step == STEP_FINE:
+                d.period_fine = quotient & PERIOD_MASK
+                d.duty_cal = 0
+                d.measured = 0 if q.measure_bad else 1
+                if q.measure_bad:
+                    d.duty_fail = 1
+                    d.duty_state = DUTY_IDLE
+                else:
+                    d.remap_pending = int(bool(remap_request))
+                    Controller.start_division(d, *Controller.pulse_division(q))
+                    d.duty_step = STEP_PULSE
+                    d.duty_state = DUTY_DIVIDE
+            else:
+                pulse = quotient & 0xFFFF if step == STEP_PULSE else q.pulse
+                target = signed(pulse + q.period_copy - q.period_low, PERIOD_BITS + 1)
+                fine_span = signed(q.period_fine - q.period_low, PERIOD_BITS + 1) & PERIOD_MASK
+                if step == STEP_PULSE:
+                    coarse_span = signed(q.period_high - q.period_low, PERIOD_BITS + 1)
+                    d.pulse = pulse
+                    if not (coarse_span > 0 and signed(q.period_fine - q.period_low, PERIOD_BITS + 1) > 0):
+                        d.measured = 0
+                        d.duty_fail = 1
+                        d.duty_state = DUTY_IDLE
+                    elif target < 0:
+                        d.duty_coarse_code = DUTY_LOW_COARSE
+                        d.duty_fine_code = 0
+                        d.duty_fail = 1
+                        d.duty_state = DUTY_IDLE
+                    else:
+                        Controller.start_division(d, ((target & PERIOD_MASK) * DUTY_SPAN) & DIVIDE_MASK,
+                                                  coarse_span & PERIOD_MASK)
+                        d.duty_step = STEP_COARSE
+                        d.duty_state = DUTY_DIVIDE
+                elif step == STEP_COARSE:
+                    if quotient > 15 - DUTY_LOW_COARSE:
+                        d.duty_coarse_code = DUTY_HIGH_COARSE
+                        d.duty_fine_code = DUTY_FINE_TOP
+                        d.duty_fail = 1
+                        d.duty_state = DUTY_IDLE
+                    else:
+                        d.coarse_result = (DUTY_LOW_COARSE + (quotient & 15)) & 15
+                        Controller.start_division(
+                            d, (q.div_remainder * 2 * DUTY_FINE_TOP + fine_span * DUTY_SPAN) & DIVIDE_MASK,
+                            (fine_span * 2 * DUTY_SPAN) & DIVIDE_MASK)
+                        d.duty_step = STEP_FINE_CODE
+                        d.duty_state = DUTY_DIVIDE
+                else:
+                    fine_over = quotient > DUTY_FINE_TOP
+                    d.duty_coarse_code = q.coarse_result
+                    d.duty_fine_code = DUTY_FINE_TOP if fine_over else quotient & 31
+                    if fine_over and q.coarse_result == 15:
+                        d.duty_fail = 1
+                    else:
+                        d.duty_done = 1
+                    d.duty_state = DUTY_IDLE
+
+    @staticmethod
+    def pulse_division(q):
+        """Dividend and divisor of round(2^K d / (10 N)), the pulse in period units."""
+        return ((q.duty_setting << (DUTY_K + 1)) + q.ratio * 10) & DIVIDE_MASK, q.ratio * 20
+
+    @staticmethod
+    def start_division(d, dividend, divisor):
+        d.div_remainder = 0
+        d.div_quotient = dividend
+        d.div_divisor = divisor
 
     @staticmethod
     def read(q, addr, gear_active):
@@ -619,7 +815,8 @@ class Controller:
             return (q.preset_enable << 13) | (q.hold << 12) | (q.duty_setting << 8) | q.ratio
         if addr == ADDR_STATUS:
             return ((q.state << 8) | (q.rolling << 7) | (int(gear_active and q.state == TRACK) << 6)
-                    | (q.reg_error << 5) | (q.cal_fail << 2) | (q.lol << 1) | q.lock)
+                    | (q.reg_error << 5) | (q.duty_fail << 4) | (q.duty_done << 3) | (q.cal_fail << 2)
+                    | (q.lol << 1) | q.lock)
         if addr == ADDR_DCO_CODE:
             return (q.dco_coarse << 11) | (q.dco_medium << 6) | q.dco_fine
         if addr == ADDR_DUTY_CODE:
@@ -633,6 +830,11 @@ class Controller:
 
     def outputs(self):
         q = self.q
+        if q.duty_cal:
+            duty_coarse = DUTY_HIGH_COARSE if q.duty_step == STEP_HIGH else DUTY_LOW_COARSE
+            duty_fine = DUTY_FINE_TOP if q.duty_step == STEP_FINE else 0
+        else:
+            duty_coarse, duty_fine = q.duty_coarse_code, q.duty_fine_code
         return {
             "rdata": q.rdata,
             "dco_coarse": q.dco_coarse,
@@ -643,15 +845,16 @@ class Controller:
             "pfd_replica": q.pfd_replica,
             "div_clear": q.div_clear_request,
             "div_ratio": q.ratio,
-            "duty_coarse": q.duty_coarse_code,
-            "duty_fine": q.duty_fine_code,
-            "duty_cal": 0,
-            "count_en": 0,
+            "duty_coarse": duty_coarse,
+            "duty_fine": duty_fine,
+            "duty_cal": q.duty_cal,
+            "duty_copy": int(q.duty_cal and q.duty_step == STEP_COPY),
+            "count_en": q.count_en,
             "lock": q.lock,
             "lol": q.lol,
             "cal_fail": q.cal_fail,
-            "duty_done": 0,
-            "duty_fail": 0,
+            "duty_done": q.duty_done,
+            "duty_fail": q.duty_fail,
             "reg_error": q.reg_error,
             "state": STATE_NAMES[q.state],
             "integral": q.integral,

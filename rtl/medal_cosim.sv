@@ -27,6 +27,10 @@ module medal_cosim (
     wire [3:0]  duty_coarse;
     wire [4:0]  duty_fine;
     wire        duty_cal, count_en;
+    // the loop benches run the duty generator apart from the logic, so duty_copy has no bridge
+    /* verilator lint_off UNUSEDSIGNAL */
+    wire        duty_copy;
+    /* verilator lint_on UNUSEDSIGNAL */
     wire        lock, lol, cal_fail, duty_done, duty_fail, reg_error;
 
     medal_ctrl ctrl (
@@ -34,7 +38,8 @@ module medal_cosim (
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .dco_coarse(dco_coarse), .dco_medium(dco_medium), .dco_fine(dco_fine), .dco_run(dco_run),
         .pfd_clear(pfd_clear), .pfd_replica(pfd_replica), .div_clear(div_clear), .div_ratio(div_ratio),
-        .duty_coarse(duty_coarse), .duty_fine(duty_fine), .duty_cal(duty_cal), .count_en(count_en),
+        .duty_coarse(duty_coarse), .duty_fine(duty_fine), .duty_cal(duty_cal), .duty_copy(duty_copy),
+        .count_en(count_en),
         .lock(lock), .lol(lol), .cal_fail(cal_fail), .duty_done(duty_done), .duty_fail(duty_fail),
         .reg_error(reg_error)
     );

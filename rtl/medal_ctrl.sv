@@ -20,6 +20,7 @@ module medal_ctrl (
     output logic [3:0]  duty_coarse,
     output logic [4:0]  duty_fine,
     output logic        duty_cal,
+    output logic        duty_copy,
     output logic        count_en,
     output logic        lock,
     output logic        lol,
@@ -64,6 +65,20 @@ module medal_ctrl (
   localparam logic [4:0] MEDIUM_UPDATES = 5'd9;
   localparam logic [4:0] FINE_UPDATES   = 5'd20;
   localparam logic [2:0] FINE_REVERSALS = 3'd6;
+
+  // duty calibration: ring codes, count window and fixed point (periods in units of 2^-18 Tref)
+  localparam logic [3:0] DUTY_LOW_COARSE = 4'd0;
+  localparam logic [3:0] DUTY_HIGH_COARSE = 4'd15;
+  localparam logic [4:0] DUTY_FINE_TOP = 5'd31;
+  localparam int DUTY_SPAN = int'(DUTY_HIGH_COARSE) - int'(DUTY_LOW_COARSE);
+  localparam logic [3:0] DUTY_SETTLE_LAST = 4'd3;
+  localparam logic [7:0] DUTY_WINDOW_LAST = 8'd255;
+  localparam logic [3:0] DUTY_READ_LAST = 4'd1;
+  localparam logic [13:0] COUNT_FULL = 14'h3FFF;
+  localparam int DUTY_K = 18;
+  localparam int PERIOD_BITS = DUTY_K + 9;
+  localparam int DIVIDE_BITS = PERIOD_BITS + 6;
+  localparam logic [7:0] DIVIDE_LAST = 8'(DIVIDE_BITS - 1);
 
   // tracking limits
   localparam logic [3:0] TRACK_VALID = 4'd3;
@@ -146,7 +161,8 @@ module medal_ctrl (
   assign start_preset = control_accepted && wdata[15] && wdata[13];
   assign start_search = control_accepted && !start_preset && restart_requested;
   assign write_refused = we && ((addr == ADDR_CONTROL && (!control_valid || restart_refused))
-                             || addr == ADDR_DCO_CODE || addr > ADDR_PRESET);
+                             || addr == ADDR_DCO_CODE || addr == ADDR_DUTY_CODE
+                             || addr > ADDR_PRESET);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -161,8 +177,6 @@ module medal_ctrl (
       gear_length <= GEAR_LENGTH_DEFAULT;
       medium_ratio <= MEDIUM_RATIO_DEFAULT;
       preset_code <= {4'd8, 5'd16, 6'd32};
-      duty_coarse_code <= DUTY_COARSE_DEFAULT;
-      duty_fine_code <= DUTY_FINE_DEFAULT;
     end else if (we) begin
       case (addr)
         ADDR_CONTROL: begin
@@ -172,10 +186,6 @@ module medal_ctrl (
             hold <= wdata[12];
             preset_enable <= wdata[13];
           end
-        end
-        ADDR_DUTY_CODE: begin
-          duty_coarse_code <= wdata[8:5];
-          duty_fine_code <= wdata[4:0];
         end
         ADDR_KP: kp <= wdata;
         ADDR_KI: ki <= wdata;
@@ -804,19 +814,275 @@ module medal_ctrl (
     end
   end
 
-  // duty code straight from its register, no calibration yet
-  assign div_ratio = ratio;
-  assign duty_coarse = duty_coarse_code;
-  assign duty_fine = duty_fine_code;
-  assign duty_cal = 1'b0;
-  assign count_en = 1'b0;
-  assign duty_done = 1'b0;
-  assign duty_fail = 1'b0;
+  // duty calibration
+  typedef enum logic [2:0] {
+    DUTY_START  = 3'd0,
+    DUTY_SETTLE = 3'd1,
+    DUTY_COUNT  = 3'd2,
+    DUTY_READ   = 3'd3,
+    DUTY_DIVIDE = 3'd4,
+    DUTY_STORE  = 3'd5,
+    DUTY_IDLE   = 3'd6
+  } duty_state_t;
 
-  // the counter is read by the duty calibration, which is not built yet
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [13:0] count_unused;
-  assign count_unused = count;
-  /* verilator lint_on UNUSEDSIGNAL */
+  // steps 0 to 3 measure the copy ring, then the line at (low, 0), (high, 0) and (low, 31);
+  // steps 4 to 6 divide for the pulse, the coarse code and the fine code
+  localparam logic [2:0] STEP_COPY = 3'd0;
+  localparam logic [2:0] STEP_HIGH = 3'd2;
+  localparam logic [2:0] STEP_FINE = 3'd3;
+  localparam logic [2:0] STEP_PULSE = 3'd4;
+  localparam logic [2:0] STEP_COARSE = 3'd5;
+  localparam logic [2:0] STEP_FINE_CODE = 3'd6;
+
+  duty_state_t duty_state;
+  logic [2:0]  duty_step;
+  logic [7:0]  duty_tick;
+  logic [13:0] count_before;
+  logic        measure_bad;
+  logic        measured;
+  logic        remap_pending;
+  logic [PERIOD_BITS-1:0] period_copy;
+  logic [PERIOD_BITS-1:0] period_low;
+  logic [PERIOD_BITS-1:0] period_high;
+  logic [PERIOD_BITS-1:0] period_fine;
+  logic [15:0] pulse;
+  logic [3:0]  coarse_result;
+  logic [DIVIDE_BITS-1:0] div_remainder;
+  logic [DIVIDE_BITS-1:0] div_quotient;
+  logic [DIVIDE_BITS-1:0] div_divisor;
+
+  logic        remap_request;
+  logic [13:0] count_measured;
+  logic        count_bad;
+  logic [DIVIDE_BITS:0]   div_shifted;
+  logic        div_fits;
+  logic [DIVIDE_BITS-1:0] div_remainder_next;
+  logic [15:0] pulse_now;
+  logic signed [PERIOD_BITS:0] target;
+  logic signed [PERIOD_BITS:0] coarse_span;
+  logic signed [PERIOD_BITS:0] fine_span;
+  logic        line_ok;
+  logic [DIVIDE_BITS-1:0] pulse_dividend;
+  logic [DIVIDE_BITS-1:0] pulse_divisor;
+  logic [DIVIDE_BITS-1:0] coarse_dividend;
+  logic [DIVIDE_BITS-1:0] coarse_divisor;
+  logic [DIVIDE_BITS-1:0] fine_dividend;
+  logic [DIVIDE_BITS-1:0] fine_divisor;
+  logic        coarse_over;
+  logic        fine_over;
+
+  // a new setting or ratio remaps from the stored periods; one that lands while the
+  // arithmetic runs is kept pending, because the pulse division has already read the registers
+  assign remap_request = control_accepted && (wdata[11:8] != duty_setting || wdata[4:0] != ratio);
+
+  // the counter is never cleared, so a window is the difference of two reads
+  assign count_measured = count - count_before;
+  assign count_bad = count_measured == 14'd0 || count_measured == COUNT_FULL;
+
+  // restoring divider, one quotient bit a cycle
+  assign div_shifted = {div_remainder, div_quotient[DIVIDE_BITS-1]};
+  assign div_fits = div_shifted >= {1'b0, div_divisor};
+  assign div_remainder_next = div_fits ? DIVIDE_BITS'(div_shifted - {1'b0, div_divisor})
+                                       : div_shifted[DIVIDE_BITS-1:0];
+
+  // the pulse is T_A - T_B, so the line must add the pulse less its own intercept
+  assign pulse_now = duty_step == STEP_PULSE ? div_quotient[15:0] : pulse;
+  assign target = $signed({(PERIOD_BITS - 15)'(0), pulse_now}) + $signed({1'b0, period_copy})
+                - $signed({1'b0, period_low});
+  assign coarse_span = $signed({1'b0, period_high}) - $signed({1'b0, period_low});
+  assign fine_span = $signed({1'b0, period_fine}) - $signed({1'b0, period_low});
+  assign line_ok = coarse_span > 0 && fine_span > 0;
+
+  // pulse = round(2^K d / (10 N)), coarse steps = floor(y D / span), fine = round(31 r / (D span))
+  assign pulse_dividend = (DIVIDE_BITS'(duty_setting) << (DUTY_K + 1)) + DIVIDE_BITS'(ratio) * 10;
+  assign pulse_divisor = DIVIDE_BITS'(ratio) * 20;
+  assign coarse_dividend = DIVIDE_BITS'(target[PERIOD_BITS-1:0]) * DIVIDE_BITS'(DUTY_SPAN);
+  assign coarse_divisor = DIVIDE_BITS'(coarse_span[PERIOD_BITS-1:0]);
+  assign fine_dividend = div_remainder * DIVIDE_BITS'(2 * int'(DUTY_FINE_TOP))
+                       + DIVIDE_BITS'(fine_span[PERIOD_BITS-1:0]) * DIVIDE_BITS'(DUTY_SPAN);
+  assign fine_divisor = DIVIDE_BITS'(fine_span[PERIOD_BITS-1:0]) * DIVIDE_BITS'(2 * DUTY_SPAN);
+  assign coarse_over = div_quotient > DIVIDE_BITS'(15 - int'(DUTY_LOW_COARSE));
+  assign fine_over = div_quotient > DIVIDE_BITS'(DUTY_FINE_TOP);
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      duty_state <= DUTY_START;
+      duty_step <= '0;
+      duty_tick <= '0;
+      duty_cal <= 1'b0;
+      count_en <= 1'b0;
+      count_before <= '0;
+      measure_bad <= 1'b0;
+      measured <= 1'b0;
+      remap_pending <= 1'b0;
+      period_copy <= '0;
+      period_low <= '0;
+      period_high <= '0;
+      period_fine <= '0;
+      pulse <= '0;
+      coarse_result <= '0;
+      div_remainder <= '0;
+      div_quotient <= '0;
+      div_divisor <= '0;
+      duty_coarse_code <= DUTY_COARSE_DEFAULT;
+      duty_fine_code <= DUTY_FINE_DEFAULT;
+      duty_done <= 1'b0;
+      duty_fail <= 1'b0;
+    end else begin
+      if (remap_request) remap_pending <= 1'b1;
+
+      case (duty_state)
+        DUTY_START: begin
+          duty_state <= DUTY_SETTLE;
+          duty_step <= STEP_COPY;
+          duty_tick <= '0;
+          duty_cal <= 1'b1;
+          measure_bad <= 1'b0;
+        end
+
+        // the ring stands still with its mode and code set
+        DUTY_SETTLE: begin
+          duty_tick <= duty_tick + 8'd1;
+          if (duty_tick == 8'(DUTY_SETTLE_LAST)) begin
+            duty_tick <= '0;
+            count_before <= count;
+            count_en <= 1'b1;
+            duty_state <= DUTY_COUNT;
+          end
+        end
+
+        DUTY_COUNT: begin
+          duty_tick <= duty_tick + 8'd1;
+          if (duty_tick == DUTY_WINDOW_LAST) begin
+            duty_tick <= '0;
+            count_en <= 1'b0;
+            duty_state <= DUTY_READ;
+          end
+        end
+
+        // the ripple counter settles after the ring stops
+        DUTY_READ: begin
+          duty_tick <= duty_tick + 8'd1;
+          if (duty_tick == 8'(DUTY_READ_LAST)) begin
+            duty_tick <= '0;
+            if (count_bad) measure_bad <= 1'b1;
+            div_remainder <= '0;
+            div_quotient <= DIVIDE_BITS'(1) << (DUTY_K + 8);
+            div_divisor <= DIVIDE_BITS'(count_measured);
+            duty_state <= DUTY_DIVIDE;
+          end
+        end
+
+        DUTY_DIVIDE: begin
+          duty_tick <= duty_tick + 8'd1;
+          div_remainder <= div_remainder_next;
+          div_quotient <= {div_quotient[DIVIDE_BITS-2:0], div_fits};
+          if (duty_tick == DIVIDE_LAST) begin
+            duty_tick <= '0;
+            duty_state <= DUTY_STORE;
+          end
+        end
+
+        DUTY_STORE: begin
+          case (duty_step)
+            3'd0, 3'd1, 3'd2: begin
+              case (duty_step)
+                3'd0: period_copy <= div_quotient[PERIOD_BITS-1:0];
+                3'd1: period_low <= div_quotient[PERIOD_BITS-1:0];
+                default: period_high <= div_quotient[PERIOD_BITS-1:0];
+              endcase
+              duty_step <= duty_step + 3'd1;
+              duty_state <= DUTY_SETTLE;
+            end
+
+            STEP_FINE: begin
+              period_fine <= div_quotient[PERIOD_BITS-1:0];
+              duty_cal <= 1'b0;
+              measured <= !measure_bad;
+              if (measure_bad) begin
+                duty_fail <= 1'b1;
+                duty_state <= DUTY_IDLE;
+              end else begin
+                remap_pending <= remap_request;
+                div_remainder <= '0;
+                div_quotient <= pulse_dividend;
+                div_divisor <= pulse_divisor;
+                duty_step <= STEP_PULSE;
+                duty_state <= DUTY_DIVIDE;
+              end
+            end
+
+            STEP_PULSE: begin
+              pulse <= div_quotient[15:0];
+              if (!line_ok) begin
+                // a line that does not grow with its code cannot be mapped, whatever the setting
+                measured <= 1'b0;
+                duty_fail <= 1'b1;
+                duty_state <= DUTY_IDLE;
+              end else if (target < 0) begin
+                duty_coarse_code <= DUTY_LOW_COARSE;
+                duty_fine_code <= '0;
+                duty_fail <= 1'b1;
+                duty_state <= DUTY_IDLE;
+              end else begin
+                div_remainder <= '0;
+                div_quotient <= coarse_dividend;
+                div_divisor <= coarse_divisor;
+                duty_step <= STEP_COARSE;
+                duty_state <= DUTY_DIVIDE;
+              end
+            end
+
+            STEP_COARSE: begin
+              if (coarse_over) begin
+                duty_coarse_code <= DUTY_HIGH_COARSE;
+                duty_fine_code <= DUTY_FINE_TOP;
+                duty_fail <= 1'b1;
+                duty_state <= DUTY_IDLE;
+              end else begin
+                coarse_result <= DUTY_LOW_COARSE + div_quotient[3:0];
+                div_remainder <= '0;
+                div_quotient <= fine_dividend;
+                div_divisor <= fine_divisor;
+                duty_step <= STEP_FINE_CODE;
+                duty_state <= DUTY_DIVIDE;
+              end
+            end
+
+            default: begin
+              duty_coarse_code <= coarse_result;
+              duty_fine_code <= fine_over ? DUTY_FINE_TOP : div_quotient[4:0];
+              if (fine_over && coarse_result == 4'd15) duty_fail <= 1'b1;
+              else duty_done <= 1'b1;
+              duty_state <= DUTY_IDLE;
+            end
+          endcase
+        end
+
+        default: begin
+          if (remap_pending) begin
+            remap_pending <= remap_request;
+            if (measured) begin
+              duty_done <= 1'b0;
+              duty_fail <= 1'b0;
+              div_remainder <= '0;
+              div_quotient <= pulse_dividend;
+              div_divisor <= pulse_divisor;
+              duty_step <= STEP_PULSE;
+              duty_state <= DUTY_DIVIDE;
+            end
+          end
+        end
+      endcase
+    end
+  end
+
+  // the ring takes its code from the step while calibrating
+  assign duty_copy = duty_cal && duty_step == STEP_COPY;
+  assign duty_coarse = !duty_cal ? duty_coarse_code
+                     : duty_step == STEP_HIGH ? DUTY_HIGH_COARSE : DUTY_LOW_COARSE;
+  assign duty_fine = duty_cal && duty_step == STEP_FINE ? DUTY_FINE_TOP
+                   : duty_cal ? 5'd0 : duty_fine_code;
+  assign div_ratio = ratio;
 
 endmodule

@@ -17,8 +17,8 @@ MID_RESET = 9000
 TIMEOUT_AT = 27000
 
 OUTPUTS = ["rdata", "dco_coarse", "dco_medium", "dco_fine", "dco_run", "pfd_clear", "pfd_replica",
-           "div_clear", "div_ratio", "duty_coarse", "duty_fine", "duty_cal", "count_en", "lock", "lol",
-           "cal_fail", "duty_done", "duty_fail", "reg_error"]
+           "div_clear", "div_ratio", "duty_coarse", "duty_fine", "duty_cal", "duty_copy", "count_en", "lock",
+           "lol", "cal_fail", "duty_done", "duty_fail", "reg_error"]
 
 # The harness sets lead ahead of the falling edge that samples it and the write port
 # ahead of the rising edge. It dumps after the falling edge, so the run and clear
@@ -41,7 +41,7 @@ module controller_harness;
   logic [4:0] div_ratio;
   logic [3:0] duty_coarse;
   logic [4:0] duty_fine;
-  logic dco_run, pfd_clear, pfd_replica, div_clear, duty_cal, count_en;
+  logic dco_run, pfd_clear, pfd_replica, div_clear, duty_cal, duty_copy, count_en;
   logic lock, lol, cal_fail, duty_done, duty_fail, reg_error;
   logic [39:0] stimulus [0:CYCLES-1];
   integer out;
@@ -62,9 +62,9 @@ module controller_harness;
       #1 clk = 1'b0;
       #1;
       if (k > 0)
-        $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+        $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                   rdata, dco_coarse, dco_medium, dco_fine, dco_run, pfd_clear, pfd_replica, div_clear,
-                  div_ratio, duty_coarse, duty_fine, duty_cal, count_en, lock, lol, cal_fail,
+                  div_ratio, duty_coarse, duty_fine, duty_cal, duty_copy, count_en, lock, lol, cal_fail,
                   duty_done, duty_fail, reg_error, dut.state, dut.integral);
       if (k < CYCLES) rst_n = stimulus[k][39];
       #1 clk = 1'b1;
@@ -118,6 +118,23 @@ class ToyLoop:
         return self.lead
 
 
+class ToyRing:
+    """Duty ring counter: whole counts a reference cycle while count_en is high, a rippling
+    word meanwhile, and a dead ring after the second reset."""
+
+    def __init__(self):
+        self.value = 0
+
+    def count(self, outputs, noise, dead):
+        if not outputs["count_en"]:
+            return self.value
+        if not dead:
+            period_ps = 100.0 if outputs["duty_copy"] else (140.0 + 17.0 * outputs["duty_coarse"]
+                                                            + 0.62 * outputs["duty_fine"])
+            self.value = (self.value + int(4000.0 / period_ps)) & 0x3FFF
+        return noise
+
+
 def register_write(rng, controller):
     ratio = controller.q.ratio
     choice = rng.random()
@@ -150,6 +167,7 @@ def stimulus(cycles=CYCLES, seed=SEED):
     rng = random.Random(seed)
     controller = Controller()
     loop = ToyLoop(rng)
+    ring = ToyRing()
     outputs = controller.clock(0, rst_n=0)
     rows = []
     reset_at = None
@@ -188,7 +206,7 @@ def stimulus(cycles=CYCLES, seed=SEED):
                 lead = ((cycle - TIMEOUT_AT) // 150) & 1
 
             rst_n = int(cycle >= 3 and not (reset_at is not None and reset_at < cycle <= reset_at + 2))
-            row = [rst_n, lead, we, addr, wdata, rng.getrandbits(14)]
+            row = [rst_n, lead, we, addr, wdata, ring.count(outputs, rng.getrandbits(14), reset_at is not None)]
             rows.append(row)
             outputs = controller.clock(lead, row[5], we, addr, wdata, rst_n)
             if reset_at is None and cycle >= MID_RESET and outputs["state"] in ("COARSE", "MEDIUM", "FINE"):
@@ -257,7 +275,8 @@ def test_stimulus_reaches_every_mode(records):
     _, model = records
     states = {record["state"] for record in model}
     assert {"STOP", "COARSE", "MEDIUM", "FINE", "TRACK", "PARK"} <= states
-    for name in ("lock", "lol", "cal_fail", "reg_error", "dco_run"):
+    for name in ("lock", "lol", "cal_fail", "reg_error", "dco_run", "duty_cal", "duty_copy", "count_en",
+                 "duty_done", "duty_fail"):
         assert any(record[name] for record in model), name
 
     rows = stimulus()
@@ -268,7 +287,8 @@ def test_stimulus_reaches_every_mode(records):
     # events inside the controller
     controller = Controller()
     events = dict.fromkeys(["roll", "entry slew", "slew after hold", "coarse re-step", "medium re-step",
-                            "time-out", "refused restart", "refused restart with hold", "stop in roll"], 0)
+                            "time-out", "refused restart", "refused restart with hold", "stop in roll",
+                            "duty remap"], 0)
     for rst_n, lead, we, addr, wdata, count in rows:
         before = controller.q
         controller.clock(lead, count, we, addr, wdata, rst_n)
@@ -285,6 +305,7 @@ def test_stimulus_reaches_every_mode(records):
                                                 and not after.hold and bool(wdata >> 15 & 1)
                                                 and bool(wdata >> 12 & 1))
         events["stop in roll"] += before.rolling and after.state == 0 and not after.rolling
+        events["duty remap"] += before.duty_state == 6 and after.duty_state == 4
     assert all(events.values()), events
 
 

@@ -1,18 +1,20 @@
 import json
 import os
+import pathlib
 
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from model.controller import Controller
+from model.duty_ring import DutyRing, RingParameters
 
 REFERENCE_NS = 4
 CYCLES_PER_US = 250
 LOCK_LIMIT_CYCLES = 3 * CYCLES_PER_US
 
 RISING_OUTPUTS = ("rdata", "dco_coarse", "dco_medium", "dco_fine", "pfd_replica", "div_ratio",
-                  "duty_coarse", "duty_fine", "duty_cal", "count_en", "lock", "lol", "cal_fail",
-                  "duty_done", "duty_fail", "reg_error")
+                  "duty_coarse", "duty_fine", "duty_cal", "duty_copy", "count_en", "lock", "lol",
+                  "cal_fail", "duty_done", "duty_fail", "reg_error")
 FALLING_OUTPUTS = ("dco_run", "div_clear", "pfd_clear")
 OUTPUTS = RISING_OUTPUTS + FALLING_OUTPUTS
 
@@ -33,7 +35,24 @@ ADDR_GEAR_KI = 0x7
 ADDR_PRESET = 0xA
 
 STATUS_LOL = 1 << 1
+STATUS_DUTY_DONE = 1 << 3
+STATUS_DUTY_FAIL = 1 << 4
 STATUS_REG_ERROR = 1 << 5
+
+# the counter wakes up at an arbitrary word, so the first windows wrap
+RING_START = 12345
+CASES = pathlib.Path(__file__).resolve().parents[1] / "cases"
+
+
+def ring_parameters(corner):
+    return RingParameters.read(CASES / f"duty_ring_{corner}.json")
+
+
+def new_ring(corner_or_parameters, start=RING_START):
+    parameters = corner_or_parameters
+    if isinstance(parameters, str):
+        parameters = ring_parameters(parameters)
+    return DutyRing(parameters, start=start)
 
 
 def control_word(ratio, duty=5, hold=0, preset=0, restart=0):
@@ -100,11 +119,12 @@ class Loop:
     controller clocked on the same inputs.
     """
 
-    def __init__(self, dut, record):
+    def __init__(self, dut, record, ring_corner="tt"):
         self.dut = dut
         self.record = record
         self.controller = Controller()
         self.plant = None
+        self.ring = None if ring_corner is None else new_ring(ring_corner)
         self.lead_override = None
         self.extra_latency = 0
         self.watch_falling = False
@@ -214,11 +234,13 @@ class Loop:
         # an unknown port reaches the plant as 0; the comparison has already failed it
         return {name: (0 if value is None else value) for name, value in self.rtl.items()}
 
-    async def step(self, we=0, addr=0, wdata=0, count=0, rst_n=1, inputs_unknown=False):
+    async def step(self, we=0, addr=0, wdata=0, count=None, rst_n=1, inputs_unknown=False):
         dut = self.dut
 
         # lead for the falling edge, inputs for the next rising edge
         lead, phase_error = self.next_lead()
+        if count is None:
+            count = 0 if self.ring is None else self.ring.cycle(self.rtl_for_plant())
         sample = self.history[-1]
         sample.lead = lead
         sample.phase_error_ps = phase_error

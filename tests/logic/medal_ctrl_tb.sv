@@ -24,6 +24,7 @@ module medal_ctrl_tb;
   logic [3:0]  duty_coarse;
   logic [4:0]  duty_fine;
   logic        duty_cal;
+  logic        duty_copy;
   logic        count_en;
   logic        lock;
   logic        lol;
@@ -47,8 +48,8 @@ module medal_ctrl_tb;
     end
   endtask
 
-  wire [56:0] all_outputs = {rdata, dco_coarse, dco_medium, dco_fine, dco_run, pfd_clear, pfd_replica,
-                             div_clear, div_ratio, duty_coarse, duty_fine, duty_cal, count_en, lock,
+  wire [57:0] all_outputs = {rdata, dco_coarse, dco_medium, dco_fine, dco_run, pfd_clear, pfd_replica,
+                             div_clear, div_ratio, duty_coarse, duty_fine, duty_cal, duty_copy, count_en, lock,
                              lol, cal_fail, duty_done, duty_fail, reg_error};
 
   function automatic bit outputs_known();
@@ -414,8 +415,8 @@ module medal_ctrl_tb;
     place_target(6, 21, 40.4);
     search_case("search mid", 900, 1'b1, 1'b1);
     check(dut.state == 3'd4, "search mid: tracking");
-    check(div_ratio == 5'd16 && duty_cal == 1'b0 && count_en == 1'b0 && duty_done == 1'b0,
-          "defaults on the duty and divider ports");
+    check(div_ratio == 5'd16 && duty_cal == 1'b1 && duty_done == 1'b0 && duty_fail == 1'b0,
+          "divider at its default, duty calibration alongside the search");
 
     // target 0.95 of a wide coarse step above the end code of the coarse stage
     for (int i = 0; i < 16; i++) coarse_ps[i] = i <= 7 ? 16.0 * i : 16.0 * i + 14.0;
@@ -496,8 +497,10 @@ module medal_ctrl_tb;
     write_register(4'h0, control_word(16, 9, 1'b0, 1'b0, 1'b0));
     read_register(4'h0, value);
     check(reg_error && value[11:8] == 4'd5, "write: duty 90 % refused");
+    value = {7'd0, duty_coarse, duty_fine};
     write_register(4'h3, {7'd0, 4'd3, 5'd21});
-    check(duty_coarse == 4'd3 && duty_fine == 5'd21, "write: duty code drives the duty ports");
+    check(reg_error && {7'd0, duty_coarse, duty_fine} == value, "write: duty code register refused");
+    write_register(4'h1, 16'h0020);
     write_register(4'h0, control_word(17, 6, 1'b0, 1'b0, 1'b0));
     repeat (2) @(posedge clk);
     check(div_ratio == 5'd17 && !lock && dut.state != 3'd4, "write: new ratio starts a search");

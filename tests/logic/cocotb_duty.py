@@ -1,0 +1,323 @@
+import dataclasses
+
+import cocotb
+
+from cocotb_loop import (ADDR_CONTROL, ADDR_DUTY_CODE, ADDR_STATUS, CYCLES_PER_US, LOCK_LIMIT_CYCLES,
+                         STATUS_DUTY_DONE, STATUS_DUTY_FAIL, STATUS_REG_ERROR, Loop, Record, control_word,
+                         locked, longest_stop, new_ring, ring_parameters)
+from cocotb_setup import CORNERS, REFERENCE_PS, corner_parameters
+from model.controller import (DUTY_COARSE_DEFAULT, DUTY_FINE_DEFAULT, DUTY_HIGH_COARSE, DUTY_IDLE, DUTY_LOW_COARSE,
+                              STEP_COARSE, STEP_FINE_CODE, STEP_PULSE)
+from model.duty_ring import DutyRing, logic_code as ring_logic_code
+from model.plant import Plant
+
+RATIO = 16
+RATIOS = (14, 15, 16, 17, 18)
+SETTINGS = (3, 4, 5, 6, 7)
+CALIBRATION_LIMIT_CYCLES = 10 * CYCLES_PER_US
+WINDOW_CYCLES = 256
+
+# three divisions of 34 cycles, with margin for the write
+REMAP_LIMIT_CYCLES = 128
+
+# fit of the line and fine step in the duty error budget
+PULSE_TOLERANCE_PS = 1.75
+
+# copy, then the line at (low, 0), (high, 0) and (low, 31)
+WINDOW_CODES = ((1, DUTY_LOW_COARSE, 0), (0, DUTY_LOW_COARSE, 0), (0, DUTY_HIGH_COARSE, 0), (0, DUTY_LOW_COARSE, 31))
+
+
+def logic_code(counts, setting, ratio):
+    return ring_logic_code(counts, setting, ratio, DUTY_LOW_COARSE, DUTY_HIGH_COARSE)
+
+
+def calibrated(loop):
+    return loop.rtl["duty_done"] == 1 or loop.rtl["duty_fail"] == 1
+
+
+def wanted_ps(setting, ratio):
+    return setting * REFERENCE_PS / (10 * ratio)
+
+
+async def calibrate_from_reset(loop, record, label, ratio=RATIO, seed=1, corner="tt"):
+    """Reset, a ratio write two cycles after the release as a search restart makes it, and the
+    calibration's windows and end. Returns the cycles from the release to duty_done or duty_fail."""
+    loop.plant = Plant(corner_parameters(corner), ratio, seed=seed)
+    windows = len(loop.ring.windows)
+    await loop.reset(2)
+    released = loop.released
+    await loop.run(2)
+    if ratio != RATIO:
+        await loop.write(ADDR_CONTROL, control_word(ratio))
+    await loop.run(CALIBRATION_LIMIT_CYCLES - (loop.cycle - released), until=calibrated)
+    cycles = loop.cycle - released
+    record.check(f"{label}: calibration ends within 10 us of reset", calibrated(loop), f"{cycles} cycles")
+
+    counted = loop.ring.windows[windows:]
+    codes = tuple((w["copy"], w["coarse"], w["fine"]) for w in counted)
+    record.check(f"{label}: four windows of 256 cycles at the calibration codes",
+                 codes == WINDOW_CODES and all(w["cycles"] == WINDOW_CYCLES for w in counted),
+                 f"{[(w['copy'], w['coarse'], w['fine'], w['cycles']) for w in counted]}")
+    stray = [s.cycle for s in loop.history[released:]
+             if (s.rtl["count_en"] or s.rtl["duty_copy"]) and not s.rtl["duty_cal"]]
+    record.check(f"{label}: count_en and duty_copy only with duty_cal", not stray, f"cycles {stray[:3]}")
+    return cycles, [w["count"] for w in counted]
+
+
+async def code_check(loop, record, label, counts, setting, ratio, parameters):
+    """Code, readback and status against the calibration arithmetic; returns the failure reason."""
+    expected, reason = logic_code(counts, setting, ratio)
+    code = (loop.rtl["duty_coarse"], loop.rtl["duty_fine"])
+    flags = (loop.rtl["duty_done"], loop.rtl["duty_fail"])
+    if expected is None:
+        record.check(f"{label}: duty_fail for a failed measurement, code kept",
+                     flags == (0, 1) and code == (DUTY_COARSE_DEFAULT, DUTY_FINE_DEFAULT),
+                     f"flags {flags}, code {code}")
+    else:
+        record.check(f"{label}: code from the arithmetic", code == expected, f"code {code}, expected {expected}")
+        record.check(f"{label}: duty_{'fail' if reason else 'done'} ({reason or 'mapped'})",
+                     flags == ((0, 1) if reason else (1, 0)), f"flags {flags}")
+    readback = await loop.read(ADDR_DUTY_CODE)
+    status = await loop.read(ADDR_STATUS)
+    record.check(f"{label}: duty code readback and status bits",
+                 readback == (code[0] << 5 | code[1])
+                 and (bool(status & STATUS_DUTY_DONE), bool(status & STATUS_DUTY_FAIL)) == tuple(map(bool, flags)),
+                 f"readback {readback:#06x}, status {status:#06x}")
+    if reason is None and expected is not None:
+        error = parameters.pulse_ps(*code) - wanted_ps(setting, ratio)
+        record.check(f"{label}: pulse within {PULSE_TOLERANCE_PS} ps of the setting", abs(error) <= PULSE_TOLERANCE_PS,
+                     f"{error:+.3f} ps at code {code}")
+        return reason, error
+    return reason, None
+
+
+async def remap(loop, record, label, word, counts, setting, ratio, parameters):
+    """A control write that remaps the code; returns the cycles to the end of the remap."""
+    windows = len(loop.ring.windows)
+    await loop.write(ADDR_CONTROL, word)
+    written = loop.cycle
+    await loop.step()
+    cleared = loop.rtl["duty_done"] == 0 and loop.rtl["duty_fail"] == 0
+    await loop.run(REMAP_LIMIT_CYCLES, until=calibrated)
+    cycles = loop.cycle - written
+    record.check(f"{label}: remapped within {REMAP_LIMIT_CYCLES} cycles, flags cleared meanwhile",
+                 cleared and calibrated(loop), f"{cycles} cycles")
+    record.check(f"{label}: no new measurement",
+                 len(loop.ring.windows) == windows
+                 and not any(s.rtl["duty_cal"] or s.rtl["count_en"] for s in loop.history[written:]))
+    await code_check(loop, record, label, counts, setting, ratio, parameters)
+    return cycles
+
+
+@cocotb.test()
+async def duty_calibration(dut):
+    """Calibration from reset at every corner and ratio, alongside the search, and every setting."""
+    record = Record("duty_calibration")
+    loop = Loop(dut, record)
+    await loop.start()
+    worst = 0
+    for corner in CORNERS:
+        parameters = ring_parameters(corner)
+        loop.ring = new_ring(parameters)
+        for ratio in RATIOS:
+            label = f"{corner} N={ratio}"
+            cycles, counts = await calibrate_from_reset(loop, record, label, ratio, seed=ratio, corner=corner)
+            released = loop.released
+            await code_check(loop, record, label, counts, 5, ratio, parameters)
+            record.figure(f"{corner}_{ratio}_duty_done_cycles", cycles)
+            worst = max(worst, cycles)
+            await loop.run(LOCK_LIMIT_CYCLES - (loop.cycle - released), until=locked)
+            record.check(f"{label}: lock within 3 us of reset with the calibration alongside",
+                         any(s.rtl["lock"] for s in loop.history[released:released + LOCK_LIMIT_CYCLES + 1]))
+
+        # every setting from the stored periods, at the last ratio
+        errors = []
+        for setting in SETTINGS:
+            label = f"{corner} N={RATIOS[-1]} duty {setting}0 %"
+            await remap(loop, record, label, control_word(RATIOS[-1], duty=setting), counts, setting,
+                        RATIOS[-1], parameters)
+            expected, reason = logic_code(counts, setting, RATIOS[-1])
+            if reason is None:
+                errors.append(abs(parameters.pulse_ps(*expected) - wanted_ps(setting, RATIOS[-1])))
+        record.figure(f"{corner}_pulse_error_max_ps", max(errors) if errors else -1)
+    record.figure("duty_done_cycles_max", worst)
+    loop.report_comparison()
+    record.done()
+
+
+class FullCount(DutyRing):
+    """A ring whose windows each move the counter by exactly the full count."""
+
+    def counted(self):
+        return (1 << 14) - 1 if self.window_cycles >= WINDOW_CYCLES else 0
+
+
+@cocotb.test()
+async def duty_unreachable(dut):
+    """Rings that cannot give the pulse, and failed measurements: duty_fail, never duty_done."""
+    record = Record("duty_unreachable")
+    loop = Loop(dut, record)
+    await loop.start()
+    tt = ring_parameters("tt")
+    rings = {
+        # the longest code gives 119 ps, short of 50 % at N = 16 (125 ps)
+        "line too short": (dataclasses.replace(tt, coarse_ps=4.0), 3),
+        # the shortest code gives 140 ps, past 50 % at N = 16
+        "intercept too long": (dataclasses.replace(tt, line_ps=240.0), 7),
+        "line shorter at the high code": (dataclasses.replace(tt, table={f"{DUTY_HIGH_COARSE},0": 120.0}), 3),
+        "ring dead": (dataclasses.replace(tt, copy_ps=1e9, line_ps=1e9), 3),
+        "full count": (tt, 3),
+    }
+    for label, (parameters, setting) in rings.items():
+        loop.ring = FullCount(parameters) if label == "full count" else new_ring(parameters)
+        cycles, counts = await calibrate_from_reset(loop, record, label)
+        reason, _ = await code_check(loop, record, label, counts, 5, RATIO, parameters)
+        record.check(f"{label}: duty_fail", loop.rtl["duty_fail"] == 1 and loop.rtl["duty_done"] == 0,
+                     f"reason {reason}")
+        record.figure(f"{label.replace(' ', '_')}_fail_cycles", cycles)
+
+        # another setting: reached from the stored periods where they were measured, else no remap
+        expected, reason = logic_code(counts, setting, RATIO)
+        if reason in ("measurement", "line"):
+            code = (loop.rtl["duty_coarse"], loop.rtl["duty_fine"])
+            windows = len(loop.ring.windows)
+            await loop.write(ADDR_CONTROL, control_word(RATIO, duty=setting))
+            written = loop.cycle
+            await loop.run(REMAP_LIMIT_CYCLES)
+            record.check(f"{label}: a new setting keeps duty_fail and the code, with no measurement",
+                         all(s.rtl["duty_fail"] and not s.rtl["duty_done"] and not s.rtl["duty_cal"]
+                             and (s.rtl["duty_coarse"], s.rtl["duty_fine"]) == code
+                             for s in loop.history[written:]) and len(loop.ring.windows) == windows)
+        else:
+            await remap(loop, record, f"{label}, duty {setting}0 %", control_word(RATIO, duty=setting), counts,
+                        setting, RATIO, parameters)
+            record.check(f"{label}, duty {setting}0 %: reached", loop.rtl["duty_done"] == 1)
+    loop.report_comparison()
+    record.done()
+
+
+async def lock_and_calibrate(loop, record, label, corner, ratio=RATIO):
+    cycles, counts = await calibrate_from_reset(loop, record, label, ratio, seed=3, corner=corner)
+    released = loop.released
+    await loop.run(LOCK_LIMIT_CYCLES, until=locked)
+    ok = record.check(f"{label}: locked and calibrated", locked(loop) and loop.rtl["duty_done"] == 1,
+                      f"after {loop.cycle - released} cycles")
+    return ok, counts
+
+
+@cocotb.test()
+async def duty_ratio_change(dut):
+    """DR12: a new ratio after calibration remaps the code from the stored periods, and the
+    search locks again."""
+    record = Record("duty_ratio_change")
+    loop = Loop(dut, record)
+    await loop.start()
+    for corner in CORNERS:
+        parameters = ring_parameters(corner)
+        loop.ring = new_ring(parameters)
+        ok, counts = await lock_and_calibrate(loop, record, corner, corner=corner)
+        if not ok:
+            continue
+        for ratio, setting in ((14, 7), (18, 3), (15, 5)):
+            label = f"{corner} write N={ratio} duty {setting}0 %"
+            written = loop.cycle + 1
+            cycles = await remap(loop, record, label, control_word(ratio, duty=setting), counts, setting, ratio,
+                                 parameters)
+            record.figure(f"{corner}_to_{ratio}_remap_cycles", cycles)
+            record.check(f"{label}: the search restarted",
+                         any(s.model["state"] == "COARSE" for s in loop.history[written:]))
+            await loop.run(LOCK_LIMIT_CYCLES - (loop.cycle - written), until=locked)
+            record.check(f"{label}: lock within 3 us of the write", locked(loop),
+                         f"after {loop.cycle - written} cycles")
+            await loop.run(16)
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def duty_write_locked(dut):
+    """DR12: a new duty setting in lock remaps the code, and the loop runs on untouched."""
+    record = Record("duty_write_locked")
+    loop = Loop(dut, record)
+    await loop.start()
+    for corner in CORNERS:
+        parameters = ring_parameters(corner)
+        loop.ring = new_ring(parameters)
+        ok, counts = await lock_and_calibrate(loop, record, corner, corner=corner)
+        if not ok:
+            continue
+        await loop.run(64)
+        start = loop.cycle
+        for setting in (7, 3, 6):
+            await remap(loop, record, f"{corner} duty {setting}0 %", control_word(RATIO, duty=setting), counts,
+                        setting, RATIO, parameters)
+            await loop.run(32)
+        record.check(f"{corner}: ring never stopped, lock kept, no restart",
+                     longest_stop(loop, start) == 0
+                     and all(s.rtl["lock"] and not s.rtl["lol"] and s.model["state"] == "TRACK"
+                             for s in loop.history[start:]))
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def duty_write_hold(dut):
+    """A new duty setting under hold is taken and remapped, and the DCO never stops."""
+    record = Record("duty_write_hold")
+    loop = Loop(dut, record)
+    await loop.start()
+    for corner in CORNERS:
+        parameters = ring_parameters(corner)
+        loop.ring = new_ring(parameters)
+        ok, counts = await lock_and_calibrate(loop, record, corner, corner=corner)
+        if not ok:
+            continue
+        await loop.run(64)
+        start = loop.cycle
+        await loop.write(ADDR_CONTROL, control_word(RATIO, hold=1))
+        codes = (loop.rtl["dco_coarse"], loop.rtl["dco_medium"], loop.rtl["dco_fine"])
+        for setting in (3, 7):
+            await remap(loop, record, f"{corner} hold, duty {setting}0 %", control_word(RATIO, duty=setting, hold=1),
+                        counts, setting, RATIO, parameters)
+        control = await loop.read(ADDR_CONTROL)
+        record.check(f"{corner}: the setting taken under hold without reg_error",
+                     control >> 8 & 15 == 7 and control >> 12 & 1 and not any(
+                         s.rtl["reg_error"] for s in loop.history[start:]), f"control {control:#06x}")
+        record.check(f"{corner}: ring never stopped and DCO codes frozen under hold",
+                     longest_stop(loop, start) == 0
+                     and all((s.rtl["dco_coarse"], s.rtl["dco_medium"], s.rtl["dco_fine"]) == codes
+                             for s in loop.history[start + 2:]))
+        await loop.write(ADDR_CONTROL, control_word(RATIO, duty=7))
+        released = loop.cycle
+        await loop.run(LOCK_LIMIT_CYCLES, until=locked)
+        record.check(f"{corner}: lock again after hold", locked(loop), f"after {loop.cycle - released} cycles")
+        await loop.write(ADDR_STATUS, STATUS_REG_ERROR)
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def duty_write_in_arithmetic(dut):
+    """A new setting that lands while the divisions run is mapped right after them."""
+    record = Record("duty_write_in_arithmetic")
+    loop = Loop(dut, record)
+    await loop.start()
+    parameters = ring_parameters("tt")
+    loop.ring = new_ring(parameters)
+    for step, name in ((STEP_PULSE, "pulse"), (STEP_COARSE, "coarse"), (STEP_FINE_CODE, "fine")):
+        label = f"duty 70 % written in the {name} division"
+        loop.plant = Plant(corner_parameters("tt"), RATIO, seed=9)
+        windows = len(loop.ring.windows)
+        await loop.reset(2)
+        released = loop.released
+        await loop.run(CALIBRATION_LIMIT_CYCLES, until=lambda l, step=step: l.controller.q.duty_step == step)
+        await loop.run(10)
+        await loop.write(ADDR_CONTROL, control_word(RATIO, duty=7))
+        await loop.run(CALIBRATION_LIMIT_CYCLES, until=lambda l: calibrated(l) and not l.controller.q.remap_pending
+                       and l.controller.q.duty_state == DUTY_IDLE)
+        counts = [w["count"] for w in loop.ring.windows[windows:]]
+        record.check(f"{label}: four windows only", len(counts) == 4, f"{len(counts)} windows")
+        await code_check(loop, record, label, counts, 7, RATIO, parameters)
+        record.figure(f"{name}_duty_done_cycles", loop.cycle - released)
+    loop.report_comparison()
+    record.done()
