@@ -6,7 +6,8 @@ reference by 14 to 18, covers 3.5 to 4.5 GHz, and sets the duty cycle at the 25 
 70 % in steps of 10 %. It is built on ASAP7 low-threshold FinFETs at 0.7 V ±5 % from -40 to
 105 °C. MEDAL is a pre-layout design on predictive models: every figure here is either
 schematic (ngspice on the hand-written netlists with estimated wire loads) or model, and each
-names the run that made it. No layout exists, so no figure is extracted and no area is given.
+names the run that made it. No layout exists, so no figure is extracted, and the area is an
+estimate from the netlists.
 
 Operation
 ---------
@@ -73,6 +74,28 @@ steps with the integral on the gear's ki, until a reversal that has at least 4 r
 counts from the end of the slew. In the logic bench, relock after holds of 20 to 900 cycles
 without drift took 33 to 42 cycles, and after holds of 700 to 1,200 cycles with a 0.25 ps drift
 of the DCO period at ff_cold, N = 14, 473 to 594 cycles, with the ring running throughout.
+
+Duty calibration
+~~~~~~~~~~~~~~~~
+
+Duty calibration starts with the search, on the third rising edge after the release of rst_n,
+and runs beside it without touching the DCO. With duty_cal high the DCO's one-shot is gated off
+and the duty generator's line closes into a ring, which the 14-bit ripple counter counts while
+count_en is high. Four windows of 256 reference cycles measure the ring through the copy of the
+line (duty_copy high, period T_B) and through the line at coarse and fine codes (0, 0), (15, 0)
+and (0, 31) (period T_A). Each window waits 4 cycles with the ring stopped, counts for 256 and
+reads the counter 2 cycles after count_en falls. The counter is never cleared, so a window is the
+difference of two reads modulo 2^14, and a window of 0 or 16,383 counts fails.
+
+Each count n gives the period 2^26 / n in units of Tref / 2^18 (0.0153 ps). The pulse of a code is
+taken as T_A(code) - T_B, with T_A linear in the coarse units and the fine steps between the
+measured codes, and the code is the one whose pulse is d x Tref / N for the setting d and the ratio
+N. One restoring divider, a quotient bit a cycle, makes all divisions. duty_done is set 1,289
+reference cycles (5.16 us) after the release of rst_n at every ratio. duty_fail is set, and the
+code is left at an end of the line, when a window fails, when the line does not grow with its code,
+or when the pulse lies outside the line's range. An accepted write of the duty setting or the ratio
+maps the code again from the stored periods in 103 cycles, without a new window, also while hold
+is set, and the DCO is not stopped for it.
 
 Release timing
 ~~~~~~~~~~~~~~
@@ -170,8 +193,8 @@ steps with 8 fraction bits.
      - 
    * - 0x3
      - duty code
-     - R/W
-     - [8:5] coarse, [4:0] fine
+     - R
+     - [8:5] coarse, [4:0] fine, as calibration maps it
      - 0x0110
    * - 0x4
      - kp
@@ -217,7 +240,7 @@ steps with 8 fraction bits.
 
 A control write with a ratio outside 14 to 18 or a duty setting outside 3 to 7 is refused whole,
 keeps the old values and sets reg_error. So is a restart or a change of ratio while hold is set,
-and a write to 0x2 or to 0xB to 0xF. A restart with preset = 0, or any accepted change of ratio,
+and a write to 0x2, 0x3 or 0xB to 0xF. A restart with preset = 0, or any accepted change of ratio,
 starts a full search.
 
 Measured figures
@@ -610,9 +633,10 @@ Open items
 
 Each item below stands in signoff/pending under the names given.
 
-* Duty calibration and the remap of the duty code on a ratio or duty write are not built in the
-  logic (duty_calibration, duty_remap_on_ratio, duty_cal_time, logic_bench_duty_cases), and the
-  pulse differs from what calibration measures (duty_calibration_residue).
+* The duty generator has no copy ring yet, so the pulse differs from what calibration measures
+  (duty_calibration_residue), the logic bench runs calibration on a placeholder ring model
+  (duty_ring_placeholder), and the model does not yet print the calibration time (duty_cal_time).
+  Calibration measures the fine step at the low coarse code only (duty_fine_growth).
 * The duty bench with seeds 1 to 8 is not built (duty_bench, duty_50, duty_settings).
 * The flow bench is not built (flow_bench, flow_violations, flow_setup_slack, flow_hold_slack).
 * At ss_hot the model's bandwidth and jitter miss 25 MHz and 4 ps (loop_bandwidth, jitter), with

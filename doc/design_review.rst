@@ -113,12 +113,15 @@ First review
      - serious
      - A new ratio starts a full search, and writes outside 14 to 18 or 30 to 70 % are refused with
        reg_error.
-     - logic bench cases ratio_writes_locked and register_abuse, the duty remap not yet covered
+     - logic bench cases ratio_writes_locked and register_abuse, and duty_ratio_change,
+       duty_write_locked and duty_write_hold for the remap from the stored ring periods
    * - DR13
      - DCO edges landing in the ring's low phase shorten calibration ring cycles by about 10 %.
      - serious
-     - The DCO's one-shot is gated off while cal = 1.
-     - not yet covered (duty bench calibration with the DCO running)
+     - The DCO's one-shot is gated off while cal = 1, and the logic holds duty_cal high through
+       every window while the search runs.
+     - logic bench case duty_calibration for the logic (calibration beside the search at every
+       corner); the circuit not yet covered (duty bench calibration with the DCO running)
    * - DR14
      - A half-step dither driven by the whole fraction leaves a half-step gap at each wrap.
      - minor
@@ -296,9 +299,11 @@ results, with short single-corner benches and Icarus cases where a figure settle
        difference is +8.8 ps at line code 91 and +1.0 ps at code 213, 4 % duty at 4.5 GHz, and
        the copy line's fixed capacitors follow neither corners nor wire loads.
      - serious
-     - Open. The duty generator must be redesigned so that every part of the pulse is a
-       difference of measured ring periods, with real switch devices in the copy.
-     - not yet covered (duty bench, seeds 1 to 8, 3.5 and 4.5 GHz)
+     - Open in the circuit. The logic measures a copy ring (duty_copy) beside the line ring and
+       maps the pulse as T_A(code) - T_B; the duty generator must be redesigned so that this
+       difference holds for every part of the pulse, with real switch devices in the copy.
+     - logic bench case duty_calibration for the arithmetic; the circuit not yet covered (duty
+       bench, seeds 1 to 8, 3.5 and 4.5 GHz)
    * - RV2
      - The duty_pulse rows counted pulses only, at tt codes. At ff_cold the same codes give 20.9 %
        for the 30 % code and 41.9 % for the 70 % code, and every row still passed.

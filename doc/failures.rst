@@ -467,6 +467,15 @@ Logic bench with the project root on PYTHONPATH
    now puts tests/logic and the root first and drops benches/ from the path it hands to the
    simulator. The fault run with PYTHONPATH set to the root gives failures = 942.
 
+Random counts in the port comparison
+   With random counter words at the inputs, the comparison of the port with the RTL never
+   reached duty_done, because random periods give no line that grows with its code. The stimulus
+   runs a ring counter of its own that moves only while count_en is high.
+
+Cost of the duty sequencer in the port
+   Stepping the port's duty sequencer on every edge made the port about a third slower over
+   100,000 edges. It is skipped while it is idle with no remap pending.
+
 Model
 -----
 

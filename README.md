@@ -87,7 +87,7 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 |---|---|
 | medal:spec:loop_bandwidth | the model's bandwidth at 1 ps rms scales with kp times the fine step, and the fine step at ss_hot is 0.17 ps (about 2.5 MHz), not the planned 1 MHz: the model bench gives 32.5 MHz at ss_hot with kp 0.1875 fine steps in the CI run of commit 9d48054 (best 32.0 MHz, in that of d9dbc8f; 46.7 MHz with 0.25), 17.1 at tt and 10.5 at ff_cold; under 25 MHz at ss_hot needs kp of about 0.14, where the model's jitter there passes 4 ps with the estimated DCO noise, so kp scaled by the fine step and a quieter DCO at ss_hot are needed together (three attempts in doc/failures.rst) |
 | medal:spec:jitter | the model bench gives 4.04 ps at ss_hot with kp 0.1875 fine steps in the CI run of commit 9d48054 (best 4.01 ps, in that of d9dbc8f), against 4 ps (2.79 at tt, 2.14 at ff_cold); kp 0.25 gives 2.9 ps at ss_hot but 46.7 MHz of bandwidth, and no fixed kp meets both rows there with the estimated DCO noise (see loop_bandwidth) |
-| medal:spec:duty_cal_time | duty calibration is not built in the logic, so the model has no calibration time to give |
+| medal:spec:duty_cal_time | the logic calibrates in 1,289 reference cycles (5.16 us) from reset at every ratio and corner of the logic bench (1,395 with a write during the divisions), but the model bench does not yet print duty_cal_time_us, since it has no ring periods of the duty generator to count |
 | medal:spec:duty_50 | the duty bench (seeds 1 to 8, calibration by the logic's arithmetic, 3.5, 4.0 and 4.5 GHz) is not built |
 | medal:spec:duty_settings | the duty bench (seeds 1 to 8, calibration by the logic's arithmetic, 3.5, 4.0 and 4.5 GHz) is not built |
 | medal:spec:flow_violations | the flow bench (stock OpenROAD flow for asap7) is not built |
@@ -96,10 +96,10 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | duty_bench | not built: seeds 1 to 8, calibration by the logic's arithmetic, 3.5, 4.0 and 4.5 GHz, every setting, every corner |
 | flow_bench | not built: the stock OpenROAD flow with slow and fast corners and a 5 % derate |
 | fault_flow_period_units | planted fault not built: a clock period in ns where the asap7 SDC is in ps, caught by the flow bench as negative slack |
-| duty_calibration | not built in the logic: duty_cal, count_en and duty_done stay low and the duty code comes from a register |
-| duty_remap_on_ratio | not built: a new ratio or duty setting does not remap the duty code (second reading of the plan, case SR3) |
 | duty_calibration_residue | the normal pulse differs from the ring difference by -8 to +10 ps over the corners and with the coarse-fine split of the code (duty_pulse bench); the duty generator's redesign must make every part of the pulse measurable by the ring (review finding RV1) |
-| logic_bench_duty_cases | duty calibration is not built in the logic, so the logic bench has no duty cases (calibration within 10 us, remap on a ratio or duty write, duty_fail) |
+| duty_ring_placeholder | the logic bench's duty ring parameters (tests/cases/duty_ring_*.json) are a placeholder fit, not ring periods of the duty generator, whose copy ring (duty_copy) is not built |
+| duty_fine_growth | calibration measures the fine step at the low coarse code only, so a fine step that grows with the coarse code (about a fifth from coarse 0 to 8 in the present line) maps with up to about 3 ps of error |
+| cosim_duty_copy | duty_copy is not brought out of the d_cosim wrapper, because the loop decks carry no duty generator; the loop decks need its bridge once one runs in the loop |
 | model_loop_one_script | the model and loop benches are two scripts: the loop bench builds the model's parameters for its step comparison from its own runs at the corner (the DCO fit around the lock code, the release run and the arbiter's switch point in the loop) and does not rerun the model bench's block tables, which would add 8 to 10 CPU-minutes a corner |
 | settling_step | the settling run holds its step short only in windows of a grid source around the reference edges and lets it reach 39.3728 ps between them, at every corner; whether a run goes through rests on where the events fall on the time grid (cause not proven): at ff_cold uniform trap steps stopped at 2.4608, 2.1826, 2.1453 and 1.9084 ps 1.06 or 5.06 ns in, and the windowed run with xmu 0.45 stopped 5.06 ns in at the arbiter's held latch with corners 3.6912 ps apart but ran with 3.076 ps, so ff_cold runs plain trap; a stop falls back to the old uniform steps at the cost of the failed attempt |
 | mismatch_offset_resolution | the loop bench's offset run per seed resolves about 1.5 ps, so seeds within that of the worst are not told apart |
@@ -245,7 +245,9 @@ starts in phase, is the more sensitive of the two runs to the detector's switch 
 
 The logic bench (benches/logic.py) runs cocotb on Icarus around the same plant with the tt, ss_hot
 and ff_cold parameter sets of tests/cases, and compares every output of the RTL with the port on
-every cycle. A check that fails with the logic as it stands is listed with its reason in
+every cycle. The duty calibration runs against a small ring model (model/duty_ring.py) whose
+parameter sets in tests/cases are a placeholder fit, not ring periods of the duty generator
+(duty_ring_placeholder in signoff/pending). A check that fails with the logic as it stands is listed with its reason in
 tests/cases/logic_listed_misses.txt. It is printed but left out of the gated figure failures,
 and a listed check that passes again counts as a failure until it is taken off the list.
 
