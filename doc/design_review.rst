@@ -517,3 +517,67 @@ a hold without drift (32 to 519 cycles), the arbiter at ss_hot and ff_cold and t
      - minor
      - Fixed. The checks of CR1 and CR2 are in the logic bench.
      - logic bench holds_while_locked and lock_loss_and_relock
+
+Review of the duty calibration in the logic
+-------------------------------------------
+
+The calibration sequencer, its divider and the remap on duty and ratio writes were reviewed by a
+reader with no part in them, with about 4,000 short Icarus runs against the port and the exact
+arithmetic of model/duty_ring.py, on ring periods from the duty_pulse bench's stored ring runs
+(schematic) with the copy ring taken equal to the line at code (0, 0). Writes of the setting or
+the ratio at every cycle of the sequence, writes during a remap, hold, a reset every seventh cycle
+and the register refusals held, and the RTL matched the port in 800 cases. No ngspice run was made
+for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - DC1
+     - At ff_cold, 70 % and N = 14, the target needs 16 coarse steps on the logic's fit, while the
+       fine code could finish it at coarse 15 (code 15, 27 gives 200.1 ps). The logic sets
+       duty_fail and leaves code (15, 31), 9 ps long on the measured line.
+     - serious
+     - Open (duty_top_code in signoff/pending). Finish at coarse 15 with the fine code, and fail
+       only past (15, 31), in the RTL, the port and the exact arithmetic alike.
+     - not yet covered (unit test on those counts, and a logic bench case on that ring)
+   * - DC2
+     - The fine step is taken at coarse 0 only, while on the measured line it grows by about 2.5 %
+       a coarse code. At tt, 50 % and N = 16, the code (5, 19) is 2.7 ps long, and 22 of the 75
+       settings, ratios and corners miss 1.75 ps.
+     - serious
+     - Open (duty_fine_growth in signoff/pending). A fifth window at (15, 31) and the fine span
+       interpolated over the coarse code, with ring cases fitted to the ring runs.
+     - not yet covered (logic bench duty_calibration on fitted ring cases)
+   * - DC3
+     - The rings run 197 to 950 ps where the plan assumed 67 to 200 ps, so a 256-cycle window
+       counts only 1,077 to 5,206 and one count moves a used code by up to 0.54 ps at ss_hot,
+       against 0.1 ps in the budget.
+     - minor
+     - Open (duty_counter_share in signoff/pending). Re-budget, or count the long rings for 512
+       cycles.
+     - not yet covered (unit test on perturbed periods)
+   * - DC4
+     - `make loop-full` runs the duty generator with the logic's duty_cal and count_en, so its
+       ring runs and the DCO's one-shot is gated off for the whole 128-cycle run, and the run's
+       power is the ring's.
+     - minor
+     - Open (loop_full_duty_cal in signoff/pending). Tie both driver inputs low in the loop decks.
+       The CI's loop bench leaves the duty generator out and is not affected.
+     - not yet covered (test of the deck text)
+   * - DC5
+     - The datasheet listed the duty code register as writable.
+     - minor
+     - Fixed. The register is read-only and reads the calibrated code, and a write sets reg_error.
+     - smoke bench check "write: duty code register refused"
+   * - DC6
+     - Calibration takes 1,289 cycles against the plan's 900, and about 1,585 with the fifth window
+       of DC2.
+     - minor
+     - None needed for the limit of 10 us. The datasheet gives the cycles of the sequence as built.
+     - logic bench duty_calibration (time from reset to duty_done)

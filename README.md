@@ -98,7 +98,10 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | fault_flow_period_units | planted fault not built: a clock period in ns where the asap7 SDC is in ps, caught by the flow bench as negative slack |
 | duty_calibration_residue | the normal pulse differs from the ring difference by -8 to +10 ps over the corners and with the coarse-fine split of the code (duty_pulse bench); the duty generator's redesign must make every part of the pulse measurable by the ring (review finding RV1) |
 | duty_ring_placeholder | the logic bench's duty ring parameters (tests/cases/duty_ring_*.json) are a placeholder fit, not ring periods of the duty generator, whose copy ring (duty_copy) is not built |
-| duty_fine_growth | calibration measures the fine step at the low coarse code only, so a fine step that grows with the coarse code (about a fifth from coarse 0 to 8 in the present line) maps with up to about 3 ps of error |
+| duty_fine_growth | calibration measures the fine step at coarse 0 only, while on the duty_pulse bench's ring runs it grows by about 2.5 % a coarse code, so at tt, 50 % and N = 16 the code is 2.7 ps long and 22 of 75 settings, ratios and corners miss 1.75 ps (review finding DC2) |
+| duty_top_code | a target past 15 coarse steps on the logic's fit sets duty_fail with code (15, 31) where the fine code could finish it at coarse 15 (ff_cold, 70 %, N = 14: 9 ps long on the measured line; review finding DC1) |
+| duty_counter_share | the duty rings run 197 to 950 ps, so a 256-cycle window counts 1,077 to 5,206 and one count moves a used code by up to 0.54 ps at ss_hot, against the 0.1 ps of the budget (review finding DC3) |
+| loop_full_duty_cal | make loop-full drives the duty generator's cal and count_en from the logic, so its ring runs and the DCO's one-shot is gated off for the whole run, and its power is the ring's (review finding DC4) |
 | cosim_duty_copy | duty_copy is not brought out of the d_cosim wrapper, because the loop decks carry no duty generator; the loop decks need its bridge once one runs in the loop |
 | model_loop_one_script | the model and loop benches are two scripts: the loop bench builds the model's parameters for its step comparison from its own runs at the corner (the DCO fit around the lock code, the release run and the arbiter's switch point in the loop) and does not rerun the model bench's block tables, which would add 8 to 10 CPU-minutes a corner |
 | settling_step | the settling run holds its step short only in windows of a grid source around the reference edges and lets it reach 39.3728 ps between them, at every corner; whether a run goes through rests on where the events fall on the time grid (cause not proven): at ff_cold uniform trap steps stopped at 2.4608, 2.1826, 2.1453 and 1.9084 ps 1.06 or 5.06 ns in, and the windowed run with xmu 0.45 stopped 5.06 ns in at the arbiter's held latch with corners 3.6912 ps apart but ran with 3.076 ps, so ff_cold runs plain trap; a stop falls back to the old uniform steps at the cost of the failed attempt |
