@@ -148,7 +148,8 @@ First review
      - CPU time printed by every CI run and by each bench (cpu_s): the CI run of commit 9d48054
        took 179.2 CPU-minutes against 180 (215.9 in that of d9dbc8f), a margin smaller than the
        spread of CPU time with the machine's load, since the unchanged dco bench took 136 to
-       192 CPU-s at tt in the two runs
+       192 CPU-s at tt in the two runs; the run of 50ce36e, with the duty calibration in the logic
+       and other simulations beside it, took 194.6 (ci_cpu_budget in signoff/pending)
    * - DR18
      - The limit cycle grows at ss_hot and 4.5 GHz.
      - minor

@@ -103,6 +103,7 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | duty_counter_share | the duty rings run 197 to 950 ps, so a 256-cycle window counts 1,077 to 5,206 and one count moves a used code by up to 0.54 ps at ss_hot, against the 0.1 ps of the budget (review finding DC3) |
 | loop_full_duty_cal | make loop-full drives the duty generator's cal and count_en from the logic, so its ring runs and the DCO's one-shot is gated off for the whole run, and its power is the ring's (review finding DC4) |
 | cosim_duty_copy | duty_copy is not brought out of the d_cosim wrapper, because the loop decks carry no duty generator; the loop decks need its bridge once one runs in the loop |
+| ci_cpu_budget | CI took 179.2 CPU-minutes in the run of .ci/run on a clean clone of commit 9d48054 with nothing else running, and 194.6 in that of 50ce36e, which adds the duty calibration to the logic, with other simulations on the same machine: there the unchanged dco and divider benches took 34 to 40 % more CPU than in the first run, and the logic bench 103 s against 47 s; the margin under 180 must be restored before the duty bench is added |
 | model_loop_one_script | the model and loop benches are two scripts: the loop bench builds the model's parameters for its step comparison from its own runs at the corner (the DCO fit around the lock code, the release run and the arbiter's switch point in the loop) and does not rerun the model bench's block tables, which would add 8 to 10 CPU-minutes a corner |
 | settling_step | the settling run holds its step short only in windows of a grid source around the reference edges and lets it reach 39.3728 ps between them, at every corner; whether a run goes through rests on where the events fall on the time grid (cause not proven): at ff_cold uniform trap steps stopped at 2.4608, 2.1826, 2.1453 and 1.9084 ps 1.06 or 5.06 ns in, and the windowed run with xmu 0.45 stopped 5.06 ns in at the arbiter's held latch with corners 3.6912 ps apart but ran with 3.076 ps, so ff_cold runs plain trap; a stop falls back to the old uniform steps at the cost of the failed attempt |
 | mismatch_offset_resolution | the loop bench's offset run per seed resolves about 1.5 ps, so seeds within that of the worst are not told apart |
