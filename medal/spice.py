@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -106,11 +107,30 @@ def spiceinit(extra=()):
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(folder, text):
+    """Put .spiceinit in place for ngspice to read at its start.
+
+    Runs side by side may share a folder, and a run that starts while another truncates and rewrites
+    the file comes up without the device models. The file is left alone when it already holds the
+    text, and is otherwise replaced by a rename, so a reader sees either the old file or the new one.
+    """
+    path = Path(folder) / ".spiceinit"
+    try:
+        if path.read_text() == text:
+            return path
+    except OSError:
+        pass
+    part = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}.part")
+    part.write_text(text)
+    os.replace(part, path)
+    return path
+
+
 def run(deck_text, folder, name, timeout_steps=None, extra_init=()):
     """Run one deck in batch mode and return its log; raise SimError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(extra_init))
+    write_spiceinit(folder, spiceinit(extra_init))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from medal import spice
@@ -73,3 +75,42 @@ def test_parents_left_out_without_their_cells(tmp_path):
     given = tmp_path / "cells.spice"
     given.write_text(".subckt dco a b vdd vss\n.ends dco\n")
     assert ".subckt divider " not in spice.with_parents(given, tmp_path).read_text()
+
+
+DEVICE_DECK = """medal spice runner, one device {index}
+.include {cards}
+vg g 0 0.7
+vd d 0 0.7
+N1 d g 0 0 nmos_lvt l=20n nfin=1
+.control
+op
+print i(vd)
+echo medal_done
+.endc
+.end
+"""
+
+
+def test_decks_started_together_in_one_folder_find_the_models(tmp_path):
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+
+    cards = Path(os.path.expandvars("$PDK_ROOT/asap7/models/ngspice")) / spice.MODEL_CARDS["tt"]
+    assert cards.is_file(), f"no model cards at {cards}"
+
+    # a run without the models stops on an unknown model, which spice.run raises
+    def one(index):
+        log = spice.run(DEVICE_DECK.format(index=index, cards=cards), tmp_path, f"device_{index}")
+        return "i(vd) = " in log.read_text()
+
+    for _ in range(3):
+        with ThreadPoolExecutor(8) as pool:
+            assert all(pool.map(one, range(8)))
+    assert (tmp_path / ".spiceinit").read_text() == spice.spiceinit()
+    assert not list(tmp_path.glob(".spiceinit.*.part"))
+
+
+def test_spiceinit_is_replaced_whole(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    spice.write_spiceinit(tmp_path, spice.spiceinit())
+    assert (tmp_path / ".spiceinit").read_text() == spice.spiceinit()
