@@ -56,22 +56,26 @@ on gear_ki and takes up the difference between the medium step and medium_ratio.
 Duty calibration
 ----------------
 The calibration leaves its start state on the same edge as the search leaves STOP,
-and runs beside it. It counts four windows of the ring: the copy of the line
-(duty_copy), then the line at (low, 0), (high, 0) and (low, 31). Each window costs
+and runs beside it. It counts five windows of the ring: the copy of the line
+(duty_copy), then the line at (0, 0), (15, 0), (0, 31) and (15, 31). Each window costs
 4 settle + 256 count + 2 read + 33 divide + 1 store = 296 cycles, and the three
-divisions for the code 34 cycles each, so duty_done or duty_fail comes 1,289 edges
-after the release of rst_n (5.16 us), whatever the ratio. The counter is never
+divisions for the code 34 cycles each, so duty_done or duty_fail comes 1,585 edges
+after the release of rst_n (6.34 us), whatever the ratio. The counter is never
 cleared, so a window is the difference of the reads before and after it, modulo
 2^14. A window of 0 or 16383 counts fails the calibration.
 
-Periods are P = floor(2^26 / count), in units of 2^-18 Tref. With D = high - low,
-the pulse p = round(2^18 d / (10 N)) for a setting of d tenths, and the target
-y = p + P_copy - P(low, 0), the coarse code is low + floor(y D / (P(high, 0) - P(low, 0)))
-and the fine code round(31 r / (D (P(low, 31) - P(low, 0)))), with r the remainder of
-the coarse division. duty_fail is set for y < 0 (code low, 0), for a code past the top
-of the line (code 15, 31) and for a failed window or a line that does not grow with
-its code (code kept). A control write that changes the setting or the ratio remaps
-the code from the stored periods in 103 cycles, without a window.
+Periods are P = floor(2^26 / count), in units of 2^-18 Tref. The pulse is
+p = round(2^18 d / (10 N)) for a setting of d tenths, and the target y = p + P_copy - P(0, 0).
+With the coarse span C = P(15, 0) - P(0, 0), the coarse code is c = min(floor(15 y / C), 15),
+so that a target past 15 coarse steps is finished by the fine code at coarse 15. The fine
+span is interpolated over the coarse code from its ends, S = (15 - c) (P(0, 31) - P(0, 0))
++ c (P(15, 31) - P(15, 0)), fifteen times the span at c, and the fine code is
+round(31 r / S) with r = 15 y - c C, capped at 31 below coarse 15. duty_fail is set for
+y < 0 (code 0, 0), for a code past (15, 31) (code 15, 31), and for a failed window or a
+line with a span outside 1 to 2^22 - 1 units (code kept). The bound keeps the fine
+division within the divider's 33 bits, and r enters it capped at 2 S, which still gives a
+code past 31. A control write that changes the setting or the ratio remaps the code from
+the stored periods in 103 cycles, without a window.
 """
 
 import copy
@@ -114,10 +118,9 @@ FINE_UPDATES = 20
 FINE_REVERSALS = 6
 
 # duty calibration
-DUTY_LOW_COARSE = 0
-DUTY_HIGH_COARSE = 15
+DUTY_COARSE_TOP = 15
 DUTY_FINE_TOP = 31
-DUTY_SPAN = DUTY_HIGH_COARSE - DUTY_LOW_COARSE
+DUTY_SPAN = DUTY_COARSE_TOP
 DUTY_SETTLE_LAST = 3
 DUTY_WINDOW_LAST = 255
 DUTY_READ_LAST = 1
@@ -126,11 +129,12 @@ DUTY_K = 18
 PERIOD_BITS = DUTY_K + 9
 DIVIDE_BITS = PERIOD_BITS + 6
 DIVIDE_LAST = DIVIDE_BITS - 1
+SPAN_BITS = 22
 PERIOD_MASK = (1 << PERIOD_BITS) - 1
 DIVIDE_MASK = (1 << DIVIDE_BITS) - 1
 
 DUTY_START, DUTY_SETTLE, DUTY_COUNT, DUTY_READ, DUTY_DIVIDE, DUTY_STORE, DUTY_IDLE = range(7)
-STEP_COPY, STEP_LOW, STEP_HIGH, STEP_FINE, STEP_PULSE, STEP_COARSE, STEP_FINE_CODE = range(7)
+STEP_COPY, STEP_LOW, STEP_HIGH, STEP_FINE, STEP_TOP, STEP_PULSE, STEP_COARSE, STEP_FINE_CODE = range(8)
 
 # tracking limits
 TRACK_VALID = 3
@@ -293,6 +297,7 @@ class Registers:
     period_low: int = 0
     period_high: int = 0
     period_fine: int = 0
+    period_top: int = 0
     pulse: int = 0
     coarse_result: int = 0
     div_remainder: int = 0
@@ -738,12 +743,12 @@ class Controller:
         elif state == DUTY_STORE:
             step = q.duty_step
             quotient = q.div_quotient
-            if step <= STEP_HIGH:
-                setattr(d, ("period_copy", "period_low", "period_high")[step], quotient & PERIOD_MASK)
+            if step < STEP_TOP:
+                setattr(d, ("period_copy", "period_low", "period_high", "period_fine")[step], quotient & PERIOD_MASK)
                 d.duty_step = step + 1
                 d.duty_state = DUTY_SETTLE
-            elif step == STEP_FINE:
-                d.period_fine = quotient & PERIOD_MASK
+            elif step == STEP_TOP:
+                d.period_top = quotient & PERIOD_MASK
                 d.duty_cal = 0
                 d.measured = 0 if q.measure_bad else 1
                 if q.measure_bad:
@@ -754,49 +759,61 @@ class Controller:
                     Controller.start_division(d, *Controller.pulse_division(q))
                     d.duty_step = STEP_PULSE
                     d.duty_state = DUTY_DIVIDE
-            else:
-                pulse = quotient & 0xFFFF if step == STEP_PULSE else q.pulse
+            elif step == STEP_PULSE:
+                pulse = quotient & 0xFFFF
+                d.pulse = pulse
                 target = signed(pulse + q.period_copy - q.period_low, PERIOD_BITS + 1)
-                fine_span = signed(q.period_fine - q.period_low, PERIOD_BITS + 1) & PERIOD_MASK
-                if step == STEP_PULSE:
-                    coarse_span = signed(q.period_high - q.period_low, PERIOD_BITS + 1)
-                    d.pulse = pulse
-                    if not (coarse_span > 0 and signed(q.period_fine - q.period_low, PERIOD_BITS + 1) > 0):
-                        d.measured = 0
-                        d.duty_fail = 1
-                        d.duty_state = DUTY_IDLE
-                    elif target < 0:
-                        d.duty_coarse_code = DUTY_LOW_COARSE
-                        d.duty_fine_code = 0
-                        d.duty_fail = 1
-                        d.duty_state = DUTY_IDLE
-                    else:
-                        Controller.start_division(d, ((target & PERIOD_MASK) * DUTY_SPAN) & DIVIDE_MASK,
-                                                  coarse_span & PERIOD_MASK)
-                        d.duty_step = STEP_COARSE
-                        d.duty_state = DUTY_DIVIDE
-                elif step == STEP_COARSE:
-                    if quotient > 15 - DUTY_LOW_COARSE:
-                        d.duty_coarse_code = DUTY_HIGH_COARSE
-                        d.duty_fine_code = DUTY_FINE_TOP
-                        d.duty_fail = 1
-                        d.duty_state = DUTY_IDLE
-                    else:
-                        d.coarse_result = (DUTY_LOW_COARSE + (quotient & 15)) & 15
-                        Controller.start_division(
-                            d, (q.div_remainder * 2 * DUTY_FINE_TOP + fine_span * DUTY_SPAN) & DIVIDE_MASK,
-                            (fine_span * 2 * DUTY_SPAN) & DIVIDE_MASK)
-                        d.duty_step = STEP_FINE_CODE
-                        d.duty_state = DUTY_DIVIDE
-                else:
-                    fine_over = quotient > DUTY_FINE_TOP
-                    d.duty_coarse_code = q.coarse_result
-                    d.duty_fine_code = DUTY_FINE_TOP if fine_over else quotient & 31
-                    if fine_over and q.coarse_result == 15:
-                        d.duty_fail = 1
-                    else:
-                        d.duty_done = 1
+                spans = (q.period_high - q.period_low, q.period_fine - q.period_low, q.period_top - q.period_high)
+                if not all(0 < signed(span, PERIOD_BITS + 1) < 1 << SPAN_BITS for span in spans):
+                    d.measured = 0
+                    d.duty_fail = 1
                     d.duty_state = DUTY_IDLE
+                elif target < 0:
+                    d.duty_coarse_code = 0
+                    d.duty_fine_code = 0
+                    d.duty_fail = 1
+                    d.duty_state = DUTY_IDLE
+                else:
+                    Controller.start_division(d, ((target & PERIOD_MASK) * DUTY_SPAN) & DIVIDE_MASK,
+                                              spans[0] & PERIOD_MASK)
+                    d.duty_step = STEP_COARSE
+                    d.duty_state = DUTY_DIVIDE
+            elif step == STEP_COARSE:
+                d.coarse_result = Controller.coarse_choice(q)
+                Controller.start_division(d, *Controller.fine_division(q))
+                d.duty_step = STEP_FINE_CODE
+                d.duty_state = DUTY_DIVIDE
+            else:
+                fine_over = quotient > DUTY_FINE_TOP
+                d.duty_coarse_code = q.coarse_result
+                d.duty_fine_code = DUTY_FINE_TOP if fine_over else quotient & 31
+                if fine_over and q.coarse_result == DUTY_COARSE_TOP:
+                    d.duty_fail = 1
+                else:
+                    d.duty_done = 1
+                d.duty_state = DUTY_IDLE
+
+    @staticmethod
+    def coarse_choice(q):
+        """Coarse code from the coarse division, 15 for a target past 15 coarse steps."""
+        return DUTY_COARSE_TOP if q.div_quotient > DUTY_COARSE_TOP else q.div_quotient & 15
+
+    @staticmethod
+    def fine_division(q):
+        """Dividend and divisor of round(31 r / S): S is 15 times the fine span interpolated at the
+        coarse code, r the rest of 15 y past the coarse code, capped at 2 S as in the logic."""
+        coarse = Controller.coarse_choice(q)
+        span_low = (q.period_fine - q.period_low) & ((1 << SPAN_BITS) - 1)
+        span_high = (q.period_top - q.period_high) & ((1 << SPAN_BITS) - 1)
+        scale = ((DUTY_COARSE_TOP - coarse) * span_low + coarse * span_high) & DIVIDE_MASK
+        if q.div_quotient > DUTY_COARSE_TOP:
+            target = signed(q.pulse + q.period_copy - q.period_low, PERIOD_BITS + 1) & PERIOD_MASK
+            coarse_span = signed(q.period_high - q.period_low, PERIOD_BITS + 1) & PERIOD_MASK
+            rest = (target * DUTY_SPAN - coarse_span * DUTY_SPAN) & DIVIDE_MASK
+        else:
+            rest = q.div_remainder
+        rest = min(rest, (scale << 1) & DIVIDE_MASK)
+        return (rest * 2 * DUTY_FINE_TOP + scale) & DIVIDE_MASK, (scale << 1) & DIVIDE_MASK
 
     @staticmethod
     def pulse_division(q):
@@ -831,8 +848,8 @@ class Controller:
     def outputs(self):
         q = self.q
         if q.duty_cal:
-            duty_coarse = DUTY_HIGH_COARSE if q.duty_step == STEP_HIGH else DUTY_LOW_COARSE
-            duty_fine = DUTY_FINE_TOP if q.duty_step == STEP_FINE else 0
+            duty_coarse = DUTY_COARSE_TOP if q.duty_step in (STEP_HIGH, STEP_TOP) else 0
+            duty_fine = DUTY_FINE_TOP if q.duty_step in (STEP_FINE, STEP_TOP) else 0
         else:
             duty_coarse, duty_fine = q.duty_coarse_code, q.duty_fine_code
         return {

@@ -142,43 +142,55 @@ class DutyRing:
 # the logic's arithmetic: periods in units of 2^-K Tref from windows of 256 cycles
 K = 18
 WINDOW_CYCLES = 256
+SPAN_LIMIT = 1 << 22
 
 
-def window_counts(parameters, low=0, high=15, reference_period_ps=4000.0):
-    """Counts of the four calibration windows (copy, (low, 0), (high, 0), (low, 31)) as the
-    logic reads them, modulo the counter."""
-    codes = ((True, low, 0), (False, low, 0), (False, high, 0), (False, low, FINE_TOP))
+def window_codes():
+    """Codes the logic measures, in its order: the copy ring, then the line at its four corners."""
+    return [(True, 0, 0), (False, 0, 0), (False, COARSE_TOP, 0), (False, 0, FINE_TOP),
+            (False, COARSE_TOP, FINE_TOP)]
+
+
+def window_counts(parameters, reference_period_ps=4000.0):
+    """Counts of the calibration windows as the logic reads them, modulo the counter."""
     return [int(math.floor(WINDOW_CYCLES * reference_period_ps / parameters.period_ps(*code) + 1e-9)) & COUNT_MASK
-            for code in codes]
+            for code in window_codes()]
 
 
-def logic_code(counts, setting, ratio, low=0, high=15):
+def logic_code(counts, setting, ratio):
     """Duty code and failure reason (None, "measurement", "line", "short" or "long") that the
-    calibration arithmetic gives for four window counts, a setting in tenths and a ratio.
+    calibration arithmetic gives for the window counts, a setting in tenths and a ratio.
 
-    The pulse wanted is setting Tref / (10 ratio), rounded to the period unit, and every
-    period is floor(2^(K + 8) / count). The line's steps are taken as exact fractions.
+    Every period is floor(2^(K + 8) / count) and the pulse wanted is setting Tref / (10 ratio),
+    rounded to the period unit. The coarse step is the line's span at fine 0 over 15 codes, and
+    the fine span at coarse c is interpolated between its values at coarse 0 and 15. A target
+    past 15 coarse steps is finished at coarse 15 by the fine code. A span outside 1 to
+    SPAN_LIMIT - 1 units fails as the line, which keeps the logic's divisions within their width.
     """
     from fractions import Fraction
 
+    if len(counts) != len(window_codes()):
+        raise RingError(f"{len(counts)} window counts, {len(window_codes())} expected")
+    for count in counts:
+        if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= COUNT_MASK:
+            raise RingError(f"window count {count!r} is not a counter word")
     if any(count in (0, COUNT_MASK) for count in counts):
         return None, "measurement"
-    copy, line, top, fine = (2 ** (K + 8) // count for count in counts)
-    coarse_step = Fraction(top - line, high - low)
-    fine_step = Fraction(fine - line, FINE_TOP)
-    if coarse_step <= 0 or fine_step <= 0:
+    copy, low, high, fine_low, fine_high = (2 ** (K + 8) // count for count in counts)
+    coarse_span = high - low
+    spans = (fine_low - low, fine_high - high)
+    if not all(0 < span < SPAN_LIMIT for span in (coarse_span,) + spans):
         return None, "line"
     pulse = math.floor(Fraction(2 ** K * setting, 10 * ratio) + Fraction(1, 2))
-    target = pulse + copy - line
+    target = pulse + copy - low
     if target < 0:
-        return (low, 0), "short"
-    steps = math.floor(target / coarse_step)
-    if steps > COARSE_TOP - low:
-        return (COARSE_TOP, FINE_TOP), "long"
-    coarse = low + steps
-    fine_code = math.floor((target - steps * coarse_step) / fine_step + Fraction(1, 2))
-    if fine_code > FINE_TOP:
+        return (0, 0), "short"
+    coarse = min(COARSE_TOP * target // coarse_span, COARSE_TOP)
+    rest = COARSE_TOP * target - coarse * coarse_span
+    fine_span = Fraction((COARSE_TOP - coarse) * spans[0] + coarse * spans[1], COARSE_TOP)
+    fine = math.floor(Fraction(FINE_TOP * rest, COARSE_TOP) / fine_span + Fraction(1, 2))
+    if fine > FINE_TOP:
         if coarse == COARSE_TOP:
             return (COARSE_TOP, FINE_TOP), "long"
-        fine_code = FINE_TOP
-    return (coarse, fine_code), None
+        fine = FINE_TOP
+    return (coarse, fine), None

@@ -67,10 +67,9 @@ module medal_ctrl (
   localparam logic [2:0] FINE_REVERSALS = 3'd6;
 
   // duty calibration: ring codes, count window and fixed point (periods in units of 2^-18 Tref)
-  localparam logic [3:0] DUTY_LOW_COARSE = 4'd0;
-  localparam logic [3:0] DUTY_HIGH_COARSE = 4'd15;
+  localparam logic [3:0] DUTY_COARSE_TOP = 4'd15;
   localparam logic [4:0] DUTY_FINE_TOP = 5'd31;
-  localparam int DUTY_SPAN = int'(DUTY_HIGH_COARSE) - int'(DUTY_LOW_COARSE);
+  localparam int DUTY_SPAN = int'(DUTY_COARSE_TOP);
   localparam logic [3:0] DUTY_SETTLE_LAST = 4'd3;
   localparam logic [7:0] DUTY_WINDOW_LAST = 8'd255;
   localparam logic [3:0] DUTY_READ_LAST = 4'd1;
@@ -78,6 +77,7 @@ module medal_ctrl (
   localparam int DUTY_K = 18;
   localparam int PERIOD_BITS = DUTY_K + 9;
   localparam int DIVIDE_BITS = PERIOD_BITS + 6;
+  localparam int SPAN_BITS = 22;
   localparam logic [7:0] DIVIDE_LAST = 8'(DIVIDE_BITS - 1);
 
   // tracking limits
@@ -825,14 +825,15 @@ module medal_ctrl (
     DUTY_IDLE   = 3'd6
   } duty_state_t;
 
-  // steps 0 to 3 measure the copy ring, then the line at (low, 0), (high, 0) and (low, 31);
-  // steps 4 to 6 divide for the pulse, the coarse code and the fine code
+  // steps 0 to 4 measure the copy ring, then the line at (0, 0), (15, 0), (0, 31) and (15, 31);
+  // steps 5 to 7 divide for the pulse, the coarse code and the fine code
   localparam logic [2:0] STEP_COPY = 3'd0;
   localparam logic [2:0] STEP_HIGH = 3'd2;
   localparam logic [2:0] STEP_FINE = 3'd3;
-  localparam logic [2:0] STEP_PULSE = 3'd4;
-  localparam logic [2:0] STEP_COARSE = 3'd5;
-  localparam logic [2:0] STEP_FINE_CODE = 3'd6;
+  localparam logic [2:0] STEP_TOP = 3'd4;
+  localparam logic [2:0] STEP_PULSE = 3'd5;
+  localparam logic [2:0] STEP_COARSE = 3'd6;
+  localparam logic [2:0] STEP_FINE_CODE = 3'd7;
 
   duty_state_t duty_state;
   logic [2:0]  duty_step;
@@ -845,6 +846,7 @@ module medal_ctrl (
   logic [PERIOD_BITS-1:0] period_low;
   logic [PERIOD_BITS-1:0] period_high;
   logic [PERIOD_BITS-1:0] period_fine;
+  logic [PERIOD_BITS-1:0] period_top;
   logic [15:0] pulse;
   logic [3:0]  coarse_result;
   logic [DIVIDE_BITS-1:0] div_remainder;
@@ -860,15 +862,20 @@ module medal_ctrl (
   logic [15:0] pulse_now;
   logic signed [PERIOD_BITS:0] target;
   logic signed [PERIOD_BITS:0] coarse_span;
-  logic signed [PERIOD_BITS:0] fine_span;
+  logic signed [PERIOD_BITS:0] span_low;
+  logic signed [PERIOD_BITS:0] span_high;
   logic        line_ok;
   logic [DIVIDE_BITS-1:0] pulse_dividend;
   logic [DIVIDE_BITS-1:0] pulse_divisor;
   logic [DIVIDE_BITS-1:0] coarse_dividend;
   logic [DIVIDE_BITS-1:0] coarse_divisor;
+  logic        coarse_over;
+  logic [3:0]  coarse_choice;
+  logic [DIVIDE_BITS-1:0] fine_scale;
+  logic [DIVIDE_BITS-1:0] fine_rest;
+  logic [DIVIDE_BITS-1:0] fine_rest_kept;
   logic [DIVIDE_BITS-1:0] fine_dividend;
   logic [DIVIDE_BITS-1:0] fine_divisor;
-  logic        coarse_over;
   logic        fine_over;
 
   // a new setting or ratio remaps from the stored periods; one that lands while the
@@ -890,18 +897,32 @@ module medal_ctrl (
   assign target = $signed({(PERIOD_BITS - 15)'(0), pulse_now}) + $signed({1'b0, period_copy})
                 - $signed({1'b0, period_low});
   assign coarse_span = $signed({1'b0, period_high}) - $signed({1'b0, period_low});
-  assign fine_span = $signed({1'b0, period_fine}) - $signed({1'b0, period_low});
-  assign line_ok = coarse_span > 0 && fine_span > 0;
+  assign span_low = $signed({1'b0, period_fine}) - $signed({1'b0, period_low});
+  assign span_high = $signed({1'b0, period_top}) - $signed({1'b0, period_high});
 
-  // pulse = round(2^K d / (10 N)), coarse steps = floor(y D / span), fine = round(31 r / (D span))
+  // every span lies within 1 to 2^22 - 1 units, or the line fails: the bound keeps the fine
+  // division within the divider's width, and a real line spans a few 10^4 units
+  assign line_ok = coarse_span[PERIOD_BITS:SPAN_BITS] == '0 && coarse_span != '0
+                && span_low[PERIOD_BITS:SPAN_BITS] == '0 && span_low != '0
+                && span_high[PERIOD_BITS:SPAN_BITS] == '0 && span_high != '0;
+
+  // pulse = round(2^K d / (10 N)), coarse = min(floor(15 y / span), 15)
   assign pulse_dividend = (DIVIDE_BITS'(duty_setting) << (DUTY_K + 1)) + DIVIDE_BITS'(ratio) * 10;
   assign pulse_divisor = DIVIDE_BITS'(ratio) * 20;
   assign coarse_dividend = DIVIDE_BITS'(target[PERIOD_BITS-1:0]) * DIVIDE_BITS'(DUTY_SPAN);
   assign coarse_divisor = DIVIDE_BITS'(coarse_span[PERIOD_BITS-1:0]);
-  assign fine_dividend = div_remainder * DIVIDE_BITS'(2 * int'(DUTY_FINE_TOP))
-                       + DIVIDE_BITS'(fine_span[PERIOD_BITS-1:0]) * DIVIDE_BITS'(DUTY_SPAN);
-  assign fine_divisor = DIVIDE_BITS'(fine_span[PERIOD_BITS-1:0]) * DIVIDE_BITS'(2 * DUTY_SPAN);
-  assign coarse_over = div_quotient > DIVIDE_BITS'(15 - int'(DUTY_LOW_COARSE));
+  assign coarse_over = div_quotient > DIVIDE_BITS'(DUTY_COARSE_TOP);
+  assign coarse_choice = coarse_over ? DUTY_COARSE_TOP : div_quotient[3:0];
+
+  // fine = round(31 r / S) with r = 15 y - c span and S = 15 times the fine span at coarse c,
+  // interpolated between the spans at coarse 0 and 15; r is capped at 2 S, which already
+  // gives a code past 31, so that the dividend fits when the target lies far past the line
+  assign fine_scale = DIVIDE_BITS'(DUTY_COARSE_TOP - coarse_choice) * DIVIDE_BITS'(span_low[SPAN_BITS-1:0])
+                    + DIVIDE_BITS'(coarse_choice) * DIVIDE_BITS'(span_high[SPAN_BITS-1:0]);
+  assign fine_rest = coarse_over ? coarse_dividend - coarse_divisor * DIVIDE_BITS'(DUTY_SPAN) : div_remainder;
+  assign fine_rest_kept = fine_rest > fine_scale << 1 ? fine_scale << 1 : fine_rest;
+  assign fine_dividend = fine_rest_kept * DIVIDE_BITS'(2 * int'(DUTY_FINE_TOP)) + fine_scale;
+  assign fine_divisor = fine_scale << 1;
   assign fine_over = div_quotient > DIVIDE_BITS'(DUTY_FINE_TOP);
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -919,6 +940,7 @@ module medal_ctrl (
       period_low <= '0;
       period_high <= '0;
       period_fine <= '0;
+      period_top <= '0;
       pulse <= '0;
       coarse_result <= '0;
       div_remainder <= '0;
@@ -985,18 +1007,19 @@ module medal_ctrl (
 
         DUTY_STORE: begin
           case (duty_step)
-            3'd0, 3'd1, 3'd2: begin
+            3'd0, 3'd1, 3'd2, 3'd3: begin
               case (duty_step)
                 3'd0: period_copy <= div_quotient[PERIOD_BITS-1:0];
                 3'd1: period_low <= div_quotient[PERIOD_BITS-1:0];
-                default: period_high <= div_quotient[PERIOD_BITS-1:0];
+                3'd2: period_high <= div_quotient[PERIOD_BITS-1:0];
+                default: period_fine <= div_quotient[PERIOD_BITS-1:0];
               endcase
               duty_step <= duty_step + 3'd1;
               duty_state <= DUTY_SETTLE;
             end
 
-            STEP_FINE: begin
-              period_fine <= div_quotient[PERIOD_BITS-1:0];
+            STEP_TOP: begin
+              period_top <= div_quotient[PERIOD_BITS-1:0];
               duty_cal <= 1'b0;
               measured <= !measure_bad;
               if (measure_bad) begin
@@ -1020,7 +1043,7 @@ module medal_ctrl (
                 duty_fail <= 1'b1;
                 duty_state <= DUTY_IDLE;
               end else if (target < 0) begin
-                duty_coarse_code <= DUTY_LOW_COARSE;
+                duty_coarse_code <= '0;
                 duty_fine_code <= '0;
                 duty_fail <= 1'b1;
                 duty_state <= DUTY_IDLE;
@@ -1033,26 +1056,20 @@ module medal_ctrl (
               end
             end
 
+            // a target past 15 coarse steps is finished at coarse 15 by the fine code
             STEP_COARSE: begin
-              if (coarse_over) begin
-                duty_coarse_code <= DUTY_HIGH_COARSE;
-                duty_fine_code <= DUTY_FINE_TOP;
-                duty_fail <= 1'b1;
-                duty_state <= DUTY_IDLE;
-              end else begin
-                coarse_result <= DUTY_LOW_COARSE + div_quotient[3:0];
-                div_remainder <= '0;
-                div_quotient <= fine_dividend;
-                div_divisor <= fine_divisor;
-                duty_step <= STEP_FINE_CODE;
-                duty_state <= DUTY_DIVIDE;
-              end
+              coarse_result <= coarse_choice;
+              div_remainder <= '0;
+              div_quotient <= fine_dividend;
+              div_divisor <= fine_divisor;
+              duty_step <= STEP_FINE_CODE;
+              duty_state <= DUTY_DIVIDE;
             end
 
             default: begin
               duty_coarse_code <= coarse_result;
               duty_fine_code <= fine_over ? DUTY_FINE_TOP : div_quotient[4:0];
-              if (fine_over && coarse_result == 4'd15) duty_fail <= 1'b1;
+              if (fine_over && coarse_result == DUTY_COARSE_TOP) duty_fail <= 1'b1;
               else duty_done <= 1'b1;
               duty_state <= DUTY_IDLE;
             end
@@ -1080,9 +1097,9 @@ module medal_ctrl (
   // the ring takes its code from the step while calibrating
   assign duty_copy = duty_cal && duty_step == STEP_COPY;
   assign duty_coarse = !duty_cal ? duty_coarse_code
-                     : duty_step == STEP_HIGH ? DUTY_HIGH_COARSE : DUTY_LOW_COARSE;
-  assign duty_fine = duty_cal && duty_step == STEP_FINE ? DUTY_FINE_TOP
-                   : duty_cal ? 5'd0 : duty_fine_code;
+                     : duty_step == STEP_HIGH || duty_step == STEP_TOP ? DUTY_COARSE_TOP : 4'd0;
+  assign duty_fine = !duty_cal ? duty_fine_code
+                   : duty_step == STEP_FINE || duty_step == STEP_TOP ? DUTY_FINE_TOP : 5'd0;
   assign div_ratio = ratio;
 
 endmodule

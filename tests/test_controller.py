@@ -1,3 +1,4 @@
+import dataclasses
 import functools
 import random
 import subprocess
@@ -9,7 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.controller import Controller, STATE_NAMES  # noqa: E402
+from model.controller import DUTY_IDLE, Controller, STATE_NAMES  # noqa: E402
+from model.duty_ring import RingParameters, logic_code, window_counts  # noqa: E402
 
 CYCLES = 32000
 SEED = 7
@@ -307,6 +309,92 @@ def test_stimulus_reaches_every_mode(records):
         events["stop in roll"] += before.rolling and after.state == 0 and not after.rolling
         events["duty remap"] += before.duty_state == 6 and after.duty_state == 4
     assert all(events.values()), events
+
+
+def duty_count_sets(rng):
+    """Window counts of the ring cases, perturbed, failing, and drawn at random over the counter."""
+    cases = ROOT / "tests" / "cases"
+    parameters = [RingParameters.read(cases / f"duty_ring_{name}.json") for name in ("tt", "ss_hot", "ff_cold",
+                                                                                       "top_code")]
+    rings = [window_counts(ring) for ring in parameters]
+    sets = list(rings)
+    sets += [[count + rng.randint(-80, 80) for count in rng.choice(rings)] for _ in range(4)]
+    tt = rings[0]
+    sets += [[0] + tt[1:], tt[:4] + [0x3FFF], [tt[0], tt[2], tt[1], tt[3], tt[4]], [1] + rings[3][1:],
+             [tt[0], 16000, 15, 15000, 14], window_counts(dataclasses.replace(parameters[0], line_ps=320.0))]
+    # a target so far past the line that r overflows the divider unless capped, at 70 % and N = 14
+    sets.append([2, 11076, 17, 19, 10])
+    sets += [[rng.randint(1, 0x3FFE) for _ in range(5)] for _ in range(3)]
+    return sets
+
+
+@functools.lru_cache(maxsize=1)
+def duty_stimulus(seed=SEED):
+    """Fixed-seed cycles of (rst_n, lead, we, addr, wdata, count): a calibration from reset on each
+    set of window counts, with a rippling word while the ring counts, then control writes of new
+    settings and ratios, some of them landing while the divisions run."""
+    rng = random.Random(seed)
+    controller = Controller()
+    outputs = controller.clock(0, rst_n=0)
+    rows = []
+    plan = []
+
+    def edge(rst_n, we=0, addr=None, wdata=0):
+        nonlocal outputs
+        row = [rst_n, rng.randint(0, 1), we, rng.randint(0, 15) if addr is None else addr, wdata,
+               rng.getrandbits(14) if outputs["count_en"] else value]
+        rows.append(row)
+        counting = outputs["count_en"]
+        outputs = controller.clock(row[1], row[5], we, row[3], wdata, rst_n)
+        return counting and not outputs["count_en"]
+
+    for counts in duty_count_sets(rng):
+        value = rng.getrandbits(14)
+        windows = list(counts)
+        for rst_n in (0, 0, 1):
+            edge(rst_n)
+        while not (controller.q.duty_state == DUTY_IDLE and (outputs["duty_done"] or outputs["duty_fail"])):
+            if edge(1):
+                value = (value + windows.pop(0)) & 0x3FFF
+        plan.append((counts, (5, 16), (outputs["duty_coarse"], outputs["duty_fine"]), outputs["duty_done"],
+                     outputs["duty_fail"]))
+        for write in range(6):
+            setting, ratio = ((7, 14), (3, 18))[write - 4] if write >= 4 else (rng.randint(3, 7), rng.randint(14, 18))
+            edge(1, 1, 0, (setting << 8) | ratio)
+            if write < 4 and rng.random() < 0.5:
+                for _ in range(rng.randint(1, 100)):
+                    edge(1)
+                setting = rng.randint(3, 7)
+                edge(1, 1, 0, (setting << 8) | ratio)
+            edge(1)
+            while not (controller.q.duty_state == DUTY_IDLE and not controller.q.remap_pending
+                       and (outputs["duty_done"] or outputs["duty_fail"])):
+                edge(1)
+            edge(1, addr=3)
+            edge(1)
+            plan.append((counts, (setting, ratio), (outputs["duty_coarse"], outputs["duty_fine"]),
+                         outputs["duty_done"], outputs["duty_fail"]))
+    return tuple(tuple(row) for row in rows), tuple(plan)
+
+
+def test_duty_arithmetic_every_cycle(tmp_path):
+    rows, plan = duty_stimulus()
+    rtl = run_rtl(ROOT / "rtl" / "medal_ctrl.sv", rows, tmp_path / "duty")
+    model = run_model(rows)
+    assert first_mismatch(rtl, model) is None, first_mismatch(rtl, model)
+
+    # the port's last code on each set is the exact arithmetic's
+    reasons = set()
+    for counts, (setting, ratio), code, done, fail in plan:
+        expected, reason = logic_code(counts, setting, ratio)
+        reasons.add(reason)
+        if expected is None:
+            assert (code, done, fail) == ((8, 16), 0, 1), (counts, setting, ratio)
+        else:
+            assert (code, done, fail) == (expected, int(reason is None), int(reason is not None)), (counts, setting,
+                                                                                                   ratio, code)
+    assert {None, "measurement", "line", "short", "long"} <= reasons, reasons
+    assert any(code[0] == 15 and done for _, _, code, done, _ in plan)
 
 
 def test_mismatch_is_found(records):

@@ -6,9 +6,9 @@ from cocotb_loop import (ADDR_CONTROL, ADDR_DUTY_CODE, ADDR_STATUS, CYCLES_PER_U
                          STATUS_DUTY_DONE, STATUS_DUTY_FAIL, STATUS_REG_ERROR, Loop, Record, control_word,
                          locked, longest_stop, new_ring, ring_parameters)
 from cocotb_setup import CORNERS, REFERENCE_PS, corner_parameters
-from model.controller import (DUTY_COARSE_DEFAULT, DUTY_FINE_DEFAULT, DUTY_HIGH_COARSE, DUTY_IDLE, DUTY_LOW_COARSE,
+from model.controller import (DUTY_COARSE_DEFAULT, DUTY_COARSE_TOP, DUTY_FINE_DEFAULT, DUTY_FINE_TOP, DUTY_IDLE,
                               STEP_COARSE, STEP_FINE_CODE, STEP_PULSE)
-from model.duty_ring import DutyRing, logic_code as ring_logic_code
+from model.duty_ring import DutyRing, logic_code, window_codes
 from model.plant import Plant
 
 RATIO = 16
@@ -23,12 +23,7 @@ REMAP_LIMIT_CYCLES = 128
 # fit of the line and fine step in the duty error budget
 PULSE_TOLERANCE_PS = 1.75
 
-# copy, then the line at (low, 0), (high, 0) and (low, 31)
-WINDOW_CODES = ((1, DUTY_LOW_COARSE, 0), (0, DUTY_LOW_COARSE, 0), (0, DUTY_HIGH_COARSE, 0), (0, DUTY_LOW_COARSE, 31))
-
-
-def logic_code(counts, setting, ratio):
-    return ring_logic_code(counts, setting, ratio, DUTY_LOW_COARSE, DUTY_HIGH_COARSE)
+WINDOW_CODES = tuple((int(copy), coarse, fine) for copy, coarse, fine in window_codes())
 
 
 def calibrated(loop):
@@ -39,23 +34,23 @@ def wanted_ps(setting, ratio):
     return setting * REFERENCE_PS / (10 * ratio)
 
 
-async def calibrate_from_reset(loop, record, label, ratio=RATIO, seed=1, corner="tt"):
-    """Reset, a ratio write two cycles after the release as a search restart makes it, and the
+async def calibrate_from_reset(loop, record, label, ratio=RATIO, seed=1, corner="tt", setting=5):
+    """Reset, a control write two cycles after the release as a search restart makes it, and the
     calibration's windows and end. Returns the cycles from the release to duty_done or duty_fail."""
     loop.plant = Plant(corner_parameters(corner), ratio, seed=seed)
     windows = len(loop.ring.windows)
     await loop.reset(2)
     released = loop.released
     await loop.run(2)
-    if ratio != RATIO:
-        await loop.write(ADDR_CONTROL, control_word(ratio))
+    if ratio != RATIO or setting != 5:
+        await loop.write(ADDR_CONTROL, control_word(ratio, duty=setting))
     await loop.run(CALIBRATION_LIMIT_CYCLES - (loop.cycle - released), until=calibrated)
     cycles = loop.cycle - released
     record.check(f"{label}: calibration ends within 10 us of reset", calibrated(loop), f"{cycles} cycles")
 
     counted = loop.ring.windows[windows:]
     codes = tuple((w["copy"], w["coarse"], w["fine"]) for w in counted)
-    record.check(f"{label}: four windows of 256 cycles at the calibration codes",
+    record.check(f"{label}: {len(WINDOW_CODES)} windows of 256 cycles at the calibration codes",
                  codes == WINDOW_CODES and all(w["cycles"] == WINDOW_CYCLES for w in counted),
                  f"{[(w['copy'], w['coarse'], w['fine'], w['cycles']) for w in counted]}")
     stray = [s.cycle for s in loop.history[released:]
@@ -161,10 +156,12 @@ async def duty_unreachable(dut):
     tt = ring_parameters("tt")
     rings = {
         # the longest code gives 119 ps, short of 50 % at N = 16 (125 ps)
-        "line too short": (dataclasses.replace(tt, coarse_ps=4.0), 3),
+        "line too short": (dataclasses.replace(tt, coarse_ps=3.5), 3),
         # the shortest code gives 140 ps, past 50 % at N = 16
         "intercept too long": (dataclasses.replace(tt, line_ps=240.0), 7),
-        "line shorter at the high code": (dataclasses.replace(tt, table={f"{DUTY_HIGH_COARSE},0": 120.0}), 3),
+        "line shorter at the high code": (dataclasses.replace(tt, table={f"{DUTY_COARSE_TOP},0": 120.0}), 3),
+        "fine span negative at the high code": (dataclasses.replace(tt, table={f"{DUTY_COARSE_TOP},{DUTY_FINE_TOP}": 390.0}),
+                                                3),
         "ring dead": (dataclasses.replace(tt, copy_ps=1e9, line_ps=1e9), 3),
         "full count": (tt, 3),
     }
@@ -316,8 +313,39 @@ async def duty_write_in_arithmetic(dut):
         await loop.run(CALIBRATION_LIMIT_CYCLES, until=lambda l: calibrated(l) and not l.controller.q.remap_pending
                        and l.controller.q.duty_state == DUTY_IDLE)
         counts = [w["count"] for w in loop.ring.windows[windows:]]
-        record.check(f"{label}: four windows only", len(counts) == 4, f"{len(counts)} windows")
+        record.check(f"{label}: {len(WINDOW_CODES)} windows only", len(counts) == len(WINDOW_CODES),
+                     f"{len(counts)} windows")
         await code_check(loop, record, label, counts, 7, RATIO, parameters)
         record.figure(f"{name}_duty_done_cycles", loop.cycle - released)
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def duty_top_code(dut):
+    """A target past 15 coarse steps on the logic's fit, 70 % at N = 14 on a line of short coarse
+    steps, is finished at coarse 15 by the fine code, from reset and by a remap, and locks."""
+    record = Record("duty_top_code")
+    loop = Loop(dut, record)
+    await loop.start()
+    parameters = ring_parameters("top_code")
+    loop.ring = new_ring(parameters)
+    cycles, counts = await calibrate_from_reset(loop, record, "from reset", 14, seed=4, corner="ff_cold",
+                                                setting=7)
+    released = loop.released
+    await code_check(loop, record, "from reset", counts, 7, 14, parameters)
+    code = (loop.rtl["duty_coarse"], loop.rtl["duty_fine"])
+    record.check("from reset: coarse 15 with a fine code short of 31, no duty_fail",
+                 code[0] == DUTY_COARSE_TOP and code[1] < DUTY_FINE_TOP and loop.rtl["duty_fail"] == 0,
+                 f"code {code}")
+    record.figure("duty_done_cycles", cycles)
+    record.figure("pulse_error_ps", parameters.pulse_ps(*code) - wanted_ps(7, 14))
+    await loop.run(LOCK_LIMIT_CYCLES - (loop.cycle - released), until=locked)
+    record.check("from reset: lock within 3 us of reset", locked(loop), f"after {loop.cycle - released} cycles")
+
+    await remap(loop, record, "duty 50 %", control_word(14, duty=5), counts, 5, 14, parameters)
+    await remap(loop, record, "duty 70 % again", control_word(14, duty=7), counts, 7, 14, parameters)
+    record.check("duty 70 % again: coarse 15, no duty_fail",
+                 loop.rtl["duty_coarse"] == DUTY_COARSE_TOP and loop.rtl["duty_done"] == 1)
     loop.report_comparison()
     record.done()
