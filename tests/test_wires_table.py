@@ -9,9 +9,11 @@ import wires_table  # noqa: E402
 from cpu_table import CpuError  # noqa: E402
 
 
-def write(folder, suffix, scale):
+def write(folder, suffix, scale, where=("sim", "run")):
     for offset, corner in enumerate(wires_table.CORNERS):
-        for _, bench, names, _ in wires_table.ROWS:
+        for _, bench, names, _, doubled_in in wires_table.ROWS:
+            if suffix and doubled_in not in where:
+                continue
             path = folder / bench / f"{corner}{suffix}" / "command.log"
             path.parent.mkdir(parents=True, exist_ok=True)
             old = path.read_text() if path.exists() else "# log\n"
@@ -26,21 +28,33 @@ def rows(text, title):
 
 def test_each_wirescale_reads_its_own_runs(tmp_path):
     write(tmp_path / "one", "", 1.0)
-    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    write(tmp_path / "one", wires_table.DOUBLED, 3.0, where=("run",))
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0, where=("sim",))
     text = wires_table.table(tmp_path / "one", tmp_path / "two", "run A", "run B")
     assert rows(text, "static phase error of the settling run") == [
         ["1", "1.00 ps", "2.00 ps", "3.00 ps", "loop bench, schematic"],
         ["2", "2.00 ps", "4.00 ps", "6.00 ps", "loop bench, schematic"]]
+    assert rows(text, "duty error at 50 %") == [
+        ["1", "1.00 %", "2.00 %", "3.00 %", "duty bench, schematic"],
+        ["2", "3.00 %", "6.00 %", "9.00 %", "duty bench, schematic"]]
     assert "Wirescale 1 is run A, and wirescale 2 is run B." in text
+
+
+def test_a_stretch_bench_at_wirescale_2_must_be_in_the_signoff_run(tmp_path):
+    write(tmp_path / "one", "", 1.0)
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    with pytest.raises(CpuError, match="duty"):
+        wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
 
 
 def test_a_missing_corner_or_figure_fails(tmp_path):
     write(tmp_path / "one", "", 1.0)
-    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    write(tmp_path / "one", wires_table.DOUBLED, 3.0, where=("run",))
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0, where=("sim",))
     (tmp_path / "two" / "dco" / f"ff_cold{wires_table.DOUBLED}" / "command.log").unlink()
     with pytest.raises(CpuError, match="ff_cold"):
         wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
-    write(tmp_path / "two", wires_table.DOUBLED, 2.0)
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0, where=("sim",))
     path = tmp_path / "one" / "loop" / "tt" / "command.log"
     path.write_text(path.read_text().replace("held_cycles", "other"))
     with pytest.raises(CpuError, match="held_cycles"):
