@@ -81,19 +81,24 @@ Duty calibration
 Duty calibration starts with the search, on the third rising edge after the release of rst_n,
 and runs beside it without touching the DCO. With duty_cal high the DCO's one-shot is gated off
 and the duty generator's line closes into a ring, which the 14-bit ripple counter counts while
-count_en is high. Four windows of 256 reference cycles measure the ring through the copy of the
-line (duty_copy high, period T_B) and through the line at coarse and fine codes (0, 0), (15, 0)
-and (0, 31) (period T_A). Each window waits 4 cycles with the ring stopped, counts for 256 and
-reads the counter 2 cycles after count_en falls. The counter is never cleared, so a window is the
-difference of two reads modulo 2^14, and a window of 0 or 16,383 counts fails.
+count_en is high. Five windows of 256 reference cycles measure the ring through the copy of the
+line (duty_copy high, period T_B) and through the line at coarse and fine codes (0, 0), (15, 0),
+(0, 31) and (15, 31) (period T_A). Each window waits 4 cycles with the ring stopped, counts for 256
+and reads the counter 2 cycles after count_en falls. The counter is never cleared, so a window is
+the difference of two reads modulo 2^14, and a window of 0 or 16,383 counts fails.
 
-Each count n gives the period 2^26 / n in units of Tref / 2^18 (0.0153 ps). The pulse of a code is
-taken as T_A(code) - T_B, with T_A linear in the coarse units and the fine steps between the
-measured codes, and the code is the one whose pulse is d x Tref / N for the setting d and the ratio
-N. One restoring divider, a quotient bit a cycle, makes all divisions. duty_done is set 1,289
-reference cycles (5.16 us) after the release of rst_n at every ratio. duty_fail is set, and the
-code is left at an end of the line, when a window fails, when the line does not grow with its code,
-or when the pulse lies outside the line's range. An accepted write of the duty setting or the ratio
+Each count n gives the period floor(2^26 / n) in units of Tref / 2^18 (0.0153 ps). The pulse of a
+code is taken as T_A(code) - T_B. The pulse wanted is d x Tref / N for the setting d and the ratio
+N, and the target y is that pulse plus T_B less T_A(0, 0). The coarse code is floor(15 y / C),
+where C = T_A(15, 0) - T_A(0, 0), and at most 15. The fine code is the remainder over the fine
+span at that coarse code, which is interpolated linearly between the spans measured at coarse 0
+and coarse 15, and rounded. A target past 15 coarse steps is finished at coarse 15 by the fine
+code. One restoring divider, a quotient bit a cycle, makes all divisions. duty_done is set 1,585
+reference cycles (6.34 us) after the release of rst_n at every ratio and corner parameter set of
+the logic bench (RTL), and 1,691 cycles after it when a write lands during the divisions. duty_fail is set, and the code is left at an end of the
+line, when a window fails, when a span of the line is not between 1 and 2^22 - 1 units, when the
+pulse is shorter than the line at (0, 0), or when it needs more than the fine code at coarse 15
+(past (15, 31) by half a fine step). An accepted write of the duty setting or the ratio
 maps the code again from the stored periods in 103 cycles, without a new window, also while hold
 is set, and the DCO is not stopped for it.
 

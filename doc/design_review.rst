@@ -544,25 +544,32 @@ for this review.
        fine code could finish it at coarse 15 (code 15, 27 gives 200.1 ps). The logic sets
        duty_fail and leaves code (15, 31), 9 ps long on the measured line.
      - serious
-     - Open (duty_top_code in signoff/pending). Finish at coarse 15 with the fine code, and fail
-       only past (15, 31), in the RTL, the port and the exact arithmetic alike.
-     - not yet covered (unit test on those counts, and a logic bench case on that ring)
+     - Fixed. The coarse code is capped at 15 and the fine code finishes the target there, in the
+       RTL, the port and the exact arithmetic of model/duty_ring.py; duty_fail only past (15, 31).
+     - tests/test_duty_ring.py (the case above gives (15, 20) without duty_fail); logic bench
+       duty_top_code, from reset and by a remap
    * - DC2
      - The fine step is taken at coarse 0 only, while on the measured line it grows by about 2.5 %
        a coarse code. At tt, 50 % and N = 16, the code (5, 19) is 2.7 ps long, and 22 of the 75
        settings, ratios and corners miss 1.75 ps.
      - serious
-     - Open (duty_fine_growth in signoff/pending). A fifth window at (15, 31) and the fine span
-       interpolated over the coarse code, with ring cases fitted to the ring runs.
-     - not yet covered (logic bench duty_calibration on fitted ring cases)
+     - Fixed. A fifth window measures the line at (15, 31), and the fine span is interpolated
+       linearly over the coarse code between the spans at coarse 0 and 15. On ring cases with 2.5 %
+       growth a coarse code the worst pulse error is 0.83 ps at tt, 0.71 ps at ss_hot and 0.69 ps at
+       ff_cold (tests/test_duty_ring.py, exact arithmetic). The duty line was redesigned so that its
+       fine cells sit on nodes that every code passes.
+     - tests/test_duty_ring.py (every setting and ratio on three growing lines); logic bench
+       duty_calibration; duty bench at every corner
    * - DC3
      - The rings run 197 to 950 ps where the plan assumed 67 to 200 ps, so a 256-cycle window
        counts only 1,077 to 5,206 and one count moves a used code by up to 0.54 ps at ss_hot,
        against 0.1 ps in the budget.
      - minor
-     - Open (duty_counter_share in signoff/pending). Re-budget, or count the long rings for 512
-       cycles.
-     - not yet covered (unit test on perturbed periods)
+     - Re-budgeted. One count moves a period by about T^2 / (256 Tref), 0.04 ps at 197 ps and
+       0.88 ps at 950 ps, and five windows of 256 cycles already take 1,585 cycles, so no window can
+       double within the 8 us that the sequence keeps. The duty bench calibrates from the counts
+       that the logic reads, so its error figures include the counter's share.
+     - duty bench at every corner (err50_pct, err_all_pct)
    * - DC4
      - `make loop-full` runs the duty generator with the logic's duty_cal and count_en, so its
        ring runs and the DCO's one-shot is gated off for the whole 128-cycle run, and the run's
@@ -580,5 +587,6 @@ for this review.
      - Calibration takes 1,289 cycles against the plan's 900, and about 1,585 with the fifth window
        of DC2.
      - minor
-     - None needed for the limit of 10 us. The datasheet gives the cycles of the sequence as built.
-     - logic bench duty_calibration (time from reset to duty_done)
+     - None needed for the limit of 10 us. With the fifth window the sequence takes 1,585 cycles
+       (6.34 us) in the logic bench, which the datasheet gives.
+     - logic bench duty_calibration (time from reset to duty_done); model bench duty_cal_time_us
