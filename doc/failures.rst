@@ -476,6 +476,26 @@ Cost of the duty sequencer in the port
    Stepping the port's duty sequencer on every edge made the port about a third slower over
    100,000 edges. It is skipped while it is idle with no remap pending.
 
+Duty target past the last coarse code
+   A target that needed more than 15 coarse steps on the logic's fit set duty_fail with code
+   (15, 31), though the fine code at coarse 15 could finish it (ff_cold, 70 %, N = 14). The coarse
+   code is capped at 15 and the fine code finishes the target there.
+
+Fine span taken at coarse 0 only
+   On the ring runs of the first duty line the fine step grew by about 2.5 % a coarse code, so a
+   fine span measured at coarse 0 left codes up to 2.7 ps long. A fifth window measures the line at
+   (15, 31), and the fine span is interpolated over the coarse code.
+
+Fine division past its width
+   With a target far past the line the remainder reached about 2^30, and 62 times it wrapped the
+   33-bit divider, so counts of a line that cannot reach the pulse gave a code with duty_done. The
+   remainder is capped at twice the fine span, and a span of 2^22 units or more fails the line.
+
+Logic bench case of a short line
+   With the fine span interpolated and the top code finished by the fine code, the case built to
+   fail on a line too short for its target reached 126.4 ps against 125 ps. Its coarse step went
+   from 4.0 to 3.5 ps, which gives 118.9 ps.
+
 Model
 -----
 
