@@ -11,12 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from medal import measure, spice  # noqa: E402
+from medal.duty import (COUNT_BITS, MEASURED_CYCLES, code_bits, count_value, pulse_figures,  # noqa: E402
+                        ring_periods)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "decks" / "duty_pulse.sp"
 CODE_PORTS = ["coarse3", "coarse2", "coarse1", "coarse0", "fine4", "fine3", "fine2", "fine1", "fine0"]
 COUNT_PORTS = [f"count{k}" for k in range(13, -1, -1)]
-COUNT_BITS = 14
 
 # clock frequency and duty setting of each case; the code comes from the corner's own ring runs
 CASES = {
@@ -26,7 +27,6 @@ CASES = {
 }
 # the pulse and the low phase are within 0.2 ps of their final widths from the third cycle on
 SETTLE_CYCLES = 3
-MEASURED_CYCLES = 3
 BAND_PCT = 5.0
 PROCESSES = 2
 
@@ -56,12 +56,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def code_bits(code):
-    if not 0 <= code < 512:
-        raise ValueError(f"duty code {code} outside 0 to 511")
-    return [(code >> (8 - k)) & 1 for k in range(9)]
-
-
 def control(name, pwl):
     """A logic output: source, source resistance and its own driver."""
     return "\n".join([
@@ -79,13 +73,14 @@ def static(name, level):
 def deck_text(header, netlist, data, code, period, stop, step, cal_pwl="0 0", count_pwl="0 0", vectors=(), preset=0):
     lines = [static(port, bit) for port, bit in zip(CODE_PORTS, code_bits(code))]
     lines.append(control("cal", cal_pwl))
+    lines.append(static("copy", 0))
     lines.append(control("count_en", count_pwl))
     loads = "\n".join(f"C{port} {port} vss {{1f*cfactor*wirescale}}" for port in COUNT_PORTS)
-    initial = [("xduty.q", "0"), ("xduty.q_bar", "{vdd}"), ("xduty.count_bar", "{vdd}"), ("xduty.count_clk", "0")]
+    initial = [("xduty.q", "0"), ("xduty.q_bar", "{vdd}"), ("xcounter.clock_bar", "{vdd}"), ("xcounter.clock", "0")]
     for k in range(COUNT_BITS):
         high, low = ("{vdd}", "0") if (preset >> k) & 1 else ("0", "{vdd}")
-        initial += [(f"xduty.xbit{k}.master", low), (f"xduty.xbit{k}.master_bar", high),
-                    (f"xduty.next{k}", low), (f"count{k}", high)]
+        initial += [(f"xcounter.xbit{k}.master", low), (f"xcounter.xbit{k}.master_bar", high),
+                    (f"xcounter.next{k}", low), (f"count{k}", high)]
     width = period / 2 - 15e-12
     template = string.Template(DECK.read_text())
     return template.substitute(
@@ -101,97 +96,12 @@ def simulate(folder, name, **options):
     return measure.load_wrdata(folder / f"{name}.txt")
 
 
-def low_times(t, v, level, first, last):
-    """Low time of every whole low phase of v between two times."""
-    falls = measure.crossings(t, v, level, "fall")
-    rises = measure.crossings(t, v, level, "rise")
-    lows = []
-    for fall in falls[(falls >= first) & (falls < last)]:
-        later = rises[rises > fall]
-        if later.size and later[0] <= last:
-            lows.append(later[0] - fall)
-    if not lows:
-        raise measure.MeasureError("no whole low phase in the window")
-    return np.array(lows)
-
-
-def pulses(t, v, level, first, last):
-    """(rise, fall) of every whole high pulse of v that rises between two times."""
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    found = []
-    for rise in rises[(rises >= first) & (rises < last)]:
-        later = falls[falls > rise]
-        if later.size:
-            found.append((float(rise), float(later[0])))
-    return found
-
-
-def pulse_gap(set_pulses, reset_pulses):
-    """Least time from the end of a set or reset pulse to the start of the next pulse of the other.
-
-    Negative where the two overlap. Two pulses of one kind in a row leave no gap to take.
-    Both lists hold at least one pulse, so the two kinds meet at least once.
-    """
-    if not set_pulses or not reset_pulses:
-        raise measure.MeasureError("no set or no reset pulse")
-    merged = sorted([(r, f, "set") for r, f in set_pulses] + [(r, f, "reset") for r, f in reset_pulses])
-    return float(min(after[0] - before[1] for before, after in zip(merged[:-1], merged[1:])
-                     if before[2] != after[2]))
-
-
-def pulse_figures(data, vdd, period, start):
-    """Output period over clock period, output edges per clock edge, duty and low time, from `start` on."""
-    t = data["time"]
-    level = vdd / 2
-    clock = measure.crossings(t, data["v(clk)"], level, "rise")
-    clock = clock[clock >= start]
-    if clock.size < MEASURED_CYCLES + 1:
-        raise measure.MeasureError(f"only {clock.size} clock edges after {start:.3g} s")
-    first, last = clock[0], clock[-1]
-    rises = measure.crossings(t, data["v(load)"], level, "rise")
-    inside = rises[(rises >= first) & (rises < last)]
-    if inside.size < 2:
-        raise measure.MeasureError("fewer than two output pulses in the window")
-    keep = t >= first
-    duty = measure.duty(t[keep], data["v(load)"][keep], level, skip=0)
-    found = {
-        "pulse_ratio": float(np.mean(np.diff(inside)) / np.mean(np.diff(clock))),
-        "pulses_per_cycle": inside.size / (clock.size - 1),
-        "duty_pct": 100 * duty,
-        "width_ps": 1e12 * duty * period,
-        "low_min_ps": 1e12 * float(low_times(t, data["v(load)"], level, first, last).min()),
-    }
-    if "v(xduty.set)" in data and "v(xduty.reset)" in data:
-        found["gap_ps"] = 1e12 * pulse_gap(pulses(t, data["v(xduty.set)"], level, first, last),
-                                           pulses(t, data["v(xduty.reset)"], level, first, last))
-    return found
-
-
 def run_case(folder, name, code, frequency, corner):
     period = 1 / frequency
     stop = (SETTLE_CYCLES + MEASURED_CYCLES + 1.5) * period
     data = simulate(folder, name, code=code, period=period, stop=stop, step=1e-12,
                     vectors=["v(xduty.set)", "v(xduty.reset)"])
     return pulse_figures(data, corner["vdd"], period, SETTLE_CYCLES * period)
-
-
-def count_value(data, time, vdd):
-    """Counter word at `time`, every bit read against half the supply."""
-    value = 0
-    t = data["time"]
-    for k in range(COUNT_BITS):
-        level = float(np.interp(time, t, data[f"v(count{k})"]))
-        if abs(level - vdd / 2) < 0.25 * vdd:
-            raise measure.MeasureError(f"count{k} at {level:.3f} V is not a logic level")
-        value |= (level > vdd / 2) << k
-    return value
-
-
-def ring_periods(t, v, level, start, stop):
-    edges = measure.crossings(t, v, level, "rise")
-    edges = edges[(edges > start) & (edges < stop)]
-    return measure.periods(edges, least=5)
 
 
 def calibration(folder, code, corner, window=WINDOW, preset=0, step=1e-12, hold=1.5e-9):

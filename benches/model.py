@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from medal import dco, measure, spice  # noqa: E402
-from model import cases, loop, parameters  # noqa: E402
+from model import cases, duty_ring, loop, parameters  # noqa: E402
+from model import controller as port  # noqa: E402
 from model.parameters import FINE_MIDDLE, MEDIUM_MIDDLE  # noqa: E402
 
 PROCESSES = 2
@@ -500,6 +501,45 @@ def review_figures(model_parameters, found, log):
         log.append(f"DR10 {kind} step over a limit cycle of {length}: spreads (%) {spreads}")
 
 
+def duty_calibration_cycles(model_parameters, ring_parameters, ratio, limit=loop.LOCK_LIMIT_CYCLES * 2):
+    """Edges from the release of reset to duty_done, the controller counting the duty rings."""
+    controller, plant = loop.new_loop(model_parameters, ratio)
+    ring = duty_ring.DutyRing(ring_parameters, loop.REFERENCE_PERIOD_PS)
+    lead, count = 0, ring.value
+    for k in range(limit):
+        writes = loop.ratio_write(ratio) if k == loop.FIRST_WRITE and ratio != port.RATIO_DEFAULT else {}
+        out = controller.clock(lead, count=count, **writes)
+        lead = plant.cycle(out)
+        count = ring.cycle(out)
+        if out["duty_fail"]:
+            raise BenchError(f"duty calibration at ratio {ratio} ends in duty_fail at edge {k}, code "
+                             f"({out['duty_coarse']}, {out['duty_fine']})")
+        if out["duty_done"]:
+            return k, ring.windows
+    raise BenchError(f"no duty_done within {limit} edges at ratio {ratio}")
+
+
+def duty_figures(corner, folder, model_parameters, found, log):
+    """Reset to duty_done, worst over ratios, on the rings of a nominal ring run at the corner."""
+    duty_bench = bench_module("duty")
+    try:
+        periods = duty_bench.nominal_rings(corner, folder)
+        rings = duty_bench.ring_parameters(periods, corner["name"], f"nominal ring run of benches/model.py at "
+                                                                    f"corner {corner['name']}")
+    except duty_bench.BenchError as err:
+        raise BenchError(f"duty rings: {err}") from None
+    (Path(folder) / "duty_ring.json").write_text(rings.to_json())
+    log.append("duty rings: " + ", ".join(f"{duty_bench.code_name(code)} {period * 1e12:.3f} ps"
+                                          for code, period in periods.items()))
+    times = {}
+    for ratio in loop.RATIOS:
+        edges, windows = duty_calibration_cycles(model_parameters, rings, ratio)
+        times[ratio] = edges * loop.REFERENCE_PERIOD_PS * 1e-6
+        log.append(f"ratio {ratio}: duty_done {edges} edges after reset ({times[ratio]:.3f} us), windows "
+                   + " ".join(f"{w['count']}" for w in windows))
+    _, found["duty_cal_time_us"] = loop.worst(times)
+
+
 def model_figures(model_parameters, log, amplitudes=(1.0,)):
     """Every model figure. A loop that never locks or loses lock in the acquisition runs may
     hold no steady lock to measure from, and then gives no bandwidth, jitter or review figures:
@@ -534,7 +574,7 @@ def build_parameters(corner, dco_found, blocks, noise):
 
 
 NEEDED = ["lock_time_us", "search_excess_cycles", "bandwidth_mhz", "jitter_deterministic_ps",
-          "composition_error_ps"]
+          "composition_error_ps", "duty_cal_time_us"]
 LOCKED_ONLY = ("bandwidth_mhz", "jitter_deterministic_ps")
 
 
@@ -586,11 +626,16 @@ def main():
             report(found, log, folder)
             return 0
 
+    if args.parameters:
+        print("# duty_cal_time_us is not given: with --parameters no ring run of the duty generator is made",
+              file=sys.stderr)
+    else:
+        duty_figures(corner, folder / "duty", model_parameters, found, log)
     found.update(model_figures(model_parameters, log, loop.AMPLITUDES_PS if args.amplitudes else (1.0,)))
     found["cpu_s"] = cpu_seconds()
-    print("# duty_cal_time_us is not given: the controller has no duty calibration to time", file=sys.stderr)
     report(found, log, folder)
-    excused = set(LOCKED_ONLY if unsteady(found) else ()) | ({"composition_error_ps"} if args.parameters else set())
+    excused = set(LOCKED_ONLY if unsteady(found) else ()) | ({"composition_error_ps", "duty_cal_time_us"}
+                                                              if args.parameters else set())
     missing = [n for n in NEEDED if n not in found and n not in excused]
     if missing:
         print("# missing figures: " + ", ".join(missing), file=sys.stderr)
@@ -610,6 +655,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimError, measure.MeasureError, dco.DcoError, BenchError, loop.ModelError,
-            parameters.ParameterError, OSError, KeyError) as err:
+            parameters.ParameterError, duty_ring.RingError, OSError, KeyError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         sys.exit(1)

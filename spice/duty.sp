@@ -1,320 +1,401 @@
-.subckt duty clk coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 cal count_en
-+ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ out vdd vss
+* junction terms per fin: 27 nm x 34 nm and 2 x (27 + 34) nm, times nfin
+.subckt duty clk coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 cal copy count_en
++ count_clk out vdd vss
 
-* mode
+* mode; the one-shot inputs and the late gate take their controls from gates of their own, because
+* the clock and ring edges at the line inputs couple into the controls there
 xcal cal cal_bar vdd vss duty_inv
-* 1 fin: static control
-Nrun_n1 run_bar cal run_stack vss nmos_lvt l=20n nfin=1
-* 1 fin: static control, starts and stops the ring
-Nrun_n2 run_stack count_en vss vss nmos_lvt l=20n nfin=1
-* 1 fin: static control
-Nrun_p1 run_bar cal vdd vdd pmos_lvt l=20n nfin=1
-* 1 fin: static control
-Nrun_p2 run_bar count_en vdd vdd pmos_lvt l=20n nfin=1
+xcal_mux cal cal_bar_mux vdd vss duty_inv np=1 nn=1
+xcal_ring cal_bar_mux cal_mux vdd vss duty_inv np=1 nn=1
+xrun_gate cal count_en run_bar vdd vss duty_nand
 xrun run_bar run vdd vss duty_inv
+xrun_late run_bar run_late vdd vss duty_inv np=1 nn=1
+xcopy_gate cal copy take_line vdd vss duty_nand
+xcopy take_line take_copy vdd vss duty_inv np=1 nn=1
 
-* line inputs: dco clock, or the ring while counting
+* coarse code: the upper pair turns the long chain at every fourth cell, the lower pair the short one
+xdecode_high coarse3 coarse2 high1 high2 high3 high1_bar high2_bar high3_bar vdd vss duty_decode
+xdecode_low coarse1 coarse0 low1 low2 low3 low1_bar low2_bar low3_bar vdd vss duty_decode
+
+* line inputs: the dco clock, or the ring while counting
 xselect clk cal_bar q run line_in vdd vss duty_select
-xselect_ref clk cal_bar q_late run ref_in vdd vss duty_select
+xselect_copy clk cal_bar q run copy_in vdd vss duty_select
 
-* mapping line and its copy at the lowest code
-xline line_in line_out coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdd vss duty_line
-xline_ref ref_in ref_out vdd vss duty_copy
-* the set reaches the output a nor delay and the buffer's rise-fall skew apart from the reset,
-* so the copy is slowed by as much at its input (1.3 fF, from the tt ring and pulse runs)
-Ctrim ref_in vss {1.3f*cfactor}
+* mapping line, and its copy at code 0 with every switch held off
+xline line_in line_reset line_spare high1 high2 high3 high1_bar high2_bar high3_bar
++ low1 low2 low3 low1_bar low2_bar low3_bar fine4 fine3 fine2 fine1 fine0 vdd vss duty_line
+xline_copy copy_in copy_reset copy_set vdd vss duty_copy
+
+* one-shot inputs: the reset takes the copy in the copy ring, the set takes the late latch output in
+* either ring
+xreset_mux line_reset take_line copy_reset take_copy reset_in vdd vss duty_mux
+xset_mux copy_set cal_bar_mux q_late cal_mux set_in vdd vss duty_mux
 
 * one-shots and latch
-xpulse_reset line_out reset vdd vss duty_pulse
-xpulse_set ref_out set vdd vss duty_pulse
-xlatch_q reset q_bar q vdd vss duty_nor
-xlatch_qb set q q_bar vdd vss duty_nor
+xpulse_reset reset_in reset vdd vss duty_pulse
+xpulse_set set_in set vdd vss duty_pulse
+xreset_bar reset reset_bar vdd vss duty_inv np=1 nn=1
+* 5 fins each: a series pair, so that the set edge, one inverter shorter than the reset, is slowed
+* by an nmos stage as the reset's inverter is (set and reset within 0.4 ps of each other at the three
+* corners)
+Nset_top q_bar set set_stack vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-7 pdej=6.1e-7
+* 5 fins: series pair
+Nset_bottom set_stack set vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-7 pdej=6.1e-7
+* 4 fins: the reset edge, after the inverter above
+Nreset q_bar reset_bar vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+xq q_bar q vdd vss duty_inv
+xq_hold q_bar q_hold vdd vss duty_inv np=1 nn=1
+* keeper, let go by the pulse that it would fight, on an inverter of its own so that it turns over well
+* within the shortest pulse
+* 1 fin: holds q_bar high between pulses, next to q_bar so that the node behind it
+* charges without touching q_bar when set ends
+Nkeep_p q_bar q_hold keep_high vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: off while set is high
+Nkeep_set keep_high set vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: holds q_bar low between pulses, next to q_bar as above
+Nkeep_n q_bar q_hold keep_low vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: off while reset is high
+Nkeep_reset keep_low reset_bar vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
 xout q_bar out vdd vss duty_inv
 
-* ring low phase, long enough for the slowest line node to settle
-xlate q q_late vdd vss duty_inv np=1 nn=1
-* 3 fF: about 30 ps
-Clate q_late vss {3f*cfactor}
+* ring low phase, long enough for every line node to settle before the next edge; run holds it high
+* while the ring is stopped, so that the set fires when count_en rises
+xlate1 q late1 vdd vss duty_inv np=1 nn=1
+xlate2 late1 late2 vdd vss duty_inv np=1 nn=1
+xlate3 late2 late3 vdd vss duty_inv np=1 nn=1
+xlate4 late3 run_late q_late vdd vss duty_nand
 
-* counter clock, counts while the ring runs
-* 2 fins: series pair into one inverter
-Ngate_n1 count_bar q gate_stack vss nmos_lvt l=20n nfin=2
-* 2 fins: series pair
-Ngate_n2 gate_stack run vss vss nmos_lvt l=20n nfin=2
-* 1 fin: one inverter, keeps the load on q small
-Ngate_p1 count_bar q vdd vdd pmos_lvt l=20n nfin=1
-* 1 fin: static input
-Ngate_p2 count_bar run vdd vdd pmos_lvt l=20n nfin=1
-xcount_clk count_bar count_clk vdd vss duty_inv
-
-* ripple counter
-xbit0 count_clk count_bar count0 next0 vdd vss duty_bit
-xbit1 next0 count0 count1 next1 vdd vss duty_bit
-xbit2 next1 count1 count2 next2 vdd vss duty_bit
-xbit3 next2 count2 count3 next3 vdd vss duty_bit
-xbit4 next3 count3 count4 next4 vdd vss duty_bit
-xbit5 next4 count4 count5 next5 vdd vss duty_bit
-xbit6 next5 count5 count6 next6 vdd vss duty_bit
-xbit7 next6 count6 count7 next7 vdd vss duty_bit
-xbit8 next7 count7 count8 next8 vdd vss duty_bit
-xbit9 next8 count8 count9 next9 vdd vss duty_bit
-xbit10 next9 count9 count10 next10 vdd vss duty_bit
-xbit11 next10 count10 count11 next11 vdd vss duty_bit
-xbit12 next11 count11 count12 next12 vdd vss duty_bit
-xbit13 next12 count12 count13 next13 vdd vss duty_bit
+* counter clock
+xcount q count_clk vdd vss duty_inv
 
 * wire loads
 Ccal_bar cal_bar vss {0.15f*cfactor*wirescale}
+Ccal_bar_mux cal_bar_mux vss {0.15f*cfactor*wirescale}
+Ccal_mux cal_mux vss {0.15f*cfactor*wirescale}
 Crun_bar run_bar vss {0.15f*cfactor*wirescale}
-Crun_stack run_stack vss {0.15f*cfactor*wirescale}
 Crun run vss {0.15f*cfactor*wirescale}
+Crun_late run_late vss {0.15f*cfactor*wirescale}
+Ctake_line take_line vss {0.15f*cfactor*wirescale}
+Ctake_copy take_copy vss {0.15f*cfactor*wirescale}
+Chigh1 high1 vss {0.15f*cfactor*wirescale}
+Chigh2 high2 vss {0.15f*cfactor*wirescale}
+Chigh3 high3 vss {0.15f*cfactor*wirescale}
+Chigh1_bar high1_bar vss {0.15f*cfactor*wirescale}
+Chigh2_bar high2_bar vss {0.15f*cfactor*wirescale}
+Chigh3_bar high3_bar vss {0.15f*cfactor*wirescale}
+Clow1 low1 vss {0.15f*cfactor*wirescale}
+Clow2 low2 vss {0.15f*cfactor*wirescale}
+Clow3 low3 vss {0.15f*cfactor*wirescale}
+Clow1_bar low1_bar vss {0.15f*cfactor*wirescale}
+Clow2_bar low2_bar vss {0.15f*cfactor*wirescale}
+Clow3_bar low3_bar vss {0.15f*cfactor*wirescale}
 Cline_in line_in vss {0.15f*cfactor*wirescale}
-Cref_in ref_in vss {0.15f*cfactor*wirescale}
-Cline_out line_out vss {0.15f*cfactor*wirescale}
-Cref_out ref_out vss {0.15f*cfactor*wirescale}
+Ccopy_in copy_in vss {0.15f*cfactor*wirescale}
+Cline_reset line_reset vss {0.15f*cfactor*wirescale}
+Cline_spare line_spare vss {0.15f*cfactor*wirescale}
+Ccopy_reset copy_reset vss {0.15f*cfactor*wirescale}
+Ccopy_set copy_set vss {0.15f*cfactor*wirescale}
+Creset_in reset_in vss {0.15f*cfactor*wirescale}
+Cset_in set_in vss {0.15f*cfactor*wirescale}
 Creset reset vss {0.15f*cfactor*wirescale}
 Cset set vss {0.15f*cfactor*wirescale}
+Creset_bar reset_bar vss {0.15f*cfactor*wirescale}
+Cset_stack set_stack vss {0.15f*cfactor*wirescale}
 Cq q vss {0.15f*cfactor*wirescale}
 Cq_bar q_bar vss {0.15f*cfactor*wirescale}
+Cq_hold q_hold vss {0.15f*cfactor*wirescale}
+Ckeep_high keep_high vss {0.15f*cfactor*wirescale}
+Ckeep_low keep_low vss {0.15f*cfactor*wirescale}
+Clate1 late1 vss {0.15f*cfactor*wirescale}
+Clate2 late2 vss {0.15f*cfactor*wirescale}
+Clate3 late3 vss {0.15f*cfactor*wirescale}
 Cq_late q_late vss {0.15f*cfactor*wirescale}
-Ccount_bar count_bar vss {0.15f*cfactor*wirescale}
-Cgate_stack gate_stack vss {0.15f*cfactor*wirescale}
-Ccount_clk count_clk vss {0.15f*cfactor*wirescale}
-Cnext0 next0 vss {0.15f*cfactor*wirescale}
-Cnext1 next1 vss {0.15f*cfactor*wirescale}
-Cnext2 next2 vss {0.15f*cfactor*wirescale}
-Cnext3 next3 vss {0.15f*cfactor*wirescale}
-Cnext4 next4 vss {0.15f*cfactor*wirescale}
-Cnext5 next5 vss {0.15f*cfactor*wirescale}
-Cnext6 next6 vss {0.15f*cfactor*wirescale}
-Cnext7 next7 vss {0.15f*cfactor*wirescale}
-Cnext8 next8 vss {0.15f*cfactor*wirescale}
-Cnext9 next9 vss {0.15f*cfactor*wirescale}
-Cnext10 next10 vss {0.15f*cfactor*wirescale}
-Cnext11 next11 vss {0.15f*cfactor*wirescale}
-Cnext12 next12 vss {0.15f*cfactor*wirescale}
-Cnext13 next13 vss {0.15f*cfactor*wirescale}
 .ends duty
 
 .subckt duty_inv a y vdd vss np=2 nn=2
-* 2 fins: about 3 ps into one gate, rise matched to fall
-Np y a vdd vdd pmos_lvt l=20n nfin={np}
-* 2 fins: about 3 ps into one gate
-Nn y a vss vss nmos_lvt l=20n nfin={nn}
+* np fins, 2 unless given: about 5 ps into one gate at tt
+Np y a vdd vdd pmos_lvt l=20n nfin={np} asej={np*9.18e-16} adej={np*9.18e-16} psej={np*1.22e-7} pdej={np*1.22e-7}
+* nn fins, 2 unless given: about 5 ps into one gate at tt
+Nn y a vss vss nmos_lvt l=20n nfin={nn} asej={nn*9.18e-16} adej={nn*9.18e-16} psej={nn*1.22e-7} pdej={nn*1.22e-7}
 .ends duty_inv
 
-* y = not (clk and normal, or ring and run), matched in both lines
+* a next to the output in the series pair
+.subckt duty_nand a b y vdd vss
+* 1 fin: controls, and the ring's late gate into one mux input
+Np_a y a vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: as above
+Np_b y b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: series pair
+Nn_a y a mid vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: series pair
+Nn_b mid b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+Cmid mid vss {0.15f*cfactor*wirescale}
+.ends duty_nand
+
+* a next to the output in the series pair; no added load, so that every node settles within about
+* 10 ps at ss_hot
+.subckt duty_line_nand a b y vdd vss
+* 2 fins: gate load well above the wire, so that doubled wires lengthen a coarse step
+* by 13 %, not 23 % as with 1 fin
+Np_a y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: as above
+Np_b y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: series pair
+Nn_a y a mid vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: series pair
+Nn_b mid b vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+Cmid mid vss {0.15f*cfactor*wirescale}
+.ends duty_line_nand
+
+.subckt duty_nor a b y vdd vss
+* 1 fin: static decode
+Np_b top b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: static decode
+Np_a y a top vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: static decode
+Nn_a y a vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: static decode
+Nn_b y b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+Ctop top vss {0.15f*cfactor*wirescale}
+.ends duty_nor
+
+* step_k is high for codes of k and above
+.subckt duty_decode upper lower step1 step2 step3 step1_bar step2_bar step3_bar vdd vss
+xstep1_bar upper lower step1_bar vdd vss duty_nor
+xstep1 step1_bar step1 vdd vss duty_inv np=1 nn=1
+xstep2_bar upper step2_bar vdd vss duty_inv np=1 nn=1
+xstep2 step2_bar step2 vdd vss duty_inv np=1 nn=1
+xstep3_bar upper lower step3_bar vdd vss duty_nand
+xstep3 step3_bar step3 vdd vss duty_inv np=1 nn=1
+.ends duty_decode
+
+* y = not (clk and normal, or ring and run); the gating devices sit at the output, so that an input that
+* is gated off cannot share charge with y
 .subckt duty_select clk normal ring run y vdd vss
-* 4 fins: series pair, drives the first line stage
-Np_clk top clk vdd vdd pmos_lvt l=20n nfin=4
-* 4 fins: series pair
-Np_normal top normal vdd vdd pmos_lvt l=20n nfin=4
-* 4 fins: series pair
-Np_ring y ring top vdd pmos_lvt l=20n nfin=4
-* 4 fins: series pair
-Np_run y run top vdd pmos_lvt l=20n nfin=4
-* 4 fins: series pair, fall matched to rise
-Nn_clk y clk mid_normal vss nmos_lvt l=20n nfin=4
-* 4 fins: series pair
-Nn_normal mid_normal normal vss vss nmos_lvt l=20n nfin=4
-* 4 fins: series pair
-Nn_ring y ring mid_ring vss nmos_lvt l=20n nfin=4
-* 4 fins: series pair
-Nn_run mid_ring run vss vss nmos_lvt l=20n nfin=4
+* 4 fins: the dco's load, as on the dco bench
+Np_clk top clk vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: series pair with the clock
+Np_normal top normal vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 2 fins: ring side, keeps the load on the latch small
+Np_ring y ring top vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: ring side
+Np_run y run top vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 4 fins: series pair with the clock
+Nn_normal y normal mid_normal vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: the dco's load, as on the dco bench
+Nn_clk mid_normal clk vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 2 fins: ring side
+Nn_run y run mid_ring vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: ring side
+Nn_ring mid_ring ring vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
 Ctop top vss {0.15f*cfactor*wirescale}
 Cmid_normal mid_normal vss {0.15f*cfactor*wirescale}
 Cmid_ring mid_ring vss {0.15f*cfactor*wirescale}
 .ends duty_select
 
-* eighteen inverting stages, one coarse unit on each of the first fifteen nodes and the fine code on two
-.subckt duty_line in out coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 vdd vss
-x1 in n1 vdd vss duty_inv
-x2 n1 n2 vdd vss duty_inv
-x3 n2 n3 vdd vss duty_inv
-x4 n3 n4 vdd vss duty_inv
-x5 n4 n5 vdd vss duty_inv
-x6 n5 n6 vdd vss duty_inv
-x7 n6 n7 vdd vss duty_inv
-x8 n7 n8 vdd vss duty_inv
-x9 n8 n9 vdd vss duty_inv
-x10 n9 n10 vdd vss duty_inv
-x11 n10 n11 vdd vss duty_inv
-x12 n11 n12 vdd vss duty_inv
-x13 n12 n13 vdd vss duty_inv
-x14 n13 n14 vdd vss duty_inv
-x15 n14 n15 vdd vss duty_inv
-x16 n15 n16 vdd vss duty_inv
-x17 n16 n17 vdd vss duty_inv
-x18 n17 out vdd vss duty_inv
+* y = a and take_a, or b and take_b: a gate shut by its take holds its output high whatever its data
+* does, and the merge is built in both orders side by side, so the firing edge is the same from either
+.subckt duty_mux a take_a b take_b y vdd vss
+xpick_a a take_a picked_a vdd vss duty_pick
+xpick_b b take_b picked_b vdd vss duty_pick
+xmerge picked_a picked_b y vdd vss duty_merge
+Cpicked_a picked_a vss {0.15f*cfactor*wirescale}
+Cpicked_b picked_b vss {0.15f*cfactor*wirescale}
+.ends duty_mux
 
-* coarse units, 2 to the power of the bit
-xc1 n1 coarse0 vdd vss duty_load
-xc2 n2 coarse1 vdd vss duty_load
-xc3 n3 coarse1 vdd vss duty_load
-xc4 n4 coarse2 vdd vss duty_load
-xc5 n5 coarse2 vdd vss duty_load
-xc6 n6 coarse2 vdd vss duty_load
-xc7 n7 coarse2 vdd vss duty_load
-xc8 n8 coarse3 vdd vss duty_load
-xc9 n9 coarse3 vdd vss duty_load
-xc10 n10 coarse3 vdd vss duty_load
-xc11 n11 coarse3 vdd vss duty_load
-xc12 n12 coarse3 vdd vss duty_load
-xc13 n13 coarse3 vdd vss duty_load
-xc14 n14 coarse3 vdd vss duty_load
-xc15 n15 coarse3 vdd vss duty_load
+.subckt duty_pick data take y vdd vss
+* 1 fin: one gate and wire
+Np_data y data vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: holds the output high while shut
+Np_take y take vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: at the output, so that the data of a shut gate moves only mid
+Nn_take y take mid vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: series pair
+Nn_data mid data vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+Cmid mid vss {0.15f*cfactor*wirescale}
+.ends duty_pick
 
-* fine cells, binary weights; the 16-unit cell takes 2 fins to stay well under the stage driver
-xf4 n16 fine4 vdd vss duty_fine weight=16 fins=2
-xf3 n17 fine3 vdd vss duty_fine weight=8 fins=1
-xf2 n17 fine2 vdd vss duty_fine weight=4 fins=1
-xf1 n17 fine1 vdd vss duty_fine weight=2 fins=1
-xf0 n17 fine0 vdd vss duty_fine weight=1 fins=1
-
-Cn1 n1 vss {0.15f*cfactor*wirescale}
-Cn2 n2 vss {0.15f*cfactor*wirescale}
-Cn3 n3 vss {0.15f*cfactor*wirescale}
-Cn4 n4 vss {0.15f*cfactor*wirescale}
-Cn5 n5 vss {0.15f*cfactor*wirescale}
-Cn6 n6 vss {0.15f*cfactor*wirescale}
-Cn7 n7 vss {0.15f*cfactor*wirescale}
-Cn8 n8 vss {0.15f*cfactor*wirescale}
-Cn9 n9 vss {0.15f*cfactor*wirescale}
-Cn10 n10 vss {0.15f*cfactor*wirescale}
-Cn11 n11 vss {0.15f*cfactor*wirescale}
-Cn12 n12 vss {0.15f*cfactor*wirescale}
-Cn13 n13 vss {0.15f*cfactor*wirescale}
-Cn14 n14 vss {0.15f*cfactor*wirescale}
-Cn15 n15 vss {0.15f*cfactor*wirescale}
-Cn16 n16 vss {0.15f*cfactor*wirescale}
-Cn17 n17 vss {0.15f*cfactor*wirescale}
-.ends duty_line
-
-* the line at its lowest code, each off switch replaced by the capacitance it leaves on its node
-.subckt duty_copy in out vdd vss coff=0.1f coff_high=0.1f coff_low=0.3f
-x1 in n1 vdd vss duty_inv
-x2 n1 n2 vdd vss duty_inv
-x3 n2 n3 vdd vss duty_inv
-x4 n3 n4 vdd vss duty_inv
-x5 n4 n5 vdd vss duty_inv
-x6 n5 n6 vdd vss duty_inv
-x7 n6 n7 vdd vss duty_inv
-x8 n7 n8 vdd vss duty_inv
-x9 n8 n9 vdd vss duty_inv
-x10 n9 n10 vdd vss duty_inv
-x11 n10 n11 vdd vss duty_inv
-x12 n11 n12 vdd vss duty_inv
-x13 n12 n13 vdd vss duty_inv
-x14 n13 n14 vdd vss duty_inv
-x15 n14 n15 vdd vss duty_inv
-x16 n15 n16 vdd vss duty_inv
-x17 n16 n17 vdd vss duty_inv
-x18 n17 out vdd vss duty_inv
-
-* off units: 0.1 fF each, the load an off unit leaves as the tt pulse runs show it
-Coff1 n1 vss {coff*cfactor}
-Coff2 n2 vss {coff*cfactor}
-Coff3 n3 vss {coff*cfactor}
-Coff4 n4 vss {coff*cfactor}
-Coff5 n5 vss {coff*cfactor}
-Coff6 n6 vss {coff*cfactor}
-Coff7 n7 vss {coff*cfactor}
-Coff8 n8 vss {coff*cfactor}
-Coff9 n9 vss {coff*cfactor}
-Coff10 n10 vss {coff*cfactor}
-Coff11 n11 vss {coff*cfactor}
-Coff12 n12 vss {coff*cfactor}
-Coff13 n13 vss {coff*cfactor}
-Coff14 n14 vss {coff*cfactor}
-Coff15 n15 vss {coff*cfactor}
-* off fine cells: 0.1 fF for the 2-fin one and 0.3 fF for the four 1-fin ones
-Coff16 n16 vss {coff_high*cfactor}
-Coff17 n17 vss {coff_low*cfactor}
-Cn1 n1 vss {0.15f*cfactor*wirescale}
-Cn2 n2 vss {0.15f*cfactor*wirescale}
-Cn3 n3 vss {0.15f*cfactor*wirescale}
-Cn4 n4 vss {0.15f*cfactor*wirescale}
-Cn5 n5 vss {0.15f*cfactor*wirescale}
-Cn6 n6 vss {0.15f*cfactor*wirescale}
-Cn7 n7 vss {0.15f*cfactor*wirescale}
-Cn8 n8 vss {0.15f*cfactor*wirescale}
-Cn9 n9 vss {0.15f*cfactor*wirescale}
-Cn10 n10 vss {0.15f*cfactor*wirescale}
-Cn11 n11 vss {0.15f*cfactor*wirescale}
-Cn12 n12 vss {0.15f*cfactor*wirescale}
-Cn13 n13 vss {0.15f*cfactor*wirescale}
-Cn14 n14 vss {0.15f*cfactor*wirescale}
-Cn15 n15 vss {0.15f*cfactor*wirescale}
-Cn16 n16 vss {0.15f*cfactor*wirescale}
-Cn17 n17 vss {0.15f*cfactor*wirescale}
-.ends duty_copy
-
-.subckt duty_load node code vdd vss
-* 3.4 fF: about 20 ps on a 2-fin stage at tt, one unit a node so that each node settles within a half period at 4.5 GHz
-Cunit node plate {3.4f*cfactor}
-* 3 fins: series resistance well under the stage driver
-Nswitch plate code vss vss nmos_lvt l=20n nfin=3
-Cplate plate vss {0.15f*cfactor*wirescale}
-.ends duty_load
-
-.subckt duty_fine node code vdd vss weight=1 fins=1
-* 0.2 fF: fine step of about 1 ps at tt
-Cstep node plate {weight*0.2f*cfactor}
-* 1 or 2 fins: well under the stage driver
-Nswitch plate code vss vss nmos_lvt l=20n nfin={fins}
-Cplate plate vss {0.15f*cfactor*wirescale}
-.ends duty_fine
+.subckt duty_merge a b y vdd vss
+* 2 fins: drives the one-shot gate and its delay
+Np_a y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: as above
+Np_b y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 1 fin: a over b
+Nn_a_top y a mid_a vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: a over b
+Nn_b_bottom mid_a b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: b over a
+Nn_b_top y b mid_b vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: b over a
+Nn_a_bottom mid_b a vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+Cmid_a mid_a vss {0.15f*cfactor*wirescale}
+Cmid_b mid_b vss {0.15f*cfactor*wirescale}
+.ends duty_merge
 
 * rising pulse while the input has fallen and its delayed inverse has not yet risen
 .subckt duty_pulse in pulse vdd vss
-* 1 fin each: the pulse width is set by the capacitor below, not by the drive
-xdelay in delayed vdd vss duty_inv np=1 nn=1
-* 2 fF: pulse of about 15 ps at tt, long enough to flip the latch, short enough that the narrowest
-* output pulse stays under 67 ps at ss_hot (69 ps with 3.5 fF)
-Cdelay delayed vss {2f*cfactor}
-xnor in delayed pulse vdd vss duty_nor
+* 2 fins each: five gates set the width, 40 ps at ss_hot, long enough for the latch to turn over and
+* short enough to end before the other pulse at 70 % and 4.5 GHz; their nodes settle as fast as the line's
+xdelay1 in delay1 vdd vss duty_inv np=2 nn=2
+xdelay2 delay1 delay2 vdd vss duty_inv np=2 nn=2
+xdelay3 delay2 delay3 vdd vss duty_inv np=2 nn=2
+xdelay4 delay3 delay4 vdd vss duty_inv np=2 nn=2
+xdelay5 delay4 delayed vdd vss duty_inv np=2 nn=2
+* 2 fins: series pair, the delayed input at the supply so that the firing input meets a charged node
+Np_delayed top delayed vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: series pair
+Np_in pulse in top vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 1 fin: ends the pulse
+Nn_in pulse in vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 1 fin: ends the pulse
+Nn_delayed pulse delayed vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+Cdelay1 delay1 vss {0.15f*cfactor*wirescale}
+Cdelay2 delay2 vss {0.15f*cfactor*wirescale}
+Cdelay3 delay3 vss {0.15f*cfactor*wirescale}
+Cdelay4 delay4 vss {0.15f*cfactor*wirescale}
 Cdelayed delayed vss {0.15f*cfactor*wirescale}
+Ctop top vss {0.15f*cfactor*wirescale}
 .ends duty_pulse
 
-.subckt duty_nor a b y vdd vss
-* 3 fins: series pair, rise close to fall
-Np_a top a vdd vdd pmos_lvt l=20n nfin=3
-* 3 fins: series pair
-Np_b y b top vdd pmos_lvt l=20n nfin=3
-* 2 fins: one gate and wire
-Nn_a y a vss vss nmos_lvt l=20n nfin=2
-* 2 fins: one gate and wire
-Nn_b y b vss vss nmos_lvt l=20n nfin=2
-Ctop top vss {0.15f*cfactor*wirescale}
-.ends duty_nor
+* forward and return cell: with go high the edge runs on to the next cell and comes back through
+* back_in, with go low (turn high) it turns here and the cells beyond stay still; turn sits at the
+* output of its gate, so that in a cell that passes the edge on, the inner node of that gate is held
+* by the moving input and keeps no memory of the last edge
+.subckt duty_cell forward forward_out back_in back go turn vdd vss
+xforward forward go forward_out vdd vss duty_line_nand
+xturn turn forward turned vdd vss duty_line_nand
+xback back_in turned back vdd vss duty_line_nand
+Cturned turned vss {0.15f*cfactor*wirescale}
+.ends duty_cell
 
-* toggle cell: master follows the slave while clock is low, slave takes the inverted master while high
-.subckt duty_bit clock clock_bar q next vdd vss
-* 3 fins: transmission gate, the slave keeper overrides the master keeper through it
-Nt1n master clock_bar next vss nmos_lvt l=20n nfin=3
-* 3 fins: transmission gate
-Nt1p master clock next vdd pmos_lvt l=20n nfin=3
-* 3 fins: overrides the slave keeper through the second gate
-Nm_n master_bar master vss vss nmos_lvt l=20n nfin=3
-* 3 fins: overrides the slave keeper through the second gate
-Nm_p master_bar master vdd vdd pmos_lvt l=20n nfin=3
-* 1 fin 80n: weakest keeper, at 40n the master never took the slave at tt
-Nk1n master master_bar vss vss nmos_lvt l=80n nfin=1
-* 1 fin 80n: weakest keeper
-Nk1p master master_bar vdd vdd pmos_lvt l=80n nfin=1
-* 3 fins: transmission gate
-Nt2n next clock master_bar vss nmos_lvt l=20n nfin=3
-* 3 fins: transmission gate
-Nt2p next clock_bar master_bar vdd pmos_lvt l=20n nfin=3
-* 2 fins: count port and the next cell
-Nq_n q next vss vss nmos_lvt l=20n nfin=2
-* 2 fins: count port and the next cell
-Nq_p q next vdd vdd pmos_lvt l=20n nfin=2
-* 1 fin: slave keeper, stronger than the master keeper, weaker than the master drive
-Nk2n next q vss vss nmos_lvt l=20n nfin=1
-* 1 fin: slave keeper
-Nk2p next q vdd vdd pmos_lvt l=20n nfin=1
-Cmaster master vss {0.15f*cfactor*wirescale}
-Cmaster_bar master_bar vss {0.15f*cfactor*wirescale}
-.ends duty_bit
+* thirteen head stages carry the fine cells, each on a node of its own and passed by every code; two
+* forward and return chains follow, their first cells turning at code 0, then the tail
+.subckt duty_line in out out_spare high1 high2 high3 high1_bar high2_bar high3_bar
++ low1 low2 low3 low1_bar low2_bar low3_bar fine4 fine3 fine2 fine1 fine0 vdd vss
+xhead in forward1 fine4 fine3 fine2 fine1 fine0 vdd vss duty_head
+
+* long chain, four cells a step of the upper pair
+x1 forward1 forward2 back2 middle high1 high1_bar vdd vss duty_cell
+x2 forward2 forward3 back3 back2 vdd vss vdd vss duty_cell
+x3 forward3 forward4 back4 back3 vdd vss vdd vss duty_cell
+x4 forward4 forward5 back5 back4 vdd vss vdd vss duty_cell
+x5 forward5 forward6 back6 back5 high2 high2_bar vdd vss duty_cell
+x6 forward6 forward7 back7 back6 vdd vss vdd vss duty_cell
+x7 forward7 forward8 back8 back7 vdd vss vdd vss duty_cell
+x8 forward8 forward9 back9 back8 vdd vss vdd vss duty_cell
+x9 forward9 forward10 back10 back9 high3 high3_bar vdd vss duty_cell
+x10 forward10 forward11 back11 back10 vdd vss vdd vss duty_cell
+x11 forward11 forward12 back12 back11 vdd vss vdd vss duty_cell
+x12 forward12 forward13 back13 back12 vdd vss vdd vss duty_cell
+x13 forward13 forward14 vdd back13 vss vdd vdd vss duty_cell
+
+* short chain, one cell a step of the lower pair
+x14 middle short2 short_back2 tail_in low1 low1_bar vdd vss duty_cell
+x15 short2 short3 short_back3 short_back2 low2 low2_bar vdd vss duty_cell
+x16 short3 short4 short_back4 short_back3 low3 low3_bar vdd vss duty_cell
+x17 short4 short5 vdd short_back4 vss vdd vdd vss duty_cell
+
+xtail tail_in out out_spare vdd vss duty_tail
+Cforward1 forward1 vss {0.15f*cfactor*wirescale}
+Cforward2 forward2 vss {0.15f*cfactor*wirescale}
+Cforward3 forward3 vss {0.15f*cfactor*wirescale}
+Cforward4 forward4 vss {0.15f*cfactor*wirescale}
+Cforward5 forward5 vss {0.15f*cfactor*wirescale}
+Cforward6 forward6 vss {0.15f*cfactor*wirescale}
+Cforward7 forward7 vss {0.15f*cfactor*wirescale}
+Cforward8 forward8 vss {0.15f*cfactor*wirescale}
+Cforward9 forward9 vss {0.15f*cfactor*wirescale}
+Cforward10 forward10 vss {0.15f*cfactor*wirescale}
+Cforward11 forward11 vss {0.15f*cfactor*wirescale}
+Cforward12 forward12 vss {0.15f*cfactor*wirescale}
+Cforward13 forward13 vss {0.15f*cfactor*wirescale}
+Cforward14 forward14 vss {0.15f*cfactor*wirescale}
+Cback2 back2 vss {0.15f*cfactor*wirescale}
+Cback3 back3 vss {0.15f*cfactor*wirescale}
+Cback4 back4 vss {0.15f*cfactor*wirescale}
+Cback5 back5 vss {0.15f*cfactor*wirescale}
+Cback6 back6 vss {0.15f*cfactor*wirescale}
+Cback7 back7 vss {0.15f*cfactor*wirescale}
+Cback8 back8 vss {0.15f*cfactor*wirescale}
+Cback9 back9 vss {0.15f*cfactor*wirescale}
+Cback10 back10 vss {0.15f*cfactor*wirescale}
+Cback11 back11 vss {0.15f*cfactor*wirescale}
+Cback12 back12 vss {0.15f*cfactor*wirescale}
+Cback13 back13 vss {0.15f*cfactor*wirescale}
+Cmiddle middle vss {0.15f*cfactor*wirescale}
+Cshort2 short2 vss {0.15f*cfactor*wirescale}
+Cshort3 short3 vss {0.15f*cfactor*wirescale}
+Cshort4 short4 vss {0.15f*cfactor*wirescale}
+Cshort5 short5 vss {0.15f*cfactor*wirescale}
+Cshort_back2 short_back2 vss {0.15f*cfactor*wirescale}
+Cshort_back3 short_back3 vss {0.15f*cfactor*wirescale}
+Cshort_back4 short_back4 vss {0.15f*cfactor*wirescale}
+Ctail_in tail_in vss {0.15f*cfactor*wirescale}
+.ends duty_line
+
+* the line at code 0: its head, the first cell of each chain and its tail, every switch held off; the
+* cells beyond carry no edge at code 0 and hold each first cell's return input high, as the ties do
+.subckt duty_copy in out out_second vdd vss
+xhead in forward1 vss vss vss vss vss vdd vss duty_head
+x1 forward1 forward2 vdd middle vss vdd vdd vss duty_cell
+x14 middle short2 vdd tail_in vss vdd vdd vss duty_cell
+xtail tail_in out out_second vdd vss duty_tail
+Cforward1 forward1 vss {0.15f*cfactor*wirescale}
+Cforward2 forward2 vss {0.15f*cfactor*wirescale}
+Cmiddle middle vss {0.15f*cfactor*wirescale}
+Cshort2 short2 vss {0.15f*cfactor*wirescale}
+Ctail_in tail_in vss {0.15f*cfactor*wirescale}
+.ends duty_copy
+
+* the two larger bits split over rising and falling nodes, and a plain node between bits, so that the
+* load of one bit does not slow the next bit's stage
+.subckt duty_head in out fine4 fine3 fine2 fine1 fine0 vdd vss
+xhead1 in head1 vdd vss duty_inv
+xhead2 head1 head2 vdd vss duty_inv
+xhead3 head2 head3 vdd vss duty_inv
+xhead4 head3 head4 vdd vss duty_inv
+xhead5 head4 head5 vdd vss duty_inv
+xhead6 head5 head6 vdd vss duty_inv
+xhead7 head6 head7 vdd vss duty_inv
+xhead8 head7 head8 vdd vss duty_inv
+xhead9 head8 head9 vdd vss duty_inv
+xhead10 head9 head10 vdd vss duty_inv
+xhead11 head10 head11 vdd vss duty_inv
+xhead12 head11 head12 vdd vss duty_inv
+xhead13 head12 out vdd vss duty_inv
+xfine4a head1 fine4 vdd vss duty_fine c=0.992f fins=2
+xfine4b head2 fine4 vdd vss duty_fine c=0.992f fins=2
+xfine4c head3 fine4 vdd vss duty_fine c=0.992f fins=2
+xfine4d head4 fine4 vdd vss duty_fine c=0.992f fins=2
+xfine3a head6 fine3 vdd vss duty_fine c=1.057f fins=2
+xfine3b head7 fine3 vdd vss duty_fine c=1.057f fins=2
+xfine2 head9 fine2 vdd vss duty_fine c=1.103f fins=2
+xfine1 head11 fine1 vdd vss duty_fine c=0.712f fins=1
+xfine0 out fine0 vdd vss duty_fine c=0.355f fins=1
+Chead1 head1 vss {0.15f*cfactor*wirescale}
+Chead2 head2 vss {0.15f*cfactor*wirescale}
+Chead3 head3 vss {0.15f*cfactor*wirescale}
+Chead4 head4 vss {0.15f*cfactor*wirescale}
+Chead5 head5 vss {0.15f*cfactor*wirescale}
+Chead6 head6 vss {0.15f*cfactor*wirescale}
+Chead7 head7 vss {0.15f*cfactor*wirescale}
+Chead8 head8 vss {0.15f*cfactor*wirescale}
+Chead9 head9 vss {0.15f*cfactor*wirescale}
+Chead10 head10 vss {0.15f*cfactor*wirescale}
+Chead11 head11 vss {0.15f*cfactor*wirescale}
+Chead12 head12 vss {0.15f*cfactor*wirescale}
+.ends duty_head
+
+* two equal output stages, so that every one-shot input is driven alike
+.subckt duty_tail in out out_second vdd vss
+xout in out vdd vss duty_inv np=1 nn=1
+xout_second in out_second vdd vss duty_inv np=1 nn=1
+.ends duty_tail
+
+* switched step: c^2 / (c + cp) on the node, cp being what the off switch leaves on the plate
+.subckt duty_fine node code vdd vss c=0.8f fins=2
+Cstep node plate {c*cfactor}
+* 1 or 2 fins: on-resistance times the capacitor well under the stage's own time constant
+Nswitch plate code vss vss nmos_lvt l=20n nfin={fins} asej={fins*9.18e-16} adej={fins*9.18e-16} psej={fins*1.22e-7} pdej={fins*1.22e-7}
+Cplate plate vss {0.15f*cfactor*wirescale}
+.ends duty_fine

@@ -160,26 +160,12 @@ aout [lead_d] [lead] arbiter_out
 .model arbiter_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 .ends arbiter
 
-.subckt duty clk coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 cal count_en
-+ count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2
-+ count1 count0 out vdd vss
-* copies the clock and reads zero on the counter
+.subckt duty clk coarse3 coarse2 coarse1 coarse0 fine4 fine3 fine2 fine1 fine0 cal copy count_en
++ count_clk out vdd vss
+* copies the clock and holds the counter clock still
 Cclk clk vss 1f
 Bout out vss V = v(clk)
-Rc13 count13 vss 1meg
-Rc12 count12 vss 1meg
-Rc11 count11 vss 1meg
-Rc10 count10 vss 1meg
-Rc9 count9 vss 1meg
-Rc8 count8 vss 1meg
-Rc7 count7 vss 1meg
-Rc6 count6 vss 1meg
-Rc5 count5 vss 1meg
-Rc4 count4 vss 1meg
-Rc3 count3 vss 1meg
-Rc2 count2 vss 1meg
-Rc1 count1 vss 1meg
-Rc0 count0 vss 1meg
+Rcount_clk count_clk vss 1meg
 .ends duty
 
 .subckt buffer in out vdd vss

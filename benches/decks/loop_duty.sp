@@ -12,18 +12,23 @@ xdrive_duty_fine1 l_duty_fine1 duty_fine1 vdd_logic 0 driver
 xdrive_duty_fine0 l_duty_fine0 duty_fine0 vdd_logic 0 driver
 xdrive_duty_cal l_duty_cal duty_cal vdd_logic 0 driver
 xdrive_count_en l_count_en count_en vdd_logic 0 driver
+* the logic's duty_copy has no bridge in these runs, so its driver holds the copy ring off
+xdrive_duty_copy 0 duty_copy vdd_logic 0 driver
 
 * blocks
 xduty outp duty_coarse3 duty_coarse2 duty_coarse1 duty_coarse0
-+ duty_fine4 duty_fine3 duty_fine2 duty_fine1 duty_fine0 duty_cal count_en
++ duty_fine4 duty_fine3 duty_fine2 duty_fine1 duty_fine0 duty_cal duty_copy count_en count_clk
++ duty_out vdd_ip 0 duty
+xcounter count_clk count_en
 + count13 count12 count11 count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0
-+ duty_out vdd_ip 0 duty
++ vdd_ip 0 duty_counter
 xbuffer duty_out sample vdd_ip 0 buffer
 csample sample 0 {25f*cfactor}
 
 * wires between blocks
 cw_duty_out duty_out 0 {1f*cfactor*wirescale}
+cw_count_clk count_clk 0 {1f*cfactor*wirescale}
 cw_count13 count13 0 {1f*cfactor*wirescale}
 cw_count12 count12 0 {1f*cfactor*wirescale}
 cw_count11 count11 0 {1f*cfactor*wirescale}
@@ -48,4 +53,5 @@ cw_duty_fine2 duty_fine2 0 {1f*cfactor*wirescale}
 cw_duty_fine1 duty_fine1 0 {1f*cfactor*wirescale}
 cw_duty_fine0 duty_fine0 0 {1f*cfactor*wirescale}
 cw_duty_cal duty_cal 0 {1f*cfactor*wirescale}
+cw_duty_copy duty_copy 0 {1f*cfactor*wirescale}
 cw_count_en count_en 0 {1f*cfactor*wirescale}

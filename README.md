@@ -250,10 +250,41 @@ starts in phase, is the more sensitive of the two runs to the detector's switch 
 The logic bench (benches/logic.py) runs cocotb on Icarus around the same plant with the tt, ss_hot
 and ff_cold parameter sets of tests/cases, and compares every output of the RTL with the port on
 every cycle. The duty calibration runs against a small ring model (model/duty_ring.py) whose
-parameter sets in tests/cases are a placeholder fit, not ring periods of the duty generator
-(duty_ring_placeholder in signoff/pending). A check that fails with the logic as it stands is listed with its reason in
+parameter sets in tests/cases are a fit with a fine step that grows with the coarse code, not ring
+periods of the duty generator (duty_ring_placeholder in signoff/pending). A check that fails with the logic as it stands is listed with its reason in
 tests/cases/logic_listed_misses.txt. It is printed but left out of the gated figure failures,
 and a listed check that passes again counts as a failure until it is taken off the list.
+
+## The duty cycle
+
+The duty generator (spice/duty.sp) sets an SR latch with a one-shot on the DCO's rising edge and
+resets it with a matched one-shot on the same edge after it has run down the mapping line. The
+set edge runs through a copy of the line at code 0, so that the pulse is the line's delay at the
+code less the copy's. The line's coarse cells are NAND gates in two forward-and-return chains with
+no added capacitor, and its five binary fine cells sit each on a node of its own in a head that
+every code passes. With duty_cal high the DCO's clock is gated off and the line closes into a ring
+through the latch. With duty_copy high the reset one-shot takes the copy's output in place of the
+line's, so the difference of two ring periods is the same difference of line and copy that sets
+the pulse. The 14-bit ripple counter is a leaf cell of its own (spice/duty_counter.sp), clocked by
+the latch while count_en is high.
+
+The duty bench (benches/duty.py, the bench duty) drives the duty generator with a source through
+1 kOhm and an inverter of the DCO's output stage, and loads it with the buffer and 25 fF. For each
+mismatch seed (delvtrand on every transistor of the duty generator and buffer, with a sigma of
+20 mV for one fin over the square root of the fin count) it runs the ring at the five codes that
+the logic measures, turns the periods into the counts that the logic reads over 256 reference
+cycles, and takes the code for every setting from 30 to 70 % at N = 14, 16 and 18 (3.5, 4.0 and
+4.5 GHz) from model/duty_ring.logic_code, which is bit-exact with the RTL and the port
+(tests/test_duty_ring.py, tests/test_controller.py). It then measures the duty at the load at
+those codes, checks one output pulse per DCO cycle, and prints the worst error at 50 % (err50_pct)
+and over all settings (err_all_pct), with the worst case named in its log. The codes of one
+frequency are stepped in one transient, and the five rings in another; both were shown equal to
+one run a code (`benches/duty.py --compare SEED`). The pulse less the ring difference (the residue,
+which the ring cannot see) is printed for the codes of 30 % at 4.5 GHz and 70 % at 3.5 GHz, and a
+short run with the counter preset near its top checks the count against the window over the ring
+period across a wrap. CI runs seed 1 at every corner, at wirescale 1 and, for the stretch row
+duty_50_wires_doubled, at wirescale 2. `make duty-full CORNER=...` runs seeds 1 to 8 and prints the
+residue at every code used.
 
 ## Using it
 
