@@ -53,13 +53,14 @@ First review
      - serious
      - The DCO clock runs down the line, and matched one-shots on the DCO's and the line's rising
        edges set and reset the latch.
-     - duty_pulse bench at tt, ss_hot and ff_cold (one output pulse per DCO cycle at 30 % and 70 %,
-       4.5 GHz, and 70 %, 3.5 GHz, with the width of each)
+     - duty bench at tt, ss_hot and ff_cold (one output pulse per DCO cycle on every measured cycle,
+       rows duty_one_pulse_30_4g5, 70_4g5 and 70_3g5)
    * - DR5
      - A 12-bit counter over a 256-cycle window wraps for any ring shorter than 250 ps.
      - serious
      - A 14-bit ripple counter, and measurements at both ends of the 67 to 200 ps span.
-     - duty block counter at ff_cold with the shortest ring (calibration run of the duty_pulse bench)
+     - duty bench counter run at every corner (row duty_counter_count, the counter preset near its
+       top so that the window wraps it), and window_count_min and window_count_max printed
    * - DR6
      - An 80-cycle closed-loop run started 8 fine steps off cannot show 32 held cycles.
      - serious
@@ -121,7 +122,7 @@ First review
      - The DCO's one-shot is gated off while cal = 1, and the logic holds duty_cal high through
        every window while the search runs.
      - logic bench case duty_calibration for the logic (calibration beside the search at every
-       corner); the circuit not yet covered (duty bench calibration with the DCO running)
+       corner); duty bench ring runs with the DCO clock running at the duty generator's input
    * - DR14
      - A half-step dither driven by the whole fraction leaves a half-step gap at each wrap.
      - minor
@@ -183,10 +184,9 @@ Each was checked against the circuits and logic as built, by the shortest run th
        line's fixed delay (part of the pulse) from the ring's overhead (not part of it), about
        13 ps at ff_cold, or 6 % duty at 4.5 GHz.
      - serious
-     - The set edge runs through a copy of the line held at its lowest code. The normal pulse still
-       differs from the ring difference by -8 to +10 ps over the corners, and the duty generator's
-       redesign for RV1 must remove it. The calibration logic is not built.
-     - duty_pulse bench at tt, ss_hot and ff_cold, calibration not yet covered
+     - The set edge runs through a copy of the line held at its lowest code, and a second ring mode
+       runs through the copy (RV1), so the ring's overhead cancels in the difference of two rings.
+     - duty bench at tt, ss_hot and ff_cold (residue printed)
    * - SR2
      - The replica of the release path started at the driver and left out the logic's clock tree
        and flip-flop, so the search was biased by several fine steps and could end at a fine code
@@ -300,19 +300,21 @@ results, with short single-corner benches and Icarus cases where a figure settle
        difference is +8.8 ps at line code 91 and +1.0 ps at code 213, 4 % duty at 4.5 GHz, and
        the copy line's fixed capacitors follow neither corners nor wire loads.
      - serious
-     - Open in the circuit. The logic measures a copy ring (duty_copy) beside the line ring and
-       maps the pulse as T_A(code) - T_B; the duty generator must be redesigned so that this
-       difference holds for every part of the pulse, with real switch devices in the copy.
-     - logic bench case duty_calibration for the arithmetic; the circuit not yet covered (duty
-       bench, seeds 1 to 8, 3.5 and 4.5 GHz)
+     - Fixed. The copy is a second instance of the line at code 0 with its real devices held off,
+       and with duty_copy the reset one-shot takes the copy's output, so the difference of the two
+       rings is the line less the copy, which sets the pulse. The residue left is the set and reset
+       paths into the latch and the buffer, +1.1 ps at tt and +1.7 ps at ss_hot at the codes of 30 %
+       and 4.5 GHz (duty bench, seed 1, signoff sim of commit 9e58be6).
+     - duty bench at every corner (residue_max_ps; err50_pct and err_all_pct), `make duty-full`
+       for seeds 1 to 8
    * - RV2
      - The duty_pulse rows counted pulses only, at tt codes. At ff_cold the same codes give 20.9 %
        for the 30 % code and 41.9 % for the 70 % code, and every row still passed.
      - serious
      - Fixed. The width is held to a band at every corner with codes from that corner's own ring
        runs, and the low time at 70 % and 4.5 GHz has a row.
-     - duty_pulse bench at tt, ss_hot and ff_cold (rows duty_pulse_30_4g5, 70_4g5, 70_3g5,
-       low_70_4g5 and gap_70_4g5)
+     - duty bench at tt, ss_hot and ff_cold, after calibration with mismatch (rows
+       duty_pulse_30_4g5, 70_4g5, 70_3g5, low_70_4g5 and gap_70_4g5)
    * - RV3
      - The divider was unproven over the DCO's ff_cold range (3.15 to 11.27 GHz). Its bench stepped
        at 4 ps where the kit needs 1.6 ps at ff_cold, and it was not in the configuration.
@@ -590,3 +592,123 @@ for this review.
      - None needed for the limit of 10 us. With the fifth window the sequence takes 1,585 cycles
        (6.34 us) in the logic bench, which the datasheet gives.
      - logic bench duty_calibration (time from reset to duty_done); model bench duty_cal_time_us
+
+Review of the loop at every corner
+----------------------------------
+
+The design with the loop at every corner, the model and the logic's duty calibration was read
+again as a designer would, and the plan was changed to answer it. The findings (CV1 to CV18) and
+those on the changed plan (PC1 to PC6) are listed in the design review of the plan, each with its
+failing case. Their state in the design is below. An open entry stands in signoff/pending under
+the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 8 44
+
+   * - Id
+     - Fault
+     - Severity
+     - State, and the test or run that covers it
+   * - CV1
+     - CI failed by chance when a run started while another rewrote .spiceinit in a shared folder.
+     - serious
+     - Fixed. The file is written once a folder and replaced by a rename. tests/test_spice_runner.py
+       starts eight decks at once in one folder, three times, and each must find the models.
+   * - CV2
+     - No device carries junction terms.
+     - serious
+     - Open in part (review_junctions). The duty generator, its counter and the duty bench's clock
+       inverter carry the terms from the per-fin rule; the other blocks do not yet.
+   * - CV3
+     - The loop gain follows the fine step, 0.057 to 0.169 ps over the corners.
+     - serious
+     - Open (loop_bandwidth, jitter).
+   * - CV4
+     - The jitter estimate has not converged (7 kicks a node, one record a tone).
+     - serious
+     - Open (review_jitter_estimate).
+   * - CV5
+     - The model's agreement rows take the DCO period from the run they are compared with.
+     - serious
+     - Open (review_model_agreement).
+   * - CV6
+     - Lock, held cycles and static phase error are taken in the gear.
+     - serious
+     - Open (review_default_gains).
+   * - CV7
+     - search_arithmetic cannot fail.
+     - serious
+     - Open (review_search_arithmetic).
+   * - CV8
+     - Lock stays set for 67 to 73 cycles after a 2 % step.
+     - serious
+     - Open (logic_lol_phase_1ns).
+   * - CV9
+     - Lock is asserted while the load sees the calibration ring.
+     - serious
+     - Open (review_clock_ok).
+   * - CV10
+     - The duty line's delay depends on the spacing of its edges, and its fine steps are not binary.
+     - serious
+     - Fixed. The coarse cells are NAND gates in forward-and-return chains with no added capacitor,
+       the fine cells sit each on a node of its own that every code passes, the copy is a second
+       instance of the line at code 0, and set and reset reach the latch node through one device
+       each. At one code the pulse agrees within 0.3 ps at 3.5, 4.0 and 4.5 GHz. Duty bench at every
+       corner; the fifth window (15, 31) is in the logic (DC2).
+   * - CV11
+     - The logic bench runs on stale parameter sets with no record of the netlists that made them.
+     - serious
+     - Open (review_parameter_hashes, duty_ring_placeholder).
+   * - CV12
+     - pytest.approx passes a factor of 2 on values in SI units.
+     - serious
+     - Open (review_approx_tolerance). The duty bench's tests compare in ps and percent.
+   * - CV13
+     - The power row would pass a negative figure.
+     - minor
+     - Open (review_power_sign).
+   * - CV14
+     - The first-order sigma-delta leaves 0.88 ps at ss_hot and N = 18.
+     - minor
+     - Open (review_sigma_delta).
+   * - CV15
+     - Hold freezes the sigma-delta on one fine code.
+     - minor
+     - Open (review_hold_sigma_delta).
+   * - CV16
+     - The duty generator, divider, PFD and release flop were never run at the crossings.
+     - minor
+     - Open (duty_crossings, review_crossings).
+   * - CV17
+     - The results table names no run for each figure, and short_run_count is judged on a mean.
+     - minor
+     - Open (review_results_runs).
+   * - CV18
+     - The top of the DCO's range at ss_hot keeps 8.4 % of margin.
+     - minor
+     - Open (dco_range_wires_doubled, review_junctions).
+   * - PC1
+     - A gain table by coarse code alone leaves kp 17 to 20 % high at ss_hot.
+     - serious
+     - Open (loop_bandwidth).
+   * - PC2
+     - No run of equal decisions tells a real loss of lock.
+     - serious
+     - Open (review_lock_window).
+   * - PC3
+     - A frequency step of several fine steps compares only the period table's error.
+     - serious
+     - Open (review_model_agreement).
+   * - PC4
+     - The DCO's scale came from the unconverged estimate, and the release flop was not scaled.
+     - serious
+     - Open (review_jitter_estimate).
+   * - PC5
+     - Step runs after the gear would add about 75 CPU-minutes.
+     - serious
+     - Open (review_default_gains).
+   * - PC6
+     - A hold set during a roll freezes the medium code mid-dither.
+     - minor
+     - Open (review_hold_sigma_delta).
