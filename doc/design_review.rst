@@ -712,3 +712,85 @@ the key given.
      - A hold set during a roll freezes the medium code mid-dither.
      - minor
      - Open (review_hold_sigma_delta).
+
+Review of the duty generator and its bench
+------------------------------------------
+
+The redesigned duty generator, its counter, the duty bench and the five-window calibration were
+reviewed by a reader with no part in them, by reading the committed netlists and code, by one
+ngspice ring run at tt (coarse 0 to 5, 8 and 15, no mismatch) and by recomputing every case of the
+run of `make duty-full CORNER=ss_hot` (seeds 1 to 8, `--residue all`, on the committed netlist) from
+its waveform files. No run of seeds 1 to 8 at tt or ff_cold was made. That ss_hot run gives
+err50_pct 1.57 % (seed 8, 50 %, 4.5 GHz) and err_all_pct 2.33 % (seed 1, 30 %, 4.5 GHz). The line
+covers 66.7 to 200 ps at every corner, one output pulse came per DCO cycle in all 120 cases, and
+the counter's largest count is 4,873.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - DG1
+     - The logic's fit of the line from (0, 0), (15, 0), (0, 31) and (15, 31) misses the line's
+       shape. At ss_hot, seed 1, the ring difference lies -0.83 to +3.63 ps off the fit, in a
+       pattern that repeats every four coarse codes, because the short chain's cells carry the low
+       coarse pair in every group of four and their mismatch is not measured. With the +1.67 ps
+       residue, 30 % at 4.5 GHz gives 32.33 %, against the 1.0 ps of the plan's budget for the fit.
+     - serious
+     - Open (review_duty_line_fit). Measure the low coarse pair and map the coarse code with
+       separate upper and lower steps within the calibration time, and widen the line's gates
+       against mismatch.
+     - duty bench at every corner with seeds 1 to 8 and the ring less the fit at every code used;
+       a unit test on a line with a planted error of the lower pair
+   * - DG2
+     - Each seed leaves an offset between the pulse and the rings that no ring sees: averaged over
+       a seed's 15 cases it runs from -3.6 ps (seed 6) to +3.2 ps (seed 1) at ss_hot, from the
+       paths that only the normal mode uses (the mux inputs, the two one-shots, the reset's inverter
+       and the latch's devices, the clock branch of the two selects).
+     - serious
+     - Open (review_duty_seed_offset). Upsize or share the devices that only the normal mode uses.
+     - duty bench with `--residue all` for every seed at three corners
+   * - DG3
+     - One duty bench run costs 476 to 642 CPU-s and signoff runs it six times, so CI grows by about
+       46 CPU-minutes net of the duty_pulse bench it replaces.
+     - serious
+     - Open (ci_cpu_budget).
+     - .ci/run on a clean clone, CPU total printed
+   * - DG4
+     - CI judges seed 1 alone, which gives err50_pct 0.91 % at ss_hot where seeds 1 to 8 give
+       1.57 %.
+     - minor
+     - Open (duty_seeds_in_ci).
+     - `make duty-full` at three corners, recorded
+   * - DG5
+     - The bench calibrates from floor(window / period), while the counter adds one as soon as
+       count_en rises (its own counter check reads +1 in 19 of 20 reads). With the chip's count the
+       logic picks another code, one fine step away, in 0 to 3 of the 15 settings of a seed at
+       ss_hot. The model's ring model makes the same assumption.
+     - minor
+     - Open (review_duty_count_start).
+     - a counter check held to the same count formula that calibration uses
+   * - DG6
+     - At ss_hot the fine span is about 2.5 coarse steps, so the fine step is 2.06 ps against the
+       0.75 ps of the budget, and no fine code above 13 was used in 120 cases.
+     - minor
+     - Open (review_duty_fine_span). Scale the fine capacitors to about 0.8, keeping 1.2 coarse
+       steps at ff_cold.
+     - duty bench ring windows at three corners
+   * - DG7
+     - The gap row looks at 70 % and 4.5 GHz only, while 30 % at 4.5 GHz leaves the smaller gap
+       between set and reset (16.7 ps for seed 6 at ss_hot).
+     - minor
+     - Open (review_duty_gap_setting). Take the least gap over every case.
+     - duty bench
+   * - DG8
+     - duty_done rises in the cycle in which the new code is driven, after calibration and on every
+       remap, so the first pulse after the code step, which may be cut or merged, reaches the load
+       after duty_done.
+     - minor
+     - Open (review_duty_done_timing). Raise duty_done one reference cycle after the code update.
+     - logic bench check that the code is steady a cycle before duty_done
