@@ -152,7 +152,7 @@ Blocks
      - clk coarse[3:0] fine[4:0] cal copy count_en count_clk out
      - 457
      - matched one-shots set a latch on the edge through the line's copy at code 0 and reset it on
-       the edge through the mapping line (a head of 13 stages carrying five binary fine cells, then
+       the edge through the mapping line (a head of 13 stages carrying the five fine bits in nine cells, then
        two forward-and-return NAND chains of one cell a coarse code, the long one turned every
        fourth cell by coarse[3:2] and the short one by coarse[1:0]); with cal = 1 the clock is gated
        off and the line closes into a ring through the latch, through the copy with copy = 1

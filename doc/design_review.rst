@@ -300,8 +300,9 @@ results, with short single-corner benches and Icarus cases where a figure settle
        difference is +8.8 ps at line code 91 and +1.0 ps at code 213, 4 % duty at 4.5 GHz, and
        the copy line's fixed capacitors follow neither corners nor wire loads.
      - serious
-     - Fixed. The copy is a second instance of the line at code 0 with its real devices held off,
-       and with duty_copy the reset one-shot takes the copy's output, so the difference of the two
+     - Fixed. The copy is the line's own head, the first cell of each chain and the tail at code 0,
+       with every real switch held off (the cells past the turn, which carry no edge at code 0, are
+       tied), and with duty_copy the reset one-shot takes the copy's output, so the difference of the two
        rings is the line less the copy, which sets the pulse. The residue left is the set and reset
        paths into the latch and the buffer, +1.1 ps at tt and +1.7 ps at ss_hot at the codes of 30 %
        and 4.5 GHz (duty bench, seed 1, signoff sim of commit 9e58be6).
@@ -652,10 +653,12 @@ the key given.
      - The duty line's delay depends on the spacing of its edges, and its fine steps are not binary.
      - serious
      - Fixed. The coarse cells are NAND gates in forward-and-return chains with no added capacitor,
-       the fine cells sit each on a node of its own that every code passes, the copy is a second
-       instance of the line at code 0, and set and reset reach the latch node through one device
-       each. At one code the pulse agrees within 0.3 ps at 3.5, 4.0 and 4.5 GHz. Duty bench at every
-       corner; the fifth window (15, 31) is in the logic (DC2).
+       the fine cells sit each on a node of its own that every code passes, the copy is the line's
+       head, first chain cells and tail at code 0 with its switches held off, and set and reset
+       reach the latch node through a series pair and one device. At one code the pulse agrees
+       within 0.12 ps over 3.5, 4.0 and 4.5 GHz at tt and ff_cold and within 0.33 ps at ss_hot
+       (design runs without mismatch). Duty bench at every corner; the fifth window (15, 31) is in
+       the logic (DC2).
    * - CV11
      - The logic bench runs on stale parameter sets with no record of the netlists that made them.
      - serious

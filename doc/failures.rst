@@ -249,6 +249,59 @@ Ring window of the duty_pulse bench
    No shorter window of the ring records gave the same codes at all three corners, because a
    code moves with 0.1 ps of ring period, so the ring runs were not shortened.
 
+Latch never set
+   In the redesigned latch a 1-fin set device lost to a keeper that was always on. The keeper runs
+   from an inverter of its own and lets go during each one-shot pulse.
+
+Reset from the copy faster than from the line
+   A mux whose pull-up was built in one order only passed the copy's edge 4.5 ps sooner than the
+   line's, and its delay moved by 1.4 ps with the state of the input it did not select. The one-shot
+   inputs use a NAND-NAND mux whose shut side holds its output high, with the merge built in both
+   orders.
+
+DCO edges in the ring
+   In ring mode the clock device of each select shared charge with the select's output, which left a
+   beat of 4.5 ps every third ring period. The gating devices sit at the output of each stack.
+
+Second edge in the ring
+   A ring started 0.3 ns after a start without an operating point, while the line was still
+   settling, kept a second edge circulating at code (15, 31). Every run starts the ring at least 1 ns
+   after the start, and count_en low between windows flushes the line.
+
+Shared control nodes
+   Clock coupling into cal_bar moved the pulse by up to 1 ps, most at 4.0 GHz. The muxes and the
+   late gate have control gates of their own.
+
+Set one stage shorter than reset
+   With identical one-shots the reset reaches the latch node through one inverter more than the set,
+   4.9 ps at tt. The set drives the node through a series nmos pair, sized over the three corners.
+
+Keeper charge at the end of reset
+   The keeper's inner node dumped charge into the latch node as reset ended, a 45 mV dip that made
+   the pulse longer at 4.5 GHz than at 3.5 GHz. The keeper's gating devices sit at the rails.
+
+One-shot width
+   Three stages gave a pulse 22 ps too short to turn the latch against the stronger keeper, and five
+   1-fin stages too long a pulse at ss_hot. The one-shots have five 2-fin stages, about 40 ps at
+   ss_hot.
+
+Turn gates with a memory
+   The inner node of a turn gate kept a trace of the last edge, which left 0.3 ps of dependence on
+   the spacing of edges at ss_hot. The turn input sits at the gate's output side.
+
+Fine cells side by side
+   Fine cells on adjacent nodes interacted by about 0.5 ps, so the fine code was off a straight line
+   by about 0.9 step. A plain node sits between two fine bits.
+
+Fine span with doubled wires
+   With every wire load doubled the 1-fin chain step grew by 23 %, and the fine span fell to 0.99
+   coarse steps at ff_cold. The chain gates have 2 fins and the fine capacitors were enlarged, which
+   gives 1.27 coarse steps there, and 2.5 at ss_hot.
+
+Residue with doubled wires
+   The wire of a 1-fin reset inverter left a residue of +1.4 to +2.0 ps at tt with doubled wires.
+   The inverter has 3 fins and the set pair was sized again.
+
 Co-simulation and the closed loop
 ---------------------------------
 

@@ -261,8 +261,8 @@ The duty generator (spice/duty.sp) sets an SR latch with a one-shot on the DCO's
 resets it with a matched one-shot on the same edge after it has run down the mapping line. The
 set edge runs through a copy of the line at code 0, so that the pulse is the line's delay at the
 code less the copy's. The line's coarse cells are NAND gates in two forward-and-return chains with
-no added capacitor, and its five binary fine cells sit each on a node of its own in a head that
-every code passes. With duty_cal high the DCO's clock is gated off and the line closes into a ring
+no added capacitor, and its five binary fine bits are spread over nine cells, each on a node of
+its own, in a head of 13 stages that every code passes. With duty_cal high the DCO's clock is gated off and the line closes into a ring
 through the latch. With duty_copy high the reset one-shot takes the copy's output in place of the
 line's, so the difference of two ring periods is the same difference of line and copy that sets
 the pulse. The 14-bit ripple counter is a leaf cell of its own (spice/duty_counter.sp), clocked by
