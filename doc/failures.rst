@@ -299,8 +299,10 @@ Fine span with doubled wires
    gives 1.27 coarse steps there, and 2.5 at ss_hot.
 
 Residue with doubled wires
-   The wire of a 1-fin reset inverter left a residue of +1.4 to +2.0 ps at tt with doubled wires.
-   The inverter has 3 fins and the set pair was sized again.
+   The wire of the 1-fin reset inverter leaves a residue of +1.4 to +2.0 ps at tt with doubled
+   wires. A 3-fin inverter with the set pair sized again brought the residue within -0.64 to
+   +0.17 ps at the three corners in design runs without mismatch, but it is not yet in the netlist,
+   and it was not run with mismatch seeds (review_duty_seed_offset in signoff/pending).
 
 Co-simulation and the closed loop
 ---------------------------------
