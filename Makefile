@@ -129,6 +129,21 @@ build/crossings/%/figures.txt: spice/dco.sp spice/buffer.sp spice/driver.sp benc
 	mv $@.part $@
 	cat $@
 
+# the duty bench at each crossing, seed 1 unless DUTY_SEEDS is given, kept out of CI
+DUTY_SEEDS ?= 1
+.PHONY: duty-crossings
+duty-crossings: setup $(addprefix build/crossings/,$(addsuffix /duty.txt,$(CROSSINGS)))
+
+build/crossings/%/duty.txt: spice/duty.sp spice/duty_counter.sp spice/buffer.sp spice/driver.sp benches/duty.py \
+    benches/decks/duty.sp medal/duty.py medal/spice.py medal/measure.py medal/mismatch.py model/duty_ring.py
+	@test -n "$(crossing_$*)" || { echo "no crossing named $*" >&2; exit 1; }
+	mkdir -p $(@D)
+	echo "# $*: $(crossing_$*) (process, supply, temperature, passives), seeds $(DUTY_SEEDS)" > $@.part
+	$(call at_crossing,$*,duty) MEDAL_DUTY_SEEDS=$(DUTY_SEEDS) $(PYTHON) benches/duty.py --residue all \
+	    | sed 's/^/duty./' >> $@.part
+	mv $@.part $@
+	cat $@
+
 # the only target that writes the committed plots, each from the last run that makes it
 plots: plot-dco plot-loop plot-loop-full plot-noise
 

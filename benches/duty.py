@@ -254,7 +254,7 @@ def ring_plan(corner, codes, periods=RING_PERIODS):
 
     The DCO clock, which runs on through the calibration, moves a ring period by up to 0.08 ps with
     its phase against the ring, so every window starts at one phase of the clock. A window's mean
-    still carries up to 0.06 ps of it (tt), which a 256-cycle window of the logic averages away.
+    still carries up to 0.06 ps of it (tt), which a window of the logic (duty_ring.WINDOW_CYCLES) averages away.
     """
     clock = 1 / RING_CLOCK_HZ
     plan, t = [], RING_LEAD
@@ -283,7 +283,8 @@ def ring_signals(codes, plan):
 def ring_run(setup, netlist, folder, name, codes, with_counter=False, clock=True, periods=RING_PERIODS):
     """Ring period (s) at each (copy, coarse, fine) code, one window a code in one transient, and
     with the counter, its reads around each window. The DCO clock runs unless told otherwise;
-    periods gives the periods skipped from rest and those measured."""
+    periods gives the periods skipped from rest and those measured. The ring's start delay (s)
+    at each code comes with them."""
     corner = setup.corner
     codes = list(codes)
     plan, stop = ring_plan(corner, codes, periods)
@@ -298,13 +299,14 @@ def ring_run(setup, netlist, folder, name, codes, with_counter=False, clock=True
     data = simulate(setup, netlist, folder, name, period=1 / RING_CLOCK_HZ, stop=stop, signals=signals,
                     changes=changes, vectors=vectors, initial=initial, with_counter=with_counter, clock=clock)
     found = ring_windows(data, corner["vdd"], codes, plan, name, periods)
+    starts = ring_starts(data, corner["vdd"], codes, [found[code] for code in codes], name)
     if not with_counter:
-        return found, []
+        return found, [], starts
     try:
         counts = counter_reads(data, corner["vdd"], plan, [found[code] for code in codes], COUNT_PRESET)
     except measure.MeasureError as err:
         raise measure.MeasureError(f"{name}: counter: {err}") from None
-    return found, counts
+    return found, counts, starts
 
 
 def ring_windows(data, vdd, codes, plan, name="", periods=RING_PERIODS):
@@ -327,8 +329,26 @@ def ring_windows(data, vdd, codes, plan, name="", periods=RING_PERIODS):
     return found
 
 
-def ring_parameters(periods, corner_name, origin):
-    """The logic's view of the rings: the measured periods (s) by window code, in ps."""
+def ring_starts(data, vdd, codes, periods, name=""):
+    """Start delay (s) of the ring in each window: its first fall of q after count_en rises, less
+    one period, which sets where the window's count falls (model.duty_ring.ring_count)."""
+    t = data["time"]
+    rises = measure.crossings(t, data["v(count_en)"], vdd / 2, "rise")
+    falls = measure.crossings(t, data["v(xduty.q)"], vdd / 2, "fall")
+    if rises.size != len(codes):
+        raise measure.MeasureError(f"{name}: count_en rises {rises.size} times in {len(codes)} windows")
+    found = {}
+    for code, rise, period in zip(codes, rises, periods):
+        after = falls[falls > rise]
+        if not after.size:
+            raise measure.MeasureError(f"{name}: no fall of q after count_en at {code_name(code)}")
+        found[code] = float(after[0] - rise - period)
+    return found
+
+
+def ring_parameters(periods, corner_name, origin, starts=None):
+    """The logic's view of the rings: the measured periods (s) by window code, in ps, and the
+    mean start delay where given."""
     table = {}
     rows = []
     for (copy, coarse, fine), period in periods.items():
@@ -337,15 +357,17 @@ def ring_parameters(periods, corner_name, origin):
         else:
             table[f"{coarse},{fine}"] = period * 1e12
             rows.append((coarse, fine, period * 1e12))
-    if "copy" not in table or len(rows) < 3:
-        raise BenchError("the windows must hold the copy ring and three codes of the line")
+    if "copy" not in table or len(rows) < 4:
+        raise BenchError("the windows must hold the copy ring and four codes of the line")
 
     # the fit answers codes outside the windows only
-    matrix = np.array([[1.0, coarse, fine] for coarse, fine, _ in rows])
-    line_ps, coarse_ps, fine_ps = np.linalg.lstsq(matrix, np.array([ps for *_, ps in rows]), rcond=None)[0]
+    matrix = np.array([[1.0, 4 * (coarse // 4), coarse % 4, fine] for coarse, fine, _ in rows])
+    line_ps, coarse_ps, low_ps, fine_ps = np.linalg.lstsq(matrix, np.array([ps for *_, ps in rows]),
+                                                          rcond=None)[0]
+    start_ps = float(np.mean(list(starts.values()))) * 1e12 if starts else 0.0
     return duty_ring.RingParameters(corner=corner_name, copy_ps=table["copy"], line_ps=float(line_ps),
-                                    coarse_ps=float(coarse_ps), fine_ps=float(fine_ps), table=table,
-                                    origin=origin)
+                                    coarse_ps=float(coarse_ps), fine_ps=float(fine_ps), low_ps=float(low_ps),
+                                    start_ps=start_ps, table=table, origin=origin)
 
 
 def copy_period(periods):
@@ -436,17 +458,24 @@ def counter_initial(setup, preset):
 
 
 def counter_reads(data, vdd, plan, periods, preset):
-    """Counter word before and after each window, its count against floor(window / period), and
-    the window at the count_en pin.
+    """Counter word before and after each window, its count against floor(window / period) and
+    against the count that calibration takes, and the window at the count_en pin.
 
     Each read is taken while the ring is at rest: just before count_en rises, and at the next
-    code change or the end of the run.
+    code change or the end of the run. The count must be ring_count() of the window, the period and
+    the start delay measured on the same record; only a window that ends within 2 % of a period
+    of a counted edge may read one either side. The counted edge is checked on its own: bit 0,
+    read as q rises again after its first fall, must show the count at count_en and at that fall,
+    and not one at a rise. The read waits for that rise because bit 0 settles about 60 ps after
+    the fall of q at tt, in a low phase of about 80 ps, while a count at the rise would take as long.
     """
     t = data["time"]
     rises = measure.crossings(t, data["v(count_en)"], vdd / 2, "rise")
     falls = measure.crossings(t, data["v(count_en)"], vdd / 2, "fall")
     if rises.size != len(plan) or falls.size != len(plan):
         raise measure.MeasureError(f"count_en rises {rises.size} and falls {falls.size} times in {len(plan)} windows")
+    q_rises = measure.crossings(t, data["v(xduty.q)"], vdd / 2, "rise")
+    q_falls = measure.crossings(t, data["v(xduty.q)"], vdd / 2, "fall")
     reads_after = [change for change, _, _ in plan[1:]] + [t[-1]]
     found = []
     for k, ((_, rise, fall), period) in enumerate(zip(plan, periods)):
@@ -455,9 +484,34 @@ def counter_reads(data, vdd, plan, periods, preset):
         if k == 0 and before != preset:
             raise measure.MeasureError(f"the counter reads {before} before the first window, preset {preset}")
         window = float(falls[k] - rises[k])
-        found.append({"before": before, "after": after, "window_s": window, "period_s": period,
-                      "error": duty.count_error(before, after, window, period)})
+        first_fall = q_falls[q_falls > rises[k]]
+        if not first_fall.size:
+            raise measure.MeasureError(f"window {k}: no fall of q after count_en")
+        next_rise = q_rises[q_rises > first_fall[0]]
+        if not next_rise.size or next_rise[0] > falls[k]:
+            raise measure.MeasureError(f"window {k}: q does not rise again within the window")
+        start = float(first_fall[0] - rises[k]) - period
+        counted = (after - before) & duty.COUNT_MASK
+        expected = duty_ring.ring_count(window * 1e12, period * 1e12, start * 1e12)
+        edge = (window - start) / period % 1.0
+        if counted != expected and not (abs(counted - expected) == 1 and min(edge, 1.0 - edge) < 0.02):
+            raise measure.MeasureError(f"window {k}: counter moved {counted} over {window * 1e9:.4g} ns of a "
+                                       f"{period * 1e12:.4g} ps ring starting {start * 1e12:.3g} ps late, "
+                                       f"{expected} expected")
+        bit = bit_value(data, "v(count0)", next_rise[0], vdd)
+        if bit != (before + 2) & 1:
+            raise measure.MeasureError(f"window {k}: bit 0 reads {bit} after the first fall of q, "
+                                       f"{(before + 2) & 1} for counts at count_en and at each fall of q")
+        found.append({"before": before, "after": after, "window_s": window, "period_s": period, "start_s": start,
+                      "formula": expected, "error": duty.count_error(before, after, window, period)})
     return found
+
+
+def bit_value(data, name, time, vdd):
+    level = float(np.interp(time, data["time"], data[name]))
+    if abs(level - vdd / 2) < 0.25 * vdd:
+        raise measure.MeasureError(f"{name} at {level:.3f} V is not a logic level")
+    return int(level > vdd / 2)
 
 
 # the bench
@@ -484,7 +538,7 @@ def prepare(corner, folder):
 
 
 def nominal_rings(corner, folder):
-    """Ring periods (s) at the logic's window codes without mismatch, for the model.
+    """Ring periods and start delays (s) at the logic's window codes without mismatch, for the model.
 
     The model takes from them only whether each window counts within the counter and the line
     reaches the setting, so the run takes the kit's longest safe step and one period a window,
@@ -493,7 +547,9 @@ def nominal_rings(corner, folder):
     folder = Path(folder)
     setup, plain, _ = prepare(corner, folder)
     setup.step = MODEL_RING_STEP[corner["process"]]
-    return ring_run(setup, plain, folder / "duty_ring", "ring", duty_ring.window_codes(), periods=(0, 1))[0]
+    periods, _, starts = ring_run(setup, plain, folder / "duty_ring", "ring", duty_ring.window_codes(),
+                                  periods=(0, 1))
+    return periods, starts
 
 
 def side_by_side(tasks):
@@ -534,39 +590,42 @@ def run_bench(corner, folder, seeds, residue="ends", log=print):
         for seed in seeds]
     results, failures = side_by_side(tasks)
 
-    parameters, codes, counts, delays, reads = {}, {}, {}, {}, []
+    parameters, codes, counts, logic_counts, delays, reads = {}, {}, {}, {}, {}, []
     for seed in seeds:
         if f"seed {seed} rings" not in results:
             continue
-        rings, seed_reads = results[f"seed {seed} rings"]
+        rings, seed_reads, starts = results[f"seed {seed} rings"]
         reads += seed_reads
         delays[seed] = copy_period(rings)
         parameters[seed] = ring_parameters(rings, corner["name"], f"benches/duty.py, corner {corner['name']}, "
-                                                                 f"wirescale {corner['wirescale']:g}, seed {seed}")
+                                                                 f"wirescale {corner['wirescale']:g}, seed {seed}",
+                                           starts)
         (folder / f"seed{seed}" / "ring_parameters.json").write_text(parameters[seed].to_json())
         codes[seed], read, missed = calibrate(parameters[seed])
+        logic_counts[seed] = read
         failures += [f"seed {seed}, {miss}" for miss in missed]
         counts[seed] = unwrapped_counts(parameters[seed])
         if max(counts[seed]) >= duty.COUNT_MASK:
             failures.append(f"seed {seed}: a window counts {max(counts[seed])}, past the 14-bit counter")
         log(f"seed {seed}: rings " + ", ".join(f"{code_name(c)} {p * 1e12:.3f} ps" for c, p in rings.items())
-            + f"; logic counts {read}; counter reads " + ", ".join(f"{r['before']} to {r['after']} "
-                                                                    f"({r['error']:+d})" for r in seed_reads))
+            + f"; start {parameters[seed].start_ps:.2f} ps; logic counts {read}; counter reads "
+            + ", ".join(f"{r['before']} to {r['after']} ({r['error']:+d}, formula {r['formula']})"
+                        for r in seed_reads))
     if failures:
         raise BenchError("; ".join(failures))
 
-    # pulses at the calibrated codes, and the rings at some of those codes for the residue
-    tasks = []
+    # the rings at some of the calibrated codes for the residue, the longest run first, and the
+    # pulses at every calibrated code
+    residue_seed = seeds[0]
+    residue_keys, residue_codes = residue_cases(codes[residue_seed], residue)
+    tasks = [("residue rings", lambda: ring_run(setup, netlists[residue_seed], folder / f"seed{residue_seed}"
+                                                / "residue", "ring", residue_codes)[0])]
     for seed in seeds:
         for ratio in RATIOS:
             line = [codes[seed][(setting, ratio)] for setting in SETTINGS]
             tasks.append((f"seed {seed} N = {ratio}", lambda seed=seed, ratio=ratio, line=line: pulse_run(
                 setup, netlists[seed], folder / f"seed{seed}" / f"pulse_n{ratio}", "pulse", frequency_of(ratio),
                 line, delays[seed])))
-    residue_seed = seeds[0]
-    residue_keys, residue_codes = residue_cases(codes[residue_seed], residue)
-    tasks.append(("residue rings", lambda: ring_run(setup, netlists[residue_seed], folder / f"seed{residue_seed}"
-                                                    / "residue", "ring", residue_codes)[0]))
     results, failures = side_by_side(tasks)
     if failures:
         raise BenchError("; ".join(failures))
@@ -584,16 +643,29 @@ def run_bench(corner, folder, seeds, residue="ends", log=print):
                                 for case in cases]
     (folder / "cases.csv").write_text("\n".join(rows) + "\n")
 
+    # the ring difference against the pulse, and against the logic's fit of the line at the code
     rings = results["residue rings"]
     copy_ps = delays[residue_seed] * 1e12
     residues = {}
+    fits = fit_errors(rings, copy_ps, logic_counts[residue_seed],
+                      {key: codes[residue_seed][key] for key in residue_keys})
     for key in residue_keys:
         code = codes[residue_seed][key]
         case = next(c for c in cases if c["seed"] == residue_seed and (c["setting"], c["ratio"]) == key)
-        residues[key] = case["width_ps"] - (rings[(False, *code)] * 1e12 - copy_ps)
+        difference = rings[(False, *code)] * 1e12 - copy_ps
+        residues[key] = case["width_ps"] - difference
         log(f"residue seed {residue_seed}, {key[0]}0 %, N = {key[1]}, code {code}: pulse {case['width_ps']:.3f} ps, "
-            f"ring difference {rings[(False, *code)] * 1e12 - copy_ps:.3f} ps, residue {residues[key]:+.3f} ps")
-    return figures(cases, counts, residues, reads, log)
+            f"ring difference {difference:.3f} ps, residue {residues[key]:+.3f} ps, ring less the fit "
+            f"{fits[key]:+.3f} ps")
+    found = figures(cases, counts, residues, reads, log)
+    found["fit_error_max_ps"] = max(abs(value) for value in fits.values())
+    return found
+
+
+def fit_errors(rings, copy_ps, counts, codes):
+    """Ring difference (ps) less the logic's own fit of the line, at each calibrated code."""
+    return {key: rings[(False, *code)] * 1e12 - copy_ps - duty_ring.fit_pulse_ps(counts, code, REFERENCE_PS)
+            for key, code in codes.items()}
 
 
 def ring_comparison(rings, windows, seed, log):
@@ -696,6 +768,9 @@ def figures(cases, counts, residues, reads, log=print):
         if name == "70_4g5":
             found["low_70_4g5_ps"] = min(case["low_min_ps"] for case in kept)
             found["pulse_gap_70_4g5_ps"] = min(case["gap_ps"] for case in kept)
+    narrowest, gap = duty.worst(cases, lambda case: -case["gap_ps"])
+    found["pulse_gap_min_ps"] = -gap
+    log(f"least gap between set and reset: {-gap:.3f} ps at {case_name(narrowest)}")
     found["duty_spread_pct"] = max(case["duty_spread_pct"] for case in cases)
     if residues:
         found["residue_max_ps"] = max(abs(value) for value in residues.values())
@@ -705,9 +780,12 @@ def figures(cases, counts, residues, reads, log=print):
     if not reads:
         raise BenchError("no counter reads")
     found["count_error"] = max(read["error"] for read in reads)
+    found["count_formula_error"] = max(abs(((read["after"] - read["before"]) & duty.COUNT_MASK) - read["formula"])
+                                       for read in reads)
     wraps = sum(read["after"] < read["before"] for read in reads)
     log(f"counter: {len(reads)} windows read, {wraps} across the wrap, count less floor(window / period) "
-        f"{sorted(set(read['error'] for read in reads))}")
+        f"{sorted(set(read['error'] for read in reads))}, less 1 + floor((window - start) / period) "
+        f"{found['count_formula_error']}")
     if not wraps:
         raise BenchError("no counter read crossed the wrap")
     return found
@@ -715,8 +793,8 @@ def figures(cases, counts, residues, reads, log=print):
 
 def unwrapped_counts(parameters):
     """Window counts before the counter's modulus, to show that none passes 14 bits."""
-    return [math.floor(duty_ring.WINDOW_CYCLES * REFERENCE_PS / parameters.period_ps(*code) + 1e-9)
-            for code in duty_ring.window_codes()]
+    return [duty_ring.ring_count(duty_ring.WINDOW_CYCLES * REFERENCE_PS, parameters.period_ps(*code),
+                                 parameters.start_ps) for code in duty_ring.window_codes()]
 
 
 def main():

@@ -523,9 +523,9 @@ def duty_figures(corner, folder, model_parameters, found, log):
     """Reset to duty_done, worst over ratios, on the rings of a nominal ring run at the corner."""
     duty_bench = bench_module("duty")
     try:
-        periods = duty_bench.nominal_rings(corner, folder)
+        periods, starts = duty_bench.nominal_rings(corner, folder)
         rings = duty_bench.ring_parameters(periods, corner["name"], f"nominal ring run of benches/model.py at "
-                                                                    f"corner {corner['name']}")
+                                                                    f"corner {corner['name']}", starts)
     except duty_bench.BenchError as err:
         raise BenchError(f"duty rings: {err}") from None
     (Path(folder) / "duty_ring.json").write_text(rings.to_json())

@@ -81,25 +81,37 @@ Duty calibration
 Duty calibration starts with the search, on the third rising edge after the release of rst_n,
 and runs beside it without touching the DCO. With duty_cal high the DCO's one-shot is gated off
 and the duty generator's line closes into a ring, which the 14-bit ripple counter counts while
-count_en is high. Five windows of 256 reference cycles measure the ring through the copy of the
-line (duty_copy high, period T_B) and through the line at coarse and fine codes (0, 0), (15, 0),
-(0, 31) and (15, 31) (period T_A). Each window waits 4 cycles with the ring stopped, counts for 256
-and reads the counter 2 cycles after count_en falls. The counter is never cleared, so a window is
-the difference of two reads modulo 2^14, and a window of 0 or 16,383 counts fails.
+count_en is high. Nine windows of 204 reference cycles measure the ring through the copy of the
+line (duty_copy high, period T_B) and through the line (period T_A) at coarse codes 0, 1, 2, 3, 8
+and 15 with fine code 0, and at (0, 31) and (15, 31). Each window waits 4 cycles with the ring
+stopped, counts for 204 and reads the counter 2 cycles after count_en falls; each window's
+division runs while the next window settles and counts. The counter is never
+cleared, so a window is the difference of two reads modulo 2^14, and a window of 0 or 16,383
+counts fails. The counter's clock rises once as count_en rises, while the latch rests, and then
+once a ring period, so a window of W holds 1 + floor((W - t0) / T) counts, t0 being the ring's
+start after count_en.
 
-Each count n gives the period floor(2^26 / n) in units of Tref / 2^18 (0.0153 ps). The pulse of a
-code is taken as T_A(code) - T_B. The pulse wanted is d x Tref / N for the setting d and the ratio
-N, and the target y is that pulse plus T_B less T_A(0, 0). The coarse code is floor(15 y / C),
-where C = T_A(15, 0) - T_A(0, 0), and at most 15. The fine code is the remainder over the fine
-span at that coarse code, which is interpolated linearly between the spans measured at coarse 0
-and coarse 15, and rounded. A target past 15 coarse steps is finished at coarse 15 by the fine
-code. One restoring divider, a quotient bit a cycle, makes all divisions. duty_done is set 1,585
-reference cycles (6.34 us) after the release of rst_n at every ratio and corner parameter set of
-the logic bench (RTL), and 1,691 cycles after it when a write lands during the divisions. duty_fail is set, and the code is left at an end of the
-line, when a window fails, when a span of the line is not between 1 and 2^22 - 1 units, when the
-pulse is shorter than the line at (0, 0), or when it needs more than the fine code at coarse 15
-(past (15, 31) by half a fine step). An accepted write of the duty setting or the ratio
-maps the code again from the stored periods in 103 cycles, without a new window, also while hold
+Each count n gives the period floor(2 x 204 x 2^18 / (2 n - 1)) in units of Tref / 2^18
+(0.0153 ps), the count less the half count by which the counter's first count leads the ring. The pulse
+of a code is taken as T_A(code) - T_B. The pulse wanted is d x Tref / N for the setting d and the
+ratio N, and the target y is that pulse plus T_B less T_A(0, 0). The coarse code is 4 h + l: the
+lower pair turns the short chain, one cell a step, and the upper pair the long chain, four cells a
+step. The line's mismatch lies in its single cells, so each of the short chain's three steps is
+measured (codes 1, 2, 3), and the long chain at codes 8 and 15, its first step taken as half the
+delay at code 8. h is the largest upper step whose delay does not pass y, then l the largest lower
+step that does not pass the rest, both by comparison. The fine code is the rest over the fine span
+at that coarse code, interpolated linearly between the spans measured at coarse 0 and coarse 15,
+and rounded. A target past the line at (15, 0) is finished at coarse 15 by the fine code. One
+restoring divider, a quotient bit a cycle, makes the divisions. duty_done is set one reference
+cycle after the code, 1,996 reference cycles (7.98 us) after the release of rst_n at every ratio
+and corner parameter set of the logic bench (RTL), and 2,071 cycles after it when a write lands
+during the arithmetic. duty_fail is set one cycle after the code in three cases. When a window fails,
+or a step of either chain or a fine span is not between 1 and 2^22 - 1 units, the code is left at
+an end of the line. When the pulse is shorter than the line at (0, 0), the code in force is kept.
+When the target needs more than the fine code at a coarse code (past (15, 31) by half a fine step,
+or in a gap between a long step and the short chain with the fine span), the code goes to fine 31
+at that coarse code. An accepted write of the duty setting or the ratio clears
+both flags and maps the code again from the stored periods in 71 cycles, without a new window, also while hold
 is set, and the DCO is not stopped for it.
 
 Release timing
@@ -150,12 +162,14 @@ Blocks
      - flip-flop that retimes dco_run onto the rising edge of ref
    * - duty
      - clk coarse[3:0] fine[4:0] cal copy count_en count_clk out
-     - 457
+     - 453
      - matched one-shots set a latch on the edge through the line's copy at code 0 and reset it on
        the edge through the mapping line (a head of 13 stages carrying the five fine bits in nine cells, then
        two forward-and-return NAND chains of one cell a coarse code, the long one turned every
-       fourth cell by coarse[3:2] and the short one by coarse[1:0]); with cal = 1 the clock is gated
-       off and the line closes into a ring through the latch, through the copy with copy = 1
+       fourth cell by coarse[3:2] and the short one by coarse[1:0]); the line and its copy start
+       from one node, driven by both clock selects, and the copy's one output stage feeds both the
+       set and the copy ring; with cal = 1 the clock is gated off and the line closes into a ring
+       through the latch, through the copy with copy = 1
    * - duty_counter
      - count_clk count_en count[13:0]
      - 174
@@ -629,12 +643,12 @@ Generated by ``tools/area.py`` from the netlists of spice/ and the closed-loop d
      - 1
      - 0.12
    * - duty
-     - 457
-     - 832
+     - 453
+     - 934
      - 16.5
-     - 13.10
+     - 13.70
      - 1
-     - 13.10
+     - 13.70
    * - duty_counter
      - 174
      - 374
@@ -662,7 +676,7 @@ Generated by ``tools/area.py`` from the netlists of spice/ and the closed-loop d
      -
      -
      -
-     - 125.9
+     - 126.5
 
 .. end of area table
 

@@ -568,10 +568,10 @@ for this review.
        counts only 1,077 to 5,206 and one count moves a used code by up to 0.54 ps at ss_hot,
        against 0.1 ps in the budget.
      - minor
-     - Re-budgeted. One count moves a period by about T^2 / (256 Tref), 0.04 ps at 197 ps and
-       0.88 ps at 950 ps, and five windows of 256 cycles already take 1,585 cycles, so no window can
-       double within the 8 us that the sequence keeps. The duty bench calibrates from the counts
-       that the logic reads, so its error figures include the counter's share.
+     - Re-budgeted, and open again as RL1. One count moves a period by about T^2 / (W Tref). With
+       nine windows of 204 cycles, each window's division overlapping the next window, the
+       sequence takes 1,996 cycles (7.98 us). The duty bench calibrates from the counts that the
+       logic reads, so its error figures include the counter's share.
      - duty bench at every corner (err50_pct, err_all_pct)
    * - DC4
      - `make loop-full` runs the duty generator with the logic's duty_cal and count_en, so its
@@ -590,8 +590,8 @@ for this review.
      - Calibration takes 1,289 cycles against the plan's 900, and about 1,585 with the fifth window
        of DC2.
      - minor
-     - None needed for the limit of 10 us. With the fifth window the sequence takes 1,585 cycles
-       (6.34 us) in the logic bench, which the datasheet gives.
+     - None needed for the limit of 10 us. With nine windows of 204 cycles the sequence takes
+       1,996 cycles (7.98 us) in the logic bench, which the datasheet gives.
      - logic bench duty_calibration (time from reset to duty_done); model bench duty_cal_time_us
 
 Review of the loop at every corner
@@ -744,19 +744,28 @@ the counter's largest count is 4,873.
        coarse pair in every group of four and their mismatch is not measured. With the +1.67 ps
        residue, 30 % at 4.5 GHz gives 32.33 %, against the 1.0 ps of the plan's budget for the fit.
      - serious
-     - Open (review_duty_line_fit). Measure the low coarse pair and map the coarse code with
-       separate upper and lower steps within the calibration time, and widen the line's gates
-       against mismatch.
-     - duty bench at every corner with seeds 1 to 8 and the ring less the fit at every code used;
-       a unit test on a line with a planted error of the lower pair
+     - Fixed. Ring runs of every coarse code at fine 0 (ss_hot seeds 0 to 3, tt and ff_cold seed
+       1) showed that the error lies in single cells: separate upper and lower steps from a sixth
+       window at (3, 0) still left 3.8 ps. The logic measures each of the short chain's three steps
+       and the long chain at codes 8 and 15 (nine windows), which leaves the shape's share of the
+       fit within -0.42 to +0.71 ps on those seeds; the counter's share is RL1.
+     - duty bench (ring less the fit at every code used, printed); tests/test_duty_ring.py (a line
+       with a planted error of the lower pair); logic bench ring cases from the ring runs
    * - DG2
      - Each seed leaves an offset between the pulse and the rings that no ring sees: averaged over
        a seed's 15 cases it runs from -3.6 ps (seed 6) to +3.2 ps (seed 1) at ss_hot, from the
        paths that only the normal mode uses (the mux inputs, the two one-shots, the reset's inverter
        and the latch's devices, the clock branch of the two selects).
      - serious
-     - Open (review_duty_seed_offset). Upsize or share the devices that only the normal mode uses.
-     - duty bench with `--residue all` for every seed at three corners
+     - Fixed in part (review_duty_seed_offset). A sensitivity run of each device at ss_hot ranked
+       the mux inputs, the copy's two output stages, the output inverter, the buffer, the selects'
+       ring side and the one-shots' pull-ups first. The two selects now drive one node for the line
+       and its copy, the copy has one output stage that feeds both the copy ring and the set, and
+       the picks, merges, one-shot pull-ups and output inverter are wider. The per-seed residue at
+       one code falls from 3.0 to 1.0 ps rms at ss_hot (0.64 at tt, 0.43 at ff_cold); each seed's
+       mean over its 15 codes runs from -1.62 ps (seed 6) to +1.13 ps (seed 2), from the latch,
+       the set mux, the one-shots, the output inverter and the buffer.
+     - duty bench with `--residue all` (seed 1); scratch ring runs at each seed's codes
    * - DG3
      - One duty bench run costs 476 to 642 CPU-s and signoff runs it six times, so CI grows by about
        46 CPU-minutes net of the duty_pulse bench it replaces.
@@ -775,8 +784,12 @@ the counter's largest count is 4,873.
        logic picks another code, one fine step away, in 0 to 3 of the 15 settings of a seed at
        ss_hot. The model's ring model makes the same assumption.
      - minor
-     - Open (review_duty_count_start).
-     - a counter check held to the same count formula that calibration uses
+     - Fixed. A window is taken as 1 + floor((W - t0) / T), t0 the ring's start measured on the
+       same run, in the bench's calibration, the ring model and the counter check, which wants that
+       count exactly (one either side only for a window that ends within 2 % of a period of a counted
+       edge) and reads bit 0 as q rises after its first fall.
+     - duty bench counter check (count_formula_error); tests/test_duty_bench.py (a swapped edge, a
+       double count and an off-by-one fail)
    * - DG6
      - At ss_hot the fine span is about 2.5 coarse steps, so the fine step is 2.06 ps against the
        0.75 ps of the budget, and no fine code above 13 was used in 120 cases.
@@ -788,12 +801,92 @@ the counter's largest count is 4,873.
      - The gap row looks at 70 % and 4.5 GHz only, while 30 % at 4.5 GHz leaves the smaller gap
        between set and reset (16.7 ps for seed 6 at ss_hot).
      - minor
-     - Open (review_duty_gap_setting). Take the least gap over every case.
-     - duty bench
+     - Fixed. The row duty_pulse_gap takes the least gap over every setting and frequency.
+     - duty bench (pulse_gap_min_ps); tests/test_duty_bench.py
    * - DG8
      - duty_done rises in the cycle in which the new code is driven, after calibration and on every
        remap, so the first pulse after the code step, which may be cut or merged, reaches the load
        after duty_done.
      - minor
-     - Open (review_duty_done_timing). Raise duty_done one reference cycle after the code update.
-     - logic bench check that the code is steady a cycle before duty_done
+     - Fixed. duty_done or duty_fail rises one reference cycle after the code, falls with the write
+       that asks for a remap and waits while a remap is pending.
+     - logic bench checks that the code is steady a cycle before the flag, from reset, after every
+       remap and on every failure
+
+Review of the nine-window duty calibration
+------------------------------------------
+
+The calibration that replaced the four-code fit (DG1), its count formula (DG5) and its flag timing
+(DG8) were reviewed by a reader with no part in them, by reading the diffs of the RTL's duty
+sequencer, the port, the ring model, the duty bench's calibration and counter check and their
+tests, by running the unit tests, the lint and the logic bench, by a harness of scripted counts on
+the RTL, by two planted copies of the RTL, by quantization studies on stored ring runs, and by one
+ngspice ring run at ss_hot at fine 31. The pulse part of the duty bench and the netlist were not
+read. The windows were then 160 cycles long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - RL1
+     - With 160-cycle windows the counts alone leave up to 1.28 ps of fit error at ss_hot (0.64 ps
+       at tt, 0.36 ps at ff_cold) over 1,000 random window phases, against 1.0 ps for the fit and
+       0.1 ps for the counter in the plan's budget; one count at (15, 31) moves that period by
+       1.19 ps.
+     - serious
+     - Fixed in part (review_duty_count_resolution). Each window's division now runs while the next
+       window settles and counts, and the windows are 204 cycles, the longest that keeps reset to
+       duty_done under 8 us (1,996 cycles). The study with the period of RL2 gives 0.85 to 0.98 ps
+       at ss_hot (sample maximum), still over the counter's 0.1 ps.
+     - logic bench duty_done_cycles_max; duty bench at every corner
+   * - RL2
+     - The period taken as W / n reads every ring short by about T^2 / 2W, because the count
+       averages W / T + 1/2 - t0 / T; the code comes out long by +0.32 to +0.37 ps at codes 12 to
+       15 at ss_hot.
+     - minor
+     - Fixed. P = floor(2 W 2^18 / (2 n - 1)) in the RTL, the port and the ring model; the mean
+       bias falls to 0.03 ps or less.
+     - tests/test_duty_ring.py (known answer, and the bias over a spread of periods)
+   * - RL3
+     - On a failed window the code changed in the cycle in which duty_fail rose, the case that DG8
+       forbids.
+     - minor
+     - Fixed. Measurement and line failures pass through the flag state too.
+     - logic bench flag check on every duty_unreachable case
+   * - RL4
+     - The reason "short" drove code (0, 0), which gives no pulse at the load.
+     - minor
+     - Fixed. The code in force is kept and duty_fail is raised.
+     - logic bench "intercept too long: code never (0, 0) out of calibration"
+   * - RL5
+     - No tie, no step at the bound of 2^22, no zero step and no capped rest reached the RTL: a
+       planted `<` for `<=` in the coarse choice passed every duty case.
+     - minor
+     - Fixed. 33 labelled count sets (tests/cases/duty_count_sets.json, from
+       tools/duty_count_sets.py) drive the port and a logic bench case; nine planted copies of the
+       RTL, run once outside CI, each failed a check.
+     - logic bench duty_scripted_counts; tests/test_duty_ring.py
+   * - RL6
+     - A long step longer than the short chain's three steps and the fine span leaves targets that
+       take fine 31 below coarse 15 with duty_done.
+     - minor
+     - Fixed. A fine code past 31 at any coarse code fails, with the reason "gap" below coarse 15.
+     - logic bench duty_long_step_gap; tests/test_duty_ring.py
+   * - RL7
+     - The logic bench's ring cases were placeholder fits, with copy rings of 75 to 130 ps against
+       217 to 419 ps and no start delay.
+     - minor
+     - Fixed. tests/cases/duty_ring_*.json are written by tools/duty_ring_cases.py from nominal ring
+       runs at each corner and carry the hashes of the netlists that made them.
+     - logic bench duty cases
+   * - RL8
+     - The port's docstring and DC3 described the old timing.
+     - minor
+     - Fixed.
+     - reading
+

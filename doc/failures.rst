@@ -301,8 +301,28 @@ Fine span with doubled wires
 Residue with doubled wires
    The wire of the 1-fin reset inverter leaves a residue of +1.4 to +2.0 ps at tt with doubled
    wires. A 3-fin inverter with the set pair sized again brought the residue within -0.64 to
-   +0.17 ps at the three corners in design runs without mismatch, but it is not yet in the netlist,
-   and it was not run with mismatch seeds (review_duty_seed_offset in signoff/pending).
+   +0.17 ps at the three corners in design runs without mismatch, and it is in the netlist.
+
+Offset of each mismatch seed
+   Each seed left an offset between the pulse and the ring difference of -3.6 to +3.2 ps at
+   ss_hot, from devices that only the normal mode uses. A run with one device at a time shifted
+   by its sigma ranked the set and reset picks (1.05 ps a sigma at 1 fin), the output inverter, the
+   copy's two output stages, the buffer's first stage, the one-shots' pull-ups and the selects'
+   ring side first, and its linear sum predicted each seed's residue within 0.3 ps. The two selects
+   now drive one node for the line and its copy, the copy has one 4-fin output stage that feeds
+   both the copy ring and the set, and the picks, merges and one-shot pull-ups are wider, which
+   takes the per-seed residue at one code from 3.0 to 1.0 ps rms at ss_hot.
+
+One-shot widened by its pull-up
+   With the one-shot's pull-ups at 4 fins and its pull-downs at 1 fin, the one-shot grew from 41
+   to 55 ps at ss_hot and the gap between set and reset at 50 % fell by 12 ps. The pull-downs went
+   to 2 fins, which gives 44 ps.
+
+Output inverter against the buffer's skew
+   At 4 and 4 fins the output inverter moved the residue without mismatch by +2.0 ps at ss_hot and
+   +1.0 ps at tt, because the buffer's skew had been set against the slow rise of the old 2-fin
+   inverter; 3 and 4 fins gave -2.5 ps at tt and 4 and 5 fins -0.7 ps at every corner. 6 and 7
+   fins keep the three corners within -0.65 to +0.44 ps.
 
 Co-simulation and the closed loop
 ---------------------------------
@@ -550,6 +570,48 @@ Logic bench case of a short line
    With the fine span interpolated and the top code finished by the fine code, the case built to
    fail on a line too short for its target reached 126.4 ps against 125 ps. Its coarse step went
    from 4.0 to 3.5 ps, which gives 118.9 ps.
+
+Line fit from its four corners
+   With mismatch the ring through the line lay up to 3.6 ps off a fit from (0, 0), (15, 0),
+   (0, 31) and (15, 31) at ss_hot, in a pattern that repeats every four coarse codes: the short
+   chain's single cells differ by up to 3.5 ps, and the long chain's groups of four by 1 to 2 ps.
+   Ring runs of every coarse code at fine 0 (seeds 0 to 3 at ss_hot, seed 1 at tt and ff_cold)
+   showed that separate upper and lower steps from a sixth window at (3, 0) still leave 3.8 ps,
+   because the error is in single cells, not in the two step sizes. The calibration now measures
+   each of the short chain's steps and the long chain at codes 8 and 15, in nine windows, which
+   leaves the shape's share of the fit within -0.42 to +0.71 ps on those seeds.
+
+Count taken as window over period
+   The duty bench and the ring model took floor(W / T) counts from a window, while the counter's
+   clock, count_en and not q, rises once as count_en rises with the latch at rest, and then the
+   ring starts a little late; the counter read one more in 19 of 20 windows. A window is taken as
+   1 + floor((W - t0) / T), with t0 the ring's start measured at each corner, in the calibration,
+   the ring model and the counter check, which now wants that count exactly.
+
+Period read short by half a count
+   With the count 1 + floor((W - t0) / T), W over the count reads every period short by about
+   T^2 / 2W, so the chosen code came out long by +0.32 to +0.37 ps at codes 12 to 15 at ss_hot. The
+   period is taken as 2 W over (2 n - 1), which leaves a mean bias of 0.03 ps or less.
+
+Counter's bit read on its own edge
+   The counter check read bit 0 at 80 % of the ring's first low phase, where with the shared copy
+   stage (a low phase of about 80 ps at tt) the bit was still moving, 0.18 V on seed 1. It is read
+   as q rises again, about 20 ps after the bit settles.
+
+Flag held by a pending remap
+   With a failed window sent through the flag state, a remap pending at that moment kept the flag
+   low for good. The flag state raises it whenever the windows failed.
+
+Cap of the fine rest never reached
+   The first count sets that drive the fine rest's cap never reached a dividend that wraps the
+   33-bit divider, so the logic bench passed with the cap removed. Two sets whose uncapped dividend
+   wraps to a fine code within 31 were added.
+
+Duty flag with its code
+   duty_done rose in the cycle in which the new code was driven, so the first pulse after the
+   step, which may be cut or merged, reached the load after the flag. The flag now follows the
+   code by one reference cycle, falls with the write that asks for a remap and waits while a
+   remap is pending.
 
 Model
 -----

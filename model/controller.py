@@ -56,26 +56,37 @@ on gear_ki and takes up the difference between the medium step and medium_ratio.
 Duty calibration
 ----------------
 The calibration leaves its start state on the same edge as the search leaves STOP,
-and runs beside it. It counts five windows of the ring: the copy of the line
-(duty_copy), then the line at (0, 0), (15, 0), (0, 31) and (15, 31). Each window costs
-4 settle + 256 count + 2 read + 33 divide + 1 store = 296 cycles, and the three
-divisions for the code 34 cycles each, so duty_done or duty_fail comes 1,585 edges
-after the release of rst_n (6.34 us), whatever the ratio. The counter is never
-cleared, so a window is the difference of the reads before and after it, modulo
+and runs beside it. It counts nine windows of the ring: the copy of the line
+(duty_copy), then the line at coarse 0, 1, 2, 3, 8 and 15 at fine 0, and at (0, 31) and
+(15, 31). Each window costs 4 settle + 204 count + 2 read = 210 cycles; a window's period
+division (33 cycles) runs while the next window settles and counts, so only the last one's
+division and store (34 cycles) follow the windows. The pulse and fine divisions take 34
+cycles each and the coarse choice 1 more, and duty_done or duty_fail rises one cycle after
+the code, 1,996 edges after the release of rst_n (7.98 us), whatever the ratio. The counter
+is never cleared, so a window is the difference of the reads before and after it, modulo
 2^14. A window of 0 or 16383 counts fails the calibration.
 
-Periods are P = floor(2^26 / count), in units of 2^-18 Tref. The pulse is
-p = round(2^18 d / (10 N)) for a setting of d tenths, and the target y = p + P_copy - P(0, 0).
-With the coarse span C = P(15, 0) - P(0, 0), the coarse code is c = min(floor(15 y / C), 15),
-so that a target past 15 coarse steps is finished by the fine code at coarse 15. The fine
-span is interpolated over the coarse code from its ends, S = (15 - c) (P(0, 31) - P(0, 0))
+A window of W = 204 reference cycles counts n = 1 + floor((W Tref - s) / T) for a start
+delay s, on average W Tref / T + 1/2 - s / T, so the period is P = floor(2 W 2^18 / (2 n - 1)),
+in units of 2^-18 Tref. The pulse is p = round(2^18 d / (10 N)) for a setting of d tenths,
+and the target y = p + P_copy - P(0, 0). The coarse code is 4 h + l. The lower pair turns
+the short chain, one cell a step, whose delays b_l = P(l, 0) - P(0, 0) are measured; the upper
+pair turns the long chain, four cells a step, whose delays are a_2 = P(8, 0) - P(0, 0),
+a_3 = P(15, 0) - P(3, 0) and a_1 = a_2 / 2. Every delay is held doubled, so that a_1 is whole.
+h is the largest with 2 a_h <= 2 y, l the largest with 2 b_l <= 2 y - 2 a_h (a tie takes the
+higher step), and R = 2 y - 2 a_h - 2 b_l is left to the fine code. The fine span is
+interpolated over the coarse code c from its ends, S = (15 - c) (P(0, 31) - P(0, 0))
 + c (P(15, 31) - P(15, 0)), fifteen times the span at c, and the fine code is
-round(31 r / S) with r = 15 y - c C, capped at 31 below coarse 15. duty_fail is set for
-y < 0 (code 0, 0), for a code past (15, 31) (code 15, 31), and for a failed window or a
-line with a span outside 1 to 2^22 - 1 units (code kept). The bound keeps the fine
-division within the divider's 33 bits, and r enters it capped at 2 S, which still gives a
-code past 31. A control write that changes the setting or the ratio remaps the code from
-the stored periods in 103 cycles, without a window.
+round(465 R / (2 S)), with R capped at S / 4, which still gives a code past 31. A code past
+31 drives fine 31 and sets duty_fail at any coarse code: at coarse 15 the target lies past the
+line, below it a long step is longer than the short chain's three steps and the fine span.
+duty_fail is also set, with the code in force kept, for y < 0, for a failed window and for a
+line with a step of either chain or a fine span outside 1 to 2^22 - 1 units. The bound keeps
+the fine division within the divider's 33 bits. Every failure, like duty_done, rises a cycle
+after the last code change, and neither rises while a remap is pending, but for a failed window
+or line, which leaves no periods to remap from. A control write that changes the setting or the ratio remaps the
+code from the stored periods in 71 cycles, without a window. duty_done and duty_fail fall with
+that write, stay low while the remap is pending and rise a cycle after the new code.
 """
 
 import copy
@@ -120,9 +131,8 @@ FINE_REVERSALS = 6
 # duty calibration
 DUTY_COARSE_TOP = 15
 DUTY_FINE_TOP = 31
-DUTY_SPAN = DUTY_COARSE_TOP
 DUTY_SETTLE_LAST = 3
-DUTY_WINDOW_LAST = 255
+DUTY_WINDOW_LAST = 203
 DUTY_READ_LAST = 1
 COUNT_FULL = 0x3FFF
 DUTY_K = 18
@@ -133,8 +143,14 @@ SPAN_BITS = 22
 PERIOD_MASK = (1 << PERIOD_BITS) - 1
 DIVIDE_MASK = (1 << DIVIDE_BITS) - 1
 
-DUTY_START, DUTY_SETTLE, DUTY_COUNT, DUTY_READ, DUTY_DIVIDE, DUTY_STORE, DUTY_IDLE = range(7)
-STEP_COPY, STEP_LOW, STEP_HIGH, STEP_FINE, STEP_TOP, STEP_PULSE, STEP_COARSE, STEP_FINE_CODE = range(8)
+DUTY_START, DUTY_SETTLE, DUTY_COUNT, DUTY_READ, DUTY_DIVIDE, DUTY_STORE, DUTY_IDLE, DUTY_FLAG = range(8)
+(STEP_COPY, STEP_LOW, STEP_ONE, STEP_TWO, STEP_THREE, STEP_EIGHT, STEP_HIGH, STEP_FINE, STEP_TOP, STEP_PULSE,
+ STEP_COARSE, STEP_FINE_CODE) = range(12)
+PERIOD_NAMES = ("period_copy", "period_low", "period_one", "period_two", "period_three", "period_eight",
+                "period_high", "period_fine", "period_top")
+WINDOW_COARSE = (0, 0, 1, 2, 3, 8, DUTY_COARSE_TOP, 0, DUTY_COARSE_TOP)
+WINDOW_FINE = (0, 0, 0, 0, 0, 0, 0, DUTY_FINE_TOP, DUTY_FINE_TOP)
+PERIOD_DIVIDEND = (2 * (DUTY_WINDOW_LAST + 1)) << DUTY_K
 
 # tracking limits
 TRACK_VALID = 3
@@ -295,14 +311,23 @@ class Registers:
     remap_pending: int = 0
     period_copy: int = 0
     period_low: int = 0
+    period_one: int = 0
+    period_two: int = 0
+    period_three: int = 0
+    period_eight: int = 0
     period_high: int = 0
     period_fine: int = 0
     period_top: int = 0
     pulse: int = 0
+    coarse_high: int = 0
     coarse_result: int = 0
+    flag_fail: int = 0
     div_remainder: int = 0
     div_quotient: int = 0
     div_divisor: int = 0
+    div_busy: int = 0
+    div_tick: int = 0
+    period_waiting: int = 0
     duty_done: int = 0
     duty_fail: int = 0
 
@@ -688,7 +713,26 @@ class Controller:
             d.remap_pending = 1
         state = q.duty_state
 
+        if q.div_busy:
+            d.div_tick = unsigned(q.div_tick + 1, 8)
+            shifted = (q.div_remainder << 1) | (q.div_quotient >> DIVIDE_LAST)
+            fits = int(shifted >= q.div_divisor)
+            d.div_remainder = (shifted - q.div_divisor if fits else shifted) & DIVIDE_MASK
+            d.div_quotient = ((q.div_quotient << 1) & DIVIDE_MASK) | fits
+            if q.div_tick == DIVIDE_LAST:
+                d.div_tick = 0
+                d.div_busy = 0
+
+        # a window's period is divided while the next window settles and counts
+        if q.period_waiting and not q.div_busy:
+            d.period_waiting = 0
+            index = q.duty_step - 1 if STEP_COPY < q.duty_step <= STEP_TOP else STEP_FINE
+            setattr(d, PERIOD_NAMES[index], q.div_quotient & PERIOD_MASK)
+
         if state == DUTY_IDLE:
+            if remap_request and q.measured:
+                d.duty_done = 0
+                d.duty_fail = 0
             if q.remap_pending:
                 d.remap_pending = int(bool(remap_request))
                 if q.measured:
@@ -697,6 +741,17 @@ class Controller:
                     Controller.start_division(d, *Controller.pulse_division(q))
                     d.duty_step = STEP_PULSE
                     d.duty_state = DUTY_DIVIDE
+            return
+
+        # the flag follows the code by a cycle, and waits while a remap is pending, unless the
+        # periods were not measured
+        if state == DUTY_FLAG:
+            if not q.measured or not (q.remap_pending or remap_request):
+                if q.flag_fail:
+                    d.duty_fail = 1
+                else:
+                    d.duty_done = 1
+            d.duty_state = DUTY_IDLE
             return
 
         if state == DUTY_COUNT:
@@ -708,13 +763,7 @@ class Controller:
             return
 
         if state == DUTY_DIVIDE:
-            d.duty_tick = unsigned(q.duty_tick + 1, 8)
-            shifted = (q.div_remainder << 1) | (q.div_quotient >> DIVIDE_LAST)
-            fits = int(shifted >= q.div_divisor)
-            d.div_remainder = (shifted - q.div_divisor if fits else shifted) & DIVIDE_MASK
-            d.div_quotient = ((q.div_quotient << 1) & DIVIDE_MASK) | fits
-            if q.duty_tick == DIVIDE_LAST:
-                d.duty_tick = 0
+            if q.div_tick == DIVIDE_LAST:
                 d.duty_state = DUTY_STORE
             return
 
@@ -738,22 +787,23 @@ class Controller:
                 measured = ((count & COUNT_FULL) - q.count_before) & COUNT_FULL
                 if measured in (0, COUNT_FULL):
                     d.measure_bad = 1
-                Controller.start_division(d, 1 << (DUTY_K + 8), measured)
-                d.duty_state = DUTY_DIVIDE
+                Controller.start_division(d, PERIOD_DIVIDEND, (2 * measured - 1) & DIVIDE_MASK)
+                if q.duty_step == STEP_TOP:
+                    d.duty_state = DUTY_DIVIDE
+                else:
+                    d.period_waiting = 1
+                    d.duty_step = q.duty_step + 1
+                    d.duty_state = DUTY_SETTLE
         elif state == DUTY_STORE:
             step = q.duty_step
             quotient = q.div_quotient
-            if step < STEP_TOP:
-                setattr(d, ("period_copy", "period_low", "period_high", "period_fine")[step], quotient & PERIOD_MASK)
-                d.duty_step = step + 1
-                d.duty_state = DUTY_SETTLE
-            elif step == STEP_TOP:
+            if step == STEP_TOP:
                 d.period_top = quotient & PERIOD_MASK
                 d.duty_cal = 0
                 d.measured = 0 if q.measure_bad else 1
                 if q.measure_bad:
-                    d.duty_fail = 1
-                    d.duty_state = DUTY_IDLE
+                    d.flag_fail = 1
+                    d.duty_state = DUTY_FLAG
                 else:
                     d.remap_pending = int(bool(remap_request))
                     Controller.start_division(d, *Controller.pulse_division(q))
@@ -762,58 +812,66 @@ class Controller:
             elif step == STEP_PULSE:
                 pulse = quotient & 0xFFFF
                 d.pulse = pulse
-                target = signed(pulse + q.period_copy - q.period_low, PERIOD_BITS + 1)
-                spans = (q.period_high - q.period_low, q.period_fine - q.period_low, q.period_top - q.period_high)
-                if not all(0 < signed(span, PERIOD_BITS + 1) < 1 << SPAN_BITS for span in spans):
+                target = Controller.target(q, pulse)
+                if not all(0 < step < 1 << SPAN_BITS for step in Controller.line_steps(q)):
                     d.measured = 0
-                    d.duty_fail = 1
-                    d.duty_state = DUTY_IDLE
+                    d.flag_fail = 1
+                    d.duty_state = DUTY_FLAG
                 elif target < 0:
-                    d.duty_coarse_code = 0
-                    d.duty_fine_code = 0
-                    d.duty_fail = 1
-                    d.duty_state = DUTY_IDLE
+                    d.flag_fail = 1
+                    d.duty_state = DUTY_FLAG
                 else:
-                    Controller.start_division(d, ((target & PERIOD_MASK) * DUTY_SPAN) & DIVIDE_MASK,
-                                              spans[0] & PERIOD_MASK)
+                    d.coarse_high = sum(step <= 2 * target for step in Controller.upper_delays(q))
                     d.duty_step = STEP_COARSE
-                    d.duty_state = DUTY_DIVIDE
             elif step == STEP_COARSE:
-                d.coarse_result = Controller.coarse_choice(q)
-                Controller.start_division(d, *Controller.fine_division(q))
+                coarse, dividend, divisor = Controller.fine_division(q)
+                d.coarse_result = coarse
+                Controller.start_division(d, dividend, divisor)
                 d.duty_step = STEP_FINE_CODE
                 d.duty_state = DUTY_DIVIDE
             else:
                 fine_over = quotient > DUTY_FINE_TOP
                 d.duty_coarse_code = q.coarse_result
                 d.duty_fine_code = DUTY_FINE_TOP if fine_over else quotient & 31
-                if fine_over and q.coarse_result == DUTY_COARSE_TOP:
-                    d.duty_fail = 1
-                else:
-                    d.duty_done = 1
-                d.duty_state = DUTY_IDLE
+                d.flag_fail = int(fine_over)
+                d.duty_state = DUTY_FLAG
 
     @staticmethod
-    def coarse_choice(q):
-        """Coarse code from the coarse division, 15 for a target past 15 coarse steps."""
-        return DUTY_COARSE_TOP if q.div_quotient > DUTY_COARSE_TOP else q.div_quotient & 15
+    def target(q, pulse):
+        """The delay the line must add past code (0, 0), in period units."""
+        return pulse + q.period_copy - q.period_low
+
+    @staticmethod
+    def line_steps(q):
+        """Each step of the short chain, the long chain's first two steps and the third, and the
+        fine spans at coarse 0 and 15: all must lie within 1 to 2^22 - 1 units."""
+        return (q.period_one - q.period_low, q.period_two - q.period_one, q.period_three - q.period_two,
+                q.period_eight - q.period_low, q.period_high - q.period_three - q.period_eight + q.period_low,
+                q.period_fine - q.period_low, q.period_top - q.period_high)
+
+    @staticmethod
+    def upper_delays(q):
+        """Doubled delays of the long chain at h = 1, 2 and 3; h = 1 is taken halfway to code 8."""
+        eight = q.period_eight - q.period_low
+        return (eight, 2 * eight, 2 * (q.period_high - q.period_three))
+
+    @staticmethod
+    def lower_delays(q):
+        """Doubled delays of the short chain at l = 1, 2 and 3."""
+        return tuple(2 * (period - q.period_low) for period in (q.period_one, q.period_two, q.period_three))
 
     @staticmethod
     def fine_division(q):
-        """Dividend and divisor of round(31 r / S): S is 15 times the fine span interpolated at the
-        coarse code, r the rest of 15 y past the coarse code, capped at 2 S as in the logic."""
-        coarse = Controller.coarse_choice(q)
-        span_low = (q.period_fine - q.period_low) & ((1 << SPAN_BITS) - 1)
-        span_high = (q.period_top - q.period_high) & ((1 << SPAN_BITS) - 1)
-        scale = ((DUTY_COARSE_TOP - coarse) * span_low + coarse * span_high) & DIVIDE_MASK
-        if q.div_quotient > DUTY_COARSE_TOP:
-            target = signed(q.pulse + q.period_copy - q.period_low, PERIOD_BITS + 1) & PERIOD_MASK
-            coarse_span = signed(q.period_high - q.period_low, PERIOD_BITS + 1) & PERIOD_MASK
-            rest = (target * DUTY_SPAN - coarse_span * DUTY_SPAN) & DIVIDE_MASK
-        else:
-            rest = q.div_remainder
-        rest = min(rest, (scale << 1) & DIVIDE_MASK)
-        return (rest * 2 * DUTY_FINE_TOP + scale) & DIVIDE_MASK, (scale << 1) & DIVIDE_MASK
+        """Coarse code, and dividend and divisor of round(465 R / (2 S)): R is the doubled rest of
+        the target past the coarse code, capped at S / 4, and S fifteen times the fine span
+        interpolated at the coarse code."""
+        rest = 2 * Controller.target(q, q.pulse) - ((0,) + Controller.upper_delays(q))[q.coarse_high]
+        low = sum(step <= rest for step in Controller.lower_delays(q))
+        rest -= ((0,) + Controller.lower_delays(q))[low]
+        coarse = 4 * q.coarse_high + low
+        scale = (DUTY_COARSE_TOP - coarse) * (q.period_fine - q.period_low) + coarse * (q.period_top - q.period_high)
+        kept = min(rest, scale >> 2)
+        return coarse, DUTY_FINE_TOP * DUTY_COARSE_TOP * kept + scale, scale << 1
 
     @staticmethod
     def pulse_division(q):
@@ -825,6 +883,7 @@ class Controller:
         d.div_remainder = 0
         d.div_quotient = dividend
         d.div_divisor = divisor
+        d.div_busy = 1
 
     @staticmethod
     def read(q, addr, gear_active):
@@ -848,8 +907,8 @@ class Controller:
     def outputs(self):
         q = self.q
         if q.duty_cal:
-            duty_coarse = DUTY_COARSE_TOP if q.duty_step in (STEP_HIGH, STEP_TOP) else 0
-            duty_fine = DUTY_FINE_TOP if q.duty_step in (STEP_FINE, STEP_TOP) else 0
+            duty_coarse = WINDOW_COARSE[q.duty_step]
+            duty_fine = WINDOW_FINE[q.duty_step]
         else:
             duty_coarse, duty_fine = q.duty_coarse_code, q.duty_fine_code
         return {

@@ -69,9 +69,8 @@ module medal_ctrl (
   // duty calibration: ring codes, count window and fixed point (periods in units of 2^-18 Tref)
   localparam logic [3:0] DUTY_COARSE_TOP = 4'd15;
   localparam logic [4:0] DUTY_FINE_TOP = 5'd31;
-  localparam int DUTY_SPAN = int'(DUTY_COARSE_TOP);
   localparam logic [3:0] DUTY_SETTLE_LAST = 4'd3;
-  localparam logic [7:0] DUTY_WINDOW_LAST = 8'd255;
+  localparam logic [7:0] DUTY_WINDOW_LAST = 8'd203;
   localparam logic [3:0] DUTY_READ_LAST = 4'd1;
   localparam logic [13:0] COUNT_FULL = 14'h3FFF;
   localparam int DUTY_K = 18;
@@ -822,21 +821,23 @@ module medal_ctrl (
     DUTY_READ   = 3'd3,
     DUTY_DIVIDE = 3'd4,
     DUTY_STORE  = 3'd5,
-    DUTY_IDLE   = 3'd6
+    DUTY_IDLE   = 3'd6,
+    DUTY_FLAG   = 3'd7
   } duty_state_t;
 
-  // steps 0 to 4 measure the copy ring, then the line at (0, 0), (15, 0), (0, 31) and (15, 31);
-  // steps 5 to 7 divide for the pulse, the coarse code and the fine code
-  localparam logic [2:0] STEP_COPY = 3'd0;
-  localparam logic [2:0] STEP_HIGH = 3'd2;
-  localparam logic [2:0] STEP_FINE = 3'd3;
-  localparam logic [2:0] STEP_TOP = 3'd4;
-  localparam logic [2:0] STEP_PULSE = 3'd5;
-  localparam logic [2:0] STEP_COARSE = 3'd6;
-  localparam logic [2:0] STEP_FINE_CODE = 3'd7;
+  // steps 0 to 8 measure the copy ring, then the line at coarse 0, 1, 2, 3, 8 and 15 at fine 0
+  // and at (0, 31) and (15, 31); steps 9 to 11 divide for the pulse, choose the coarse code and
+  // divide for the fine code
+  localparam logic [3:0] STEP_COPY = 4'd0;
+  localparam logic [3:0] STEP_TOP = 4'd8;
+  localparam logic [3:0] STEP_PULSE = 4'd9;
+  localparam logic [3:0] STEP_COARSE = 4'd10;
+  localparam logic [3:0] STEP_FINE_CODE = 4'd11;
+  localparam int STEP_BITS = PERIOD_BITS + 2;
+  localparam logic [DIVIDE_BITS-1:0] PERIOD_DIVIDEND = DIVIDE_BITS'(2 * (int'(DUTY_WINDOW_LAST) + 1)) << DUTY_K;
 
   duty_state_t duty_state;
-  logic [2:0]  duty_step;
+  logic [3:0]  duty_step;
   logic [7:0]  duty_tick;
   logic [13:0] count_before;
   logic        measure_bad;
@@ -844,14 +845,23 @@ module medal_ctrl (
   logic        remap_pending;
   logic [PERIOD_BITS-1:0] period_copy;
   logic [PERIOD_BITS-1:0] period_low;
+  logic [PERIOD_BITS-1:0] period_one;
+  logic [PERIOD_BITS-1:0] period_two;
+  logic [PERIOD_BITS-1:0] period_three;
+  logic [PERIOD_BITS-1:0] period_eight;
   logic [PERIOD_BITS-1:0] period_high;
   logic [PERIOD_BITS-1:0] period_fine;
   logic [PERIOD_BITS-1:0] period_top;
   logic [15:0] pulse;
+  logic [1:0]  coarse_high;
   logic [3:0]  coarse_result;
+  logic        flag_fail;
   logic [DIVIDE_BITS-1:0] div_remainder;
   logic [DIVIDE_BITS-1:0] div_quotient;
   logic [DIVIDE_BITS-1:0] div_divisor;
+  logic        div_busy;
+  logic [7:0]  div_tick;
+  logic        period_waiting;
 
   logic        remap_request;
   logic [13:0] count_measured;
@@ -860,19 +870,25 @@ module medal_ctrl (
   logic        div_fits;
   logic [DIVIDE_BITS-1:0] div_remainder_next;
   logic [15:0] pulse_now;
-  logic signed [PERIOD_BITS:0] target;
-  logic signed [PERIOD_BITS:0] coarse_span;
-  logic signed [PERIOD_BITS:0] span_low;
-  logic signed [PERIOD_BITS:0] span_high;
+  logic signed [STEP_BITS-1:0] target;
+  logic signed [STEP_BITS-1:0] short_one;
+  logic signed [STEP_BITS-1:0] short_two;
+  logic signed [STEP_BITS-1:0] short_three;
+  logic signed [STEP_BITS-1:0] long_two;
+  logic signed [STEP_BITS-1:0] long_three;
+  logic [6:0][STEP_BITS-1:0] steps;
   logic        line_ok;
   logic [DIVIDE_BITS-1:0] pulse_dividend;
   logic [DIVIDE_BITS-1:0] pulse_divisor;
-  logic [DIVIDE_BITS-1:0] coarse_dividend;
-  logic [DIVIDE_BITS-1:0] coarse_divisor;
-  logic        coarse_over;
+  logic [DIVIDE_BITS-1:0] wanted;
+  logic [3:0][DIVIDE_BITS-1:0] upper;
+  logic [3:0][DIVIDE_BITS-1:0] lower;
+  logic [1:0]  high_choice;
+  logic [DIVIDE_BITS-1:0] upper_rest;
+  logic [1:0]  low_choice;
+  logic [DIVIDE_BITS-1:0] fine_rest;
   logic [3:0]  coarse_choice;
   logic [DIVIDE_BITS-1:0] fine_scale;
-  logic [DIVIDE_BITS-1:0] fine_rest;
   logic [DIVIDE_BITS-1:0] fine_rest_kept;
   logic [DIVIDE_BITS-1:0] fine_dividend;
   logic [DIVIDE_BITS-1:0] fine_divisor;
@@ -882,7 +898,10 @@ module medal_ctrl (
   // arithmetic runs is kept pending, because the pulse division has already read the registers
   assign remap_request = control_accepted && (wdata[11:8] != duty_setting || wdata[4:0] != ratio);
 
-  // the counter is never cleared, so a window is the difference of two reads
+  // the counter is never cleared, so a window is the difference of two reads; a window of W
+  // reference cycles counts 1 + floor((W - s) / T) for a start delay s, on average W / T + 1/2
+  // less s / T, so the period is taken as 2 W / (2 count - 1) and not W / count, which reads
+  // every ring short by about T^2 / 2W
   assign count_measured = count - count_before;
   assign count_bad = count_measured == 14'd0 || count_measured == COUNT_FULL;
 
@@ -894,34 +913,65 @@ module medal_ctrl (
 
   // the pulse is T_A - T_B, so the line must add the pulse less its own intercept
   assign pulse_now = duty_step == STEP_PULSE ? div_quotient[15:0] : pulse;
-  assign target = $signed({(PERIOD_BITS - 15)'(0), pulse_now}) + $signed({1'b0, period_copy})
-                - $signed({1'b0, period_low});
-  assign coarse_span = $signed({1'b0, period_high}) - $signed({1'b0, period_low});
-  assign span_low = $signed({1'b0, period_fine}) - $signed({1'b0, period_low});
-  assign span_high = $signed({1'b0, period_top}) - $signed({1'b0, period_high});
+  assign target = $signed(STEP_BITS'(pulse_now)) + $signed(STEP_BITS'(period_copy))
+                - $signed(STEP_BITS'(period_low));
 
-  // every span lies within 1 to 2^22 - 1 units, or the line fails: the bound keeps the fine
-  // division within the divider's width, and a real line spans a few 10^4 units
-  assign line_ok = coarse_span[PERIOD_BITS:SPAN_BITS] == '0 && coarse_span != '0
-                && span_low[PERIOD_BITS:SPAN_BITS] == '0 && span_low != '0
-                && span_high[PERIOD_BITS:SPAN_BITS] == '0 && span_high != '0;
+  // delays of the short chain at l = 1 to 3, and of the long chain at h = 2 and 3
+  assign short_one = $signed(STEP_BITS'(period_one)) - $signed(STEP_BITS'(period_low));
+  assign short_two = $signed(STEP_BITS'(period_two)) - $signed(STEP_BITS'(period_low));
+  assign short_three = $signed(STEP_BITS'(period_three)) - $signed(STEP_BITS'(period_low));
+  assign long_two = $signed(STEP_BITS'(period_eight)) - $signed(STEP_BITS'(period_low));
+  assign long_three = $signed(STEP_BITS'(period_high)) - $signed(STEP_BITS'(period_three));
 
-  // pulse = round(2^K d / (10 N)), coarse = min(floor(15 y / span), 15)
+  // every step of either chain and both fine spans lie within 1 to 2^22 - 1 units, or the line
+  // fails: the bound keeps the fine division within the divider's width
+  assign steps[0] = short_one;
+  assign steps[1] = short_two - short_one;
+  assign steps[2] = short_three - short_two;
+  assign steps[3] = long_two;
+  assign steps[4] = long_three - long_two;
+  assign steps[5] = $signed(STEP_BITS'(period_fine)) - $signed(STEP_BITS'(period_low));
+  assign steps[6] = $signed(STEP_BITS'(period_top)) - $signed(STEP_BITS'(period_high));
+
+  function automatic logic step_ok(input logic [STEP_BITS-1:0] value);
+    step_ok = value[STEP_BITS-1:SPAN_BITS] == '0 && value != '0;
+  endfunction
+
+  assign line_ok = step_ok(steps[0]) && step_ok(steps[1]) && step_ok(steps[2]) && step_ok(steps[3])
+                && step_ok(steps[4]) && step_ok(steps[5]) && step_ok(steps[6]);
+
+  // pulse = round(2^K d / (10 N))
   assign pulse_dividend = (DIVIDE_BITS'(duty_setting) << (DUTY_K + 1)) + DIVIDE_BITS'(ratio) * 10;
   assign pulse_divisor = DIVIDE_BITS'(ratio) * 20;
-  assign coarse_dividend = DIVIDE_BITS'(target[PERIOD_BITS-1:0]) * DIVIDE_BITS'(DUTY_SPAN);
-  assign coarse_divisor = DIVIDE_BITS'(coarse_span[PERIOD_BITS-1:0]);
-  assign coarse_over = div_quotient > DIVIDE_BITS'(DUTY_COARSE_TOP);
-  assign coarse_choice = coarse_over ? DUTY_COARSE_TOP : div_quotient[3:0];
 
-  // fine = round(31 r / S) with r = 15 y - c span and S = 15 times the fine span at coarse c,
-  // interpolated between the spans at coarse 0 and 15; r is capped at 2 S, which already
-  // gives a code past 31, so that the dividend fits when the target lies far past the line
-  assign fine_scale = DIVIDE_BITS'(DUTY_COARSE_TOP - coarse_choice) * DIVIDE_BITS'(span_low[SPAN_BITS-1:0])
-                    + DIVIDE_BITS'(coarse_choice) * DIVIDE_BITS'(span_high[SPAN_BITS-1:0]);
-  assign fine_rest = coarse_over ? coarse_dividend - coarse_divisor * DIVIDE_BITS'(DUTY_SPAN) : div_remainder;
-  assign fine_rest_kept = fine_rest > fine_scale << 1 ? fine_scale << 1 : fine_rest;
-  assign fine_dividend = fine_rest_kept * DIVIDE_BITS'(2 * int'(DUTY_FINE_TOP)) + fine_scale;
+  // the coarse code 4 h + l is the largest whose delay does not pass the target; every delay is
+  // held doubled, so that the long chain's first step, half its delay at code 8, is whole
+  assign wanted = DIVIDE_BITS'(target[STEP_BITS-2:0]) << 1;
+  assign upper[0] = '0;
+  assign upper[1] = DIVIDE_BITS'(long_two[STEP_BITS-2:0]);
+  assign upper[2] = DIVIDE_BITS'(long_two[STEP_BITS-2:0]) << 1;
+  assign upper[3] = DIVIDE_BITS'(long_three[STEP_BITS-2:0]) << 1;
+  assign lower[0] = '0;
+  assign lower[1] = DIVIDE_BITS'(short_one[STEP_BITS-2:0]) << 1;
+  assign lower[2] = DIVIDE_BITS'(short_two[STEP_BITS-2:0]) << 1;
+  assign lower[3] = DIVIDE_BITS'(short_three[STEP_BITS-2:0]) << 1;
+
+  assign high_choice = 2'(upper[1] <= wanted) + 2'(upper[2] <= wanted) + 2'(upper[3] <= wanted);
+
+  assign upper_rest = wanted - upper[coarse_high];
+
+  assign low_choice = 2'(lower[1] <= upper_rest) + 2'(lower[2] <= upper_rest) + 2'(lower[3] <= upper_rest);
+
+  assign fine_rest = upper_rest - lower[low_choice];
+  assign coarse_choice = {coarse_high, low_choice};
+
+  // fine = round(465 R / (2 S)) with R the doubled rest and S fifteen times the fine span at the
+  // coarse code, interpolated between the spans at coarse 0 and 15; R is capped at S / 4, which
+  // already gives a code past 31, so that the dividend fits when the target lies far past the line
+  assign fine_scale = DIVIDE_BITS'(DUTY_COARSE_TOP - coarse_choice) * DIVIDE_BITS'(steps[5][SPAN_BITS-1:0])
+                    + DIVIDE_BITS'(coarse_choice) * DIVIDE_BITS'(steps[6][SPAN_BITS-1:0]);
+  assign fine_rest_kept = fine_rest > fine_scale >> 2 ? fine_scale >> 2 : fine_rest;
+  assign fine_dividend = fine_rest_kept * DIVIDE_BITS'(int'(DUTY_FINE_TOP) * int'(DUTY_COARSE_TOP)) + fine_scale;
   assign fine_divisor = fine_scale << 1;
   assign fine_over = div_quotient > DIVIDE_BITS'(DUTY_FINE_TOP);
 
@@ -938,20 +988,54 @@ module medal_ctrl (
       remap_pending <= 1'b0;
       period_copy <= '0;
       period_low <= '0;
+      period_one <= '0;
+      period_two <= '0;
+      period_three <= '0;
+      period_eight <= '0;
       period_high <= '0;
       period_fine <= '0;
       period_top <= '0;
       pulse <= '0;
+      coarse_high <= '0;
       coarse_result <= '0;
+      flag_fail <= 1'b0;
       div_remainder <= '0;
       div_quotient <= '0;
       div_divisor <= '0;
+      div_busy <= 1'b0;
+      div_tick <= '0;
+      period_waiting <= 1'b0;
       duty_coarse_code <= DUTY_COARSE_DEFAULT;
       duty_fine_code <= DUTY_FINE_DEFAULT;
       duty_done <= 1'b0;
       duty_fail <= 1'b0;
     end else begin
       if (remap_request) remap_pending <= 1'b1;
+
+      if (div_busy) begin
+        div_tick <= div_tick + 8'd1;
+        div_remainder <= div_remainder_next;
+        div_quotient <= {div_quotient[DIVIDE_BITS-2:0], div_fits};
+        if (div_tick == DIVIDE_LAST) begin
+          div_tick <= '0;
+          div_busy <= 1'b0;
+        end
+      end
+
+      // a window's period is divided while the next window settles and counts
+      if (period_waiting && !div_busy) begin
+        period_waiting <= 1'b0;
+        case (duty_step)
+          4'd1: period_copy <= div_quotient[PERIOD_BITS-1:0];
+          4'd2: period_low <= div_quotient[PERIOD_BITS-1:0];
+          4'd3: period_one <= div_quotient[PERIOD_BITS-1:0];
+          4'd4: period_two <= div_quotient[PERIOD_BITS-1:0];
+          4'd5: period_three <= div_quotient[PERIOD_BITS-1:0];
+          4'd6: period_eight <= div_quotient[PERIOD_BITS-1:0];
+          4'd7: period_high <= div_quotient[PERIOD_BITS-1:0];
+          default: period_fine <= div_quotient[PERIOD_BITS-1:0];
+        endcase
+      end
 
       case (duty_state)
         DUTY_START: begin
@@ -989,94 +1073,97 @@ module medal_ctrl (
             duty_tick <= '0;
             if (count_bad) measure_bad <= 1'b1;
             div_remainder <= '0;
-            div_quotient <= DIVIDE_BITS'(1) << (DUTY_K + 8);
-            div_divisor <= DIVIDE_BITS'(count_measured);
-            duty_state <= DUTY_DIVIDE;
+            div_quotient <= PERIOD_DIVIDEND;
+            div_divisor <= DIVIDE_BITS'({count_measured, 1'b0}) - DIVIDE_BITS'(1);
+            div_busy <= 1'b1;
+            if (duty_step == STEP_TOP) begin
+              duty_state <= DUTY_DIVIDE;
+            end else begin
+              period_waiting <= 1'b1;
+              duty_step <= duty_step + 4'd1;
+              duty_state <= DUTY_SETTLE;
+            end
           end
         end
 
         DUTY_DIVIDE: begin
-          duty_tick <= duty_tick + 8'd1;
-          div_remainder <= div_remainder_next;
-          div_quotient <= {div_quotient[DIVIDE_BITS-2:0], div_fits};
-          if (duty_tick == DIVIDE_LAST) begin
-            duty_tick <= '0;
-            duty_state <= DUTY_STORE;
-          end
+          if (div_tick == DIVIDE_LAST) duty_state <= DUTY_STORE;
         end
 
         DUTY_STORE: begin
           case (duty_step)
-            3'd0, 3'd1, 3'd2, 3'd3: begin
-              case (duty_step)
-                3'd0: period_copy <= div_quotient[PERIOD_BITS-1:0];
-                3'd1: period_low <= div_quotient[PERIOD_BITS-1:0];
-                3'd2: period_high <= div_quotient[PERIOD_BITS-1:0];
-                default: period_fine <= div_quotient[PERIOD_BITS-1:0];
-              endcase
-              duty_step <= duty_step + 3'd1;
-              duty_state <= DUTY_SETTLE;
-            end
-
             STEP_TOP: begin
               period_top <= div_quotient[PERIOD_BITS-1:0];
               duty_cal <= 1'b0;
               measured <= !measure_bad;
               if (measure_bad) begin
-                duty_fail <= 1'b1;
-                duty_state <= DUTY_IDLE;
+                flag_fail <= 1'b1;
+                duty_state <= DUTY_FLAG;
               end else begin
                 remap_pending <= remap_request;
                 div_remainder <= '0;
                 div_quotient <= pulse_dividend;
                 div_divisor <= pulse_divisor;
+                div_busy <= 1'b1;
                 duty_step <= STEP_PULSE;
                 duty_state <= DUTY_DIVIDE;
               end
             end
 
+            // a line that does not grow with its code, or a target short of code (0, 0), keeps
+            // the code in force, so that the load never loses its clock
             STEP_PULSE: begin
               pulse <= div_quotient[15:0];
               if (!line_ok) begin
-                // a line that does not grow with its code cannot be mapped, whatever the setting
                 measured <= 1'b0;
-                duty_fail <= 1'b1;
-                duty_state <= DUTY_IDLE;
+                flag_fail <= 1'b1;
+                duty_state <= DUTY_FLAG;
               end else if (target < 0) begin
-                duty_coarse_code <= '0;
-                duty_fine_code <= '0;
-                duty_fail <= 1'b1;
-                duty_state <= DUTY_IDLE;
+                flag_fail <= 1'b1;
+                duty_state <= DUTY_FLAG;
               end else begin
-                div_remainder <= '0;
-                div_quotient <= coarse_dividend;
-                div_divisor <= coarse_divisor;
+                coarse_high <= high_choice;
                 duty_step <= STEP_COARSE;
-                duty_state <= DUTY_DIVIDE;
               end
             end
 
-            // a target past 15 coarse steps is finished at coarse 15 by the fine code
             STEP_COARSE: begin
               coarse_result <= coarse_choice;
               div_remainder <= '0;
               div_quotient <= fine_dividend;
               div_divisor <= fine_divisor;
+              div_busy <= 1'b1;
               duty_step <= STEP_FINE_CODE;
               duty_state <= DUTY_DIVIDE;
             end
 
+            // a fine code past 31 fails at any coarse code: below 15 it marks a long step that
+            // the short chain and the fine span do not bridge
             default: begin
               duty_coarse_code <= coarse_result;
               duty_fine_code <= fine_over ? DUTY_FINE_TOP : div_quotient[4:0];
-              if (fine_over && coarse_result == DUTY_COARSE_TOP) duty_fail <= 1'b1;
-              else duty_done <= 1'b1;
-              duty_state <= DUTY_IDLE;
+              flag_fail <= fine_over;
+              duty_state <= DUTY_FLAG;
             end
           endcase
         end
 
+        // the flag follows the code by a cycle, so that the code is steady when it rises, and
+        // waits while a remap is pending, unless the periods were not measured
+        DUTY_FLAG: begin
+          if (!measured || (!remap_pending && !remap_request)) begin
+            if (flag_fail) duty_fail <= 1'b1;
+            else duty_done <= 1'b1;
+          end
+          duty_state <= DUTY_IDLE;
+        end
+
+        // the flags fall with the write that asks for a remap
         default: begin
+          if (remap_request && measured) begin
+            duty_done <= 1'b0;
+            duty_fail <= 1'b0;
+          end
           if (remap_pending) begin
             remap_pending <= remap_request;
             if (measured) begin
@@ -1085,6 +1172,7 @@ module medal_ctrl (
               div_remainder <= '0;
               div_quotient <= pulse_dividend;
               div_divisor <= pulse_divisor;
+              div_busy <= 1'b1;
               duty_step <= STEP_PULSE;
               duty_state <= DUTY_DIVIDE;
             end
@@ -1095,11 +1183,23 @@ module medal_ctrl (
   end
 
   // the ring takes its code from the step while calibrating
+  always_comb begin
+    case (duty_step)
+      4'd2: duty_coarse = 4'd1;
+      4'd3: duty_coarse = 4'd2;
+      4'd4: duty_coarse = 4'd3;
+      4'd5: duty_coarse = 4'd8;
+      4'd6, STEP_TOP: duty_coarse = DUTY_COARSE_TOP;
+      default: duty_coarse = 4'd0;
+    endcase
+    duty_fine = duty_step == 4'd7 || duty_step == STEP_TOP ? DUTY_FINE_TOP : 5'd0;
+    if (!duty_cal) begin
+      duty_coarse = duty_coarse_code;
+      duty_fine = duty_fine_code;
+    end
+  end
+
   assign duty_copy = duty_cal && duty_step == STEP_COPY;
-  assign duty_coarse = !duty_cal ? duty_coarse_code
-                     : duty_step == STEP_HIGH || duty_step == STEP_TOP ? DUTY_COARSE_TOP : 4'd0;
-  assign duty_fine = !duty_cal ? duty_fine_code
-                   : duty_step == STEP_FINE || duty_step == STEP_TOP ? DUTY_FINE_TOP : 5'd0;
   assign div_ratio = ratio;
 
 endmodule

@@ -17,32 +17,33 @@ xcopy take_line take_copy vdd vss duty_inv np=1 nn=1
 xdecode_high coarse3 coarse2 high1 high2 high3 high1_bar high2_bar high3_bar vdd vss duty_decode
 xdecode_low coarse1 coarse0 low1 low2 low3 low1_bar low2_bar low3_bar vdd vss duty_decode
 
-* line inputs: the dco clock, or the ring while counting
+* line input: the dco clock, or the ring while counting. Both selects drive the one node of the line
+* and its copy, so that their mismatch is common to the two paths; both stay, as the dco's load
 xselect clk cal_bar q run line_in vdd vss duty_select
-xselect_copy clk cal_bar q run copy_in vdd vss duty_select
+xselect_copy clk cal_bar q run line_in vdd vss duty_select
 
 * mapping line, and its copy at code 0 with every switch held off
-xline line_in line_reset line_spare high1 high2 high3 high1_bar high2_bar high3_bar
+xline line_in line_reset high1 high2 high3 high1_bar high2_bar high3_bar
 + low1 low2 low3 low1_bar low2_bar low3_bar fine4 fine3 fine2 fine1 fine0 vdd vss duty_line
-xline_copy copy_in copy_reset copy_set vdd vss duty_copy
+xline_copy line_in copy_out vdd vss duty_copy
 
 * one-shot inputs: the reset takes the copy in the copy ring, the set takes the late latch output in
-* either ring
-xreset_mux line_reset take_line copy_reset take_copy reset_in vdd vss duty_mux
-xset_mux copy_set cal_bar_mux q_late cal_mux set_in vdd vss duty_mux
+* either ring; one copy output feeds both, so that the copy ring passes the stage that sets the latch
+xreset_mux line_reset take_line copy_out take_copy reset_in vdd vss duty_mux
+xset_mux copy_out cal_bar_mux q_late cal_mux set_in vdd vss duty_mux
 
 * one-shots and latch
 xpulse_reset reset_in reset vdd vss duty_pulse
 xpulse_set set_in set vdd vss duty_pulse
-xreset_bar reset reset_bar vdd vss duty_inv np=1 nn=1
-* 5 fins each: a series pair, so that the set edge, one inverter shorter than the reset, is slowed
-* by an nmos stage as the reset's inverter is (set and reset within 0.4 ps of each other at the three
-* corners)
-Nset_top q_bar set set_stack vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-7 pdej=6.1e-7
-* 5 fins: series pair
-Nset_bottom set_stack set vss vss nmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-7 pdej=6.1e-7
-* 4 fins: the reset edge, after the inverter above
-Nreset q_bar reset_bar vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 3 fins: strong enough that its own wire, doubled, moves the reset edge by about 0.2 ps
+xreset_bar reset reset_bar vdd vss duty_inv np=3 nn=3
+* 4 fins each: a series pair, so that the set edge, one inverter shorter than the reset, is slowed
+* by an nmos stage as the reset's inverter is
+Nset_top q_bar set set_stack vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: series pair
+Nset_bottom set_stack set vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 3 fins: the reset edge, after the inverter above
+Nreset q_bar reset_bar vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-7 pdej=3.66e-7
 xq q_bar q vdd vss duty_inv
 xq_hold q_bar q_hold vdd vss duty_inv np=1 nn=1
 * keeper, let go by the pulse that it would fight, on an inverter of its own so that it turns over well
@@ -56,7 +57,9 @@ Nkeep_set keep_high set vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-1
 Nkeep_n q_bar q_hold keep_low vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
 * 1 fin: off while reset is high
 Nkeep_reset keep_low reset_bar vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-xout q_bar out vdd vss duty_inv
+* 6 and 7 fins: the buffer's load through the wire, fall a fin stronger than rise, so that without
+* mismatch the pulse and the ring difference agree within 0.7 ps at the three corners
+xout q_bar out vdd vss duty_inv np=6 nn=7
 
 * ring low phase, long enough for every line node to settle before the next edge; run holds it high
 * while the ring is stopped, so that the set fires when count_en rises
@@ -90,11 +93,9 @@ Clow1_bar low1_bar vss {0.15f*cfactor*wirescale}
 Clow2_bar low2_bar vss {0.15f*cfactor*wirescale}
 Clow3_bar low3_bar vss {0.15f*cfactor*wirescale}
 Cline_in line_in vss {0.15f*cfactor*wirescale}
-Ccopy_in copy_in vss {0.15f*cfactor*wirescale}
+Cline_in_copy line_in vss {0.15f*cfactor*wirescale}
 Cline_reset line_reset vss {0.15f*cfactor*wirescale}
-Cline_spare line_spare vss {0.15f*cfactor*wirescale}
-Ccopy_reset copy_reset vss {0.15f*cfactor*wirescale}
-Ccopy_set copy_set vss {0.15f*cfactor*wirescale}
+Ccopy_out copy_out vss {0.15f*cfactor*wirescale}
 Creset_in reset_in vss {0.15f*cfactor*wirescale}
 Cset_in set_in vss {0.15f*cfactor*wirescale}
 Creset reset vss {0.15f*cfactor*wirescale}
@@ -204,51 +205,51 @@ Cpicked_b picked_b vss {0.15f*cfactor*wirescale}
 .ends duty_mux
 
 .subckt duty_pick data take y vdd vss
-* 1 fin: one gate and wire
-Np_data y data vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: holds the output high while shut
-Np_take y take vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: at the output, so that the data of a shut gate moves only mid
-Nn_take y take mid vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: series pair
-Nn_data mid data vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 4 fins: fires the one-shot; at 1 fin its threshold mismatch moved the pulse by 1.05 ps a sigma
+Np_data y data vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 2 fins: holds the output high while shut
+Np_take y take vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 4 fins: at the output, so that the data of a shut gate moves only mid
+Nn_take y take mid vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: series pair
+Nn_data mid data vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
 Cmid mid vss {0.15f*cfactor*wirescale}
 .ends duty_pick
 
 .subckt duty_merge a b y vdd vss
-* 2 fins: drives the one-shot gate and its delay
-Np_a y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
-* 2 fins: as above
-Np_b y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
-* 1 fin: a over b
-Nn_a_top y a mid_a vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: a over b
-Nn_b_bottom mid_a b vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: b over a
-Nn_b_top y b mid_b vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: b over a
-Nn_a_bottom mid_b a vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 4 fins: drives the one-shot gate and its delay
+Np_a y a vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: as above
+Np_b y b vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: a over b, the firing edge of the one-shot input
+Nn_a_top y a mid_a vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: a over b
+Nn_b_bottom mid_a b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: b over a
+Nn_b_top y b mid_b vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: b over a
+Nn_a_bottom mid_b a vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
 Cmid_a mid_a vss {0.15f*cfactor*wirescale}
 Cmid_b mid_b vss {0.15f*cfactor*wirescale}
 .ends duty_merge
 
 * rising pulse while the input has fallen and its delayed inverse has not yet risen
 .subckt duty_pulse in pulse vdd vss
-* 2 fins each: five gates set the width, 40 ps at ss_hot, long enough for the latch to turn over and
+* 2 fins each: five gates set the width, 44 ps at ss_hot, long enough for the latch to turn over and
 * short enough to end before the other pulse at 70 % and 4.5 GHz; their nodes settle as fast as the line's
 xdelay1 in delay1 vdd vss duty_inv np=2 nn=2
 xdelay2 delay1 delay2 vdd vss duty_inv np=2 nn=2
 xdelay3 delay2 delay3 vdd vss duty_inv np=2 nn=2
 xdelay4 delay3 delay4 vdd vss duty_inv np=2 nn=2
 xdelay5 delay4 delayed vdd vss duty_inv np=2 nn=2
-* 2 fins: series pair, the delayed input at the supply so that the firing input meets a charged node
-Np_delayed top delayed vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
-* 2 fins: series pair
-Np_in pulse in top vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
-* 1 fin: ends the pulse
-Nn_in pulse in vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 1 fin: ends the pulse
-Nn_delayed pulse delayed vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
+* 4 fins: series pair, the delayed input at the supply so that the firing input meets a charged node
+Np_delayed top delayed vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 4 fins: series pair, the set and reset edges; at 2 fins 0.75 ps of pulse a sigma
+Np_in pulse in top vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 2 fins: ends the pulse against the 4-fin pair
+Nn_in pulse in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 2 fins: ends the pulse against the 4-fin pair
+Nn_delayed pulse delayed vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
 Cdelay1 delay1 vss {0.15f*cfactor*wirescale}
 Cdelay2 delay2 vss {0.15f*cfactor*wirescale}
 Cdelay3 delay3 vss {0.15f*cfactor*wirescale}
@@ -270,7 +271,7 @@ Cturned turned vss {0.15f*cfactor*wirescale}
 
 * thirteen head stages carry the fine cells, each on a node of its own and passed by every code; two
 * forward and return chains follow, their first cells turning at code 0, then the tail
-.subckt duty_line in out out_spare high1 high2 high3 high1_bar high2_bar high3_bar
+.subckt duty_line in out high1 high2 high3 high1_bar high2_bar high3_bar
 + low1 low2 low3 low1_bar low2_bar low3_bar fine4 fine3 fine2 fine1 fine0 vdd vss
 xhead in forward1 fine4 fine3 fine2 fine1 fine0 vdd vss duty_head
 
@@ -295,7 +296,7 @@ x15 short2 short3 short_back3 short_back2 low2 low2_bar vdd vss duty_cell
 x16 short3 short4 short_back4 short_back3 low3 low3_bar vdd vss duty_cell
 x17 short4 short5 vdd short_back4 vss vdd vdd vss duty_cell
 
-xtail tail_in out out_spare vdd vss duty_tail
+xtail tail_in out vdd vss duty_tail
 Cforward1 forward1 vss {0.15f*cfactor*wirescale}
 Cforward2 forward2 vss {0.15f*cfactor*wirescale}
 Cforward3 forward3 vss {0.15f*cfactor*wirescale}
@@ -335,11 +336,11 @@ Ctail_in tail_in vss {0.15f*cfactor*wirescale}
 
 * the line at code 0: its head, the first cell of each chain and its tail, every switch held off; the
 * cells beyond carry no edge at code 0 and hold each first cell's return input high, as the ties do
-.subckt duty_copy in out out_second vdd vss
+.subckt duty_copy in out vdd vss
 xhead in forward1 vss vss vss vss vss vdd vss duty_head
 x1 forward1 forward2 vdd middle vss vdd vdd vss duty_cell
 x14 middle short2 vdd tail_in vss vdd vdd vss duty_cell
-xtail tail_in out out_second vdd vss duty_tail
+xtail tail_in out vdd vss duty_tail
 Cforward1 forward1 vss {0.15f*cfactor*wirescale}
 Cforward2 forward2 vss {0.15f*cfactor*wirescale}
 Cmiddle middle vss {0.15f*cfactor*wirescale}
@@ -386,10 +387,10 @@ Chead11 head11 vss {0.15f*cfactor*wirescale}
 Chead12 head12 vss {0.15f*cfactor*wirescale}
 .ends duty_head
 
-* two equal output stages, so that every one-shot input is driven alike
-.subckt duty_tail in out out_second vdd vss
-xout in out vdd vss duty_inv np=1 nn=1
-xout_second in out_second vdd vss duty_inv np=1 nn=1
+* one output stage; the copy's output feeds both muxes, so that the copy ring and the set path share it
+.subckt duty_tail in out vdd vss
+* 4 fins: two mux inputs on the copy's output
+xout in out vdd vss duty_inv np=4 nn=4
 .ends duty_tail
 
 * switched step: c^2 / (c + cp) on the node, cp being what the off switch leaves on the plate

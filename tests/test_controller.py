@@ -1,5 +1,6 @@
 import dataclasses
 import functools
+import json
 import random
 import subprocess
 import sys
@@ -320,11 +321,19 @@ def duty_count_sets(rng):
     sets = list(rings)
     sets += [[count + rng.randint(-80, 80) for count in rng.choice(rings)] for _ in range(4)]
     tt = rings[0]
-    sets += [[0] + tt[1:], tt[:4] + [0x3FFF], [tt[0], tt[2], tt[1], tt[3], tt[4]], [1] + rings[3][1:],
-             [tt[0], 16000, 15, 15000, 14], window_counts(dataclasses.replace(parameters[0], line_ps=320.0))]
-    # a target so far past the line that r overflows the divider unless capped, at 70 % and N = 14
-    sets.append([2, 11076, 17, 19, 10])
-    sets += [[rng.randint(1, 0x3FFE) for _ in range(5)] for _ in range(3)]
+    sets += [[0] + tt[1:], tt[:8] + [0x3FFF], [tt[0], tt[6]] + tt[2:6] + [tt[1]] + tt[7:], [1] + rings[3][1:],
+             [tt[0], 16000, 15990, 15980, 15970, 15900, 9, 15000, 8],
+             window_counts(dataclasses.replace(parameters[0], line_ps=320.0))]
+    # a target so far past the line that the fine rest overflows the divider unless capped
+    sets.append([2, 11076, 11000, 10930, 10860, 10300, 9500, 10500, 9300])
+    # a long step past the short chain's three steps and the fine span
+    # (3, 31) gives 30 + 15 + 19.2 = 64.2 ps and (4, 0) 98 ps, against 66.7 ps for 30 % at N = 18
+    sets.append(window_counts(RingParameters(corner="tt", copy_ps=100.0, line_ps=130.0, coarse_ps=17.0,
+                                             fine_ps=0.62, low_ps=5.0)))
+    # ties, steps at the bound and at zero, and capped rests
+    labelled = json.loads((cases / "duty_count_sets.json").read_text())["sets"]
+    sets += [entry["counts"] for entry in labelled if entry["label"].startswith(("tie", "long step 2", "short step 1"))]
+    sets += [[rng.randint(1, 0x3FFE) for _ in range(9)] for _ in range(3)]
     return sets
 
 
@@ -383,17 +392,22 @@ def test_duty_arithmetic_every_cycle(tmp_path):
     model = run_model(rows)
     assert first_mismatch(rtl, model) is None, first_mismatch(rtl, model)
 
-    # the port's last code on each set is the exact arithmetic's
+    # the port's last code on each set is the exact arithmetic's; a failure without a code keeps
+    # the one in force, the default after reset
     reasons = set()
+    kept, last = (8, 16), None
     for counts, (setting, ratio), code, done, fail in plan:
+        if counts is not last:
+            kept, last = (8, 16), counts
         expected, reason = logic_code(counts, setting, ratio)
         reasons.add(reason)
         if expected is None:
-            assert (code, done, fail) == ((8, 16), 0, 1), (counts, setting, ratio)
+            assert (code, done, fail) == (kept, 0, 1), (counts, setting, ratio)
         else:
             assert (code, done, fail) == (expected, int(reason is None), int(reason is not None)), (counts, setting,
                                                                                                    ratio, code)
-    assert {None, "measurement", "line", "short", "long"} <= reasons, reasons
+        kept = code
+    assert {None, "measurement", "line", "short", "gap", "long"} <= reasons, reasons
     assert any(code[0] == 15 and done for _, _, code, done, _ in plan)
 
 

@@ -171,7 +171,8 @@ def test_kept_figures_take_the_worst_seed_in_both_orders():
     base = measured(period, [0.30, 0.40, 0.50, 0.60, 0.70])
     shifted = measured(period, [0.292, 0.40, 0.50, 0.60, 0.712])
     others = {ratio: measured(4e-9 / ratio, [0.30, 0.40, 0.50, 0.60, 0.70]) for ratio in (14, 16)}
-    reads = [{"before": 16380, "after": 2, "error": 1}, {"before": 2, "after": 7, "error": 0}]
+    reads = [{"before": 16380, "after": 2, "error": 1, "formula": 6}, {"before": 2, "after": 7, "error": 0,
+                                                                         "formula": 5}]
     for first, second in ((base, shifted), (shifted, base)):
         cases = cases_of({18: first, **others}, seed=1) + cases_of({18: second, **others}, seed=2)
         found = bench.figures(cases, {1: [10000], 2: [11000]}, {(3, 18): -0.4, (7, 14): 0.6}, reads,
@@ -179,9 +180,14 @@ def test_kept_figures_take_the_worst_seed_in_both_orders():
         assert found["duty_30_4g5_pct"] == pytest.approx(29.2, abs=0.02)
         assert found["duty_70_4g5_pct"] == pytest.approx(71.2, abs=0.02)
         assert found["low_70_4g5_ps"] == pytest.approx(0.288 * period * 1e12, abs=0.05)
+        # the synthetic one-shots end 15 ps before each output edge, so the least gap is the
+        # shortest low phase less 15 ps, at 70 % and 4.5 GHz
+        assert found["pulse_gap_min_ps"] == pytest.approx(0.288 * period * 1e12 - 15, abs=0.05)
+        assert found["pulse_gap_min_ps"] <= found["pulse_gap_70_4g5_ps"]
         assert found["err_all_pct"] == pytest.approx(1.2, abs=0.02)
         assert found["residue_max_ps"] == pytest.approx(0.6)
         assert found["window_count_max"] == 11000 and found["count_error"] == 1
+        assert found["count_formula_error"] == 0
 
 
 def test_figures_fail_without_a_counter_read_across_the_wrap():
@@ -189,7 +195,8 @@ def test_figures_fail_without_a_counter_read_across_the_wrap():
     with pytest.raises(bench.BenchError):
         bench.figures(cases, {1: [10000]}, {}, [], log=lambda line: None)
     with pytest.raises(bench.BenchError, match="wrap"):
-        bench.figures(cases, {1: [10000]}, {}, [{"before": 2, "after": 7, "error": 0}], log=lambda line: None)
+        bench.figures(cases, {1: [10000]}, {}, [{"before": 2, "after": 7, "error": 0, "formula": 5}],
+                      log=lambda line: None)
 
 
 def ring_record(periods, plan, stops=None):
@@ -211,7 +218,7 @@ def test_ring_windows_known_periods():
     codes = duty_ring.window_codes()
     plan, _ = bench.ring_plan(corner, codes)
     periods = [bench.ring_estimate_ps(corner, code) * 1e-12 * factor for code, factor
-               in zip(codes, (1.0, 1.1, 0.95, 1.05, 1.2))]
+               in zip(codes, (1.0, 1.1, 0.95, 1.05, 1.2, 0.9, 1.15, 1.0, 0.85))]
     found = bench.ring_windows(ring_record(periods, plan), VDD, codes, plan)
     assert [found[code] * 1e12 for code in codes] == pytest.approx([p * 1e12 for p in periods], abs=0.01)
 
@@ -248,18 +255,29 @@ def test_missing_or_garbled_waveform_fails(tmp_path):
         bench.pulse_segments(short, VDD, period, [(k, 0) for k in range(5)], plan)
 
 
-def counted_ring_record(periods, plan, preset, counted=None):
-    """A ring run with count_en at each window and the counter moving by `counted` (floor(window /
-    period) where not given) once count_en has fallen."""
+def counted_ring_record(periods, plan, preset, counted=None, edge="fall", extra=0):
+    """A ring run with count_en at each window and a ripple counter on q: it counts once as count_en
+    rises and at every fall of q while count_en is high (edge "fall"), at every rise only ("rise",
+    a swapped edge), or at both edges as well ("both"). extra counts are added at the window's end,
+    and counted, where given, replaces each window's total."""
     data = ring_record(periods, plan)
     t = data["time"]
-    data["v(count_en)"] = ramp(t, [rise for _, rise, _ in plan], [fall for _, _, fall in plan])
+    rises = [rise for _, rise, _ in plan]
+    data["v(count_en)"] = ramp(t, rises, [fall for _, _, fall in plan])
     values = np.full(t.size, preset)
     value = preset
     for k, ((_, rise, fall), period) in enumerate(zip(plan, periods)):
-        step = int((fall - rise) // period) if counted is None else counted[k]
-        value = (value + step) & duty.COUNT_MASK
-        values[t >= fall + 0.1e-9] = value
+        q_rises = np.arange(rise + 30e-12, fall, period)
+        q_falls = q_rises + period / 2
+        events = {"fall": [rise] + [e for e in q_falls if e < fall], "rise": list(q_rises),
+                  "both": [rise] + list(q_rises) + [e for e in q_falls if e < fall]}[edge]
+        events = sorted(events)
+        if counted is not None:
+            events = events[:counted[k]] + [fall + 0.05e-9] * max(0, counted[k] - len(events))
+        events += [fall + 0.05e-9] * extra
+        for event in events:
+            value = (value + 1) & duty.COUNT_MASK
+            values[t >= event + 5e-12] = value
     for k in range(duty.COUNT_BITS):
         data[f"v(count{k})"] = VDD * ((values >> k) & 1).astype(float)
     return data
@@ -277,19 +295,31 @@ def test_counter_reads_across_the_wrap():
     plan, periods = ring_case()
     preset = bench.COUNT_PRESET
     reads = bench.counter_reads(counted_ring_record(periods, plan, preset), VDD, plan, periods, preset)
-    assert [read["error"] for read in reads] == [0] * len(plan)
     assert any(read["after"] < read["before"] for read in reads)
     assert reads[0]["window_s"] * 1e12 == pytest.approx((plan[0][2] - plan[0][1]) * 1e12, abs=0.05)
-    floors = [int((fall - rise) // period) for (_, rise, fall), period in zip(plan, periods)]
-    one_more = list(floors)
-    one_more[2] += 1
-    reads = bench.counter_reads(counted_ring_record(periods, plan, preset, one_more), VDD, plan, periods, preset)
-    assert [read["error"] for read in reads] == [0, 0, 1, 0, 0]
-    for wrong in (-1, 2):
-        counted = list(floors)
-        counted[3] += wrong
-        with pytest.raises(MeasureError):
-            bench.counter_reads(counted_ring_record(periods, plan, preset, counted), VDD, plan, periods, preset)
+
+    # q first falls 30 ps and half a period after count_en, so the start delay is 30 ps less half a
+    # period, and each window counts 1 + floor((window - start) / period)
+    for read, period, (_, rise, fall) in zip(reads, periods, plan):
+        assert read["start_s"] * 1e12 == pytest.approx(30.0 - period * 1e12 / 2, abs=0.05)
+        assert read["formula"] == 1 + int((fall - rise - 30e-12 + period / 2) // period)
+        assert (read["after"] - read["before"]) & duty.COUNT_MASK == read["formula"]
+        assert read["error"] == read["formula"] - int((fall - rise) // period)
+
+
+@pytest.mark.parametrize("edge, extra", [("rise", 0), ("both", 0), ("fall", 1), ("fall", -1)])
+def test_counter_reads_refuse_a_swapped_edge_a_double_count_or_an_off_by_one(edge, extra):
+    plan, periods = ring_case()
+    preset = bench.COUNT_PRESET
+    if extra < 0:
+        good = bench.counter_reads(counted_ring_record(periods, plan, preset), VDD, plan, periods, preset)
+        counted = [read["formula"] for read in good]
+        counted[2] -= 1
+        data = counted_ring_record(periods, plan, preset, counted=counted)
+    else:
+        data = counted_ring_record(periods, plan, preset, edge=edge, extra=extra)
+    with pytest.raises(MeasureError):
+        bench.counter_reads(data, VDD, plan, periods, preset)
 
 
 def test_counter_reads_refuse_a_wrong_preset_a_mid_level_bit_or_a_lost_window():
@@ -305,6 +335,17 @@ def test_counter_reads_refuse_a_wrong_preset_a_mid_level_bit_or_a_lost_window():
     data["v(count_en)"][data["time"] > plan[3][0]] = 0.0
     with pytest.raises(MeasureError, match="count_en"):
         bench.counter_reads(data, VDD, plan, periods, preset)
+
+
+def test_ring_starts_known_delays():
+    plan, periods = ring_case()
+    data = counted_ring_record(periods, plan, bench.COUNT_PRESET)
+    starts = bench.ring_starts(data, VDD, duty_ring.window_codes(), periods)
+    for code, period in zip(duty_ring.window_codes(), periods):
+        assert starts[code] * 1e12 == pytest.approx(30.0 - period * 1e12 / 2, abs=0.05)
+    del data["v(count_en)"]
+    with pytest.raises(KeyError):
+        bench.ring_starts(data, VDD, duty_ring.window_codes(), periods)
 
 
 def test_count_error_arithmetic():
@@ -378,9 +419,9 @@ def test_model_duty_calibration_time_from_the_rings():
         assert [w["count"] for w in windows] == duty_ring.window_counts(rings, bench.REFERENCE_PS)
         assert all(w["cycles"] == duty_ring.WINDOW_CYCLES for w in windows)
         times[ratio] = edges
-    # five windows of 256 cycles and their reads and divisions, the same at every ratio
-    assert times[14] == times[18]
-    assert len(duty_ring.window_codes()) * duty_ring.WINDOW_CYCLES < times[14] < 2500
+    # nine windows of 4 + 204 + 2 cycles, the last window's division and store (34), the
+    # arithmetic (70) and the flag, the same at every ratio: 1,996 edges, 7.98 us
+    assert times[14] == times[18] == 1 + 9 * (4 + duty_ring.WINDOW_CYCLES + 2) + 34 + 70 + 1 == 1996
     with pytest.raises(model.BenchError, match="duty_fail"):
         model.duty_calibration_cycles(loop_parameters, ring_parameters(300.0, 320.0, 5.0, 0.3), 14)
 
@@ -420,3 +461,28 @@ def test_every_device_of_the_deck_carries_its_junction_terms(tmp_path):
     counted = bench.deck_text(setup, tmp_path / "cells.spice", "ring.txt", 1 / 4e9, 3e-9, signals, [0.0, 1e-9],
                               ["v(load)"], with_counter=True)
     assert "Xcounter count_clk held0 count13 " in counted and "Ncount_gate" not in counted
+
+
+def test_ring_less_the_fit_known_answer_and_worst_in_both_orders():
+    periods = {}
+    for code in duty_ring.window_codes():
+        is_copy, c, f = code
+        periods[code] = (300.0 if is_copy else 320.0 + c * 14.0 + f * 0.6) * 1e-12
+    counts = duty_ring.window_counts(bench.ring_parameters(periods, "tt", "test"), bench.REFERENCE_PS)
+    fit = {code: duty_ring.fit_pulse_ps(counts, code, bench.REFERENCE_PS) for code in ((5, 12), (9, 3))}
+    # the fit of a straight line lands within the counts' share of it
+    assert fit[(5, 12)] == pytest.approx(20.0 + 70.0 + 7.2, abs=0.3)
+    rings = {(False, 5, 12): (300.0 + fit[(5, 12)] + 0.4) * 1e-12, (False, 9, 3): (300.0 + fit[(9, 3)] - 0.9) * 1e-12}
+    for order in (((3, 18), (5, 12)), ((7, 14), (9, 3))), (((7, 14), (9, 3)), ((3, 18), (5, 12))):
+        errors = bench.fit_errors(rings, 300.0, counts, dict(order))
+        assert errors[(3, 18)] == pytest.approx(0.4, abs=1e-6) and errors[(7, 14)] == pytest.approx(-0.9, abs=1e-6)
+        assert max(abs(value) for value in errors.values()) == pytest.approx(0.9, abs=1e-6)
+
+
+def test_count_formula_error_taken_over_every_read_in_both_orders():
+    cases = cases_of({ratio: measured(4e-9 / ratio, [0.3, 0.4, 0.5, 0.6, 0.7]) for ratio in bench.RATIOS})
+    reads = [{"before": 16380, "after": 2, "error": 1, "formula": 6}, {"before": 2, "after": 8, "error": 1,
+                                                                         "formula": 5}]
+    for order in (reads, reads[::-1]):
+        found = bench.figures(cases, {1: [10000]}, {}, order, log=lambda line: None)
+        assert found["count_formula_error"] == 1 and found["count_error"] == 1

@@ -1,4 +1,3 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -6,11 +5,6 @@ import pytest
 
 from medal import duty
 from medal.measure import MeasureError, load_wrdata
-
-SPEC = importlib.util.spec_from_file_location(
-    "duty_pulse", Path(__file__).resolve().parent.parent / "benches" / "duty_pulse.py")
-duty_pulse = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(duty_pulse)
 
 VDD = 0.7
 STEP = 0.5e-12
@@ -157,42 +151,6 @@ def test_pulses_rise_and_fall_in_order():
     found = duty.pulses(t, v, VDD / 2, 0, 1e-9)
     assert found[0][0] == pytest.approx(55e-12, abs=1e-12)
     assert found[0][1] - found[0][0] == pytest.approx(30e-12, abs=1e-12)
-
-
-def rings_of(lowest, coarse_unit, fine_unit, cross=0.0):
-    """Ring periods at the ring codes of a line with the given steps."""
-    def period(coarse, fine):
-        return lowest + coarse * coarse_unit + fine * (fine_unit + coarse * cross)
-    return {code: period(code // 32, code % 32) for code in duty_pulse.RING_CODES}
-
-
-def test_line_fit_and_code_known_answer():
-    pulse = duty_pulse.line_fit(rings_of(300e-12, 20e-12, 1.1e-12))
-    assert pulse(8, 0) == pytest.approx(160e-12) and pulse(0, 31) == pytest.approx(34.1e-12)
-    # 66.7 ps: three coarse units and six fine units give 66.6 ps
-    assert duty_pulse.code_for(66.7e-12, pulse) == 3 * 32 + 6
-    # twice the width: six coarse units and twelve fine units give 133.2 ps
-    assert duty_pulse.code_for(133.4e-12, pulse) == 6 * 32 + 12
-
-
-def test_line_fit_carries_a_fine_step_that_grows_with_coarse():
-    pulse = duty_pulse.line_fit(rings_of(300e-12, 20e-12, 1.0e-12, cross=0.025e-12))
-    assert pulse(8, 31) == pytest.approx(8 * 20e-12 + 31 * 1.2e-12)
-    assert pulse(4, 10) == pytest.approx(4 * 20e-12 + 10 * 1.1e-12)
-
-
-def test_line_fit_and_code_refuse_bad_input():
-    with pytest.raises(MeasureError):
-        duty_pulse.line_fit(rings_of(300e-12, -1e-12, 1e-12))
-    with pytest.raises(MeasureError):
-        duty_pulse.line_fit(rings_of(300e-12, 20e-12, -1e-12))
-    pulse = duty_pulse.line_fit(rings_of(300e-12, 20e-12, 1e-12))
-    with pytest.raises(MeasureError):
-        duty_pulse.code_for(1e-9, pulse)
-    rings = rings_of(300e-12, 20e-12, 1e-12)
-    del rings[duty_pulse.RING_CODES[1]]
-    with pytest.raises(KeyError):
-        duty_pulse.line_fit(rings)
 
 
 def test_pulse_figures_low_time_and_gap():

@@ -62,7 +62,7 @@ name = "medal"
 
 [[spec]]
 name = "pulses"
-figure = "duty_pulse.pulses_per_cycle"
+figure = "duty.pulses_per_cycle"
 min = 1
 max = 1
 corners = ["tt"]
@@ -90,7 +90,7 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | lock_time | <= 3 us | pending | pending | model | model |
 | power | <= 20 mW | 0.4648 |  | loop | schematic |
 | jitter_stretch (stretch) | <= 3 ps | not measured | not measured | model | model |
-| pulses | >= 1 and <= 1 | 1 |  | duty_pulse | schematic |
+| pulses | >= 1 and <= 1 | 1 |  | duty | schematic |
 
 | Pending | Reason |
 |---|---|

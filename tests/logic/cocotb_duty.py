@@ -1,24 +1,24 @@
 import dataclasses
+import json
 
 import cocotb
 
 from cocotb_loop import (ADDR_CONTROL, ADDR_DUTY_CODE, ADDR_STATUS, CYCLES_PER_US, LOCK_LIMIT_CYCLES,
                          STATUS_DUTY_DONE, STATUS_DUTY_FAIL, STATUS_REG_ERROR, Loop, Record, control_word,
                          locked, longest_stop, new_ring, ring_parameters)
-from cocotb_setup import CORNERS, REFERENCE_PS, corner_parameters
+from cocotb_setup import CASES, CORNERS, REFERENCE_PS, corner_parameters
 from model.controller import (DUTY_COARSE_DEFAULT, DUTY_COARSE_TOP, DUTY_FINE_DEFAULT, DUTY_FINE_TOP, DUTY_IDLE,
                               STEP_COARSE, STEP_FINE_CODE, STEP_PULSE)
-from model.duty_ring import DutyRing, logic_code, window_codes
+from model.duty_ring import COUNT_MASK, WINDOW_CYCLES, DutyRing, logic_code, window_codes, window_counts
 from model.plant import Plant
 
 RATIO = 16
 RATIOS = (14, 15, 16, 17, 18)
 SETTINGS = (3, 4, 5, 6, 7)
 CALIBRATION_LIMIT_CYCLES = 10 * CYCLES_PER_US
-WINDOW_CYCLES = 256
 
-# three divisions of 34 cycles, with margin for the write
-REMAP_LIMIT_CYCLES = 128
+# two divisions of 34 cycles, the coarse choice and the flag, with margin for the write
+REMAP_LIMIT_CYCLES = 96
 
 # fit of the line and fine step in the duty error budget
 PULSE_TOLERANCE_PS = 1.75
@@ -32,6 +32,25 @@ def calibrated(loop):
 
 def wanted_ps(setting, ratio):
     return setting * REFERENCE_PS / (10 * ratio)
+
+
+def code_of(sample):
+    return sample.rtl["duty_coarse"], sample.rtl["duty_fine"]
+
+
+def flag_check(loop, record, label, since):
+    """The first rise of duty_done or duty_fail after a cycle: the code it reports must already
+    have been driven, out of calibration, in the cycle before."""
+    samples = loop.history[since:]
+    for before, after in zip(samples, samples[1:]):
+        if any(after.rtl[name] and not before.rtl[name] for name in ("duty_done", "duty_fail")):
+            record.check(f"{label}: code steady a cycle before the flag rises",
+                         code_of(before) == code_of(after) and not before.rtl["duty_cal"],
+                         f"cycle {after.cycle}: code {code_of(before)} then {code_of(after)}, "
+                         f"duty_cal {before.rtl['duty_cal']}")
+            return after.cycle
+    record.check(f"{label}: code steady a cycle before the flag rises", False, "no flag rose")
+    return None
 
 
 async def calibrate_from_reset(loop, record, label, ratio=RATIO, seed=1, corner="tt", setting=5):
@@ -50,24 +69,27 @@ async def calibrate_from_reset(loop, record, label, ratio=RATIO, seed=1, corner=
 
     counted = loop.ring.windows[windows:]
     codes = tuple((w["copy"], w["coarse"], w["fine"]) for w in counted)
-    record.check(f"{label}: {len(WINDOW_CODES)} windows of 256 cycles at the calibration codes",
+    record.check(f"{label}: {len(WINDOW_CODES)} windows of {WINDOW_CYCLES} cycles at the calibration codes",
                  codes == WINDOW_CODES and all(w["cycles"] == WINDOW_CYCLES for w in counted),
                  f"{[(w['copy'], w['coarse'], w['fine'], w['cycles']) for w in counted]}")
     stray = [s.cycle for s in loop.history[released:]
              if (s.rtl["count_en"] or s.rtl["duty_copy"]) and not s.rtl["duty_cal"]]
     record.check(f"{label}: count_en and duty_copy only with duty_cal", not stray, f"cycles {stray[:3]}")
-    return cycles, [w["count"] for w in counted]
+    counts = [w["count"] for w in counted]
+    flag_check(loop, record, label, released)
+    return cycles, counts
 
 
-async def code_check(loop, record, label, counts, setting, ratio, parameters):
-    """Code, readback and status against the calibration arithmetic; returns the failure reason."""
+async def code_check(loop, record, label, counts, setting, ratio, parameters,
+                     kept=(DUTY_COARSE_DEFAULT, DUTY_FINE_DEFAULT)):
+    """Code, readback and status against the calibration arithmetic; returns the failure reason.
+    A failure without a code must leave `kept` in force."""
     expected, reason = logic_code(counts, setting, ratio)
     code = (loop.rtl["duty_coarse"], loop.rtl["duty_fine"])
     flags = (loop.rtl["duty_done"], loop.rtl["duty_fail"])
     if expected is None:
-        record.check(f"{label}: duty_fail for a failed measurement, code kept",
-                     flags == (0, 1) and code == (DUTY_COARSE_DEFAULT, DUTY_FINE_DEFAULT),
-                     f"flags {flags}, code {code}")
+        record.check(f"{label}: duty_fail ({reason}), code {kept} kept",
+                     flags == (0, 1) and code == kept, f"flags {flags}, code {code}")
     else:
         record.check(f"{label}: code from the arithmetic", code == expected, f"code {code}, expected {expected}")
         record.check(f"{label}: duty_{'fail' if reason else 'done'} ({reason or 'mapped'})",
@@ -78,7 +100,7 @@ async def code_check(loop, record, label, counts, setting, ratio, parameters):
                  readback == (code[0] << 5 | code[1])
                  and (bool(status & STATUS_DUTY_DONE), bool(status & STATUS_DUTY_FAIL)) == tuple(map(bool, flags)),
                  f"readback {readback:#06x}, status {status:#06x}")
-    if reason is None and expected is not None:
+    if reason is None and expected is not None and parameters is not None:
         error = parameters.pulse_ps(*code) - wanted_ps(setting, ratio)
         record.check(f"{label}: pulse within {PULSE_TOLERANCE_PS} ps of the setting", abs(error) <= PULSE_TOLERANCE_PS,
                      f"{error:+.3f} ps at code {code}")
@@ -89,18 +111,21 @@ async def code_check(loop, record, label, counts, setting, ratio, parameters):
 async def remap(loop, record, label, word, counts, setting, ratio, parameters):
     """A control write that remaps the code; returns the cycles to the end of the remap."""
     windows = len(loop.ring.windows)
+    kept = (loop.rtl["duty_coarse"], loop.rtl["duty_fine"])
     await loop.write(ADDR_CONTROL, word)
     written = loop.cycle
-    await loop.step()
     cleared = loop.rtl["duty_done"] == 0 and loop.rtl["duty_fail"] == 0
+    await loop.step()
+    cleared = cleared and loop.rtl["duty_done"] == 0 and loop.rtl["duty_fail"] == 0
     await loop.run(REMAP_LIMIT_CYCLES, until=calibrated)
     cycles = loop.cycle - written
-    record.check(f"{label}: remapped within {REMAP_LIMIT_CYCLES} cycles, flags cleared meanwhile",
+    record.check(f"{label}: remapped within {REMAP_LIMIT_CYCLES} cycles, flags cleared from the write on",
                  cleared and calibrated(loop), f"{cycles} cycles")
+    flag_check(loop, record, label, written)
     record.check(f"{label}: no new measurement",
                  len(loop.ring.windows) == windows
                  and not any(s.rtl["duty_cal"] or s.rtl["count_en"] for s in loop.history[written:]))
-    await code_check(loop, record, label, counts, setting, ratio, parameters)
+    await code_check(loop, record, label, counts, setting, ratio, parameters, kept)
     return cycles
 
 
@@ -144,7 +169,62 @@ class FullCount(DutyRing):
     """A ring whose windows each move the counter by exactly the full count."""
 
     def counted(self):
-        return (1 << 14) - 1 if self.window_cycles >= WINDOW_CYCLES else 0
+        return COUNT_MASK if self.window_cycles >= WINDOW_CYCLES else 0
+
+
+class ScriptedRing(DutyRing):
+    """A ring whose windows move the counter by the given counts, in turn."""
+
+    def __init__(self, counts, start=100):
+        super().__init__(None, start=start)
+        self.script = list(counts)
+
+    def cycle(self, outputs):
+        if outputs["count_en"] and outputs["duty_cal"] and self.period is None:
+            self.period = 1.0
+            self.code = (outputs["duty_copy"], outputs["duty_coarse"], outputs["duty_fine"])
+        return super().cycle(outputs)
+
+    def counted(self):
+        return self.script[len(self.windows) % len(self.script)]
+
+
+def every_code(parameters):
+    """The ring's periods at every code as a table, so that a planted change acts on the measured rings."""
+    table = {f"{coarse},{fine}": parameters.period_ps(False, coarse, fine)
+             for coarse in range(DUTY_COARSE_TOP + 1) for fine in range(DUTY_FINE_TOP + 1)}
+    table["copy"] = parameters.period_ps(True, 0, 0)
+    return table
+
+
+def planted(parameters, change):
+    table = every_code(parameters)
+    change(table)
+    return dataclasses.replace(parameters, table=table)
+
+
+def scaled_line(table, factor):
+    for key in table:
+        if key != "copy":
+            table[key] = table["copy"] + factor * (table[key] - table["copy"])
+
+
+def shifted_line(table, delay_ps, lowest=0):
+    for key in table:
+        if key != "copy" and int(key.split(",")[0]) >= lowest:
+            table[key] += delay_ps
+
+
+async def no_remap_check(loop, record, label, setting):
+    """A new setting after a failed measurement or line keeps duty_fail and the code, with no window."""
+    code = code_of(loop)
+    windows = len(loop.ring.windows)
+    await loop.write(ADDR_CONTROL, control_word(RATIO, duty=setting))
+    written = loop.cycle
+    await loop.run(REMAP_LIMIT_CYCLES)
+    record.check(f"{label}: a new setting keeps duty_fail and the code, with no measurement",
+                 all(s.rtl["duty_fail"] and not s.rtl["duty_done"] and not s.rtl["duty_cal"] and code_of(s) == code
+                     for s in loop.history[written:]) and len(loop.ring.windows) == windows)
 
 
 @cocotb.test()
@@ -155,18 +235,20 @@ async def duty_unreachable(dut):
     await loop.start()
     tt = ring_parameters("tt")
     rings = {
-        # the longest code gives 119 ps, short of 50 % at N = 16 (125 ps)
-        "line too short": (dataclasses.replace(tt, coarse_ps=3.5), 3),
-        # the shortest code gives 140 ps, past 50 % at N = 16
-        "intercept too long": (dataclasses.replace(tt, line_ps=240.0), 7),
-        "line shorter at the high code": (dataclasses.replace(tt, table={f"{DUTY_COARSE_TOP},0": 120.0}), 3),
-        "fine span negative at the high code": (dataclasses.replace(tt, table={f"{DUTY_COARSE_TOP},{DUTY_FINE_TOP}": 390.0}),
+        # the line's delays past the copy at 0.35 of the tt rings: the longest code short of 50 %
+        # at N = 16 (125 ps)
+        "line too short": (planted(tt, lambda table: scaled_line(table, 0.35)), 3),
+        # every code 140 ps longer: the shortest code past 50 % at N = 16
+        "intercept too long": (planted(tt, lambda table: shifted_line(table, 140.0)), 7),
+        "line shorter at the high code": (planted(tt, lambda table: table.update({"15,0": table["0,0"] - 20.0})), 3),
+        "fine span negative at the high code": (planted(tt, lambda table: table.update({"15,31": table["15,0"] - 5.0})),
                                                 3),
-        "ring dead": (dataclasses.replace(tt, copy_ps=1e9, line_ps=1e9), 3),
+        "ring dead": (planted(tt, lambda table: table.update({key: 1e9 for key in table})), 3),
         "full count": (tt, 3),
     }
     for label, (parameters, setting) in rings.items():
         loop.ring = FullCount(parameters) if label == "full count" else new_ring(parameters)
+        released = loop.cycle
         cycles, counts = await calibrate_from_reset(loop, record, label)
         reason, _ = await code_check(loop, record, label, counts, 5, RATIO, parameters)
         record.check(f"{label}: duty_fail", loop.rtl["duty_fail"] == 1 and loop.rtl["duty_done"] == 0,
@@ -174,21 +256,81 @@ async def duty_unreachable(dut):
         record.figure(f"{label.replace(' ', '_')}_fail_cycles", cycles)
 
         # another setting: reached from the stored periods where they were measured, else no remap
-        expected, reason = logic_code(counts, setting, RATIO)
         if reason in ("measurement", "line"):
-            code = (loop.rtl["duty_coarse"], loop.rtl["duty_fine"])
-            windows = len(loop.ring.windows)
-            await loop.write(ADDR_CONTROL, control_word(RATIO, duty=setting))
-            written = loop.cycle
-            await loop.run(REMAP_LIMIT_CYCLES)
-            record.check(f"{label}: a new setting keeps duty_fail and the code, with no measurement",
-                         all(s.rtl["duty_fail"] and not s.rtl["duty_done"] and not s.rtl["duty_cal"]
-                             and (s.rtl["duty_coarse"], s.rtl["duty_fine"]) == code
-                             for s in loop.history[written:]) and len(loop.ring.windows) == windows)
+            await no_remap_check(loop, record, label, setting)
         else:
             await remap(loop, record, f"{label}, duty {setting}0 %", control_word(RATIO, duty=setting), counts,
                         setting, RATIO, parameters)
             record.check(f"{label}, duty {setting}0 %: reached", loop.rtl["duty_done"] == 1)
+        if reason == "short":
+            silent = [s.cycle for s in loop.history[released:] if not s.rtl["duty_cal"] and code_of(s) == (0, 0)]
+            record.check(f"{label}: code never (0, 0) out of calibration", not silent, f"cycles {silent[:3]}")
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def duty_long_step_gap(dut):
+    """A long step longer than the short chain's three steps and the fine span: a target in the
+    gap ends in duty_fail with fine 31, from reset and by a remap, and a target outside it maps."""
+    record = Record("duty_long_step_gap")
+    loop = Loop(dut, record)
+    await loop.start()
+    tt = ring_parameters("tt")
+    # every code from 4 on later by 40 ps more than (3, 31) lies past (4, 0)
+    delay_ps = tt.pulse_ps(3, DUTY_FINE_TOP) - tt.pulse_ps(4, 0) + 40.0
+    parameters = planted(tt, lambda table: shifted_line(table, delay_ps, lowest=4))
+    loop.ring = new_ring(parameters)
+    expected = window_counts(parameters)
+    pairs = [(setting, ratio) for ratio in RATIOS for setting in SETTINGS]
+    gaps = [pair for pair in pairs if logic_code(expected, *pair)[1] == "gap"]
+    mapped = [pair for pair in pairs if logic_code(expected, *pair)[1] is None]
+    if not record.check("a setting in the gap and one outside it", gaps and mapped, f"gap {gaps}, mapped {mapped}"):
+        record.done()
+        return
+    (setting, ratio), (other, other_ratio) = gaps[0], mapped[0]
+    label = f"gap, duty {setting}0 % N={ratio}"
+    _, counts = await calibrate_from_reset(loop, record, label, ratio, corner="tt", setting=setting)
+    reason, _ = await code_check(loop, record, label, counts, setting, ratio, parameters)
+    record.check(f"{label}: duty_fail with fine 31 below coarse 15",
+                 reason == "gap" and loop.rtl["duty_fail"] == 1 and loop.rtl["duty_fine"] == DUTY_FINE_TOP
+                 and loop.rtl["duty_coarse"] < DUTY_COARSE_TOP, f"reason {reason}, code {code_of(loop)}")
+    await remap(loop, record, f"duty {other}0 % N={other_ratio}", control_word(other_ratio, duty=other), counts,
+                other, other_ratio, parameters)
+    record.check(f"duty {other}0 % N={other_ratio}: mapped", loop.rtl["duty_done"] == 1)
+    await remap(loop, record, f"{label} again", control_word(ratio, duty=setting), counts, setting, ratio, parameters)
+    record.check(f"{label} again: duty_fail", loop.rtl["duty_fail"] == 1 and loop.rtl["duty_done"] == 0)
+    loop.report_comparison()
+    record.done()
+
+
+@cocotb.test()
+async def duty_scripted_counts(dut):
+    """Window counts scripted to give ties of the target with a delay, steps and spans at the bound
+    of 2^22 units and at zero in each place, and rests capped at S / 4: the code and flags from
+    reset and after two writes, the RTL against the port at every cycle."""
+    record = Record("duty_scripted_counts")
+    loop = Loop(dut, record)
+    await loop.start()
+    entries = json.loads((CASES / "duty_count_sets.json").read_text())["sets"]
+    record.check("count sets read", len(entries) >= 30, f"{len(entries)} sets")
+    reasons = set()
+    for number, entry in enumerate(entries):
+        label = f"set {number} ({entry['label']})"
+        loop.ring = ScriptedRing(entry["counts"])
+        setting, ratio = entry.get("setting", 5), entry.get("ratio", RATIO)
+        _, counts = await calibrate_from_reset(loop, record, label, ratio, corner="tt", setting=setting)
+        record.check(f"{label}: the scripted counts read", counts == entry["counts"], f"counts {counts}")
+        reason, _ = await code_check(loop, record, label, counts, setting, ratio, None)
+        reasons.add(reason)
+        if reason in ("measurement", "line"):
+            await no_remap_check(loop, record, label, 3)
+            continue
+        for other, other_ratio in ((3, 14), (7, 18)):
+            await remap(loop, record, f"{label}, duty {other}0 % N={other_ratio}",
+                        control_word(other_ratio, duty=other), counts, other, other_ratio, None)
+            reasons.add(logic_code(counts, other, other_ratio)[1])
+    record.check("every outcome driven", {None, "line", "short", "gap", "long"} <= reasons, f"{sorted(map(str, reasons))}")
     loop.report_comparison()
     record.done()
 
@@ -301,22 +443,32 @@ async def duty_write_in_arithmetic(dut):
     await loop.start()
     parameters = ring_parameters("tt")
     loop.ring = new_ring(parameters)
-    for step, name in ((STEP_PULSE, "pulse"), (STEP_COARSE, "coarse"), (STEP_FINE_CODE, "fine")):
-        label = f"duty 70 % written in the {name} division"
+    # the coarse choice lasts one cycle, so the write lands on it at once
+    for step, name, wait in ((STEP_PULSE, "pulse division", 10), (STEP_COARSE, "coarse choice", 0),
+                             (STEP_FINE_CODE, "fine division", 10)):
+        label = f"duty 70 % written in the {name}"
         loop.plant = Plant(corner_parameters("tt"), RATIO, seed=9)
         windows = len(loop.ring.windows)
         await loop.reset(2)
         released = loop.released
         await loop.run(CALIBRATION_LIMIT_CYCLES, until=lambda l, step=step: l.controller.q.duty_step == step)
-        await loop.run(10)
+        await loop.run(wait)
         await loop.write(ADDR_CONTROL, control_word(RATIO, duty=7))
+        written = loop.cycle
         await loop.run(CALIBRATION_LIMIT_CYCLES, until=lambda l: calibrated(l) and not l.controller.q.remap_pending
                        and l.controller.q.duty_state == DUTY_IDLE)
         counts = [w["count"] for w in loop.ring.windows[windows:]]
         record.check(f"{label}: {len(WINDOW_CODES)} windows only", len(counts) == len(WINDOW_CODES),
                      f"{len(counts)} windows")
+
+        # the code of 50 % is driven for a while, but no flag rises until that of 70 %
+        risen = flag_check(loop, record, label, written)
+        expected, _ = logic_code(counts, 7, RATIO) if len(counts) == len(WINDOW_CODES) else (None, None)
+        record.check(f"{label}: the first flag after the write comes with the code of 70 %",
+                     risen is not None and code_of(loop.history[risen]) == expected,
+                     f"code {None if risen is None else code_of(loop.history[risen])}, expected {expected}")
         await code_check(loop, record, label, counts, 7, RATIO, parameters)
-        record.figure(f"{name}_duty_done_cycles", loop.cycle - released)
+        record.figure(f"{name.split()[0]}_duty_done_cycles", loop.cycle - released)
     loop.report_comparison()
     record.done()
 

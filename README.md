@@ -263,9 +263,11 @@ starts in phase, is the more sensitive of the two runs to the detector's switch 
 
 The logic bench (benches/logic.py) runs cocotb on Icarus around the same plant with the tt, ss_hot
 and ff_cold parameter sets of tests/cases, and compares every output of the RTL with the port on
-every cycle. The duty calibration runs against a small ring model (model/duty_ring.py) whose
-parameter sets in tests/cases are a fit with a fine step that grows with the coarse code, not ring
-periods of the duty generator (duty_ring_placeholder in signoff/pending). A check that fails with the logic as it stands is listed with its reason in
+every cycle. The duty calibration runs against a ring model (model/duty_ring.py) whose parameter
+sets in tests/cases are written by tools/duty_ring_cases.py from nominal ring runs of the duty
+generator at each corner, with the hashes of the netlists that made them, and against labelled
+window counts at the arithmetic's bounds, ties and caps (tests/cases/duty_count_sets.json, from
+tools/duty_count_sets.py). A check that fails with the logic as it stands is listed with its reason in
 tests/cases/logic_listed_misses.txt. It is printed but left out of the gated figure failures,
 and a listed check that passes again counts as a failure until it is taken off the list.
 
@@ -274,7 +276,9 @@ and a listed check that passes again counts as a failure until it is taken off t
 The duty generator (spice/duty.sp) sets an SR latch with a one-shot on the DCO's rising edge and
 resets it with a matched one-shot on the same edge after it has run down the mapping line. The
 set edge runs through a copy of the line at code 0, so that the pulse is the line's delay at the
-code less the copy's. The line's coarse cells are NAND gates in two forward-and-return chains with
+code less the copy's. The line and its copy start from one node, driven by both of the DCO's clock
+selects, and the copy's one output stage feeds both the set and the copy ring, so that their
+mismatch falls out of the difference. The line's coarse cells are NAND gates in two forward-and-return chains with
 no added capacitor, and its five binary fine bits are spread over nine cells, each on a node of
 its own, in a head of 13 stages that every code passes. With duty_cal high the DCO's clock is gated off and the line closes into a ring
 through the latch. With duty_copy high the reset one-shot takes the copy's output in place of the
@@ -285,18 +289,18 @@ the latch while count_en is high.
 The duty bench (benches/duty.py, the bench duty) drives the duty generator with a source through
 1 kOhm and an inverter of the DCO's output stage, and loads it with the buffer and 25 fF. For each
 mismatch seed (delvtrand on every transistor of the duty generator and buffer, with a sigma of
-20 mV for one fin over the square root of the fin count) it runs the ring at the five codes that
-the logic measures, turns the periods into the counts that the logic reads over 256 reference
-cycles, and takes the code for every setting from 30 to 70 % at N = 14, 16 and 18 (3.5, 4.0 and
+20 mV for one fin over the square root of the fin count) it runs the ring at the nine codes that
+the logic measures, turns the periods and the ring's start delay into the counts that the logic
+reads over 204 reference cycles, and takes the code for every setting from 30 to 70 % at N = 14, 16 and 18 (3.5, 4.0 and
 4.5 GHz) from model/duty_ring.logic_code, which is bit-exact with the RTL and the port
 (tests/test_duty_ring.py, tests/test_controller.py). It then measures the duty at the load at
 those codes, checks one output pulse per DCO cycle, and prints the worst error at 50 % (err50_pct)
 and over all settings (err_all_pct), with the worst case named in its log. The codes of one
-frequency are stepped in one transient, and the five rings in another; both were shown equal to
-one run a code (`benches/duty.py --compare SEED`). The pulse less the ring difference (the residue,
+frequency are stepped in one transient, and the nine rings in another; `benches/duty.py --compare
+SEED` sets both against one run a code. The pulse less the ring difference (the residue,
 which the ring cannot see) is printed for the codes of 30 % at 4.5 GHz and 70 % at 3.5 GHz, and a
-short run with the counter preset near its top checks the count against the window over the ring
-period across a wrap. CI runs seed 1 at every corner, at wirescale 1 and, for the stretch row
+short run with the counter preset near its top checks the count against the calibration's count
+formula across a wrap. CI runs seed 1 at every corner, at wirescale 1 and, for the stretch row
 duty_50_wires_doubled, at wirescale 2. `make duty-full CORNER=...` runs seeds 1 to 8 and prints the
 residue at every code used.
 
