@@ -762,7 +762,8 @@ the counter's largest count is 4,873.
        ring side and the one-shots' pull-ups first. The two selects now drive one node for the line
        and its copy, the copy has one output stage that feeds both the copy ring and the set, and
        the picks, merges, one-shot pull-ups and output inverter are wider. The per-seed residue at
-       one code falls from 3.0 to 1.0 ps rms at ss_hot (0.64 at tt, 0.43 at ff_cold); each seed's
+       one code, about the residue without mismatch, falls from 3.0 to 1.0 ps rms at ss_hot (0.64 at
+       tt, 0.43 at ff_cold, where the residue without mismatch is +0.44, -0.07 and -0.65 ps); each seed's
        mean over its 15 codes runs from -1.62 ps (seed 6) to +1.13 ps (seed 2), from the latch,
        the set mux, the one-shots, the output inverter and the buffer.
      - duty bench with `--residue all` (seed 1); scratch ring runs at each seed's codes
@@ -889,4 +890,82 @@ read. The windows were then 160 cycles long.
      - minor
      - Fixed.
      - reading
+
+Review of the duty generator's shared selects and copy stage
+------------------------------------------------------------
+
+The change against DG2 (both selects on one node for the line and its copy, one output stage a line
+with the copy's feeding both the set and the copy ring, wider picks, merges and one-shot pull-ups,
+the output inverter at 6 and 7 fins) was reviewed by a reader with no part in it, by reading the
+netlist, the buffer, the bench and the DCO decks' load model, by reading the seed runs of the
+change, and by runs without mismatch at tt, at tt and ff_cold with doubled wires, and at tt with
+single wires doubled (about 1,520 CPU-s). No run with mismatch was made in the review. Both lines
+start from one edge within 0.0003 ps, the copy ring moves by 0.035 ps or less with the line's code,
+and every case run gave one pulse a cycle, a positive gap and a low time over 55.6 ps. RC8 was found
+by the CI run of the change, not by the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - RC1
+     - DG2 is fixed in part: seed 6 at (4, 3), 4.5 GHz, ss_hot gives a pulse 1.59 ps shorter than its
+       ring difference (-1.42 ps at tt, -1.54 ps at ff_cold), from the set mux's pick, the
+       one-shots, the latch, the output inverter and the buffer's 2-fin first stage (0.77 ps a
+       sigma), which the change left.
+     - serious
+     - Open (review_duty_seed_offset). Widen the buffer's first stage and the unshared picks, then
+       run the seeds again.
+     - `make duty-full` at three corners
+   * - RC2
+     - The reset inverter's comment said that doubling its own wire moves the reset edge by about
+       0.2 ps; the run gives 0.9 ps at tt, all of it residue.
+     - minor
+     - Fixed (the comment gives the measured figure).
+     - reading
+   * - RC3
+     - No device line of spice/buffer.sp carries junction terms (about 7.8 fF of drain sidewall at
+       its output), its comments still name the latch's old 2-fin inverter, and the buffer check
+       drives it from a 2-fin inverter.
+     - serious
+     - Open (review_junctions).
+     - buffer check at three corners, then the duty bench
+   * - RC4
+     - The ring cases carried the hash of a netlist whose comments were then edited.
+     - minor
+     - Fixed. The cases were written again from the final netlist.
+     - tests/cases/duty_ring_*.json against spice/duty.sp (no test compares them yet, CV11)
+   * - RC5
+     - The per-seed residues were given as spreads about the residue without mismatch, without
+       saying so.
+     - minor
+     - Fixed (DG2's row says so and gives the residue without mismatch).
+     - reading
+   * - RC6
+     - The output inverter's balance rests on one code a corner: tt -0.07, ss_hot +0.44, ff_cold
+       -0.65 ps, 0.05 ps inside the comment's 0.7 ps.
+     - minor
+     - Fixed in words (the comment names the one code). The five settings at 3.5 and 4.5 GHz at
+       ss_hot and ff_cold without mismatch were not run.
+     - duty bench residue at every code used (seed 1)
+   * - RC7
+     - The 4-fin nmos of each pick carry no reason for their size beyond placement, and add 8 fins
+       of gate load to each mux input.
+     - minor
+     - Open (review_duty_pick_sizes).
+     - pulse run at 70 % and 4.5 GHz, ss_hot, doubled wires
+   * - RC8
+     - With doubled wires at tt and ss_hot (CI run of commit be1fac5), count_en fell 10.7 ps after
+       q rose in the copy ring's window; the selects' ring side, gated by count_en, cut the edge to
+       a runt, the latch stayed set, and the next window counted one less than the calibration's
+       formula, so the duty bench stopped on its counter check.
+     - serious
+     - Fixed. The ring side of the selects stays open for the whole calibration, and the late gate
+       alone stops the ring, so that an edge in the ring runs on and resets the latch.
+     - duty bench counter check at every corner, wirescale 1 and 2
 

@@ -318,6 +318,14 @@ One-shot widened by its pull-up
    to 55 ps at ss_hot and the gap between set and reset at 50 % fell by 12 ps. The pull-downs went
    to 2 fins, which gives 44 ps.
 
+Latch left set when the ring stops
+   With doubled wires, at tt and ss_hot, count_en fell 10.7 ps after q rose in the copy ring's
+   window. The selects' ring side, gated by count_en, cut the edge to a runt that the line dropped,
+   so no reset followed and the latch stayed set. The next window then began with q high: the
+   counter missed its count at count_en and the first reset came 0.8 of a period in, one count
+   short of the calibration's formula. The ring side stays open for the whole calibration and the
+   late gate alone stops the ring, so that an edge already in the ring runs on and resets the latch.
+
 Output inverter against the buffer's skew
    At 4 and 4 fins the output inverter moved the residue without mismatch by +2.0 ps at ss_hot and
    +1.0 ps at tt, because the buffer's skew had been set against the slow rise of the old 2-fin
