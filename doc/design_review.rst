@@ -926,7 +926,7 @@ by the CI run of the change, not by the review.
      - The reset inverter's comment said that doubling its own wire moves the reset edge by about
        0.2 ps; the run gives 0.9 ps at tt, all of it residue.
      - minor
-     - Fixed (the comment gives the measured figure).
+     - Open (review_duty_comments).
      - reading
    * - RC3
      - No device line of spice/buffer.sp carries junction terms (about 7.8 fF of drain sidewall at
@@ -938,7 +938,7 @@ by the CI run of the change, not by the review.
    * - RC4
      - The ring cases carried the hash of a netlist whose comments were then edited.
      - minor
-     - Fixed. The cases were written again from the final netlist.
+     - Fixed. The cases were written again from the committed netlist.
      - tests/cases/duty_ring_*.json against spice/duty.sp (no test compares them yet, CV11)
    * - RC5
      - The per-seed residues were given as spreads about the residue without mismatch, without
@@ -950,8 +950,8 @@ by the CI run of the change, not by the review.
      - The output inverter's balance rests on one code a corner: tt -0.07, ss_hot +0.44, ff_cold
        -0.65 ps, 0.05 ps inside the comment's 0.7 ps.
      - minor
-     - Fixed in words (the comment names the one code). The five settings at 3.5 and 4.5 GHz at
-       ss_hot and ff_cold without mismatch were not run.
+     - Open (review_duty_comments). The five settings at 3.5 and 4.5 GHz at ss_hot and ff_cold
+       without mismatch were not run.
      - duty bench residue at every code used (seed 1)
    * - RC7
      - The 4-fin nmos of each pick carry no reason for their size beyond placement, and add 8 fins
@@ -965,7 +965,9 @@ by the CI run of the change, not by the review.
        a runt, the latch stayed set, and the next window counted one less than the calibration's
        formula, so the duty bench stopped on its counter check.
      - serious
-     - Fixed. The ring side of the selects stays open for the whole calibration, and the late gate
-       alone stops the ring, so that an edge in the ring runs on and resets the latch.
-     - duty bench counter check at every corner, wirescale 1 and 2
+     - Open (duty_ring_stop). Keeping the selects' ring side open through calibration passed the
+       duty bench at tt and ss_hot at both wire loads, but in the model bench's ring run at ss_hot
+       the set fired once more after every fall of count_en and left two edges in the ring at
+       (15, 0), so it was taken back. The stop must leave the latch reset and the line empty.
+     - duty bench counter check at every corner, wirescale 1 and 2; the model bench's ring run
 

@@ -323,8 +323,12 @@ Latch left set when the ring stops
    window. The selects' ring side, gated by count_en, cut the edge to a runt that the line dropped,
    so no reset followed and the latch stayed set. The next window then began with q high: the
    counter missed its count at count_en and the first reset came 0.8 of a period in, one count
-   short of the calibration's formula. The ring side stays open for the whole calibration and the
-   late gate alone stops the ring, so that an edge already in the ring runs on and resets the latch.
+   short of the calibration's formula, and the duty bench stopped on its counter check. Keeping the
+   ring side open through calibration, so that the late gate alone stops the ring, let every case
+   of the duty bench through at tt and ss_hot at both wire loads, but in the model bench's ring run
+   at ss_hot (2 ps steps) the set fired once more about 70 ps after every fall of count_en, and the
+   edge of that last cycle was still in the line when the code changed from (8, 0) to (15, 0), so
+   two edges ran in the ring at (15, 0). That change was taken back; the fault is open.
 
 Output inverter against the buffer's skew
    At 4 and 4 fins the output inverter moved the residue without mismatch by +2.0 ps at ss_hot and

@@ -8,10 +8,8 @@ xcal cal cal_bar vdd vss duty_inv
 xcal_mux cal cal_bar_mux vdd vss duty_inv np=1 nn=1
 xcal_ring cal_bar_mux cal_mux vdd vss duty_inv np=1 nn=1
 xrun_gate cal count_en run_bar vdd vss duty_nand
+xrun run_bar run vdd vss duty_inv
 xrun_late run_bar run_late vdd vss duty_inv np=1 nn=1
-* the ring side of the selects stays open for the whole calibration, so that an edge already in the
-* ring when count_en falls runs on and resets the latch; the late gate alone stops the ring
-xring_open cal_bar ring_open vdd vss duty_inv
 xcopy_gate cal copy take_line vdd vss duty_nand
 xcopy take_line take_copy vdd vss duty_inv np=1 nn=1
 
@@ -19,10 +17,10 @@ xcopy take_line take_copy vdd vss duty_inv np=1 nn=1
 xdecode_high coarse3 coarse2 high1 high2 high3 high1_bar high2_bar high3_bar vdd vss duty_decode
 xdecode_low coarse1 coarse0 low1 low2 low3 low1_bar low2_bar low3_bar vdd vss duty_decode
 
-* line input: the dco clock, or the ring while calibrating. Both selects drive the one node of the line
+* line input: the dco clock, or the ring while counting. Both selects drive the one node of the line
 * and its copy, so that their mismatch is common to the two paths; both stay, as the dco's load
-xselect clk cal_bar q ring_open line_in vdd vss duty_select
-xselect_copy clk cal_bar q ring_open line_in vdd vss duty_select
+xselect clk cal_bar q run line_in vdd vss duty_select
+xselect_copy clk cal_bar q run line_in vdd vss duty_select
 
 * mapping line, and its copy at code 0 with every switch held off
 xline line_in line_reset high1 high2 high3 high1_bar high2_bar high3_bar
@@ -37,8 +35,7 @@ xset_mux copy_out cal_bar_mux q_late cal_mux set_in vdd vss duty_mux
 * one-shots and latch
 xpulse_reset reset_in reset vdd vss duty_pulse
 xpulse_set set_in set vdd vss duty_pulse
-* 3 fins: sized with the set pair below to balance the set and reset edges; its own wire, doubled
-* alone, moves the pulse by 0.9 ps at tt, all of it residue
+* 3 fins: strong enough that its own wire, doubled, moves the reset edge by about 0.2 ps
 xreset_bar reset reset_bar vdd vss duty_inv np=3 nn=3
 * 4 fins each: a series pair, so that the set edge, one inverter shorter than the reset, is slowed
 * by an nmos stage as the reset's inverter is
@@ -61,10 +58,10 @@ Nkeep_n q_bar q_hold keep_low vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e
 * 1 fin: off while reset is high
 Nkeep_reset keep_low reset_bar vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
 * 6 and 7 fins: the buffer's load through the wire, fall a fin stronger than rise, so that without
-* mismatch the pulse and the ring difference agree within 0.7 ps at one 50 % code at each corner
+* mismatch the pulse and the ring difference agree within 0.7 ps at the three corners
 xout q_bar out vdd vss duty_inv np=6 nn=7
 
-* ring low phase, long enough for every line node to settle before the next edge; run_late holds it high
+* ring low phase, long enough for every line node to settle before the next edge; run holds it high
 * while the ring is stopped, so that the set fires when count_en rises
 xlate1 q late1 vdd vss duty_inv np=1 nn=1
 xlate2 late1 late2 vdd vss duty_inv np=1 nn=1
@@ -79,7 +76,7 @@ Ccal_bar cal_bar vss {0.15f*cfactor*wirescale}
 Ccal_bar_mux cal_bar_mux vss {0.15f*cfactor*wirescale}
 Ccal_mux cal_mux vss {0.15f*cfactor*wirescale}
 Crun_bar run_bar vss {0.15f*cfactor*wirescale}
-Cring_open ring_open vss {0.15f*cfactor*wirescale}
+Crun run vss {0.15f*cfactor*wirescale}
 Crun_late run_late vss {0.15f*cfactor*wirescale}
 Ctake_line take_line vss {0.15f*cfactor*wirescale}
 Ctake_copy take_copy vss {0.15f*cfactor*wirescale}
@@ -96,7 +93,7 @@ Clow1_bar low1_bar vss {0.15f*cfactor*wirescale}
 Clow2_bar low2_bar vss {0.15f*cfactor*wirescale}
 Clow3_bar low3_bar vss {0.15f*cfactor*wirescale}
 Cline_in line_in vss {0.15f*cfactor*wirescale}
-Cline_in_second line_in vss {0.15f*cfactor*wirescale}
+Cline_in_copy line_in vss {0.15f*cfactor*wirescale}
 Cline_reset line_reset vss {0.15f*cfactor*wirescale}
 Ccopy_out copy_out vss {0.15f*cfactor*wirescale}
 Creset_in reset_in vss {0.15f*cfactor*wirescale}

@@ -281,9 +281,7 @@ selects, and the copy's one output stage feeds both the set and the copy ring, s
 mismatch falls out of the difference. The line's coarse cells are NAND gates in two forward-and-return chains with
 no added capacitor, and its five binary fine bits are spread over nine cells, each on a node of
 its own, in a head of 13 stages that every code passes. With duty_cal high the DCO's clock is gated off and the line closes into a ring
-through the latch. count_en starts and stops the ring at the gate of the set's late copy of the
-latch output only, so that an edge already in the ring when count_en falls runs on and leaves the
-latch reset for the next window. With duty_copy high the reset one-shot takes the copy's output in place of the
+through the latch. With duty_copy high the reset one-shot takes the copy's output in place of the
 line's, so the difference of two ring periods is the same difference of line and copy that sets
 the pulse. The 14-bit ripple counter is a leaf cell of its own (spice/duty_counter.sp), clocked by
 the latch while count_en is high.
