@@ -59,3 +59,17 @@ def test_a_missing_corner_or_figure_fails(tmp_path):
     path.write_text(path.read_text().replace("held_cycles", "other"))
     with pytest.raises(CpuError, match="held_cycles"):
         wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
+
+
+def test_a_bench_that_stopped_reads_not_measured_and_nothing_else_does(tmp_path):
+    write(tmp_path / "one", "", 1.0)
+    write(tmp_path / "one", wires_table.DOUBLED, 3.0, where=("run",))
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0, where=("sim",))
+    path = tmp_path / "one" / "duty" / f"ss_hot{wires_table.DOUBLED}" / "command.log"
+    path.write_text("duty bench failed: seed 1 rings: counter\n")
+    text = wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
+    assert rows(text, "duty error at 50 %")[1] == ["2", "3.00 %", "not measured, the bench stopped", "9.00 %",
+                                                  "duty bench, schematic"]
+    path.write_text("loop bench failed: another bench's words\n# duty bench failed: a comment\n")
+    with pytest.raises(CpuError, match="err50_pct"):
+        wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")

@@ -24,12 +24,18 @@ ROWS = (
 )
 
 
-def cell(path, names, form):
+def cell(path, names, form, bench):
+    """The figures of one run, or "not measured" where the bench's own log says that it stopped;
+    a run with neither fails."""
     found = figures(path)
     missing = [n for n in names if n not in found]
-    if missing:
-        raise CpuError(f"{path}: no {', '.join(missing)}")
-    return form.format(*[found[n] for n in names])
+    if not missing:
+        return form.format(*[found[n] for n in names])
+    stopped = [line for line in Path(path).read_text(errors="replace").splitlines()
+               if line.startswith(f"{bench} bench failed: ")]
+    if stopped:
+        return "not measured, the bench stopped"
+    raise CpuError(f"{path}: no {', '.join(missing)}")
 
 
 def table(single, doubled, single_label, doubled_label):
@@ -42,7 +48,7 @@ def table(single, doubled, single_label, doubled_label):
              "   * - Figure", "     - Wirescale", *[f"     - {corner}" for corner in CORNERS], "     - Bench, kind"]
     for title, bench, names, form, doubled_in in ROWS:
         for scale, folder, suffix in (("1", single, ""), ("2", doubled if doubled_in == "sim" else single, DOUBLED)):
-            cells = [cell(Path(folder) / bench / f"{corner}{suffix}" / "command.log", names, form)
+            cells = [cell(Path(folder) / bench / f"{corner}{suffix}" / "command.log", names, form, bench)
                      for corner in CORNERS]
             lines += [f"   * - {title}", f"     - {scale}", *[f"     - {c}" for c in cells],
                       f"     - {bench} bench, schematic"]
