@@ -777,7 +777,9 @@ the counter's largest count is 4,873.
      - CI judges seed 1 alone, which gives err50_pct 0.91 % at ss_hot where seeds 1 to 8 give
        1.57 %.
      - minor
-     - Open (duty_seeds_in_ci).
+     - Open (duty_seeds_in_ci). `make duty-full` on the netlists of commit e9fc034 gives err50_pct
+       1.41, 1.38 and 1.20 % and err_all_pct 1.41, 1.98 and 1.22 % at tt, ss_hot and ff_cold,
+       against 0.39, 0.44 and 0.41 % and 0.39, 0.74 and 0.54 % for seed 1 in CI.
      - `make duty-full` at three corners, recorded
    * - DG5
      - The bench calibrates from floor(window / period), while the counter adds one as soon as
