@@ -64,10 +64,11 @@ dco: setup
 buffer: setup
 	MEDAL_CORNER=$(CORNER) $(PYTHON) benches/buffer_check.py
 
-# the duty bench at one corner with seeds 1 to 8 and the residue at every code it uses, kept out of CI
+# the duty bench at one corner with seeds 1 to 8 and the typed tail sample, and the residue at every code
+# of seed 1, kept out of CI
 .PHONY: duty-full
 duty-full: setup
-	MEDAL_CORNER=$(CORNER) MEDAL_DUTY_SEEDS=1,2,3,4,5,6,7,8 $(PYTHON) benches/duty.py --residue all
+	MEDAL_CORNER=$(CORNER) MEDAL_DUTY_SEEDS=1,2,3,4,5,6,7,8,tail $(PYTHON) benches/duty.py --residue all
 
 # phase noise of the DCO at one code, for example make noise CORNER=tt CODE="11 20 34"
 CODE ?= 11 20 34

@@ -23,7 +23,11 @@ DECK = ROOT / "benches" / "decks" / "duty.sp"
 CODE_PORTS = ["coarse3", "coarse2", "coarse1", "coarse0", "fine4", "fine3", "fine2", "fine1", "fine0"]
 COUNT_PORTS = [f"count{k}" for k in range(duty.COUNT_BITS - 1, -1, -1)]
 PROCESSES = 3
-CI_SEEDS = "1"
+# a sample from the tail of the mismatch spread runs beside seed 1 where the binding rows stand;
+# with doubled wires, a stretch row, seed 1 runs alone to save CPU
+CI_SEEDS = "1,tail"
+CI_SEEDS_DOUBLED_WIRES = "1"
+SAMPLES = {"tail": ROOT / "tests" / "cases" / "duty_mismatch_tail.txt"}
 MISMATCHED = ("duty", "buffer")
 # delvtrand sigma 20 mV / sqrt(nfin)
 SIGMA_ONE_FIN = 0.020
@@ -76,13 +80,23 @@ def cpu_seconds():
 
 
 def seeds_from(text):
-    try:
-        seeds = [int(part) for part in text.replace(" ", "").split(",") if part]
-    except ValueError:
-        raise BenchError(f"seeds {text!r} are not whole numbers separated by commas") from None
-    if not seeds or len(set(seeds)) != len(seeds) or min(seeds) < 1:
-        raise BenchError(f"seeds {text!r}: one or more distinct positive seeds needed")
+    """Seeds, each a positive whole number or the name of a typed sample (SAMPLES)."""
+    seeds = []
+    for part in text.replace(" ", "").split(","):
+        if part in SAMPLES:
+            seeds.append(part)
+        elif part.isdigit() and int(part) >= 1:
+            seeds.append(int(part))
+        elif part:
+            raise BenchError(f"seed {part!r} in {text!r} is neither a positive whole number nor a sample "
+                             f"({', '.join(SAMPLES)})")
+    if not seeds or len(set(seeds)) != len(seeds):
+        raise BenchError(f"seeds {text!r}: one or more distinct seeds needed")
     return seeds
+
+
+def default_seeds(corner):
+    return seeds_from(CI_SEEDS if corner["wirescale"] == 1 else CI_SEEDS_DOUBLED_WIRES)
 
 
 def frequency_of(ratio):
@@ -235,7 +249,12 @@ def simulate(setup, netlist, folder, name, **options):
 def netlist_for(folder, plain_text, seed):
     """The cells, with the seed's mismatch on every transistor of the duty generator and buffer."""
     path = Path(folder) / f"cells_seed{seed}.spice"
-    path.write_text(mismatch.vary(plain_text, MISMATCHED, seed, SIGMA_ONE_FIN))
+    if seed in SAMPLES:
+        varied = mismatch.vary(plain_text, MISMATCHED, None, SIGMA_ONE_FIN,
+                               sample=mismatch.read_sample(SAMPLES[seed]))
+    else:
+        varied = mismatch.vary(plain_text, MISMATCHED, seed, SIGMA_ONE_FIN)
+    path.write_text(varied)
     return path
 
 
@@ -520,7 +539,7 @@ def folder_name(corner, seeds):
     name = corner["name"]
     if corner["wirescale"] != 1:
         name += f"_wirescale{corner['wirescale']:g}"
-    if seeds != seeds_from(CI_SEEDS):
+    if seeds != default_seeds(corner):
         name += "_seeds" + "_".join(str(seed) for seed in seeds)
     return name
 
@@ -808,7 +827,7 @@ def main():
                         help="with --compare, leave out the ring comparisons")
     args = parser.parse_args()
     corner = spice.corner()
-    seeds = seeds_from(os.environ.get("MEDAL_DUTY_SEEDS", CI_SEEDS))
+    seeds = seeds_from(os.environ["MEDAL_DUTY_SEEDS"]) if "MEDAL_DUTY_SEEDS" in os.environ else default_seeds(corner)
     folder = spice.workdir(ROOT / "build" / "duty" / folder_name(corner, seeds))
 
     def log(line):

@@ -81,9 +81,9 @@ Duty calibration
 Duty calibration starts with the search, on the third rising edge after the release of rst_n,
 and runs beside it without touching the DCO. With duty_cal high the DCO's one-shot is gated off
 and the duty generator's line closes into a ring, which the 14-bit ripple counter counts while
-count_en is high. Nine windows of 204 reference cycles measure the ring through the copy of the
-line (duty_copy high, period T_B) and through the line (period T_A) at coarse codes 0, 1, 2, 3, 8
-and 15 with fine code 0, and at (0, 31) and (15, 31). Each window waits 4 cycles with the ring
+count_en is high. Ten windows of 204 reference cycles measure the ring through the copy of the
+line (duty_copy high, period T_B) and through the line (period T_A) at coarse codes 0, 1, 2, 3, 4,
+8 and 15 with fine code 0, and at (0, 31) and (15, 31). Each window waits 4 cycles with the ring
 stopped, counts for 204 and reads the counter 2 cycles after count_en falls; each window's
 division runs while the next window settles and counts. The counter is never
 cleared, so a window is the difference of two reads modulo 2^14, and a window of 0 or 16,383
@@ -96,15 +96,15 @@ Each count n gives the period floor(2 x 204 x 2^18 / (2 n - 1)) in units of Tref
 of a code is taken as T_A(code) - T_B. The pulse wanted is d x Tref / N for the setting d and the
 ratio N, and the target y is that pulse plus T_B less T_A(0, 0). The coarse code is 4 h + l: the
 lower pair turns the short chain, one cell a step, and the upper pair the long chain, four cells a
-step. The line's mismatch lies in its single cells, so each of the short chain's three steps is
-measured (codes 1, 2, 3), and the long chain at codes 8 and 15, its first step taken as half the
-delay at code 8. h is the largest upper step whose delay does not pass y, then l the largest lower
-step that does not pass the rest, both by comparison. The fine code is the rest over the fine span
+step. The line's mismatch lies in its single cells, so every step of both chains is measured, the
+short chain at codes 1, 2 and 3 and the long chain at codes 4, 8 and 15 (less code 3). h is the
+largest upper step whose delay does not pass y, then l the largest lower step that does not pass
+the rest, both by comparison. The fine code is the rest over the fine span
 at that coarse code, interpolated linearly between the spans measured at coarse 0 and coarse 15,
 and rounded. A target past the line at (15, 0) is finished at coarse 15 by the fine code. One
 restoring divider, a quotient bit a cycle, makes the divisions. duty_done is set one reference
-cycle after the code, 1,996 reference cycles (7.98 us) after the release of rst_n at every ratio
-and corner parameter set of the logic bench (RTL), and 2,071 cycles after it when a write lands
+cycle after the code, 2,206 reference cycles (8.82 us) after the release of rst_n at every ratio
+and corner parameter set of the logic bench (RTL), and 2,281 cycles after it when a write lands
 during the arithmetic. duty_fail is set one cycle after the code in three cases. When a window fails,
 or a step of either chain or a fine span is not between 1 and 2^22 - 1 units, the code is left at
 an end of the line. When the pulse is shorter than the line at (0, 0), the code in force is kept.

@@ -1,6 +1,7 @@
 import hashlib
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -14,7 +15,7 @@ class MismatchError(ValueError):
     pass
 
 
-def vary(netlist_text, cells, seed, sigma_one_fin=0.020):
+def vary(netlist_text, cells, seed, sigma_one_fin=0.020, sample=None):
     """The netlist with a fixed-seed delvtrand on every transistor of the named subcircuits.
 
     Each threshold shift is drawn with sigma = sigma_one_fin / sqrt(nfin) from a generator keyed by
@@ -23,10 +24,15 @@ def vary(netlist_text, cells, seed, sigma_one_fin=0.020):
     instance, so that two flip-flops of one PFD differ. Every instance of a named cell at the level
     of the deck carries the same draws. A positive delvtrand lowers the threshold magnitude of
     nmos_lvt and pmos_lvt alike (BSIM-CMG through OSDI), which the sign-free draw does not mind.
+
+    With a sample (read_sample) each device takes the sample's normalised draw in place of the
+    seed's, and the sample must name every device of the named cells and no other.
     """
     if isinstance(cells, str):
         cells = [cells]
-    if not isinstance(seed, (int, np.integer)) or isinstance(seed, bool):
+    if sample is not None:
+        seed = _SampleDraws(sample)
+    elif not isinstance(seed, (int, np.integer)) or isinstance(seed, bool):
         raise MismatchError(f"seed must be an integer, not {seed!r}")
     if not sigma_one_fin > 0:
         raise MismatchError(f"sigma must be positive, not {sigma_one_fin!r}")
@@ -45,8 +51,8 @@ def vary(netlist_text, cells, seed, sigma_one_fin=0.020):
     for cell in dict.fromkeys(wanted):
         start, end = blocks[cell]
         header, parameters, first = _header(lines, start)
-        body = _vary_body(lines[first:end], blocks, lines, (cell,), int(seed), sigma_one_fin,
-                          copies, taken, parameters)
+        body = _vary_body(lines[first:end], blocks, lines, (cell,), seed if sample else int(seed),
+                          sigma_one_fin, copies, taken, parameters)
         replaced[cell] = header + body + [lines[end]]
 
     out = []
@@ -62,6 +68,8 @@ def vary(netlist_text, cells, seed, sigma_one_fin=0.020):
             index += 1
     for copy in copies:
         out += [""] + copy
+    if sample is not None:
+        seed.check_used()
     return "\n".join(out) + "\n"
 
 
@@ -70,6 +78,55 @@ def draw(seed, path, sigma):
     key = hashlib.sha256(f"{seed}:{'/'.join(path)}".encode()).digest()
     generator = np.random.default_rng(int.from_bytes(key[:8], "little"))
     return float(generator.normal(0.0, sigma))
+
+
+def read_sample(path):
+    """A mismatch sample typed as lines of 'cell/instance/path: device shift_mV @fins, ...', one
+    line a subcircuit instance. Returns each device path's draw normalised to its sigma at the
+    fin count it was drawn at, 20 mV / sqrt(fins)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MismatchError(f"mismatch sample {path}: {error.strerror}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, colon, rest = line.partition(":")
+        if not colon or not re.fullmatch(r"[a-z0-9_]+(/[a-z0-9_]+)*", key.strip()):
+            raise MismatchError(f"{path.name} line {number}: no instance path before a colon")
+        for item in rest.split(","):
+            match = re.fullmatch(r"\s*([a-z0-9_]+)\s+([-+]?\d+(?:\.\d+)?)\s+@(\d+)\s*", item)
+            if not match or int(match.group(3)) < 1:
+                raise MismatchError(f"{path.name} line {number}: {item.strip()!r} is not 'device mV @fins'")
+            device = tuple(key.strip().split("/")) + (match.group(1),)
+            if device in found:
+                raise MismatchError(f"{path.name} line {number}: {'/'.join(device)} given twice")
+            found[device] = float(match.group(2)) * 1e-3 * math.sqrt(int(match.group(3))) / 0.020
+    if not found:
+        raise MismatchError(f"mismatch sample {path} holds no draw")
+    return found
+
+
+class _SampleDraws:
+    def __init__(self, sample):
+        self.sample = dict(sample)
+        self.used = set()
+
+    def shift(self, path, sigma):
+        key = tuple(part.lower() for part in path)
+        if key not in self.sample:
+            raise MismatchError(f"the mismatch sample has no draw for {'/'.join(key)}")
+        self.used.add(key)
+        return self.sample[key] * sigma
+
+    def check_used(self):
+        unused = sorted("/".join(key) for key in set(self.sample) - self.used)
+        if unused:
+            raise MismatchError(f"the mismatch sample names {len(unused)} devices that the netlist lacks, "
+                                f"first {unused[0]}")
 
 
 def _blocks(lines):
@@ -172,7 +229,8 @@ def _vary_device(group, tokens, path, seed, sigma_one_fin, parameters):
         raise MismatchError(f"{'/'.join(path)}: nfin {found.group(1)} is not a whole number") from None
     if nfin < 1:
         raise MismatchError(f"{'/'.join(path)}: nfin {nfin} is not positive")
-    shift = draw(seed, path, sigma_one_fin / math.sqrt(nfin))
+    sigma = sigma_one_fin / math.sqrt(nfin)
+    shift = seed.shift(path, sigma) if isinstance(seed, _SampleDraws) else draw(seed, path, sigma)
     last = group[-1]
     code = _code(last)
     return group[:-1] + [f"{code.rstrip()} delvtrand={shift:.6e}{last[len(code):]}"]

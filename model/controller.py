@@ -56,13 +56,13 @@ on gear_ki and takes up the difference between the medium step and medium_ratio.
 Duty calibration
 ----------------
 The calibration leaves its start state on the same edge as the search leaves STOP,
-and runs beside it. It counts nine windows of the ring: the copy of the line
-(duty_copy), then the line at coarse 0, 1, 2, 3, 8 and 15 at fine 0, and at (0, 31) and
+and runs beside it. It counts ten windows of the ring: the copy of the line
+(duty_copy), then the line at coarse 0, 1, 2, 3, 4, 8 and 15 at fine 0, and at (0, 31) and
 (15, 31). Each window costs 4 settle + 204 count + 2 read = 210 cycles; a window's period
 division (33 cycles) runs while the next window settles and counts, so only the last one's
 division and store (34 cycles) follow the windows. The pulse and fine divisions take 34
 cycles each and the coarse choice 1 more, and duty_done or duty_fail rises one cycle after
-the code, 1,996 edges after the release of rst_n (7.98 us), whatever the ratio. The counter
+the code, 2,206 edges after the release of rst_n (8.82 us), whatever the ratio. The counter
 is never cleared, so a window is the difference of the reads before and after it, modulo
 2^14. A window of 0 or 16383 counts fails the calibration.
 
@@ -71,10 +71,10 @@ delay s, on average W Tref / T + 1/2 - s / T, so the period is P = floor(2 W 2^1
 in units of 2^-18 Tref. The pulse is p = round(2^18 d / (10 N)) for a setting of d tenths,
 and the target y = p + P_copy - P(0, 0). The coarse code is 4 h + l. The lower pair turns
 the short chain, one cell a step, whose delays b_l = P(l, 0) - P(0, 0) are measured; the upper
-pair turns the long chain, four cells a step, whose delays are a_2 = P(8, 0) - P(0, 0),
-a_3 = P(15, 0) - P(3, 0) and a_1 = a_2 / 2. Every delay is held doubled, so that a_1 is whole.
-h is the largest with 2 a_h <= 2 y, l the largest with 2 b_l <= 2 y - 2 a_h (a tie takes the
-higher step), and R = 2 y - 2 a_h - 2 b_l is left to the fine code. The fine span is
+pair turns the long chain, four cells a step, whose delays are a_1 = P(4, 0) - P(0, 0),
+a_2 = P(8, 0) - P(0, 0) and a_3 = P(15, 0) - P(3, 0). h is the largest with a_h <= y, l the
+largest with b_l <= y - a_h (a tie takes the higher step), and R = 2 (y - a_h - b_l) is left
+to the fine code, doubled so that the rounding term of its division is whole. The fine span is
 interpolated over the coarse code c from its ends, S = (15 - c) (P(0, 31) - P(0, 0))
 + c (P(15, 31) - P(15, 0)), fifteen times the span at c, and the fine code is
 round(465 R / (2 S)), with R capped at S / 4, which still gives a code past 31. A code past
@@ -144,12 +144,12 @@ PERIOD_MASK = (1 << PERIOD_BITS) - 1
 DIVIDE_MASK = (1 << DIVIDE_BITS) - 1
 
 DUTY_START, DUTY_SETTLE, DUTY_COUNT, DUTY_READ, DUTY_DIVIDE, DUTY_STORE, DUTY_IDLE, DUTY_FLAG = range(8)
-(STEP_COPY, STEP_LOW, STEP_ONE, STEP_TWO, STEP_THREE, STEP_EIGHT, STEP_HIGH, STEP_FINE, STEP_TOP, STEP_PULSE,
- STEP_COARSE, STEP_FINE_CODE) = range(12)
-PERIOD_NAMES = ("period_copy", "period_low", "period_one", "period_two", "period_three", "period_eight",
-                "period_high", "period_fine", "period_top")
-WINDOW_COARSE = (0, 0, 1, 2, 3, 8, DUTY_COARSE_TOP, 0, DUTY_COARSE_TOP)
-WINDOW_FINE = (0, 0, 0, 0, 0, 0, 0, DUTY_FINE_TOP, DUTY_FINE_TOP)
+(STEP_COPY, STEP_LOW, STEP_ONE, STEP_TWO, STEP_THREE, STEP_FOUR, STEP_EIGHT, STEP_HIGH, STEP_FINE, STEP_TOP,
+ STEP_PULSE, STEP_COARSE, STEP_FINE_CODE) = range(13)
+PERIOD_NAMES = ("period_copy", "period_low", "period_one", "period_two", "period_three", "period_four",
+                "period_eight", "period_high", "period_fine", "period_top")
+WINDOW_COARSE = (0, 0, 1, 2, 3, 4, 8, DUTY_COARSE_TOP, 0, DUTY_COARSE_TOP)
+WINDOW_FINE = (0, 0, 0, 0, 0, 0, 0, 0, DUTY_FINE_TOP, DUTY_FINE_TOP)
 PERIOD_DIVIDEND = (2 * (DUTY_WINDOW_LAST + 1)) << DUTY_K
 
 # tracking limits
@@ -314,6 +314,7 @@ class Registers:
     period_one: int = 0
     period_two: int = 0
     period_three: int = 0
+    period_four: int = 0
     period_eight: int = 0
     period_high: int = 0
     period_fine: int = 0
@@ -821,7 +822,7 @@ class Controller:
                     d.flag_fail = 1
                     d.duty_state = DUTY_FLAG
                 else:
-                    d.coarse_high = sum(step <= 2 * target for step in Controller.upper_delays(q))
+                    d.coarse_high = sum(step <= target for step in Controller.upper_delays(q))
                     d.duty_step = STEP_COARSE
             elif step == STEP_COARSE:
                 coarse, dividend, divisor = Controller.fine_division(q)
@@ -843,34 +844,34 @@ class Controller:
 
     @staticmethod
     def line_steps(q):
-        """Each step of the short chain, the long chain's first two steps and the third, and the
-        fine spans at coarse 0 and 15: all must lie within 1 to 2^22 - 1 units."""
-        return (q.period_one - q.period_low, q.period_two - q.period_one, q.period_three - q.period_two,
-                q.period_eight - q.period_low, q.period_high - q.period_three - q.period_eight + q.period_low,
+        """Each step of the short chain and of the long chain, and the fine spans at coarse 0 and
+        15: all must lie within 1 to 2^22 - 1 units."""
+        short = Controller.lower_delays(q)
+        long = Controller.upper_delays(q)
+        return (short[0], short[1] - short[0], short[2] - short[1], long[0], long[1] - long[0], long[2] - long[1],
                 q.period_fine - q.period_low, q.period_top - q.period_high)
 
     @staticmethod
     def upper_delays(q):
-        """Doubled delays of the long chain at h = 1, 2 and 3; h = 1 is taken halfway to code 8."""
-        eight = q.period_eight - q.period_low
-        return (eight, 2 * eight, 2 * (q.period_high - q.period_three))
+        """Delays of the long chain at h = 1, 2 and 3."""
+        return (q.period_four - q.period_low, q.period_eight - q.period_low, q.period_high - q.period_three)
 
     @staticmethod
     def lower_delays(q):
-        """Doubled delays of the short chain at l = 1, 2 and 3."""
-        return tuple(2 * (period - q.period_low) for period in (q.period_one, q.period_two, q.period_three))
+        """Delays of the short chain at l = 1, 2 and 3."""
+        return tuple(period - q.period_low for period in (q.period_one, q.period_two, q.period_three))
 
     @staticmethod
     def fine_division(q):
-        """Coarse code, and dividend and divisor of round(465 R / (2 S)): R is the doubled rest of
+        """Coarse code, and dividend and divisor of round(465 R / (2 S)): R is twice the rest of
         the target past the coarse code, capped at S / 4, and S fifteen times the fine span
         interpolated at the coarse code."""
-        rest = 2 * Controller.target(q, q.pulse) - ((0,) + Controller.upper_delays(q))[q.coarse_high]
+        rest = Controller.target(q, q.pulse) - ((0,) + Controller.upper_delays(q))[q.coarse_high]
         low = sum(step <= rest for step in Controller.lower_delays(q))
         rest -= ((0,) + Controller.lower_delays(q))[low]
         coarse = 4 * q.coarse_high + low
         scale = (DUTY_COARSE_TOP - coarse) * (q.period_fine - q.period_low) + coarse * (q.period_top - q.period_high)
-        kept = min(rest, scale >> 2)
+        kept = min(2 * rest, scale >> 2)
         return coarse, DUTY_FINE_TOP * DUTY_COARSE_TOP * kept + scale, scale << 1
 
     @staticmethod

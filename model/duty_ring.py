@@ -173,10 +173,10 @@ def logic_periods(counts):
 
 
 def window_codes():
-    """Codes the logic measures, in its order: the copy ring, the line at coarse 0 to 3, 8 and 15
+    """Codes the logic measures, in its order: the copy ring, the line at coarse 0 to 4, 8 and 15
     at fine 0, then at coarse 0 and 15 at fine 31."""
-    return [(True, 0, 0), (False, 0, 0), (False, 1, 0), (False, 2, 0), (False, 3, 0), (False, 8, 0),
-            (False, COARSE_TOP, 0), (False, 0, FINE_TOP), (False, COARSE_TOP, FINE_TOP)]
+    return [(True, 0, 0), (False, 0, 0), (False, 1, 0), (False, 2, 0), (False, 3, 0), (False, 4, 0),
+            (False, 8, 0), (False, COARSE_TOP, 0), (False, 0, FINE_TOP), (False, COARSE_TOP, FINE_TOP)]
 
 
 def window_counts(parameters, reference_period_ps=4000.0):
@@ -194,14 +194,13 @@ def logic_code(counts, setting, ratio):
     Every period is logic_periods() of its count and the pulse wanted is setting Tref / (10 ratio),
     rounded to the period unit. The coarse code is 4 h + l: the lower pair turns the short chain,
     whose delays at l = 1, 2 and 3 are measured, and the upper pair the long chain, measured at
-    h = 2 (code 8) and 3 (code 15 less code 3) and taken halfway at h = 1. The code is the largest
-    whose delay does not pass the target, and the fine code finishes it, with the fine span
-    interpolated over the coarse code between its values at coarse 0 and 15; at coarse 15 it
-    finishes any target up to the line's end. A tie takes the higher step. A fine code past 31
-    gives fine 31 and fails, "long" at coarse 15 and "gap" below, where a long step is longer
-    than the short chain's three steps and the fine span. Each step of the two chains and each fine span must
-    lie within 1 to SPAN_LIMIT - 1 units, or the line fails, which keeps the logic's arithmetic
-    within its width. All delays are held doubled, so that the half step is whole.
+    h = 1 (code 4), 2 (code 8) and 3 (code 15 less code 3). The code is the largest whose delay
+    does not pass the target, and the fine code finishes it, with the fine span interpolated over
+    the coarse code between its values at coarse 0 and 15; at coarse 15 it finishes any target up
+    to the line's end. A tie takes the higher step. A fine code past 31 gives fine 31 and fails,
+    "long" at coarse 15 and "gap" below, where a long step is longer than the short chain's three
+    steps and the fine span. Each step of the two chains and each fine span must lie within 1 to
+    SPAN_LIMIT - 1 units, or the line fails, which keeps the logic's arithmetic within its width.
     """
     if len(counts) != len(window_codes()):
         raise RingError(f"{len(counts)} window counts, {len(window_codes())} expected")
@@ -210,11 +209,12 @@ def logic_code(counts, setting, ratio):
             raise RingError(f"window count {count!r} is not a counter word")
     if any(count in (0, COUNT_MASK) for count in counts):
         return None, "measurement"
-    copy, low, one, two, three, eight, high, fine_low, fine_high = logic_periods(counts)
+    copy, low, one, two, three, four, eight, high, fine_low, fine_high = logic_periods(counts)
     short = [one - low, two - low, three - low]
-    long = [eight - low, high - three]
+    long = [four - low, eight - low, high - three]
     spans = (fine_low - low, fine_high - high)
-    steps = (short[0], short[1] - short[0], short[2] - short[1], long[0], long[1] - long[0]) + spans
+    steps = (short[0], short[1] - short[0], short[2] - short[1],
+             long[0], long[1] - long[0], long[2] - long[1]) + spans
     if not all(0 < step < SPAN_LIMIT for step in steps):
         return None, "line"
     pulse = math.floor(Fraction(2 ** K * setting, 10 * ratio) + Fraction(1, 2))
@@ -222,20 +222,17 @@ def logic_code(counts, setting, ratio):
     if target < 0:
         return None, "short"
 
-    # doubled delays of the upper pair at h = 1 to 3 and of the lower pair at l = 1 to 3
-    wanted = 2 * target
-    upper = [long[0], 2 * long[0], 2 * long[1]]
-    lower = [2 * step for step in short]
-    high_pair = sum(step <= wanted for step in upper)
-    rest = wanted - ([0] + upper)[high_pair]
-    low_pair = sum(step <= rest for step in lower)
-    rest -= ([0] + lower)[low_pair]
+    high_pair = sum(step <= target for step in long)
+    rest = target - ([0] + long)[high_pair]
+    low_pair = sum(step <= rest for step in short)
+    rest -= ([0] + short)[low_pair]
     coarse = 4 * high_pair + low_pair
 
-    # fine = round(31 x 15 (rest / 2) / S), S fifteen times the fine span at the coarse code;
-    # the rest is capped at S / 4, which already gives a code past 31
+    # fine = round(31 x 15 rest / S), S fifteen times the fine span at the coarse code, taken with
+    # the rest doubled so that the rounding term is whole; the doubled rest is capped at S / 4,
+    # which already gives a code past 31
     scale = (COARSE_TOP - coarse) * spans[0] + coarse * spans[1]
-    kept = min(rest, scale >> 2)
+    kept = min(2 * rest, scale >> 2)
     fine = (FINE_TOP * COARSE_TOP * kept + scale) // (2 * scale)
     if fine > FINE_TOP:
         return (coarse, FINE_TOP), "long" if coarse == COARSE_TOP else "gap"
@@ -244,10 +241,10 @@ def logic_code(counts, setting, ratio):
 
 def fit_pulse_ps(counts, code, reference_period_ps=4000.0):
     """The pulse at a code as the calibration arithmetic sees it from the window counts, in ps."""
-    copy, low, one, two, three, eight, high, fine_low, fine_high = (Fraction(period)
-                                                                    for period in logic_periods(counts))
+    copy, low, one, two, three, four, eight, high, fine_low, fine_high = (Fraction(period)
+                                                                          for period in logic_periods(counts))
     coarse, fine = code
-    upper = [0, (eight - low) / 2, eight - low, high - three]
+    upper = [0, four - low, eight - low, high - three]
     lower = [0, one - low, two - low, three - low]
     span = ((COARSE_TOP - coarse) * (fine_low - low) + coarse * (fine_high - high)) / COARSE_TOP
     units = upper[coarse // 4] + lower[coarse % 4] + fine * span / FINE_TOP + low - copy

@@ -825,14 +825,14 @@ module medal_ctrl (
     DUTY_FLAG   = 3'd7
   } duty_state_t;
 
-  // steps 0 to 8 measure the copy ring, then the line at coarse 0, 1, 2, 3, 8 and 15 at fine 0
-  // and at (0, 31) and (15, 31); steps 9 to 11 divide for the pulse, choose the coarse code and
+  // steps 0 to 9 measure the copy ring, then the line at coarse 0, 1, 2, 3, 4, 8 and 15 at fine 0
+  // and at (0, 31) and (15, 31); steps 10 to 12 divide for the pulse, choose the coarse code and
   // divide for the fine code
   localparam logic [3:0] STEP_COPY = 4'd0;
-  localparam logic [3:0] STEP_TOP = 4'd8;
-  localparam logic [3:0] STEP_PULSE = 4'd9;
-  localparam logic [3:0] STEP_COARSE = 4'd10;
-  localparam logic [3:0] STEP_FINE_CODE = 4'd11;
+  localparam logic [3:0] STEP_TOP = 4'd9;
+  localparam logic [3:0] STEP_PULSE = 4'd10;
+  localparam logic [3:0] STEP_COARSE = 4'd11;
+  localparam logic [3:0] STEP_FINE_CODE = 4'd12;
   localparam int STEP_BITS = PERIOD_BITS + 2;
   localparam logic [DIVIDE_BITS-1:0] PERIOD_DIVIDEND = DIVIDE_BITS'(2 * (int'(DUTY_WINDOW_LAST) + 1)) << DUTY_K;
 
@@ -848,6 +848,7 @@ module medal_ctrl (
   logic [PERIOD_BITS-1:0] period_one;
   logic [PERIOD_BITS-1:0] period_two;
   logic [PERIOD_BITS-1:0] period_three;
+  logic [PERIOD_BITS-1:0] period_four;
   logic [PERIOD_BITS-1:0] period_eight;
   logic [PERIOD_BITS-1:0] period_high;
   logic [PERIOD_BITS-1:0] period_fine;
@@ -874,9 +875,10 @@ module medal_ctrl (
   logic signed [STEP_BITS-1:0] short_one;
   logic signed [STEP_BITS-1:0] short_two;
   logic signed [STEP_BITS-1:0] short_three;
+  logic signed [STEP_BITS-1:0] long_one;
   logic signed [STEP_BITS-1:0] long_two;
   logic signed [STEP_BITS-1:0] long_three;
-  logic [6:0][STEP_BITS-1:0] steps;
+  logic [7:0][STEP_BITS-1:0] steps;
   logic        line_ok;
   logic [DIVIDE_BITS-1:0] pulse_dividend;
   logic [DIVIDE_BITS-1:0] pulse_divisor;
@@ -916,10 +918,11 @@ module medal_ctrl (
   assign target = $signed(STEP_BITS'(pulse_now)) + $signed(STEP_BITS'(period_copy))
                 - $signed(STEP_BITS'(period_low));
 
-  // delays of the short chain at l = 1 to 3, and of the long chain at h = 2 and 3
+  // delays of the short chain at l = 1 to 3, and of the long chain at h = 1 to 3
   assign short_one = $signed(STEP_BITS'(period_one)) - $signed(STEP_BITS'(period_low));
   assign short_two = $signed(STEP_BITS'(period_two)) - $signed(STEP_BITS'(period_low));
   assign short_three = $signed(STEP_BITS'(period_three)) - $signed(STEP_BITS'(period_low));
+  assign long_one = $signed(STEP_BITS'(period_four)) - $signed(STEP_BITS'(period_low));
   assign long_two = $signed(STEP_BITS'(period_eight)) - $signed(STEP_BITS'(period_low));
   assign long_three = $signed(STEP_BITS'(period_high)) - $signed(STEP_BITS'(period_three));
 
@@ -928,33 +931,33 @@ module medal_ctrl (
   assign steps[0] = short_one;
   assign steps[1] = short_two - short_one;
   assign steps[2] = short_three - short_two;
-  assign steps[3] = long_two;
-  assign steps[4] = long_three - long_two;
-  assign steps[5] = $signed(STEP_BITS'(period_fine)) - $signed(STEP_BITS'(period_low));
-  assign steps[6] = $signed(STEP_BITS'(period_top)) - $signed(STEP_BITS'(period_high));
+  assign steps[3] = long_one;
+  assign steps[4] = long_two - long_one;
+  assign steps[5] = long_three - long_two;
+  assign steps[6] = $signed(STEP_BITS'(period_fine)) - $signed(STEP_BITS'(period_low));
+  assign steps[7] = $signed(STEP_BITS'(period_top)) - $signed(STEP_BITS'(period_high));
 
   function automatic logic step_ok(input logic [STEP_BITS-1:0] value);
     step_ok = value[STEP_BITS-1:SPAN_BITS] == '0 && value != '0;
   endfunction
 
   assign line_ok = step_ok(steps[0]) && step_ok(steps[1]) && step_ok(steps[2]) && step_ok(steps[3])
-                && step_ok(steps[4]) && step_ok(steps[5]) && step_ok(steps[6]);
+                && step_ok(steps[4]) && step_ok(steps[5]) && step_ok(steps[6]) && step_ok(steps[7]);
 
   // pulse = round(2^K d / (10 N))
   assign pulse_dividend = (DIVIDE_BITS'(duty_setting) << (DUTY_K + 1)) + DIVIDE_BITS'(ratio) * 10;
   assign pulse_divisor = DIVIDE_BITS'(ratio) * 20;
 
-  // the coarse code 4 h + l is the largest whose delay does not pass the target; every delay is
-  // held doubled, so that the long chain's first step, half its delay at code 8, is whole
-  assign wanted = DIVIDE_BITS'(target[STEP_BITS-2:0]) << 1;
+  // the coarse code 4 h + l is the largest whose delay does not pass the target
+  assign wanted = DIVIDE_BITS'(target[STEP_BITS-2:0]);
   assign upper[0] = '0;
-  assign upper[1] = DIVIDE_BITS'(long_two[STEP_BITS-2:0]);
-  assign upper[2] = DIVIDE_BITS'(long_two[STEP_BITS-2:0]) << 1;
-  assign upper[3] = DIVIDE_BITS'(long_three[STEP_BITS-2:0]) << 1;
+  assign upper[1] = DIVIDE_BITS'(long_one[STEP_BITS-2:0]);
+  assign upper[2] = DIVIDE_BITS'(long_two[STEP_BITS-2:0]);
+  assign upper[3] = DIVIDE_BITS'(long_three[STEP_BITS-2:0]);
   assign lower[0] = '0;
-  assign lower[1] = DIVIDE_BITS'(short_one[STEP_BITS-2:0]) << 1;
-  assign lower[2] = DIVIDE_BITS'(short_two[STEP_BITS-2:0]) << 1;
-  assign lower[3] = DIVIDE_BITS'(short_three[STEP_BITS-2:0]) << 1;
+  assign lower[1] = DIVIDE_BITS'(short_one[STEP_BITS-2:0]);
+  assign lower[2] = DIVIDE_BITS'(short_two[STEP_BITS-2:0]);
+  assign lower[3] = DIVIDE_BITS'(short_three[STEP_BITS-2:0]);
 
   assign high_choice = 2'(upper[1] <= wanted) + 2'(upper[2] <= wanted) + 2'(upper[3] <= wanted);
 
@@ -962,14 +965,15 @@ module medal_ctrl (
 
   assign low_choice = 2'(lower[1] <= upper_rest) + 2'(lower[2] <= upper_rest) + 2'(lower[3] <= upper_rest);
 
-  assign fine_rest = upper_rest - lower[low_choice];
+  assign fine_rest = (upper_rest - lower[low_choice]) << 1;
   assign coarse_choice = {coarse_high, low_choice};
 
-  // fine = round(465 R / (2 S)) with R the doubled rest and S fifteen times the fine span at the
-  // coarse code, interpolated between the spans at coarse 0 and 15; R is capped at S / 4, which
-  // already gives a code past 31, so that the dividend fits when the target lies far past the line
-  assign fine_scale = DIVIDE_BITS'(DUTY_COARSE_TOP - coarse_choice) * DIVIDE_BITS'(steps[5][SPAN_BITS-1:0])
-                    + DIVIDE_BITS'(coarse_choice) * DIVIDE_BITS'(steps[6][SPAN_BITS-1:0]);
+  // fine = round(465 R / (2 S)) with R twice the rest, so that the rounding term S is whole, and S
+  // fifteen times the fine span at the coarse code, interpolated between the spans at coarse 0
+  // and 15; R is capped at S / 4, which already gives a code past 31, so that the dividend fits
+  // when the target lies far past the line
+  assign fine_scale = DIVIDE_BITS'(DUTY_COARSE_TOP - coarse_choice) * DIVIDE_BITS'(steps[6][SPAN_BITS-1:0])
+                    + DIVIDE_BITS'(coarse_choice) * DIVIDE_BITS'(steps[7][SPAN_BITS-1:0]);
   assign fine_rest_kept = fine_rest > fine_scale >> 2 ? fine_scale >> 2 : fine_rest;
   assign fine_dividend = fine_rest_kept * DIVIDE_BITS'(int'(DUTY_FINE_TOP) * int'(DUTY_COARSE_TOP)) + fine_scale;
   assign fine_divisor = fine_scale << 1;
@@ -991,6 +995,7 @@ module medal_ctrl (
       period_one <= '0;
       period_two <= '0;
       period_three <= '0;
+      period_four <= '0;
       period_eight <= '0;
       period_high <= '0;
       period_fine <= '0;
@@ -1031,8 +1036,9 @@ module medal_ctrl (
           4'd3: period_one <= div_quotient[PERIOD_BITS-1:0];
           4'd4: period_two <= div_quotient[PERIOD_BITS-1:0];
           4'd5: period_three <= div_quotient[PERIOD_BITS-1:0];
-          4'd6: period_eight <= div_quotient[PERIOD_BITS-1:0];
-          4'd7: period_high <= div_quotient[PERIOD_BITS-1:0];
+          4'd6: period_four <= div_quotient[PERIOD_BITS-1:0];
+          4'd7: period_eight <= div_quotient[PERIOD_BITS-1:0];
+          4'd8: period_high <= div_quotient[PERIOD_BITS-1:0];
           default: period_fine <= div_quotient[PERIOD_BITS-1:0];
         endcase
       end
@@ -1188,11 +1194,12 @@ module medal_ctrl (
       4'd2: duty_coarse = 4'd1;
       4'd3: duty_coarse = 4'd2;
       4'd4: duty_coarse = 4'd3;
-      4'd5: duty_coarse = 4'd8;
-      4'd6, STEP_TOP: duty_coarse = DUTY_COARSE_TOP;
+      4'd5: duty_coarse = 4'd4;
+      4'd6: duty_coarse = 4'd8;
+      4'd7, STEP_TOP: duty_coarse = DUTY_COARSE_TOP;
       default: duty_coarse = 4'd0;
     endcase
-    duty_fine = duty_step == 4'd7 || duty_step == STEP_TOP ? DUTY_FINE_TOP : 5'd0;
+    duty_fine = duty_step == 4'd8 || duty_step == STEP_TOP ? DUTY_FINE_TOP : 5'd0;
     if (!duty_cal) begin
       duty_coarse = duty_coarse_code;
       duty_fine = duty_fine_code;

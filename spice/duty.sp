@@ -28,22 +28,26 @@ xline line_in line_reset high1 high2 high3 high1_bar high2_bar high3_bar
 xline_copy line_in copy_out vdd vss duty_copy
 
 * one-shot inputs: the reset takes the copy in the copy ring, the set takes the late latch output in
-* either ring; one copy output feeds both, so that the copy ring passes the stage that sets the latch
-xreset_mux line_reset take_line copy_out take_copy reset_in vdd vss duty_mux
-xset_mux copy_out cal_bar_mux q_late cal_mux set_in vdd vss duty_mux
+* either ring; one copy output feeds both, so that the copy ring passes the stage that sets the latch.
+* The copy's two picks pass one mode each, the set's in the pulse and the reset's in the copy ring, so
+* their mismatch is left after calibration: 16 fins, 0.15 ps of pulse a sigma at ss_hot. The ring's
+* set pick is 1 fin to keep the ring's low phase and periods within 10 ps of those of the 4-fin picks,
+* which the wider latch and one-shots would shorten by about 25 ps at ss_hot
+xreset_mux line_reset take_line copy_out take_copy reset_in vdd vss duty_mux pick_b=16
+xset_mux copy_out cal_bar_mux q_late cal_mux set_in vdd vss duty_mux pick_a=16 pick_b=1
 
 * one-shots and latch
 xpulse_reset reset_in reset vdd vss duty_pulse
 xpulse_set set_in set vdd vss duty_pulse
-* 3 fins: strong enough that its own wire, doubled, moves the reset edge by about 0.2 ps
-xreset_bar reset reset_bar vdd vss duty_inv np=3 nn=3
-* 4 fins each: a series pair, so that the set edge, one inverter shorter than the reset, is slowed
-* by an nmos stage as the reset's inverter is
-Nset_top q_bar set set_stack vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: series pair
-Nset_bottom set_stack set vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 3 fins: the reset edge, after the inverter above
-Nreset q_bar reset_bar vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-7 pdej=3.66e-7
+* 12-fin nmos: the reset edge into the 12-fin pull-up, 0.14 ps a sigma at ss_hot; 3-fin pmos, off edge
+xreset_bar reset reset_bar vdd vss duty_inv np=3 nn=12
+* 16 fins each: a series pair, so that the set edge, one inverter shorter than the reset, is slowed
+* by an nmos stage as the reset's inverter is; at 4 fins the top device gave 0.43 ps a sigma
+Nset_top q_bar set set_stack vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-6 pdej=1.952e-6
+* 16 fins: series pair
+Nset_bottom set_stack set vss vss nmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-6 pdej=1.952e-6
+* 12 fins: the reset edge, after the inverter above; at 3 fins 0.46 ps a sigma
+Nreset q_bar reset_bar vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-6 pdej=1.464e-6
 xq q_bar q vdd vss duty_inv
 xq_hold q_bar q_hold vdd vss duty_inv np=1 nn=1
 * keeper, let go by the pulse that it would fight, on an inverter of its own so that it turns over well
@@ -57,9 +61,8 @@ Nkeep_set keep_high set vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-1
 Nkeep_n q_bar q_hold keep_low vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
 * 1 fin: off while reset is high
 Nkeep_reset keep_low reset_bar vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-7 pdej=1.22e-7
-* 6 and 7 fins: the buffer's load through the wire, fall a fin stronger than rise, so that without
-* mismatch the pulse and the ring difference agree within 0.7 ps at the three corners
-xout q_bar out vdd vss duty_inv np=6 nn=7
+* 20 and 24 fins: the wire and the buffer's 12-fin first stage; at 6 and 7 fins 0.40 and 0.34 ps a sigma
+xout q_bar out vdd vss duty_inv np=20 nn=24
 
 * ring low phase, long enough for every line node to settle before the next edge; run holds it high
 * while the ring is stopped, so that the set fires when count_en rises
@@ -196,17 +199,18 @@ Cmid_ring mid_ring vss {0.15f*cfactor*wirescale}
 
 * y = a and take_a, or b and take_b: a gate shut by its take holds its output high whatever its data
 * does, and the merge is built in both orders side by side, so the firing edge is the same from either
-.subckt duty_mux a take_a b take_b y vdd vss
-xpick_a a take_a picked_a vdd vss duty_pick
-xpick_b b take_b picked_b vdd vss duty_pick
+.subckt duty_mux a take_a b take_b y vdd vss pick_a=4 pick_b=4
+xpick_a a take_a picked_a vdd vss duty_pick data_fins={pick_a}
+xpick_b b take_b picked_b vdd vss duty_pick data_fins={pick_b}
 xmerge picked_a picked_b y vdd vss duty_merge
 Cpicked_a picked_a vss {0.15f*cfactor*wirescale}
 Cpicked_b picked_b vss {0.15f*cfactor*wirescale}
 .ends duty_mux
 
-.subckt duty_pick data take y vdd vss
-* 4 fins: fires the one-shot; at 1 fin its threshold mismatch moved the pulse by 1.05 ps a sigma
-Np_data y data vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+.subckt duty_pick data take y vdd vss data_fins=4
+* data_fins, 4 unless given: fires the one-shot; at 1 fin its threshold mismatch moved the pulse by
+* 1.05 ps a sigma
+Np_data y data vdd vdd pmos_lvt l=20n nfin={data_fins} asej={data_fins*9.18e-16} adej={data_fins*9.18e-16} psej={data_fins*1.22e-7} pdej={data_fins*1.22e-7}
 * 2 fins: holds the output high while shut
 Np_take y take vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
 * 4 fins: at the output, so that the data of a shut gate moves only mid
@@ -217,39 +221,42 @@ Cmid mid vss {0.15f*cfactor*wirescale}
 .ends duty_pick
 
 .subckt duty_merge a b y vdd vss
-* 4 fins: drives the one-shot gate and its delay
-Np_a y a vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: as above
-Np_b y b vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: a over b, the firing edge of the one-shot input
-Nn_a_top y a mid_a vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: a over b
-Nn_b_bottom mid_a b vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: b over a
-Nn_b_top y b mid_b vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: b over a
-Nn_a_bottom mid_b a vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
+* 8 fins: drives the one-shot gate and its delay back high within the shortest half period, so that
+* the one-shot is ready for the next edge at 4.5 GHz
+Np_a y a vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-7 pdej=9.76e-7
+* 8 fins: as above
+Np_b y b vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-7 pdej=9.76e-7
+* 8 fins: a over b, the firing edge of the one-shot input; at 4 fins 0.16 ps a sigma
+Nn_a_top y a mid_a vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-7 pdej=9.76e-7
+* 8 fins: a over b
+Nn_b_bottom mid_a b vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-7 pdej=9.76e-7
+* 8 fins: b over a
+Nn_b_top y b mid_b vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-7 pdej=9.76e-7
+* 8 fins: b over a
+Nn_a_bottom mid_b a vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-7 pdej=9.76e-7
 Cmid_a mid_a vss {0.15f*cfactor*wirescale}
 Cmid_b mid_b vss {0.15f*cfactor*wirescale}
 .ends duty_merge
 
 * rising pulse while the input has fallen and its delayed inverse has not yet risen
 .subckt duty_pulse in pulse vdd vss
-* 2 fins each: five gates set the width, 44 ps at ss_hot, long enough for the latch to turn over and
-* short enough to end before the other pulse at 70 % and 4.5 GHz; their nodes settle as fast as the line's
+* 2 fins each: five gates set the width, 43 ps at ss_hot, long enough for the latch to turn over and
+* short enough to end before the other pulse at 70 % and 4.5 GHz; their nodes settle as fast as the line's.
+* The last has a 4-fin pmos for the 28 fins of the pair below
 xdelay1 in delay1 vdd vss duty_inv np=2 nn=2
 xdelay2 delay1 delay2 vdd vss duty_inv np=2 nn=2
 xdelay3 delay2 delay3 vdd vss duty_inv np=2 nn=2
 xdelay4 delay3 delay4 vdd vss duty_inv np=2 nn=2
-xdelay5 delay4 delayed vdd vss duty_inv np=2 nn=2
-* 4 fins: series pair, the delayed input at the supply so that the firing input meets a charged node
-Np_delayed top delayed vdd vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 4 fins: series pair, the set and reset edges; at 2 fins 0.75 ps of pulse a sigma
-Np_in pulse in top vdd pmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-7 pdej=4.88e-7
-* 2 fins: ends the pulse against the 4-fin pair
+xdelay5 delay4 delayed vdd vss duty_inv np=4 nn=2
+* 16 fins: series pair, the delayed input at the supply so that the firing input meets a charged node
+Np_delayed top delayed vdd vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-6 pdej=1.952e-6
+* 16 fins: series pair, the set and reset edges into the latch's 32 and 15 fins; at 4 fins 0.33 ps of
+* pulse a sigma
+Np_in pulse in top vdd pmos_lvt l=20n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-6 pdej=1.952e-6
+* 2 fins: ends the pulse against the 16-fin pair, with the device below
 Nn_in pulse in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
-* 2 fins: ends the pulse against the 4-fin pair
-Nn_delayed pulse delayed vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-7 pdej=2.44e-7
+* 12 fins: ends the pulse against the 16-fin pair and the latch's gates, 43 ps wide at ss_hot
+Nn_delayed pulse delayed vss vss nmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-6 pdej=1.464e-6
 Cdelay1 delay1 vss {0.15f*cfactor*wirescale}
 Cdelay2 delay2 vss {0.15f*cfactor*wirescale}
 Cdelay3 delay3 vss {0.15f*cfactor*wirescale}

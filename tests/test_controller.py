@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.controller import DUTY_IDLE, Controller, STATE_NAMES  # noqa: E402
+from model.controller import DUTY_DIVIDE, DUTY_IDLE, STEP_PULSE, Controller, STATE_NAMES  # noqa: E402
 from model.duty_ring import RingParameters, logic_code, window_counts  # noqa: E402
 
 CYCLES = 32000
@@ -321,19 +321,19 @@ def duty_count_sets(rng):
     sets = list(rings)
     sets += [[count + rng.randint(-80, 80) for count in rng.choice(rings)] for _ in range(4)]
     tt = rings[0]
-    sets += [[0] + tt[1:], tt[:8] + [0x3FFF], [tt[0], tt[6]] + tt[2:6] + [tt[1]] + tt[7:], [1] + rings[3][1:],
-             [tt[0], 16000, 15990, 15980, 15970, 15900, 9, 15000, 8],
+    sets += [[0] + tt[1:], tt[:9] + [0x3FFF], [tt[0], tt[7]] + tt[2:7] + [tt[1]] + tt[8:], [1] + rings[3][1:],
+             [tt[0], 16000, 15990, 15980, 15970, 15950, 15900, 9, 15000, 8],
              window_counts(dataclasses.replace(parameters[0], line_ps=320.0))]
     # a target so far past the line that the fine rest overflows the divider unless capped
-    sets.append([2, 11076, 11000, 10930, 10860, 10300, 9500, 10500, 9300])
+    sets.append([2, 11076, 11000, 10930, 10860, 10580, 10300, 9500, 10500, 9300])
     # a long step past the short chain's three steps and the fine span
     # (3, 31) gives 30 + 15 + 19.2 = 64.2 ps and (4, 0) 98 ps, against 66.7 ps for 30 % at N = 18
     sets.append(window_counts(RingParameters(corner="tt", copy_ps=100.0, line_ps=130.0, coarse_ps=17.0,
                                              fine_ps=0.62, low_ps=5.0)))
     # ties, steps at the bound and at zero, and capped rests
     labelled = json.loads((cases / "duty_count_sets.json").read_text())["sets"]
-    sets += [entry["counts"] for entry in labelled if entry["label"].startswith(("tie", "long step 2", "short step 1"))]
-    sets += [[rng.randint(1, 0x3FFE) for _ in range(9)] for _ in range(3)]
+    sets += [entry["counts"] for entry in labelled if entry["label"].startswith(("tie", "long step", "short step 1"))]
+    sets += [[rng.randint(1, 0x3FFE) for _ in range(10)] for _ in range(3)]
     return sets
 
 
@@ -347,14 +347,21 @@ def duty_stimulus(seed=SEED):
     outputs = controller.clock(0, rst_n=0)
     rows = []
     plan = []
+    in_force = None
 
     def edge(rst_n, we=0, addr=None, wdata=0):
-        nonlocal outputs
+        nonlocal outputs, in_force
         row = [rst_n, rng.randint(0, 1), we, rng.randint(0, 15) if addr is None else addr, wdata,
                rng.getrandbits(14) if outputs["count_en"] else value]
         rows.append(row)
         counting = outputs["count_en"]
+        dividing = (controller.q.duty_state, controller.q.duty_step) == (DUTY_DIVIDE, STEP_PULSE)
         outputs = controller.clock(row[1], row[5], we, row[3], wdata, rst_n)
+
+        # the code in force as the pulse division starts, which a failure without a code keeps;
+        # a remap asked for by an earlier write can change it after the last write
+        if not dividing and (controller.q.duty_state, controller.q.duty_step) == (DUTY_DIVIDE, STEP_PULSE):
+            in_force = (outputs["duty_coarse"], outputs["duty_fine"])
         return counting and not outputs["count_en"]
 
     for counts in duty_count_sets(rng):
@@ -366,7 +373,7 @@ def duty_stimulus(seed=SEED):
             if edge(1):
                 value = (value + windows.pop(0)) & 0x3FFF
         plan.append((counts, (5, 16), (outputs["duty_coarse"], outputs["duty_fine"]), outputs["duty_done"],
-                     outputs["duty_fail"]))
+                     outputs["duty_fail"], in_force))
         for write in range(6):
             setting, ratio = ((7, 14), (3, 18))[write - 4] if write >= 4 else (rng.randint(3, 7), rng.randint(14, 18))
             edge(1, 1, 0, (setting << 8) | ratio)
@@ -382,7 +389,7 @@ def duty_stimulus(seed=SEED):
             edge(1, addr=3)
             edge(1)
             plan.append((counts, (setting, ratio), (outputs["duty_coarse"], outputs["duty_fine"]),
-                         outputs["duty_done"], outputs["duty_fail"]))
+                         outputs["duty_done"], outputs["duty_fail"], in_force))
     return tuple(tuple(row) for row in rows), tuple(plan)
 
 
@@ -393,14 +400,16 @@ def test_duty_arithmetic_every_cycle(tmp_path):
     assert first_mismatch(rtl, model) is None, first_mismatch(rtl, model)
 
     # the port's last code on each set is the exact arithmetic's; a failure without a code keeps
-    # the one in force, the default after reset
+    # the one in force, the default after reset, which a failed window or line never leaves
     reasons = set()
     kept, last = (8, 16), None
-    for counts, (setting, ratio), code, done, fail in plan:
+    for counts, (setting, ratio), code, done, fail, in_force in plan:
         if counts is not last:
             kept, last = (8, 16), counts
         expected, reason = logic_code(counts, setting, ratio)
         reasons.add(reason)
+        if reason == "short":
+            kept = in_force
         if expected is None:
             assert (code, done, fail) == (kept, 0, 1), (counts, setting, ratio)
         else:
@@ -408,7 +417,7 @@ def test_duty_arithmetic_every_cycle(tmp_path):
                                                                                                    ratio, code)
         kept = code
     assert {None, "measurement", "line", "short", "gap", "long"} <= reasons, reasons
-    assert any(code[0] == 15 and done for _, _, code, done, _ in plan)
+    assert any(code[0] == 15 and done for _, _, code, done, _, _ in plan)
 
 
 def test_mismatch_is_found(records):

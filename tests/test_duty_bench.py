@@ -218,7 +218,7 @@ def test_ring_windows_known_periods():
     codes = duty_ring.window_codes()
     plan, _ = bench.ring_plan(corner, codes)
     periods = [bench.ring_estimate_ps(corner, code) * 1e-12 * factor for code, factor
-               in zip(codes, (1.0, 1.1, 0.95, 1.05, 1.2, 0.9, 1.15, 1.0, 0.85))]
+               in zip(codes, (1.0, 1.1, 0.95, 1.05, 1.2, 1.08, 0.9, 1.15, 1.0, 0.85), strict=True)]
     found = bench.ring_windows(ring_record(periods, plan), VDD, codes, plan)
     assert [found[code] * 1e12 for code in codes] == pytest.approx([p * 1e12 for p in periods], abs=0.01)
 
@@ -386,9 +386,15 @@ def test_calibration_codes_and_failures_named():
 def test_seeds_from_the_environment_text():
     assert bench.seeds_from("1,2") == [1, 2]
     assert bench.seeds_from("1,2,3,4,5,6,7,8") == list(range(1, 9))
-    for text in ("", "1,1", "0", "a"):
+    assert bench.seeds_from("1, tail") == [1, "tail"]
+    for text in ("", "1,1", "0", "a", "tail,tail", "1,nosample", "-1"):
         with pytest.raises(bench.BenchError):
             bench.seeds_from(text)
+
+
+def test_the_tail_sample_runs_beside_seed_one_at_single_wires_only():
+    assert bench.default_seeds({"wirescale": 1.0}) == [1, "tail"]
+    assert bench.default_seeds({"wirescale": 2.0}) == [1]
 
 
 def test_stepped_controls_hold_a_port_that_does_not_move():
@@ -419,9 +425,10 @@ def test_model_duty_calibration_time_from_the_rings():
         assert [w["count"] for w in windows] == duty_ring.window_counts(rings, bench.REFERENCE_PS)
         assert all(w["cycles"] == duty_ring.WINDOW_CYCLES for w in windows)
         times[ratio] = edges
-    # nine windows of 4 + 204 + 2 cycles, the last window's division and store (34), the
-    # arithmetic (70) and the flag, the same at every ratio: 1,996 edges, 7.98 us
-    assert times[14] == times[18] == 1 + 9 * (4 + duty_ring.WINDOW_CYCLES + 2) + 34 + 70 + 1 == 1996
+    # ten windows of 4 + 204 + 2 cycles, the last window's division and store (34), the
+    # arithmetic (70) and the flag, the same at every ratio: 2,206 edges, 8.82 us
+    assert len(windows) == 10
+    assert times[14] == times[18] == 1 + 10 * (4 + duty_ring.WINDOW_CYCLES + 2) + 34 + 70 + 1 == 2206
     with pytest.raises(model.BenchError, match="duty_fail"):
         model.duty_calibration_cycles(loop_parameters, ring_parameters(300.0, 320.0, 5.0, 0.3), 14)
 

@@ -102,17 +102,19 @@ def test_window_counts_and_wrap():
 
 def test_window_codes_and_counts():
     assert window_codes() == [(True, 0, 0), (False, 0, 0), (False, 1, 0), (False, 2, 0), (False, 3, 0),
-                              (False, 8, 0), (False, 15, 0), (False, 0, 31), (False, 15, 31)]
+                              (False, 4, 0), (False, 8, 0), (False, 15, 0), (False, 0, 31), (False, 15, 31)]
     assert WINDOW_CYCLES == 204 and PERIOD_DIVIDEND == 408 << 18
-    # 816 ns windows; (2, 0) runs 140 + 34 + 0.012 x 26 = 174.312 ps, 1 + 4681 counts, and
-    # (15, 31) 140 + 255 + 31 x 0.62 x 1.015 = 414.508 ps, 1 + 1968
-    assert window_counts(parameters()) == [8161, 5829, 5192, 4682, 4263, 2950, 2066, 5125, 1969]
+    # 816 ns windows; (2, 0) runs 140 + 34 + 0.012 x 26 = 174.312 ps, 1 + 4681 counts, (4, 0)
+    # 140 + 68 + 0.012 x 44 = 208.528 ps, 1 + 3913, and (15, 31) 140 + 255 + 31 x 0.62 x 1.015
+    # = 414.508 ps, 1 + 1968
+    assert window_counts(parameters()) == [8161, 5829, 5192, 4682, 4263, 3914, 2950, 2066, 5125, 1969]
     # a 50 ps ring counts 16,321 in 204 cycles, and a 25 ps ring 32,641, which wraps
     assert window_counts(parameters(copy_ps=50.0))[0] == 16321
     assert window_counts(parameters(copy_ps=25.0))[0] == 32641 & COUNT_MASK
     # a start delay of 50 ps takes a count off the windows whose last fall of q would come within
-    # 50 ps of their end: the copy (8160 periods exactly) and (2, 0)
-    assert window_counts(parameters(start_ps=50.0)) == [8160, 5829, 5192, 4681, 4263, 2950, 2066, 5125, 1969]
+    # 50 ps of their end: the copy (8160 periods exactly), (2, 0) and (4, 0)
+    assert window_counts(parameters(start_ps=50.0)) == [8160, 5829, 5192, 4681, 4263, 3913, 2950, 2066, 5125,
+                                                        1969]
 
 
 def test_period_from_count_known_answer():
@@ -137,12 +139,11 @@ def test_period_from_count_known_answer():
 
 def test_logic_code_known_answer():
     counts = window_counts(parameters(fine_growth=0.0))
-    assert counts == [8161, 5829, 5192, 4682, 4263, 2950, 2066, 5125, 1970]
-    # y = 8192 + 6553 - 9175 = 5570, doubled 11140; the long chain's doubled delays are 8955,
-    # 17910 and 2 x (25890 - 12546) = 26688, so h = 1 and 2185 is left; the short chain's are
-    # 2250, 4496 and 6742, so l = 0; S = 11 x 1260 + 4 x 1262 = 18908, and
-    # round(465 x 2185 / (2 S)) = 27
-    assert periods(counts) == [6553, 9175, 10300, 11423, 12546, 18130, 25890, 10435, 27152]
+    assert counts == [8161, 5829, 5192, 4682, 4263, 3914, 2950, 2066, 5125, 1970]
+    # y = 8192 + 6553 - 9175 = 5570; the long chain's delays are 4489, 8955 and 25890 - 12546 =
+    # 13344, so h = 1 and 1081 is left; the short chain's are 1125, 2248 and 3371, so l = 0;
+    # S = 11 x 1260 + 4 x 1262 = 18908, and round(465 x 2 x 1081 / (2 S)) = 27
+    assert periods(counts) == [6553, 9175, 10300, 11423, 12546, 13664, 18130, 25890, 10435, 27152]
     assert logic_code(counts, 5, 16) == ((4, 27), None)
     assert logic_code(counts, 7, 14)[0] > logic_code(counts, 3, 18)[0]
 
@@ -150,7 +151,7 @@ def test_logic_code_known_answer():
 def test_top_code_finishes_at_coarse_15():
     ring = ring_case("top_code")
     counts = window_counts(ring)
-    copy, low, _, _, _, _, high, _, _ = periods(counts)
+    copy, low, _, _, _, _, _, high, _, _ = periods(counts)
     pulse = round(2 ** K * 7 / 140)
     # the target lies past the line at (15, 0)
     assert pulse + copy - low > high - low
@@ -200,7 +201,7 @@ def test_fine_span_at_coarse_0_alone_misses():
     # the same line read as if the fine span were that at coarse 0: 70 % at N = 16 at tt
     ring = dataclasses.replace(ring_case("tt"), fine_growth=0.025, bow_ps=0.0, table={})
     counts = window_counts(ring)
-    flat = counts[:8] + [count_of(periods(counts)[6] + periods(counts)[7] - periods(counts)[1])]
+    flat = counts[:9] + [count_of(periods(counts)[7] + periods(counts)[8] - periods(counts)[1])]
     code, _ = logic_code(counts, 7, 16)
     flat_code, _ = logic_code(flat, 7, 16)
     assert code[0] == flat_code[0] and flat_code[1] > code[1]
@@ -211,7 +212,7 @@ def test_fine_span_at_coarse_0_alone_misses():
 def linear_fit_code(counts, setting, ratio):
     """The code of the calibration that fits the coarse code as one step from (0, 0) and (15, 0),
     with the fine span interpolated as now, for comparison."""
-    copy, low, _, _, _, _, high, fine_low, fine_high = periods(counts)
+    copy, low, _, _, _, _, _, high, fine_low, fine_high = periods(counts)
     pulse = round(2 ** K * setting / (10 * ratio))
     target = pulse + copy - low
     coarse = min(15 * target // (high - low), 15)
@@ -243,6 +244,65 @@ def test_planted_error_of_the_lower_pair(corner):
     assert old_worst > 2.0 > new_worst and new_worst < ring.fine_ps, (old_worst, new_worst)
 
 
+def halved_first_step_code(counts, setting, ratio):
+    """The code of the calibration that takes the long chain's first step as half its delay at
+    code 8, with the doubled arithmetic it needs, for comparison."""
+    copy, low, one, two, three, _, eight, high, fine_low, fine_high = periods(counts)
+    wanted = 2 * (round(2 ** K * setting / (10 * ratio)) + copy - low)
+    upper = [eight - low, 2 * (eight - low), 2 * (high - three)]
+    lower = [2 * (x - low) for x in (one, two, three)]
+    high_pair = sum(step <= wanted for step in upper)
+    rest = wanted - ([0] + upper)[high_pair]
+    low_pair = sum(step <= rest for step in lower)
+    rest -= ([0] + lower)[low_pair]
+    coarse = 4 * high_pair + low_pair
+    scale = (15 - coarse) * (fine_low - low) + coarse * (fine_high - high)
+    return coarse, min((465 * min(rest, scale >> 2) + scale) // (2 * scale), 31)
+
+
+def first_long_step_planted(slower_ps):
+    """A linear line of 17 ps coarse and 0.8 ps fine steps whose cells x1 to x4 add slower_ps
+    between them, so that every code from 4 on is that much later."""
+    ring = parameters(fine_growth=0.0, bow_ps=0.0)
+    table = {f"{c},{f}": 140.0 + 68.0 * (c // 4) + 17.0 * (c % 4) + 0.8 * f + (slower_ps if c >= 4 else 0.0)
+             for c in range(16) for f in range(32)}
+    return dataclasses.replace(ring, table=table)
+
+
+def test_planted_error_of_the_first_long_step():
+    ring = first_long_step_planted(6.0)
+    counts = window_counts(ring)
+    # y = 8192 + 6553 - 9175 = 5570 at 50 % and N = 16; the long chain's first step is measured at
+    # 14023 - 9175 = 4848, so h = 1 and 722 is left, short of the short chain's 1114, and
+    # S = 11 x 1625 + 4 x 1618 = 24347 gives round(465 x 1444 / (2 S)) = 14: 68 + 6 + 14 x 0.8
+    # = 85.2 ps past (0, 0) against 85 ps wanted
+    assert periods(counts) == [6553, 9175, 10289, 11403, 12516, 14023, 18481, 26285, 10800, 27903]
+    assert logic_code(counts, 5, 16) == ((4, 14), None)
+    # half of code 8, 4653, takes the first step 3 ps short, so the fine code runs 4 steps long
+    assert halved_first_step_code(counts, 5, 16) == (4, 18)
+    assert ring.pulse_ps(4, 18) - wanted_ps(5, 16) == pytest.approx(3.4, abs=0.01)
+
+    # over every setting and ratio the measured step keeps every code within half a fine step and
+    # the counter's share, where the half step misses by more than 2.5 ps on the codes past 4
+    new_worst = old_worst = 0.0
+    for setting in SETTINGS:
+        for ratio in RATIOS:
+            code, reason = logic_code(counts, setting, ratio)
+            assert reason is None, (setting, ratio, reason)
+            error = ring.pulse_ps(*code) - wanted_ps(setting, ratio)
+            assert abs(error) <= 0.5 * 0.8 + counter_share_ps(counts, code), (setting, ratio, code, error)
+            new_worst = max(new_worst, abs(error))
+            old_worst = max(old_worst, abs(ring.pulse_ps(*halved_first_step_code(counts, setting, ratio))
+                                           - wanted_ps(setting, ratio)))
+    assert old_worst > 2.5 and new_worst < 0.5, (old_worst, new_worst)
+
+    # without the planted error the half step misses by no more than the measured one
+    plain = first_long_step_planted(0.0)
+    counts = window_counts(plain)
+    assert max(abs(plain.pulse_ps(*halved_first_step_code(counts, setting, ratio)) - wanted_ps(setting, ratio))
+               for setting in SETTINGS for ratio in RATIOS) < 0.5
+
+
 def test_long_step_past_the_short_chain_and_fine_span_fails():
     # a long step of 68 ps against short steps of 5 ps and a fine span of 19.2 ps: (3, 31) gives
     # 40 + 15 + 19.2 = 74.2 ps and (4, 0) 108 ps, so 30 % at N = 14 (85.7 ps) lies in the gap
@@ -267,27 +327,33 @@ def labelled(prefix):
 
 
 def line_steps(counts):
-    copy, low, one, two, three, eight, high, fine_low, fine_high = periods(counts)
-    return (one - low, two - one, three - two, eight - low, high - three - eight + low, fine_low - low,
-            fine_high - high)
+    copy, low, one, two, three, four, eight, high, fine_low, fine_high = periods(counts)
+    return (one - low, two - one, three - two, four - low, eight - four, high - three - eight + low,
+            fine_low - low, fine_high - high)
 
 
-STEP_NAMES = ("short step 1", "short step 2", "short step 3", "long step 1", "long step 2", "fine span at coarse 0",
-              "fine span at coarse 15")
+STEP_NAMES = ("short step 1", "short step 2", "short step 3", "long step 1", "long step 2", "long step 3",
+              "fine span at coarse 0", "fine span at coarse 15")
 
 
-def doubled_delays(counts, setting, ratio):
-    copy, low, one, two, three, eight, high, _, _ = periods(counts)
-    wanted = 2 * (round(2 ** K * setting / (10 * ratio)) + copy - low)
-    return wanted, [eight - low, 2 * (eight - low), 2 * (high - three)], [2 * (x - low) for x in (one, two, three)]
+def delays(counts, setting, ratio):
+    """Target, and the long and short chains' delays."""
+    copy, low, one, two, three, four, eight, high, _, _ = periods(counts)
+    wanted = round(2 ** K * setting / (10 * ratio)) + copy - low
+    return wanted, [four - low, eight - low, high - three], [x - low for x in (one, two, three)]
 
 
 def test_count_sets_hold_their_labels():
     sets = count_sets()
-    assert len(sets) >= 30
+    assert len(sets) >= 35
+    for entry in sets:
+        expected = entry["expected"]
+        code = None if expected["code"] is None else tuple(expected["code"])
+        assert logic_code(entry["counts"], entry.get("setting", 5), entry.get("ratio", 16)) == (
+            code, expected["reason"]), entry
     for k, name in enumerate(STEP_NAMES):
         at = {line_steps(entry["counts"])[k] for entry in labelled(f"{name} at ")}
-        assert at == {SPAN_LIMIT, SPAN_LIMIT - 131} or (k == 4 and at == {SPAN_LIMIT, SPAN_LIMIT - 1}), (name, at)
+        assert at == {SPAN_LIMIT, SPAN_LIMIT - 131} or (k == 5 and at == {SPAN_LIMIT, SPAN_LIMIT - 1}), (name, at)
         for entry in labelled(f"{name} at "):
             others = [x for i, x in enumerate(line_steps(entry["counts"])) if i != k]
             assert all(0 < x < SPAN_LIMIT for x in others), entry
@@ -301,25 +367,31 @@ def test_count_sets_hold_their_labels():
     assert {entry["label"] for entry in ties} >= {"tie at upper h = 1", "tie at upper h = 2", "tie at lower l = 1",
                                                   "tie at lower l = 2", "tie at lower l = 3"}
     for entry in ties:
-        wanted, upper, lower = doubled_delays(entry["counts"], entry["setting"], entry["ratio"])
+        wanted, upper, lower = delays(entry["counts"], entry["setting"], entry["ratio"])
         high = sum(step <= wanted for step in upper)
         rest = wanted - ([0] + upper)[high]
         assert wanted in upper if "upper" in entry["label"] else rest in lower, entry
     for entry in labelled("rest capped"):
         assert logic_code(entry["counts"], 5, 16) == ((15, 31), "long")
+    # the long chain shorter at code 8 than at code 4
+    negative = labelled("long step 2 negative")
+    assert len(negative) == 1 and line_steps(negative[0]["counts"])[4] < 0 < line_steps(negative[0]["counts"])[3]
+    assert logic_code(negative[0]["counts"], 5, 16) == (None, "line")
 
 
 def test_tie_takes_the_higher_step():
-    # the doubled target equal to the long chain's doubled delay at h = 1: code 4 with fine 0,
-    # where a strict comparison would give code 3 and a fine code past it
+    # the target equal to the long chain's measured delay at h = 1: code 4 with fine 0, where a
+    # strict comparison would give code 3 and a fine code past it
     entry = labelled("tie at upper h = 1")[0]
     counts, pair = entry["counts"], (entry["setting"], entry["ratio"])
-    wanted, upper, lower = doubled_delays(counts, *pair)
+    wanted, upper, lower = delays(counts, *pair)
     assert wanted == upper[0] and lower[2] < wanted
     assert logic_code(counts, *pair) == ((4, 0), None)
-    # the rest past h = 2 equal to the short chain's doubled delay at l = 1: code 9 with fine 0
+    # the rest past h = 1 equal to the short chain's delay at l = 1: code 5 with fine 0
     entry = labelled("tie at lower l = 1")[0]
-    assert logic_code(entry["counts"], entry["setting"], entry["ratio"]) == ((9, 0), None)
+    wanted, upper, lower = delays(entry["counts"], entry["setting"], entry["ratio"])
+    assert upper[0] <= wanted < upper[1] and wanted - upper[0] == lower[0]
+    assert logic_code(entry["counts"], entry["setting"], entry["ratio"]) == ((5, 0), None)
     for entry in labelled("tie at "):
         check_port(entry["counts"], [(entry["setting"], entry["ratio"])])
 
@@ -332,25 +404,30 @@ def test_port_matches_logic_code_on_count_sets():
 def test_logic_code_failures():
     counts = window_counts(parameters())
     assert logic_code([0] + counts[1:], 5, 16) == (None, "measurement")
-    assert logic_code(counts[:8] + [COUNT_MASK], 5, 16) == (None, "measurement")
+    assert logic_code(counts[:9] + [COUNT_MASK], 5, 16) == (None, "measurement")
     # (0, 0) and (15, 0) swapped
-    assert logic_code([counts[0], counts[6]] + counts[2:6] + [counts[1]] + counts[7:], 5, 16) == (None, "line")
+    assert logic_code([counts[0], counts[7]] + counts[2:7] + [counts[1]] + counts[8:], 5, 16) == (None, "line")
     # a short chain whose second step is not longer than its first, in both orders
     assert logic_code(counts[:3] + [counts[2]] + counts[4:], 5, 16) == (None, "line")
     assert logic_code(counts[:2] + [counts[3], counts[2]] + counts[4:], 5, 16) == (None, "line")
+    # a long chain with code 4 at or past code 8, in both orders
+    assert logic_code(counts[:5] + [counts[6]] + counts[6:], 5, 16) == (None, "line")
+    assert logic_code(counts[:5] + [counts[6], counts[5]] + counts[7:], 5, 16) == (None, "line")
+    # code 4 no longer than code 0
+    assert logic_code(counts[:5] + [counts[1]] + counts[6:], 5, 16) == (None, "line")
     # a long chain whose third step is shorter than its second: code 8 past code 15 less code 3
-    assert logic_code(counts[:5] + [counts[6] + 20] + counts[6:], 5, 16) == (None, "line")
+    assert logic_code(counts[:6] + [counts[7] + 20] + counts[7:], 5, 16) == (None, "line")
     # (15, 31) shorter than (15, 0)
-    assert logic_code(counts[:8] + [counts[6] + 40], 5, 16) == (None, "line")
+    assert logic_code(counts[:9] + [counts[7] + 40], 5, 16) == (None, "line")
     # a span of 2^22 units or more
-    assert logic_code([counts[0], 16000, 15990, 15980, 15970, 15900, 9, 15000, 8], 5, 16) == (None, "line")
+    assert logic_code([counts[0], 16000, 15990, 15980, 15970, 15950, 15900, 9, 15000, 8], 5, 16) == (None, "line")
     assert logic_code(window_counts(parameters(line_ps=240.0)), 5, 16) == (None, "short")
     assert logic_code(window_counts(parameters(coarse_ps=4.0)), 5, 16) == ((15, 31), "long")
     assert logic_code(window_counts(parameters(coarse_ps=4.0)), 3, 16)[1] is None
 
 
-@pytest.mark.parametrize("counts", [[1, 2, 3, 4, 5, 6, 7, 8], list(range(1, 11)), [100] * 8 + [-1],
-                                    [100] * 8 + [COUNT_MASK + 1], [100] * 8 + [50.0], [100] * 8 + [True]])
+@pytest.mark.parametrize("counts", [list(range(1, 10)), list(range(1, 12)), [100] * 9 + [-1],
+                                    [100] * 9 + [COUNT_MASK + 1], [100] * 9 + [50.0], [100] * 9 + [True]])
 def test_garbled_counts_fail(counts):
     with pytest.raises(RingError):
         logic_code(counts, 5, 16)
@@ -389,7 +466,7 @@ def port_codes(counts, pairs, start=12345):
     results = []
     for pair in [None] + list(pairs):
         word = None if pair is None else (pair[0] << 8) | pair[1]
-        for cycle in range(2000):
+        for cycle in range(2400):
             we = int(word is not None and cycle == 0)
             counting = controller.q.count_en
             out = controller.clock(cycle & 1, count=value, we=we, addr=ADDR_CONTROL, wdata=word or 0)
@@ -432,14 +509,15 @@ def test_port_matches_logic_code_on_perturbed_and_failing_counts():
         for _ in range(4):
             sets.append([count + rng.randint(-60, 60) for count in base])
     tt = window_counts(parameters())
-    sets += [[0] + tt[1:], tt[:8] + [COUNT_MASK], window_counts(parameters(coarse_ps=4.0)),
-             window_counts(parameters(line_ps=240.0)), [tt[0], tt[6]] + tt[2:6] + [tt[1]] + tt[7:],
-             [tt[0], 16000, 15990, 15980, 15970, 15900, 9, 15000, 8],
-             [1, 16382, 16000, 15000, 14000, 9000, 2, 8000, 1], [1] + window_counts(ring_case("top_code"))[1:],
-             [2, 11076, 11000, 10930, 10860, 10300, 9500, 10500, 9300],
-             window_counts(parameters(low_ps=5.0, bow_ps=0.0, fine_growth=0.0))]
+    sets += [[0] + tt[1:], tt[:9] + [COUNT_MASK], window_counts(parameters(coarse_ps=4.0)),
+             window_counts(parameters(line_ps=240.0)), [tt[0], tt[7]] + tt[2:7] + [tt[1]] + tt[8:],
+             [tt[0], 16000, 15990, 15980, 15970, 15950, 15900, 9, 15000, 8],
+             [1, 16382, 16000, 15000, 14000, 12000, 9000, 2, 8000, 1], [1] + window_counts(ring_case("top_code"))[1:],
+             [2, 11076, 11000, 10930, 10860, 10580, 10300, 9500, 10500, 9300],
+             window_counts(parameters(low_ps=5.0, bow_ps=0.0, fine_growth=0.0)),
+             window_counts(first_long_step_planted(6.0)), tt[:5] + [tt[6], tt[5]] + tt[7:]]
     for _ in range(6):
-        sets.append([rng.randint(1, COUNT_MASK - 1) for _ in range(9)])
+        sets.append([rng.randint(1, COUNT_MASK - 1) for _ in range(10)])
     reasons = set()
     for counts in sets:
         pairs = rng.sample(EVERY_PAIR, 4) + [(7, 14), (3, 14)]

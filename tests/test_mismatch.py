@@ -1,10 +1,11 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from medal import spice
-from medal.mismatch import MismatchError, vary
+from medal.mismatch import MismatchError, read_sample, vary
 
 FLOP = """.subckt flop d q vdd vss
 Nn q d vss vss nmos_lvt l=20n nfin=1
@@ -107,6 +108,71 @@ def test_garbled_netlist_or_unknown_cell_fails(text, cells):
 def test_seed_must_be_an_integer():
     with pytest.raises(MismatchError):
         vary(PAIR, ["pair"], "1")
+
+
+SAMPLE = """# a typed sample
+pair/xa: nn -10.0 @1, np 6.0 @4
+pair/xb: nn 20.0 @1, np -3.0 @1
+pair: nload 7.07 @2
+"""
+
+
+def test_a_typed_sample_gives_each_device_its_draw(tmp_path):
+    path = tmp_path / "sample.txt"
+    path.write_text(SAMPLE)
+    sample = read_sample(path)
+    # 6 mV drawn at 4 fins is 0.6 sigma; 3 mV at 1 fin is 0.15 sigma, and the sign stays
+    assert sample[("pair", "xa", "np")] == pytest.approx(0.6, abs=1e-12)
+    assert sample[("pair", "xb", "np")] == pytest.approx(-0.15, abs=1e-12)
+    text = vary(PAIR, ["pair"], None, sample=sample)
+    found = dict(re.findall(r"(?m)^(N\w+) .*delvtrand=(\S+)", text))
+    assert len(re.findall("delvtrand", text)) == 5
+    copy_a = text[text.index(".subckt flop_in_pair_xa"):]
+    assert float(re.search(r"Nn .*delvtrand=(\S+)", copy_a).group(1)) == pytest.approx(-0.010, abs=1e-9)
+    # drawn at 4 fins and now 4: the shift as typed; drawn at 1 fin and now 4: halved
+    assert float(re.search(r"Np .*delvtrand=(\S+)", copy_a).group(1)) == pytest.approx(0.006, abs=1e-9)
+    copy_b = text[text.index(".subckt flop_in_pair_xb"):]
+    assert float(re.search(r"Np .*delvtrand=(\S+)", copy_b).group(1)) == pytest.approx(-0.0015, abs=1e-9)
+    assert float(found["Nload"]) == pytest.approx(0.00707, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# nothing\n",
+    "pair/xa nn -10.0 @1\n",
+    "pair/xa: nn -10.0\n",
+    "pair/xa: nn ten @1\n",
+    "pair/xa: nn -10.0 @0\n",
+    "pair/xa: nn -10.0 @1, nn 2.0 @1\n",
+])
+def test_a_garbled_sample_fails(tmp_path, text):
+    path = tmp_path / "sample.txt"
+    path.write_text(text)
+    with pytest.raises(MismatchError):
+        read_sample(path)
+
+
+def test_a_sample_must_name_every_device_and_no_other(tmp_path):
+    with pytest.raises(MismatchError):
+        read_sample(tmp_path / "missing.txt")
+    path = tmp_path / "sample.txt"
+    path.write_text(SAMPLE.replace("pair: nload 7.07 @2\n", ""))
+    with pytest.raises(MismatchError, match="no draw for pair/nload"):
+        vary(PAIR, ["pair"], None, sample=read_sample(path))
+    path.write_text(SAMPLE + "pair/xc: nn 1.0 @1\n")
+    with pytest.raises(MismatchError, match="lacks"):
+        vary(PAIR, ["pair"], None, sample=read_sample(path))
+
+
+def test_the_tail_sample_covers_the_duty_generator_and_buffer():
+    root = Path(__file__).resolve().parent.parent
+    sample = read_sample(root / "tests" / "cases" / "duty_mismatch_tail.txt")
+    draws = np.array(list(sample.values()))
+    assert draws.size == 461
+    assert np.abs(draws).max() == pytest.approx(2.9, abs=0.01)
+    assert draws.std() == pytest.approx(0.97, abs=0.01)
+    netlist = "\n".join(path.read_text() for path in sorted((root / "spice").glob("*.sp")))
+    assert len(re.findall("delvtrand", vary(netlist, ["duty", "buffer"], None, sample=sample))) == 461
 
 
 def test_kit_takes_delvtrand_as_a_threshold_shift(tmp_path):
