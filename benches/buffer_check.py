@@ -18,10 +18,17 @@ DECK = """buffer and driver check
 .include {header}
 .include {netlist}
 
+* a logic output, as the driver sees it
 .subckt check_inverter in out vdd vss
 Nn out in vss vss nmos_lvt l=20n nfin=2
 Np out in vdd vdd pmos_lvt l=20n nfin=2
 .ends check_inverter
+
+* the duty generator's output inverter, as the buffer sees it
+.subckt check_output in out vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=24
+Np out in vdd vdd pmos_lvt l=20n nfin=20
+.ends check_output
 
 * gate load of about 2 fF on the driver
 .subckt check_gate in vdd vss
@@ -33,10 +40,10 @@ vdd vdd 0 {{vdd}}
 vbuffer_duty supply_duty 0 {{vdd}}
 vbuffer_power supply_power 0 {{vdd}}
 
-* 50 % clocks through a source resistance and the latch's 2-fin output inverter
+* 50 % clocks through a source resistance and the duty generator's output inverter
 vclock_duty clock_duty 0 pulse(0 {{vdd}} 0 20p 20p {duty_width} {duty_period})
 rclock_duty clock_duty gate_duty {{1k*rfactor}}
-xsource_duty gate_duty in_duty vdd 0 check_inverter
+xsource_duty gate_duty in_duty vdd 0 check_output
 cin_duty in_duty 0 {{1f*cfactor*wirescale}}
 xbuffer_duty in_duty out_duty supply_duty 0 buffer
 cwire_duty out_duty 0 {{1f*cfactor*wirescale}}
@@ -44,7 +51,7 @@ cload_duty out_duty 0 {{25f*cfactor}}
 
 vclock_power clock_power 0 pulse(0 {{vdd}} 0 20p 20p {power_width} {power_period})
 rclock_power clock_power gate_power {{1k*rfactor}}
-xsource_power gate_power in_power vdd 0 check_inverter
+xsource_power gate_power in_power vdd 0 check_output
 cin_power in_power 0 {{1f*cfactor*wirescale}}
 xbuffer_power in_power out_power supply_power 0 buffer
 cwire_power out_power 0 {{1f*cfactor*wirescale}}

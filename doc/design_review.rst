@@ -569,8 +569,8 @@ for this review.
        against 0.1 ps in the budget.
      - minor
      - Re-budgeted, and open again as RL1. One count moves a period by about T^2 / (W Tref). With
-       nine windows of 204 cycles, each window's division overlapping the next window, the
-       sequence takes 1,996 cycles (7.98 us). The duty bench calibrates from the counts that the
+       ten windows of 204 cycles, each window's division overlapping the next window, the
+       sequence takes 2,206 cycles (8.82 us). The duty bench calibrates from the counts that the
        logic reads, so its error figures include the counter's share.
      - duty bench at every corner (err50_pct, err_all_pct)
    * - DC4
@@ -590,8 +590,8 @@ for this review.
      - Calibration takes 1,289 cycles against the plan's 900, and about 1,585 with the fifth window
        of DC2.
      - minor
-     - None needed for the limit of 10 us. With nine windows of 204 cycles the sequence takes
-       1,996 cycles (7.98 us) in the logic bench, which the datasheet gives.
+     - None needed for the limit of 10 us. With ten windows of 204 cycles the sequence takes
+       2,206 cycles (8.82 us) in the logic bench, which the datasheet gives.
      - logic bench duty_calibration (time from reset to duty_done); model bench duty_cal_time_us
 
 Review of the loop at every corner
@@ -747,8 +747,8 @@ the counter's largest count is 4,873.
      - Fixed. Ring runs of every coarse code at fine 0 (ss_hot seeds 0 to 3, tt and ff_cold seed
        1) showed that the error lies in single cells: separate upper and lower steps from a sixth
        window at (3, 0) still left 3.8 ps. The logic measures each of the short chain's three steps
-       and the long chain at codes 8 and 15 (nine windows), which leaves the shape's share of the
-       fit within -0.42 to +0.71 ps on those seeds; the counter's share is RL1.
+       and the long chain at codes 4, 8 and 15 (ten windows; the window at code 4 came later, see
+       DT1); the counter's share is RL1.
      - duty bench (ring less the fit at every code used, printed); tests/test_duty_ring.py (a line
        with a planted error of the lower pair); logic bench ring cases from the ring runs
    * - DG2
@@ -777,9 +777,9 @@ the counter's largest count is 4,873.
      - CI judges seed 1 alone, which gives err50_pct 0.91 % at ss_hot where seeds 1 to 8 give
        1.57 %.
      - minor
-     - Open (duty_seeds_in_ci). `make duty-full` on the netlists of commit e9fc034 gives err50_pct
-       1.41, 1.38 and 1.20 % and err_all_pct 1.41, 1.98 and 1.22 % at tt, ss_hot and ff_cold,
-       against 0.39, 0.44 and 0.41 % and 0.39, 0.74 and 0.54 % for seed 1 in CI.
+     - Open (duty_seeds_in_ci). CI runs the tail sample beside seed 1 (DT1). `make duty-full` on
+       commit 4696ccf gives err50_pct 0.75, 1.42 and 0.50 % and err_all_pct 1.12, 1.42 and 0.61 %
+       at tt, ss_hot and ff_cold over seeds 1 to 8 and the tail sample.
      - `make duty-full` at three corners, recorded
    * - DG5
      - The bench calibrates from floor(window / period), while the counter adds one as soon as
@@ -843,8 +843,8 @@ read. The windows were then 160 cycles long.
        1.19 ps.
      - serious
      - Fixed in part (review_duty_count_resolution). Each window's division now runs while the next
-       window settles and counts, and the windows are 204 cycles, the longest that keeps reset to
-       duty_done under 8 us (1,996 cycles). The study with the period of RL2 gives 0.85 to 0.98 ps
+       window settles and counts, and the windows are 204 cycles (2,206 cycles from reset to
+       duty_done with ten windows). The study with the period of RL2 gives 0.85 to 0.98 ps
        at ss_hot (sample maximum), still over the counter's 0.1 ps.
      - logic bench duty_done_cycles_max; duty bench at every corner
    * - RL2
@@ -921,14 +921,15 @@ by the CI run of the change, not by the review.
        one-shots, the latch, the output inverter and the buffer's 2-fin first stage (0.77 ps a
        sigma), which the change left.
      - serious
-     - Open (review_duty_seed_offset). Widen the buffer's first stage and the unshared picks, then
-       run the seeds again.
+     - Fixed in part (review_duty_seed_offset). The buffer's first stage, the latch, the unshared
+       picks and the one-shots were widened (DT1).
      - `make duty-full` at three corners
    * - RC2
      - The reset inverter's comment said that doubling its own wire moves the reset edge by about
        0.2 ps; the run gives 0.9 ps at tt, all of it residue.
      - minor
-     - Open (review_duty_comments).
+     - Fixed. The comment gives the inverter's load and its share of the pulse a sigma, and no wire
+       figure.
      - reading
    * - RC3
      - No device line of spice/buffer.sp carries junction terms (about 7.8 fF of drain sidewall at
@@ -952,8 +953,8 @@ by the CI run of the change, not by the review.
      - The output inverter's balance rests on one code a corner: tt -0.07, ss_hot +0.44, ff_cold
        -0.65 ps, 0.05 ps inside the comment's 0.7 ps.
      - minor
-     - Open (review_duty_comments). The five settings at 3.5 and 4.5 GHz at ss_hot and ff_cold
-       without mismatch were not run.
+     - Fixed. The comment gives the inverter's loads and its share of the pulse a sigma, and no
+       claim of agreement.
      - duty bench residue at every code used (seed 1)
    * - RC7
      - The 4-fin nmos of each pick carry no reason for their size beyond placement, and add 8 fins
@@ -973,3 +974,21 @@ by the CI run of the change, not by the review.
        (15, 0), so it was taken back. The stop must leave the latch reset and the line empty.
      - duty bench counter check at every corner, wirescale 1 and 2; the model bench's ring run
 
+Review of the ten-window duty calibration
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - DT1
+     - A tail mismatch sample gave err50_pct 2.76 % at ss_hot: -2 ps of residue, and an
+       unmeasured first long step.
+     - serious
+     - Fixed: a tenth window at (4, 0); buffer, latch, picks and one-shots widened.
+     - duty bench, tail sample, every corner

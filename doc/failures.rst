@@ -336,6 +336,24 @@ Output inverter against the buffer's skew
    inverter; 3 and 4 fins gave -2.5 ps at tt and 4 and 5 fins -0.7 ps at every corner. 6 and 7
    fins keep the three corners within -0.65 to +0.44 ps.
 
+Residue of the normal path in the tail of the spread
+   On the tail sample of the entry Long chain's first step taken as half, the pulse at the load lay
+   -2.13 to -1.78 ps off the ring difference at all 15 codes at ss_hot, from devices that no ring
+   passes: the buffer's 2-fin first stage (-25.3 mV on its nmos, +27.6 mV on its pmos), the latch,
+   the set mux, the one-shots and the output inverter. Shifting one device at a time by its sigma
+   gave a root sum of 1.46 ps of pulse a sigma at ss_hot. The buffer's stages went to 12/12, 20/33,
+   40/60 and 72/100 fins (nmos/pmos), the output inverter to 24/20, the latch's set pair to 16
+   fins, its reset pull-up and the nmos of the reset's inverter to 12, the two picks that take the
+   copy to 16 and the merges to 8, and each one-shot's pull-up pair to 16 fins and its delayed
+   pull-down to 12; the root sum fell to about 0.53 ps a sigma. The wider latch and one-shots
+   shortened the ring's low phase by about 25 ps at ss_hot, so the ring's own set pick went to 1
+   fin. The duty generator and buffer draw about 327 uW at tt against 250 uW before (design runs),
+   and the analog blocks' area grew from 126.5 to 128.7 um2 (tools/area.py). With both changes the
+   tail sample's residue at ss_hot runs from -1.12 to -0.26 ps (design runs outside CI), and make
+   duty-full on commit 4696ccf gives err50_pct and err_all_pct 1.20 % for it at ss_hot, and over
+   seeds 1 to 8 and the sample 0.75 and 1.12 % at tt, 1.42 and 1.42 % at ss_hot and 0.50 and
+   0.61 % at ff_cold (schematic).
+
 Co-simulation and the closed loop
 ---------------------------------
 
@@ -592,6 +610,18 @@ Line fit from its four corners
    because the error is in single cells, not in the two step sizes. The calibration now measures
    each of the short chain's steps and the long chain at codes 8 and 15, in nine windows, which
    leaves the shape's share of the fit within -0.42 to +0.71 ps on those seeds.
+
+Long chain's first step taken as half
+   The logic took the long chain's first step as half the delay at code 8, and no window measured
+   it. On a typed mismatch sample from the tail of the spread (largest draw 2.9 sigma, about one
+   sample in thirty) the ring difference lay -5.8 to -3.5 ps off the fit at every code used with
+   coarse 4 to 6, against -1.5 to +0.04 ps at coarse 2, 3 and 8, and the 50 and 60 % settings fall
+   there at every ratio: err50_pct 2.755 % and err_all_pct 3.349 % (duty bench, ss_hot, netlists of
+   commit 5bebe45, schematic). A tenth window measures the line at (4, 0), and the upper steps are
+   taken from the delays at codes 4, 8 and 15 less code 3, each by comparison, with no halving. On
+   the old circuit this alone gave 1.025 % and 1.787 % on the same sample, with the fit's error
+   within 2.04 ps; the rest was the normal path's residue (Duty generator, Residue of the normal
+   path in the tail of the spread).
 
 Count taken as window over period
    The duty bench and the ring model took floor(W / T) counts from a window, while the counter's

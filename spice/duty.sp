@@ -30,9 +30,9 @@ xline_copy line_in copy_out vdd vss duty_copy
 * one-shot inputs: the reset takes the copy in the copy ring, the set takes the late latch output in
 * either ring; one copy output feeds both, so that the copy ring passes the stage that sets the latch.
 * The copy's two picks pass one mode each, the set's in the pulse and the reset's in the copy ring, so
-* their mismatch is left after calibration: 16 fins, 0.15 ps of pulse a sigma at ss_hot. The ring's
-* set pick is 1 fin to keep the ring's low phase and periods within 10 ps of those of the 4-fin picks,
-* which the wider latch and one-shots would shorten by about 25 ps at ss_hot
+* their mismatch is left after calibration: 16 fins, the set's 0.15 ps of pulse a sigma at ss_hot.
+* The ring's set pick is 1 fin to lengthen the ring's low phase again, which the wider latch and
+* one-shots shorten by about 25 ps at ss_hot
 xreset_mux line_reset take_line copy_out take_copy reset_in vdd vss duty_mux pick_b=16
 xset_mux copy_out cal_bar_mux q_late cal_mux set_in vdd vss duty_mux pick_a=16 pick_b=1
 

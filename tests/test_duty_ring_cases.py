@@ -65,3 +65,12 @@ def test_generated_text_is_refused_when_garbled():
     text = tool.case_text("tt", line_periods(), {}, {"spice/duty.sp": "0" * 64}, bench)
     with pytest.raises(RingError):
         RingParameters.from_json(text.replace('"fine_ps"', '"fine"'))
+
+
+@pytest.mark.parametrize("corner", tool.CORNERS)
+def test_ring_cases_come_from_the_netlists_in_the_tree(corner):
+    # a case file made from an older duty generator would hand the logic bench rings that the
+    # netlist no longer has, so its hashes of the ring's own netlists must match the tree
+    data = json.loads((ROOT / "tests" / "cases" / f"duty_ring_{corner}.json").read_text())
+    for name in ("spice/duty.sp", "spice/duty_counter.sp", "spice/driver.sp", "spice/buffer.sp"):
+        assert data["netlist_sha256"][name] == hashlib.sha256((ROOT / name).read_bytes()).hexdigest(), name

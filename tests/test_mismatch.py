@@ -1,3 +1,4 @@
+import hashlib
 import re
 from pathlib import Path
 
@@ -173,6 +174,16 @@ def test_the_tail_sample_covers_the_duty_generator_and_buffer():
     assert draws.std() == pytest.approx(0.97, abs=0.01)
     netlist = "\n".join(path.read_text() for path in sorted((root / "spice").glob("*.sp")))
     assert len(re.findall("delvtrand", vary(netlist, ["duty", "buffer"], None, sample=sample))) == 461
+
+
+def test_the_tail_sample_stays_as_typed():
+    # a slip in one typed value or fin count moves neither the largest draw nor the spread enough
+    # to show, so the draw lines are held to their digest as typed from the sample's record
+    path = Path(__file__).resolve().parent.parent / "tests" / "cases" / "duty_mismatch_tail.txt"
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    assert len(lines) == 154
+    digest = hashlib.sha256("\n".join(lines).encode()).hexdigest()
+    assert digest == "4cc6f68a363fa1ab7cfc49f6e1543d237faad34e833fc2a7e61d1b73b66a3dc1"
 
 
 def test_kit_takes_delvtrand_as_a_threshold_shift(tmp_path):

@@ -289,20 +289,24 @@ the latch while count_en is high.
 The duty bench (benches/duty.py, the bench duty) drives the duty generator with a source through
 1 kOhm and an inverter of the DCO's output stage, and loads it with the buffer and 25 fF. For each
 mismatch seed (delvtrand on every transistor of the duty generator and buffer, with a sigma of
-20 mV for one fin over the square root of the fin count) it runs the ring at the nine codes that
+20 mV for one fin over the square root of the fin count) it runs the ring at the ten codes that
 the logic measures, turns the periods and the ring's start delay into the counts that the logic
 reads over 204 reference cycles, and takes the code for every setting from 30 to 70 % at N = 14, 16 and 18 (3.5, 4.0 and
 4.5 GHz) from model/duty_ring.logic_code, which is bit-exact with the RTL and the port
 (tests/test_duty_ring.py, tests/test_controller.py). It then measures the duty at the load at
 those codes, checks one output pulse per DCO cycle, and prints the worst error at 50 % (err50_pct)
 and over all settings (err_all_pct), with the worst case named in its log. The codes of one
-frequency are stepped in one transient, and the nine rings in another; `benches/duty.py --compare
+frequency are stepped in one transient, and the ten rings in another; `benches/duty.py --compare
 SEED` sets both against one run a code. The pulse less the ring difference (the residue,
 which the ring cannot see) is printed for the codes of 30 % at 4.5 GHz and 70 % at 3.5 GHz, and a
 short run with the counter preset near its top checks the count against the calibration's count
-formula across a wrap. CI runs seed 1 at every corner, at wirescale 1 and, for the stretch row
-duty_50_wires_doubled, at wirescale 2. `make duty-full CORNER=...` runs seeds 1 to 8 and prints the
-residue at every code used.
+formula across a wrap. Besides numbered seeds, the bench takes the sample tail
+(tests/cases/duty_mismatch_tail.txt), a typed set of threshold shifts from the tail of the mismatch
+spread whose largest draw is 2.9 sigma. Its draws are kept as normalised to the fin count they were
+drawn at, so that a resized device keeps its draw as a seed's device does. CI runs seed 1 and the
+tail sample at every corner at wirescale 1, and seed 1 alone at wirescale 2 for the stretch row
+duty_50_wires_doubled. `make duty-full CORNER=...` runs seeds 1 to 8 and the tail sample and prints
+the residue of seed 1 at every code used.
 
 ## Using it
 
@@ -330,7 +334,7 @@ command or of the script behind it. A command with no such run is marked not mea
 | `make dco` | the DCO bench, writing build/dco/CORNER/dco_tuning.csv | 2.1 to 3.4 minutes a corner (run by hand at each corner on a loaded machine) |
 | `make divider` | the divider bench | 3.5 to 4.8 minutes a corner (run by hand at each corner on a loaded machine) |
 | `make model` | the model bench, with block benches and the DCO's noise estimate at the corner | 7.5 to 9.5 minutes a corner (run by hand at each corner on a loaded machine) |
-| `make duty-full` | the duty bench at CORNER with seeds 1 to 8 and the residue at every code used | 79 minutes at ss_hot (run by hand beside other runs) |
+| `make duty-full` | the duty bench at CORNER with seeds 1 to 8 and the tail sample, and the residue of seed 1 at every code used | 42 minutes and 6,879 CPU-s at ss_hot (run by hand beside other runs) |
 | `make logic-bench` | the cocotb bench of the logic around the model | 52 s |
 | `make noise` | the DCO's phase-noise estimate at one code (CODE) and corner, into build/noise/CORNER/ | not measured on its own; inside the model bench its runs took 0.8 to 1.2 minutes a corner |
 | `make loop-full` | the whole transistor loop for 128 reference cycles (benches/loop.py), plot into build/loop/CORNER/ | 112 minutes at tt (run by hand) |
@@ -357,16 +361,19 @@ at the last two.
 | ss_hot_passives_low | ss | 0.665 V | 105 °C | 0.85 |
 
 One run of `make crossings` on the DCO, buffer and driver netlists of the commit that adds the
-target gave the figures below (schematic). The DCO covers 3.5 to 4.5 GHz at every crossing, and
+target gave the figures below (schematic), except the buffer's duty distortion, which comes from a
+later run of the buffer check alone at each crossing (benches/buffer_check.py as committed with
+these figures, its source the duty generator's output inverter, on the buffer of commit 4696ccf).
+The DCO covers 3.5 to 4.5 GHz at every crossing, and
 its band overlap and stage reach stay above the specification's 20 % and the 1.2 that the reach
 rows ask for.
 
 | Crossing | fmin (GHz) | fmax (GHz) | Band overlap (%) | Medium reach | Fine reach | Buffer duty distortion (ps) | Driver edges, rise and fall (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.289 | 5.884 | 55.5 | 1.291 | 1.517 | 0.34 | 11.7, 12.8 | 1,123 |
-| ff_hot_low_supply | 2.329 | 8.410 | 57.5 | 1.326 | 1.531 | 0.10 | 10.4, 11.0 | 1,453 |
-| ff_cold_passives_high | 2.403 | 9.744 | 56.7 | 1.347 | 1.544 | 0.36 | 8.3, 9.4 | 1,819 |
-| ss_hot_passives_low | 1.426 | 5.752 | 56.5 | 1.284 | 1.533 | -0.07 | 14.0, 14.2 | 1,455 |
+| ss_cold | 1.289 | 5.884 | 55.5 | 1.291 | 1.517 | 2.06 | 11.7, 12.8 | 1,123 |
+| ff_hot_low_supply | 2.329 | 8.410 | 57.5 | 1.326 | 1.531 | 1.70 | 10.4, 11.0 | 1,453 |
+| ff_cold_passives_high | 2.403 | 9.744 | 56.7 | 1.347 | 1.544 | 1.52 | 8.3, 9.4 | 1,819 |
+| ss_hot_passives_low | 1.426 | 5.752 | 56.5 | 1.284 | 1.533 | 2.18 | 14.0, 14.2 | 1,455 |
 
 signoff is a tool this project needs and does not contain. `signoff run signoff/medal.toml`
 runs every bench at the corners of signoff/medal.limits.toml and judges each figure against the
