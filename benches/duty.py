@@ -23,10 +23,12 @@ DECK = ROOT / "benches" / "decks" / "duty.sp"
 CODE_PORTS = ["coarse3", "coarse2", "coarse1", "coarse0", "fine4", "fine3", "fine2", "fine1", "fine0"]
 COUNT_PORTS = [f"count{k}" for k in range(duty.COUNT_BITS - 1, -1, -1)]
 PROCESSES = 3
-# a sample from the tail of the mismatch spread runs beside seed 1 where the binding rows stand;
-# with doubled wires, a stretch row, seed 1 runs alone to save CPU
-CI_SEEDS = "1,tail"
-CI_SEEDS_DOUBLED_WIRES = "1"
+# a sample from the tail of the mismatch spread runs beside seed 1 at the corners where the binding
+# duty rows keep the least margin; at ff_cold and with doubled wires, a stretch row, seed 1 runs
+# alone to save CPU, and make duty-full runs the sample at every corner
+CI_SEEDS = "1"
+CI_SEEDS_WITH_TAIL = "1,tail"
+TAIL_CORNERS = ("tt", "ss_hot")
 SAMPLES = {"tail": ROOT / "tests" / "cases" / "duty_mismatch_tail.txt"}
 MISMATCHED = ("duty", "buffer")
 # delvtrand sigma 20 mV / sqrt(nfin)
@@ -96,7 +98,8 @@ def seeds_from(text):
 
 
 def default_seeds(corner):
-    return seeds_from(CI_SEEDS if corner["wirescale"] == 1 else CI_SEEDS_DOUBLED_WIRES)
+    with_tail = corner["wirescale"] == 1 and corner["name"] in TAIL_CORNERS
+    return seeds_from(CI_SEEDS_WITH_TAIL if with_tail else CI_SEEDS)
 
 
 def frequency_of(ratio):

@@ -354,6 +354,14 @@ Residue of the normal path in the tail of the spread
    seeds 1 to 8 and the sample 0.75 and 1.12 % at tt, 1.42 and 1.42 % at ss_hot and 0.50 and
    0.61 % at ff_cold (schematic).
 
+Ring stop with doubled wires after the widening
+   With the normal path widened, the duty bench with doubled wires stopped at all three corners in
+   the CI run of commit 50b8c1c, where it had stopped at tt and ss_hot only: in seed 1's ring run
+   the copy ring's window ended with a set in flight, the latch stayed set, and the line's first
+   window counted one less than the calibration's formula (7 against 8 at tt). The stretch row
+   duty_50_wires_doubled is therefore not measured at ff_cold either, where it gave 0.30 % before.
+   This is the open fault of the entry Latch left set when the ring stops; no fix was taken.
+
 Co-simulation and the closed loop
 ---------------------------------
 

@@ -392,9 +392,12 @@ def test_seeds_from_the_environment_text():
             bench.seeds_from(text)
 
 
-def test_the_tail_sample_runs_beside_seed_one_at_single_wires_only():
-    assert bench.default_seeds({"wirescale": 1.0}) == [1, "tail"]
-    assert bench.default_seeds({"wirescale": 2.0}) == [1]
+def test_the_tail_sample_runs_beside_seed_one_at_tt_and_ss_hot_with_single_wires_only():
+    assert bench.default_seeds({"name": "tt", "wirescale": 1.0}) == [1, "tail"]
+    assert bench.default_seeds({"name": "ss_hot", "wirescale": 1.0}) == [1, "tail"]
+    assert bench.default_seeds({"name": "ff_cold", "wirescale": 1.0}) == [1]
+    assert bench.default_seeds({"name": "ss_hot", "wirescale": 2.0}) == [1]
+    assert bench.default_seeds({"name": "tt", "wirescale": 2.0}) == [1]
 
 
 def test_stepped_controls_hold_a_port_that_does_not_move():

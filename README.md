@@ -304,8 +304,8 @@ formula across a wrap. Besides numbered seeds, the bench takes the sample tail
 (tests/cases/duty_mismatch_tail.txt), a typed set of threshold shifts from the tail of the mismatch
 spread whose largest draw is 2.9 sigma. Its draws are kept as normalised to the fin count they were
 drawn at, so that a resized device keeps its draw as a seed's device does. CI runs seed 1 and the
-tail sample at every corner at wirescale 1, and seed 1 alone at wirescale 2 for the stretch row
-duty_50_wires_doubled. `make duty-full CORNER=...` runs seeds 1 to 8 and the tail sample and prints
+tail sample at tt and ss_hot at wirescale 1, where the duty rows keep the least margin, seed 1
+alone at ff_cold, and seed 1 alone at wirescale 2 for the stretch row duty_50_wires_doubled. `make duty-full CORNER=...` runs seeds 1 to 8 and the tail sample and prints
 the residue of seed 1 at every code used.
 
 ## Using it
