@@ -24,12 +24,6 @@ Nn out in vss vss nmos_lvt l=20n nfin=2
 Np out in vdd vdd pmos_lvt l=20n nfin=2
 .ends check_inverter
 
-* the duty generator's output inverter, as the buffer sees it
-.subckt check_output in out vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=24
-Np out in vdd vdd pmos_lvt l=20n nfin=20
-.ends check_output
-
 * gate load of about 2 fF on the driver
 .subckt check_gate in vdd vss
 Nn out in vss vss nmos_lvt l=20n nfin=9
@@ -40,10 +34,10 @@ vdd vdd 0 {{vdd}}
 vbuffer_duty supply_duty 0 {{vdd}}
 vbuffer_power supply_power 0 {{vdd}}
 
-* 50 % clocks through a source resistance and the duty generator's output inverter
+* 50 % clocks through a source resistance and the duty generator's output inverter (xout of duty)
 vclock_duty clock_duty 0 pulse(0 {{vdd}} 0 20p 20p {duty_width} {duty_period})
 rclock_duty clock_duty gate_duty {{1k*rfactor}}
-xsource_duty gate_duty in_duty vdd 0 check_output
+xsource_duty gate_duty in_duty vdd 0 duty_inv np=20 nn=24
 cin_duty in_duty 0 {{1f*cfactor*wirescale}}
 xbuffer_duty in_duty out_duty supply_duty 0 buffer
 cwire_duty out_duty 0 {{1f*cfactor*wirescale}}
@@ -51,7 +45,7 @@ cload_duty out_duty 0 {{25f*cfactor}}
 
 vclock_power clock_power 0 pulse(0 {{vdd}} 0 20p 20p {power_width} {power_period})
 rclock_power clock_power gate_power {{1k*rfactor}}
-xsource_power gate_power in_power vdd 0 check_output
+xsource_power gate_power in_power vdd 0 duty_inv np=20 nn=24
 cin_power in_power 0 {{1f*cfactor*wirescale}}
 xbuffer_power in_power out_power supply_power 0 buffer
 cwire_power out_power 0 {{1f*cfactor*wirescale}}

@@ -26,8 +26,6 @@ PROCESSES = 3
 # a sample from the tail of the mismatch spread runs beside seed 1 at the corners where the binding
 # duty rows keep the least margin; at ff_cold and with doubled wires, a stretch row, seed 1 runs
 # alone to save CPU, and make duty-full runs the sample at every corner
-CI_SEEDS = "1"
-CI_SEEDS_WITH_TAIL = "1,tail"
 TAIL_CORNERS = ("tt", "ss_hot")
 SAMPLES = {"tail": ROOT / "tests" / "cases" / "duty_mismatch_tail.txt"}
 MISMATCHED = ("duty", "buffer")
@@ -98,8 +96,7 @@ def seeds_from(text):
 
 
 def default_seeds(corner):
-    with_tail = corner["wirescale"] == 1 and corner["name"] in TAIL_CORNERS
-    return seeds_from(CI_SEEDS_WITH_TAIL if with_tail else CI_SEEDS)
+    return [1, "tail"] if corner["wirescale"] == 1 and corner["name"] in TAIL_CORNERS else [1]
 
 
 def frequency_of(ratio):

@@ -422,9 +422,9 @@ The figures of the second table were measured by running each bench by hand, one
      - +11.8 ps, +9.3 to +16.3 ps
      - arbiter bench, schematic
    * - buffer duty distortion at 4.5 GHz
-     - +1.77 ps
-     - +2.30 ps
-     - +1.37 ps
+     - +1.69 ps
+     - +2.17 ps
+     - +1.29 ps
      - buffer check, schematic
    * - lock, worst case of the logic bench
      - 402 cycles

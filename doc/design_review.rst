@@ -619,8 +619,8 @@ the key given.
    * - CV2
      - No device carries junction terms.
      - serious
-     - Open in part (review_junctions). The duty generator, its counter and the duty bench's clock
-       inverter carry the terms from the per-fin rule; the other blocks do not yet.
+     - Open in part (review_junctions). The duty generator, its counter, the buffer and the duty
+       bench's clock inverter carry the terms from the per-fin rule; the other blocks do not yet.
    * - CV3
      - The loop gain follows the fine step, 0.057 to 0.169 ps over the corners.
      - serious
@@ -936,7 +936,8 @@ by the CI run of the change, not by the review.
        its output), its comments still name the latch's old 2-fin inverter, and the buffer check
        drives it from a 2-fin inverter.
      - serious
-     - Open (review_junctions).
+     - Fixed. The buffer carries the terms, stage 2's pmos is 30 fins, and the buffer check drives
+       it from the duty generator's output inverter.
      - buffer check at three corners, then the duty bench
    * - RC4
      - The ring cases carried the hash of a netlist whose comments were then edited.

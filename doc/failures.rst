@@ -354,6 +354,13 @@ Residue of the normal path in the tail of the spread
    seeds 1 to 8 and the sample 0.75 and 1.12 % at tt, 1.42 and 1.42 % at ss_hot and 0.50 and
    0.61 % at ff_cold (schematic).
 
+Buffer without junction terms
+   The widened buffer still had no junction terms. With them its delay grew by about 6 ps and its
+   duty distortion by +0.57 ps at tt, +0.91 ps at ss_hot and +0.37 ps at ff_cold (buffer check,
+   driven from the duty generator's output inverter). Stage 2's pmos went from 33 to 30 fins,
+   which brings the distortion within 0.09 ps of its value before at the three corners, and the
+   buffer draws about 38 uW more at tt.
+
 Ring stop with doubled wires after the widening
    With the normal path widened, the duty bench with doubled wires stopped at all three corners in
    the CI run of commit 50b8c1c, where it had stopped at tt and ss_hot only: in seed 1's ring run

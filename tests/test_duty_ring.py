@@ -197,10 +197,24 @@ def test_growing_fine_step_is_interpolated(corner):
             assert abs(error) <= 0.5 * step + counter_share_ps(counts, code), (setting, ratio, code, error)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: on the tt ring case of the netlists with the widened normal "
+                   "path, the coarse-0 span misses by 1.30 ps at 70 %, N = 16, not by more than 2 ps")
 def test_fine_span_at_coarse_0_alone_misses():
+    # the same line read as if the fine span were that at coarse 0: 70 % at N = 16 at tt
+    ring = dataclasses.replace(ring_case("tt"), fine_growth=0.025, bow_ps=0.0, table={})
+    counts = window_counts(ring)
+    flat = counts[:9] + [count_of(periods(counts)[7] + periods(counts)[8] - periods(counts)[1])]
+    code, _ = logic_code(counts, 7, 16)
+    flat_code, _ = logic_code(flat, 7, 16)
+    assert code[0] == flat_code[0] and flat_code[1] > code[1]
+    assert ring.pulse_ps(*flat_code) - wanted_ps(7, 16) > 2.0
+    assert abs(ring.pulse_ps(*code) - wanted_ps(7, 16)) < 0.5
+
+
+def test_fine_span_at_coarse_0_alone_misses_most_where_the_logic_holds():
     # the same line read as if the fine span were that at coarse 0, at tt: at the setting where that
     # reading misses most, the fine code comes out long by more than 2 ps, and the logic's lies within
-    # half its fine step and the counter's share, the bound of the test above
+    # half its fine step and the counter's share, the bound of test_growing_fine_step_is_interpolated
     ring = dataclasses.replace(ring_case("tt"), fine_growth=0.025, bow_ps=0.0, table={})
     counts = window_counts(ring)
     flat = counts[:9] + [count_of(periods(counts)[7] + periods(counts)[8] - periods(counts)[1])]
@@ -213,7 +227,6 @@ def test_fine_span_at_coarse_0_alone_misses():
     assert misses[setting, ratio] > 2.0
     step = ring.fine_ps * (1 + ring.fine_growth * code[0])
     assert abs(ring.pulse_ps(*code) - wanted_ps(setting, ratio)) <= 0.5 * step + counter_share_ps(counts, code)
-
 
 def linear_fit_code(counts, setting, ratio):
     """The code of the calibration that fits the coarse code as one step from (0, 0) and (15, 0),

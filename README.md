@@ -361,18 +361,18 @@ at the last two.
 
 One run of `make crossings` on the DCO, buffer and driver netlists of the commit that adds the
 target gave the figures below (schematic), except the buffer's duty distortion, which comes from a
-later run of the buffer check alone at each crossing (benches/buffer_check.py as committed with
-these figures, its source the duty generator's output inverter, on the buffer of commit 4696ccf).
+later run of the buffer check alone at each crossing (benches/buffer_check.py and spice/buffer.sp as
+committed with these figures, its source the duty generator's output inverter).
 The DCO covers 3.5 to 4.5 GHz at every crossing, and
 its band overlap and stage reach stay above the specification's 20 % and the 1.2 that the reach
 rows ask for.
 
 | Crossing | fmin (GHz) | fmax (GHz) | Band overlap (%) | Medium reach | Fine reach | Buffer duty distortion (ps) | Driver edges, rise and fall (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.289 | 5.884 | 55.5 | 1.291 | 1.517 | 2.06 | 11.7, 12.8 | 1,123 |
-| ff_hot_low_supply | 2.329 | 8.410 | 57.5 | 1.326 | 1.531 | 1.70 | 10.4, 11.0 | 1,453 |
-| ff_cold_passives_high | 2.403 | 9.744 | 56.7 | 1.347 | 1.544 | 1.52 | 8.3, 9.4 | 1,819 |
-| ss_hot_passives_low | 1.426 | 5.752 | 56.5 | 1.284 | 1.533 | 2.18 | 14.0, 14.2 | 1,455 |
+| ss_cold | 1.289 | 5.884 | 55.5 | 1.291 | 1.517 | 1.95 | 11.7, 12.8 | 1,123 |
+| ff_hot_low_supply | 2.329 | 8.410 | 57.5 | 1.326 | 1.531 | 1.58 | 10.4, 11.0 | 1,453 |
+| ff_cold_passives_high | 2.403 | 9.744 | 56.7 | 1.347 | 1.544 | 1.42 | 8.3, 9.4 | 1,819 |
+| ss_hot_passives_low | 1.426 | 5.752 | 56.5 | 1.284 | 1.533 | 2.12 | 14.0, 14.2 | 1,455 |
 
 signoff is a tool this project needs and does not contain. `signoff run signoff/medal.toml`
 runs every bench at the corners of signoff/medal.limits.toml and judges each figure against the
