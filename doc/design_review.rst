@@ -777,9 +777,9 @@ the counter's largest count is 4,873.
      - CI judges seed 1 alone, which gives err50_pct 0.91 % at ss_hot where seeds 1 to 8 give
        1.57 %.
      - minor
-     - Open (duty_seeds_in_ci). CI runs the tail sample beside seed 1 at tt and ss_hot (DT1). `make duty-full` on
-       commit 4696ccf gives err50_pct 0.75, 1.42 and 0.50 % and err_all_pct 1.12, 1.42 and 0.61 %
-       at tt, ss_hot and ff_cold over seeds 1 to 8 and the tail sample.
+     - Open (duty_seeds_in_ci). CI runs the tail sample beside seed 1 at tt and ss_hot (DT1).
+       `make duty-full` on commit 4696ccf gives err50_pct 0.75, 1.42 and 0.50 % and err_all_pct
+       1.12, 1.42 and 0.61 % at tt, ss_hot and ff_cold over seeds 1 to 8 and the tail sample.
      - `make duty-full` at three corners, recorded
    * - DG5
      - The bench calibrates from floor(window / period), while the counter adds one as soon as
