@@ -334,7 +334,7 @@ command or of the script behind it. A command with no such run is marked not mea
 | `make dco` | the DCO bench, writing build/dco/CORNER/dco_tuning.csv | 2.1 to 3.4 minutes a corner (run by hand at each corner on a loaded machine) |
 | `make divider` | the divider bench | 3.5 to 4.8 minutes a corner (run by hand at each corner on a loaded machine) |
 | `make model` | the model bench, with block benches and the DCO's noise estimate at the corner | 7.5 to 9.5 minutes a corner (run by hand at each corner on a loaded machine) |
-| `make duty-full` | the duty bench at CORNER with seeds 1 to 8 and the tail sample, and the residue of seed 1 at every code used | 42 minutes and 6,879 CPU-s at ss_hot (run by hand beside other runs) |
+| `make duty-full` | the duty bench at CORNER with seeds 1 to 8 and the tail sample, and the residue of seed 1 at every code used | 42 minutes and 6,879 CPU-s at ss_hot (run by hand on commit 4696ccf, beside other runs) |
 | `make logic-bench` | the cocotb bench of the logic around the model | 52 s |
 | `make noise` | the DCO's phase-noise estimate at one code (CODE) and corner, into build/noise/CORNER/ | not measured on its own; inside the model bench its runs took 0.8 to 1.2 minutes a corner |
 | `make loop-full` | the whole transistor loop for 128 reference cycles (benches/loop.py), plot into build/loop/CORNER/ | 112 minutes at tt (run by hand) |
