@@ -361,6 +361,17 @@ Buffer without junction terms
    which brings the distortion within 0.09 ps of its value before at the three corners, and the
    buffer draws about 38 uW more at tt.
 
+Ring cases of an older netlist
+   After the resize of the normal path the logic bench still ran on ring cases written from the
+   netlists before it (copy ring 281.97 against 289.57 ps at tt), because nothing tied the cases
+   to the tree. The cases were written again, and a unit test compares their hashes of the duty
+   generator, its counter, the driver and the buffer with the files.
+
+Junction-term test blind to the value
+   The duty bench's deck test compared junction areas of about 1e-14 m2 with pytest.approx, whose
+   absolute tolerance of 1e-12 passed any value. It compares with abs=0, and a second test checks
+   every device line of the duty generator, its counter and the buffer against the per-fin rule.
+
 Ring stop with doubled wires after the widening
    With the normal path widened, the duty bench with doubled wires stopped at all three corners in
    the CI run of commit 50b8c1c, where it had stopped at tt and ss_hot only: in seed 1's ring run
