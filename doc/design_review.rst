@@ -993,3 +993,9 @@ Review of the ten-window duty calibration
      - serious
      - Fixed: a tenth window at (4, 0); buffer, latch, picks and one-shots widened.
      - duty bench, tail sample, tt and ss_hot
+   * - DT2
+     - The datasheet named CI's duty figures worst seed, met jitter at ss_hot on 7 kicks
+       (6.09 ps with 40), and left unsaid that the code holds over supply and temperature.
+     - minor
+     - Fixed in the documents.
+     - none

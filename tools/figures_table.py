@@ -21,12 +21,15 @@ ROWS = (
     ("divider ratios 14 to 18 miscounted", "divider", (("ratio_errors", 1),), "{:.0f}", "schematic"),
     ("divider latency from the counted edge, worst", "divider", (("latency_worst_ps", 1),), "{:.1f} ps",
      "schematic"),
-    ("duty at 30 % and 4.5 GHz, 70 % and 4.5 GHz, 70 % and 3.5 GHz, calibrated, worst seed", "duty",
+    (("duty at 30 % and 4.5 GHz, 70 % and 4.5 GHz, 70 % and 3.5 GHz, calibrated, farthest of seed 1 and, "
+     "at tt and ss_hot, the tail sample"), "duty",
      (("duty_30_4g5_pct", 1), ("duty_70_4g5_pct", 1), ("duty_70_3g5_pct", 1)), "{:.2f}, {:.2f}, {:.2f} %",
      "schematic"),
-    ("duty error at 50 %, and over 30 to 70 %, worst seed and frequency", "duty",
+    (("duty error at 50 %, and over 30 to 70 %, worst over frequency, seed 1 and, at tt and ss_hot, "
+     "the tail sample"), "duty",
      (("err50_pct", 1), ("err_all_pct", 1)), "{:.2f}, {:.2f} %", "schematic"),
-    ("pulse less ring difference, worst code used", "duty", (("residue_max_ps", 1),), "{:.2f} ps", "schematic"),
+    ("pulse less ring difference, seed 1, worse of the codes of 30 % at 4.5 GHz and 70 % at 3.5 GHz", "duty",
+     (("residue_max_ps", 1),), "{:.2f} ps", "schematic"),
     ("low time at 70 % and 4.5 GHz", "duty", (("low_70_4g5_ps", 1),), "{:.1f} ps", "schematic"),
     ("duty calibration, reset to duty_done, worst ratio", "model", (("duty_cal_time_us", 1),), "{:.2f} us",
      "model"),
