@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -453,7 +454,6 @@ def test_ring_windows_start_on_one_clock_phase_and_wait_for_the_line():
 
 
 def test_every_device_of_the_deck_carries_its_junction_terms(tmp_path):
-    import re
     setup = bench.Setup(corner={"process": "tt", "wirescale": 1.0, "vdd": 0.7}, header=tmp_path / "header.spice",
                         counter_cell=True)
     codes = [(3, 5), (9, 11)]
@@ -500,7 +500,6 @@ def test_count_formula_error_taken_over_every_read_in_both_orders():
 
 @pytest.mark.parametrize("name", ["duty.sp", "duty_counter.sp", "buffer.sp"])
 def test_every_device_of_the_duty_path_carries_the_per_fin_junction_terms(name):
-    import re
     devices = [line for line in (bench.ROOT / "spice" / name).read_text().splitlines() if line[:1] in ("N", "n")]
     assert devices
     for line in devices:

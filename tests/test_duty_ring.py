@@ -228,6 +228,7 @@ def test_fine_span_at_coarse_0_alone_misses_most_where_the_logic_holds():
     step = ring.fine_ps * (1 + ring.fine_growth * code[0])
     assert abs(ring.pulse_ps(*code) - wanted_ps(setting, ratio)) <= 0.5 * step + counter_share_ps(counts, code)
 
+
 def linear_fit_code(counts, setting, ratio):
     """The code of the calibration that fits the coarse code as one step from (0, 0) and (15, 0),
     with the fine span interpolated as now, for comparison."""
