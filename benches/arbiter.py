@@ -52,13 +52,14 @@ MISMATCH_CELLS = ("pfd", "arbiter", "release")
 # whose band meets 3.5 to 4.5 GHz. divider: first fb after the counted edge, ratios 14 to 18 each
 # at 250 MHz times the ratio. restart: first outp rise after a 10 ns stop that follows 16 ns of
 # running, less the start from rest, at the middle covering code.
-# at tt and ss_hot the restart is the closed-loop figure of the first loop runs, while the restart
-# deck gives +0.1 and -0.05 ps there, so the loop's figure comes from outside the ring. ff_cold has
-# had no loop run and takes the deck's own figure.
-COVERING = {"tt": (9, 10, 11, 12, 13), "ss_hot": (13, 14, 15), "ff_cold": (0, 1, 2, 3, 4, 5, 6, 7)}
-START_PS = {"tt": (39.6, 49.6), "ss_hot": (49.5, 57.9), "ff_cold": (36.1, 45.8)}
-DIVIDER_PS = {"tt": (68.2, 77.4), "ss_hot": (96.3, 109.4), "ff_cold": (49.7, 56.0)}
-RESTART_PS = {"tt": -2.5, "ss_hot": -8.0, "ff_cold": 0.0}
+# at tt and ss_hot the restart is the closed-loop figure of the first loop runs, on the netlists before
+# the junction terms, while the restart deck gives +0.4 and +0.6 ps there, so the loop's figure comes
+# from outside the ring. ff_cold has had no loop run and takes the deck's own figure. The covering
+# codes, starts and latencies are those of the netlists with the junction terms.
+COVERING = {"tt": (9, 10, 11, 12, 13), "ss_hot": (14, 15), "ff_cold": (1, 2, 3, 4, 5, 6, 7)}
+START_PS = {"tt": (45.6, 55.2), "ss_hot": (58.1, 61.6), "ff_cold": (40.5, 48.8)}
+DIVIDER_PS = {"tt": (101.3, 118.6), "ss_hot": (143.7, 168.2), "ff_cold": (72.7, 84.5)}
+RESTART_PS = {"tt": -2.5, "ss_hot": -8.0, "ff_cold": 0.2}
 RATIOS = (14, 15, 16, 17, 18)
 REFERENCE_HZ = 250e6
 RESTART_RUN = 16e-9

@@ -20,14 +20,14 @@ DECK = """buffer and driver check
 
 * a logic output, as the driver sees it
 .subckt check_inverter in out vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=2
-Np out in vdd vdd pmos_lvt l=20n nfin=2
+Nn out in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np out in vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 .ends check_inverter
 
 * gate load of about 2 fF on the driver
 .subckt check_gate in vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=9
-Np out in vdd vdd pmos_lvt l=20n nfin=9
+Nn out in vss vss nmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06
+Np out in vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06
 .ends check_gate
 
 vdd vdd 0 {{vdd}}

@@ -276,17 +276,17 @@ def source_clock(plan, period):
         *[f"+ {row}" for row in rows],
         "+ )",
         "Rclock clock_source clock_gate {1k*rfactor}",
-        "* 3.3 fF: the fixed load of the ring node that feeds the output stage; a bare gate node",
-        "* of 0.15 fF stalled the step at a corner of the source",
+        "* 3.3 fF: about the junctions and gates of the ring node that feeds the output stage; a bare",
+        "* gate node of 0.15 fF stalled the step at a corner of the source",
         "Cclock_gate clock_gate 0 {3.3f*cfactor}",
         "* 3 fins: the dco's first output inverter",
-        "Nclock_n1 clock_mid clock_gate 0 0 nmos_lvt l=20n nfin=3",
+        "Nclock_n1 clock_mid clock_gate 0 0 nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07",
         "* 3 fins: the dco's first output inverter",
-        "Nclock_p1 clock_mid clock_gate vdd vdd pmos_lvt l=20n nfin=3",
+        "Nclock_p1 clock_mid clock_gate vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07",
         "* 6 fins: the dco's output driver",
-        "Nclock_n2 outp clock_mid 0 0 nmos_lvt l=20n nfin=6",
+        "Nclock_n2 outp clock_mid 0 0 nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07",
         "* 6 fins: the dco's output driver",
-        "Nclock_p2 outp clock_mid vdd vdd pmos_lvt l=20n nfin=6",
+        "Nclock_p2 outp clock_mid vdd vdd pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07",
         "Cclock_mid clock_mid 0 {0.15f*cfactor*wirescale}"])
 
 

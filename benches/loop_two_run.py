@@ -51,17 +51,22 @@ SETTLING_STEPS = {"tt": (32 * loop.STAND_IN_STEP, 2 * loop.STAND_IN_STEP, loop.S
 # floating stack node in the detector's reference gate at 1.05 V and stopped the release run,
 # and a window that ended 480 ps after the rising edge stopped it at its first comparison.
 # A step between corners stays below 8/15 of their spacing: below 3.3 ps in a window and below
-# 2 ps where the divider counts the DCO edge that fb follows.
-SETTLING_GRID = {"spacing": 5 * loop.STAND_IN_STEP, "rise": (150e-12, 550e-12), "fall": (40e-12, 110e-12),
-                 "clear": 600e-12, "fine": 3 * loop.STAND_IN_STEP, "count": (150e-12, 0.0), "xmu": 0.45}
+# 2 ps where the divider counts the DCO edge that fb follows. That edge comes the divider's latency
+# before fb, up to 119, 168 and 85 ps at tt, ss_hot and ff_cold (arbiter bench's parts), so the
+# count windows open 200, 230 and 130 ps before the rising edge; with 150 ps at ss_hot the edge
+# fell outside once the loop held fb at ref, its timing followed the long steps between windows,
+# and fb moved by up to 29 ps from one cycle to the next.
+SETTLING_GRID = {"spacing": 5 * loop.STAND_IN_STEP, "rise": (200e-12, 550e-12), "fall": (40e-12, 110e-12),
+                 "clear": 600e-12, "fine": 3 * loop.STAND_IN_STEP, "count": (200e-12, 0.0), "xmu": 0.45}
 # ss_hot switches until about 600 ps after a rising edge while fb is still 50 ps late, so its
 # windows reach 650 ps. At ff_cold no step in a window may exceed the 2.0813 ps that runs there,
 # so the corners are 3.6912 ps apart throughout, and the windows are shorter because switching
 # ends about 350 ps after a rising edge. With xmu 0.45 the run there stopped 5.06 ns in on the
 # stack node of the arbiter's held latch, and plain trap ran through.
-SETTLING_GRIDS = {"tt": SETTLING_GRID, "ss_hot": dict(SETTLING_GRID, rise=(150e-12, 650e-12)),
-                  "ff_cold": dict(SETTLING_GRID, spacing=3 * loop.STAND_IN_STEP, rise=(100e-12, 400e-12),
-                                  count=(100e-12, 50e-12), xmu=None)}
+SETTLING_GRIDS = {"tt": SETTLING_GRID,
+                  "ss_hot": dict(SETTLING_GRID, rise=(230e-12, 650e-12), count=(230e-12, 0.0)),
+                  "ff_cold": dict(SETTLING_GRID, spacing=3 * loop.STAND_IN_STEP, rise=(130e-12, 400e-12),
+                                  count=(130e-12, 50e-12), xmu=None)}
 # the release run's fb comes about 150 ps after ref (200 ps at ss_hot), not 50 ps, and falls one
 # period later
 SETTLING_RELEASE_GRIDS = {
@@ -521,13 +526,16 @@ def settling_divider_delay(corner):
 
 
 def check_count_window(grid, latency):
-    """Refuse a grid whose fine corners miss the DCO edge that fb follows at the start error."""
+    """Refuse a grid whose fine corners miss the DCO edge that fb follows, at the start error and in
+    lock, where fb lies within the held window of ref."""
     if not grid:
         return
-    counted = loop.START_TARGET - latency
-    if not -grid["count"][0] < counted < grid["count"][1]:
-        raise TwoRunError(f"the DCO edge counted for fb lies {counted * 1e12:.1f} ps from ref, outside the "
-                          f"grid's count window of {-grid['count'][0] * 1e12:g} to {grid['count'][1] * 1e12:g} ps")
+    for where, counted in (("at the start error", loop.START_TARGET - latency),
+                           ("in lock", -loop.HELD_WINDOW - latency)):
+        if not -grid["count"][0] < counted < grid["count"][1]:
+            raise TwoRunError(f"the DCO edge counted for fb lies {counted * 1e12:.1f} ps from ref {where}, outside "
+                              f"the grid's count window of {-grid['count'][0] * 1e12:g} to "
+                              f"{grid['count'][1] * 1e12:g} ps")
 
 
 def settling_cycles(corner):

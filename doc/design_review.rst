@@ -619,8 +619,9 @@ the key given.
    * - CV2
      - No device carries junction terms.
      - serious
-     - Open in part (review_junctions). The duty generator, its counter, the buffer and the duty
-       bench's clock inverter carry the terms from the per-fin rule; the other blocks do not yet.
+     - Fixed. Every device of spice/ and the benches carries the per-fin terms (tests/test_junctions.py).
+       With them the DCO missed 4.5 GHz at tt and ss_hot; its bands were re-centred (dco bench) and
+       the replica's loads enlarged.
    * - CV3
      - The loop gain follows the fine step, 0.057 to 0.169 ps over the corners.
      - serious

@@ -85,6 +85,16 @@ Ring restart in the loop
    outside the ring and is not explained. The arbiter bench enters the loop's figures at tt and
    ss_hot and the deck's own at ff_cold.
 
+Replica short of the release path after the junction terms
+   With the per-fin junction terms the divider's latency from the counted edge grew from 68 to 77 ps
+   to 101 to 119 ps at tt, from 96 to 109 ps to 144 to 168 ps at ss_hot and from 50 to 56 ps to
+   73 to 85 ps at ff_cold, and the ring start by 3 to 9 ps (arbiter bench's parts run at each
+   corner), while the replica's delay is set mostly by gate loads, which the terms do not touch.
+   The replica fell 49, 68 and 32 ps short at tt, ss_hot and ff_cold. Its two gate loads went from
+   203 to 276 fins, which leaves the nominal residual at +16.8, -20.1 and +20.3 ps (replica deck,
+   by hand): the release path itself spreads over 27, 28 and 20 ps across the ratios, so one load
+   cannot bring every corner within 20 ps.
+
 Divider
 -------
 
@@ -181,6 +191,30 @@ Code steps in the DCO bench
    periods of each segment, walks every other band downward, and waits 1.5 periods after such a
    step. Against starts from rest the band ends read within 3.7 ps, the codes that feed a row
    within 1.2 ps, and the reach ratios within 2 %.
+
+Range without junction capacitance
+   The DCO covered 3.5 to 4.5 GHz only because its devices had no junction terms, which the kit's
+   cards take as zero. With the per-fin terms on its 78 devices and nothing else changed, the top
+   code (15, 31, 63) gave 4.45, 2.89 and 6.85 GHz at tt, ss_hot and ff_cold against 7.44, 4.86
+   and 11.27 GHz without them (transients with the dco bench's loads and drivers, by hand): each
+   band switch that is off leaves its own junction in series with its capacitor, and each ring
+   node carries the junctions of its stage, latch and output devices. The bands had been centred
+   on the netlist without junctions. Three attempts, each run at the two end codes at the three
+   corners (schematic, by hand):
+
+   1. The fixed 3.3 fF of each ring node taken out: top 3.93 GHz at ss_hot.
+   2. Also every band switch at half its fins: top 5.09 GHz at ss_hot, but bottom 3.33 GHz at
+      ff_cold, 5 % under 3.5 GHz.
+   3. Each band capacitor solved again for its old step with the off switch's junction and overlap
+      in series, which makes it about 7 % larger, and each switch sized for 4 ps, then 5 ps, of rc
+      when on: top 4.85 and 5.28 GHz at ss_hot, bottom 3.09 and 3.18 GHz at ff_cold. The dco bench
+      on the 5 ps version gave a medium reach of 1.13 at ss_hot, where coarse code 15's step is the
+      widest of the range.
+
+   The fix is the third attempt at 5 ps with the medium steps 1.15 times larger. The dco bench at
+   each corner, by hand on the committed netlist, gives 1.81 to 7.46 GHz at tt, 1.08 to 5.14 GHz
+   at ss_hot and 3.12 to 10.75 GHz at ff_cold, band overlap 57.5 % or more, medium reach 1.29 or
+   more and fine reach 1.35 or more. The fine step near 4 GHz at ss_hot went from 2.45 to 2.59 MHz.
 
 Duty generator
 --------------

@@ -28,10 +28,10 @@ MAX_STEP = 2.5e-12
 STEPS_PER_FASTEST_PERIOD = 60
 
 FALLBACK_DRIVER = """.subckt dco_bench_driver in out vdd vss
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=3
-Nn2 out mid vss vss nmos_lvt l=20n nfin=6
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=9
+Nn1 mid in vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07
+Nn2 out mid vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06
 Cmid mid vss {0.15f*cfactor*wirescale}
 .ends dco_bench_driver
 """
@@ -49,10 +49,10 @@ GATE_LOADS = "xload_p outp vdd 0 dco_bench_load\nxload_n outn vdd 0 dco_bench_lo
 
 # gate loads of the same fin count: 11 fins of divider cell and 16 fins of clock selects
 LOAD_CELL = """.subckt dco_bench_load in vdd vss
-Nn_divider out_divider in vss vss nmos_lvt l=20n nfin=6
-Np_divider out_divider in vdd vdd pmos_lvt l=20n nfin=5
-Nn_duty out_duty in vss vss nmos_lvt l=20n nfin=8
-Np_duty out_duty in vdd vdd pmos_lvt l=20n nfin=8
+Nn_divider out_divider in vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
+Np_divider out_divider in vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
+Nn_duty out_duty in vss vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
+Np_duty out_duty in vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
 Cw_divider out_divider vss {0.15f*cfactor*wirescale}
 Cw_duty out_duty vss {0.15f*cfactor*wirescale}
 .ends dco_bench_load

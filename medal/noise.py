@@ -23,8 +23,10 @@ Assumptions:
   effective Gamma_dc: L = mean(Gamma sqrt(K))^2 / (2 q_max^2 (2 pi f)^2 f). The kit's flicker
   density falls as 1/f, which every run checks.
 - Band switches, output buffers, code drivers and loads are left out as sources. An on band
-  switch reaches the ring through its capacitor, and its 2 ps RC passes about
-  (2 pi f0 RC)^2 = 0.25% of its current noise near the fundamental.
+  switch reaches the ring through its capacitor, and its RC of about 5 ps passes about
+  (2 pi f0 RC)^2 = 1.6% of its current noise near the fundamental at 4 GHz.
+- A run with every kick source at zero charge gives the ring's own departures from a strict
+  period, which are taken out of each kicked run's edges before its delays are fitted.
 - Phase shifts are linear in the charge. A second, short transient repeats the first
   LINEARITY_KICKS kicks at half charge, and isf_linearity compares their shifts with the full
   ones, each moved along its node's fit to the phase where its twin landed.
@@ -97,7 +99,9 @@ SOURCE_CLASSES = (("latch", re.compile(r"(?i)^nl")), ("run gate", re.compile(r"(
 RING_KICKS = 7
 STACK_KICKS = 4
 LINEARITY_KICKS = 8
-KICK_CHARGE = 1.0e-15
+# 0.5 fC moves a ring node by about 0.1 V at ss_hot, where 1 fC shifted the phase 6 % less than
+# linearly; the ring's own departures from a strict period, about 0.03 ps rms, come out first
+KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2.0e-12
 KICK_SPACING = 0.625
 ADVANCE = 3 / 7
@@ -491,12 +495,77 @@ def edge_classes(data, vdd):
             for node in RING_NODES for edge in ("rise", "fall")]
 
 
-def analyse_kicks(path, schedule, period, vdd):
+def background(edges, period, start=None):
+    """Each edge's departure from a strictly periodic ring, by least squares over every class.
+
+    edges holds one array of crossing times per class, from a run without kicks; with a start,
+    only edges from then on are taken, where the ring has left its start-up behind. Returns, per class, the
+    times and their departures (s) from offset + cycle x period, the period fitted over all
+    classes.
+    """
+    if not period > 0:
+        raise NoiseError("period must be positive")
+    rows, times, sizes = [], [], []
+    for c, times_of_class in enumerate(edges):
+        times_of_class = np.sort(np.asarray(times_of_class, dtype=float))
+        if start is not None:
+            times_of_class = times_of_class[times_of_class >= start]
+        if times_of_class.size < 2 or not np.all(np.isfinite(times_of_class)):
+            raise NoiseError(f"edge class {c} of the run without kicks has too few edges")
+        gaps = np.diff(times_of_class) / period
+        if np.any(np.abs(gaps - 1) > 0.2):
+            raise NoiseError(f"edge class {c} of the run without kicks misses or adds an edge")
+        for k, t in enumerate(times_of_class):
+            row = np.zeros(len(edges) + 1)
+            row[c], row[len(edges)] = 1.0, k
+            rows.append(row)
+            times.append(t)
+        sizes.append(times_of_class)
+    matrix, times = np.array(rows), np.array(times)
+    origin, scale = times.min(), 1e12
+    solution, *_ = np.linalg.lstsq(matrix, (times - origin) * scale, rcond=None)
+    departures = ((times - origin) * scale - matrix @ solution) / scale
+    result, first = [], 0
+    for times_of_class in sizes:
+        result.append((times_of_class, departures[first:first + times_of_class.size]))
+        first += times_of_class.size
+    return result
+
+
+def less_background(edges, departures, period):
+    """Edges less the departure of the nearest edge of the same class in the run without kicks.
+
+    An edge with no edge of the run without kicks within a quarter period, such as the extra
+    crossing pair that a kick can add on a slow edge, is kept as it is, for the kick fit to leave
+    out or refuse. Edges more than a quarter period before the first edge of the run without
+    kicks are dropped.
+    """
+    if len(edges) != len(departures):
+        raise NoiseError("the runs with and without kicks have different edge classes")
+    corrected = []
+    for times_of_class, (plain, departure) in zip(edges, departures):
+        times_of_class = np.asarray(times_of_class, dtype=float)
+        times_of_class = times_of_class[times_of_class >= plain[0] - period / 4]
+        nearest = np.clip(np.searchsorted(plain, times_of_class), 1, plain.size - 1)
+        nearest = np.where(np.abs(plain[nearest - 1] - times_of_class) < np.abs(plain[nearest] - times_of_class),
+                           nearest - 1, nearest)
+        matched = np.abs(plain[nearest] - times_of_class) < period / 4
+        corrected.append(np.where(matched, times_of_class - departure[nearest], times_of_class))
+    return corrected
+
+
+def analyse_kicks(path, schedule, period, vdd, departures=None):
+    """Kick delays of one run; with departures (from background) the edges are first taken less
+    the ring's own departures from a strict period in the run without kicks, which the kicks'
+    least-squares fit would otherwise read as kick delays and misfit."""
     data = measure.load_wrdata(path)
     kicks = np.array([t for _, t in schedule])
     if data["time"][-1] < kicks[-1] + SETTLE * period:
         raise NoiseError(f"{path}: the record ends before the last kick has settled")
-    delays, fitted, offsets, residual = kick_shifts(edge_classes(data, vdd), kicks, period)
+    edges = edge_classes(data, vdd)
+    if departures is not None:
+        edges = less_background(edges, departures, period)
+    delays, fitted, offsets, residual = kick_shifts(edges, kicks, period)
     phases = kick_phases(kicks, delays, fitted, offsets[0])
     return data, delays, fitted, phases, offsets[0], residual
 
@@ -617,15 +686,22 @@ def estimate(code, corner, folder):
     # period at the code
     period = dco.simulate([code], folder / "period", "dco_period", corner, counted=PERIOD_CYCLES)[0]["period"]
 
-    # charge kicks, then the first kicks again at half charge
+    # the ring with its kick sources at zero charge, whose departures from a strict period are
+    # taken out of both kicked runs; charge kicks, then the first kicks again at half charge
     start = dco.RUN_START + START_CYCLES * period
     schedule = kick_schedule(period, start)
+    deck, _ = kick_deck(code, corner, folder, period, schedule, 0.0, "plain.txt")
+    spice.run(deck, folder, "plain")
+    departures = background(edge_classes(measure.load_wrdata(folder / "plain.txt"), vdd), period,
+                            schedule[0][1] - KICK_WIDTH / 2 - BASELINE_CYCLES * period)
     deck, _ = kick_deck(code, corner, folder, period, schedule, KICK_CHARGE, "kicks.txt")
     spice.run(deck, folder, "kicks")
-    data, delays, fitted, phases, offset, residual = analyse_kicks(folder / "kicks.txt", schedule, period, vdd)
+    data, delays, fitted, phases, offset, residual = analyse_kicks(folder / "kicks.txt", schedule, period, vdd,
+                                                                   departures)
     deck, _ = kick_deck(code, corner, folder, period, schedule[:LINEARITY_KICKS], KICK_CHARGE / 2, "half.txt")
     spice.run(deck, folder, "half")
-    _, half_delays, _, half_phases, *_ = analyse_kicks(folder / "half.txt", schedule[:LINEARITY_KICKS], period, vdd)
+    _, half_delays, _, half_phases, *_ = analyse_kicks(folder / "half.txt", schedule[:LINEARITY_KICKS], period, vdd,
+                                                       departures)
 
     # bias points and swings from the cycle before the first kick
     voltages, swings = cycle_voltages(data, vdd, schedule[0][1] - KICK_WIDTH, POINTS)

@@ -496,18 +496,3 @@ def test_count_formula_error_taken_over_every_read_in_both_orders():
     for order in (reads, reads[::-1]):
         found = bench.figures(cases, {1: [10000]}, {}, order, log=lambda line: None)
         assert found["count_formula_error"] == 1 and found["count_error"] == 1
-
-
-@pytest.mark.parametrize("name", ["duty.sp", "duty_counter.sp", "buffer.sp"])
-def test_every_device_of_the_duty_path_carries_the_per_fin_junction_terms(name):
-    devices = [line for line in (bench.ROOT / "spice" / name).read_text().splitlines() if line[:1] in ("N", "n")]
-    assert devices
-    for line in devices:
-        fins = re.search(r"nfin=(\S+)", line).group(1)
-        for term, per_fin in (("asej", "9.18e-16"), ("adej", "9.18e-16"), ("psej", "1.22e-7"), ("pdej", "1.22e-7")):
-            found = re.search(rf"{term}=(\S+)", line)
-            assert found, line
-            if fins.startswith("{"):
-                assert found.group(1) == f"{{{fins[1:-1]}*{per_fin}}}", line
-            else:
-                assert float(found.group(1)) == pytest.approx(int(fins) * float(per_fin), rel=1e-3, abs=0), line

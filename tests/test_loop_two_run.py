@@ -549,13 +549,25 @@ def test_stand_in_fit_takes_the_divider_delay_of_the_settling_step(monkeypatch):
 def test_count_window_holds_the_counted_dco_edge():
     grid = dict(GRID, count=(150e-12, 0.0))
     loop_two_run.check_count_window(grid, 76e-12)
-    loop_two_run.check_count_window(grid, 190e-12)
+    loop_two_run.check_count_window(grid, 130e-12)
     loop_two_run.check_count_window(None, 10e-12)
     # fb 50 ps after ref follows a DCO edge 10 ps after it, or 160 ps before it
-    with pytest.raises(loop_two_run.TwoRunError, match="10.0 ps"):
+    with pytest.raises(loop_two_run.TwoRunError, match="10.0 ps from ref at the start error"):
         loop_two_run.check_count_window(grid, 40e-12)
-    with pytest.raises(loop_two_run.TwoRunError, match="-160.0 ps"):
+    with pytest.raises(loop_two_run.TwoRunError, match="-160.0 ps from ref at the start error"):
         loop_two_run.check_count_window(grid, 210e-12)
+    # in lock, fb 15 ps before ref follows a DCO edge 155 ps before it
+    with pytest.raises(loop_two_run.TwoRunError, match="-155.0 ps from ref in lock"):
+        loop_two_run.check_count_window(grid, 140e-12)
+
+
+def test_count_windows_of_the_corners_hold_the_divider_latency_of_the_parts():
+    import arbiter as arbiter_bench
+
+    for name, grid in loop_two_run.SETTLING_GRIDS.items():
+        assert grid["rise"][0] >= grid["count"][0], name
+        for latency_ps in arbiter_bench.DIVIDER_PS[name]:
+            loop_two_run.check_count_window(grid, latency_ps * 1e-12)
 
 
 def test_only_a_grid_with_xmu_damps_the_trapezoidal_rule():

@@ -385,3 +385,61 @@ def test_plot_refuses_a_garbled_or_missing_result(tmp_path):
     path.write_text("{not json")
     with pytest.raises(SystemExit):
         tool.load(path)
+
+
+PATTERN = (1, -1, -1, 1)
+
+
+def plain_ring(departure_ps):
+    """Two edge classes of a ring at PERIOD whose k-th edge departs by departure_ps(k, class)."""
+    return [np.array([(13 + 125 * c) * 1e-12 + k * PERIOD + departure_ps(k, c) * 1e-12 for k in range(40)])
+            for c in range(2)]
+
+
+def test_background_finds_the_departures_from_a_strict_period():
+    # +-0.05 ps on class 0 and +-0.03 ps on class 1 in the pattern + - - +, which has no mean or
+    # trend over 40 edges for the fit to take away
+    plain = plain_ring(lambda k, c: (0.05 if c == 0 else 0.03) * PATTERN[k % 4])
+    found = noise.background(plain, PERIOD)
+    for c, (times, departure) in enumerate(found):
+        assert np.array_equal(times, plain[c])
+        expected = (0.05 if c == 0 else 0.03) * np.array([PATTERN[k % 4] for k in range(40)])
+        assert departure * 1e12 == pytest.approx(expected, abs=2e-4)
+
+
+def test_less_background_takes_the_departures_out_of_a_kicked_run():
+    plain = plain_ring(lambda k, c: 0.05 * PATTERN[k % 4])
+    departures = noise.background(plain, PERIOD)
+    # the kicked run: the same ring, 3 ps late from edge 20 on
+    kicked = [times + np.where(np.arange(40) >= 20, 3e-12, 0.0) for times in plain]
+    corrected = noise.less_background(kicked, departures, PERIOD)
+    for c, times in enumerate(corrected):
+        ideal = (13 + 125 * c) * 1e-12 + np.arange(40) * PERIOD + np.where(np.arange(40) >= 20, 3e-12, 0.0)
+        assert (times - ideal) * 1e12 == pytest.approx(np.zeros(40), abs=2e-4)
+
+
+def test_background_refuses_a_missing_edge_or_an_unmatched_run():
+    plain = plain_ring(lambda k, c: 0.0)
+    with pytest.raises(noise.NoiseError, match="misses or adds"):
+        noise.background([plain[0], np.delete(plain[1], 7)], PERIOD)
+    with pytest.raises(noise.NoiseError, match="too few"):
+        noise.background([plain[0], plain[1][:1]], PERIOD)
+    departures = noise.background(plain, PERIOD)
+    with pytest.raises(noise.NoiseError, match="different edge classes"):
+        noise.less_background(plain[:1], departures, PERIOD)
+    # an edge far from every plain edge, as a kick's extra crossing, is kept as it is
+    stray = plain[1][10] + 0.4 * PERIOD
+    kept = noise.less_background([plain[0], np.sort(np.append(plain[1], stray))], departures, PERIOD)
+    assert stray in kept[1] and kept[1].size == 41
+
+
+def test_background_leaves_out_the_start_up():
+    plain = plain_ring(lambda k, c: 0.05 * PATTERN[k % 4])
+    # a long first period before the start
+    started = [np.concatenate([[times[0] - 1.3 * PERIOD], times]) for times in plain]
+    with pytest.raises(noise.NoiseError, match="misses or adds"):
+        noise.background(started, PERIOD)
+    found = noise.background(started, PERIOD, start=plain[1][0] - 0.5 * PERIOD)
+    assert [times.size for times, _ in found] == [40, 40]
+    corrected = noise.less_background(started, found, PERIOD)
+    assert [times.size for times in corrected] == [40, 40]

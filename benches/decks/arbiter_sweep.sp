@@ -9,12 +9,12 @@ Vss vss 0 0
 * clock sources: real edges through a source resistance and an inverter
 Vref_src ref_src 0 PWL(${ref_pwl})
 Rref ref_src ref_g {500*rfactor}
-Nrefn ref ref_g vss vss nmos_lvt l=20n nfin=4
-Nrefp ref ref_g vdd vdd pmos_lvt l=20n nfin=5
+Nrefn ref ref_g vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nrefp ref ref_g vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
 Vfb_src fb_src 0 PWL(${fb_pwl})
 Rfb fb_src fb_g {500*rfactor}
-Nfbn fb fb_g vss vss nmos_lvt l=20n nfin=4
-Nfbp fb fb_g vdd vdd pmos_lvt l=20n nfin=5
+Nfbn fb fb_g vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nfbp fb fb_g vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
 
 * logic outputs, each through its own driver
 Vclear clear_src 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)

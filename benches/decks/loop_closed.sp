@@ -11,9 +11,9 @@ vbench vdd_bench 0 {vdd}
 * reference through a source resistance and an inverter
 rreference ref_source ref_in {500*rfactor}
 * 4 fins: about 15 ps edges into the pfd, release and wires
-Nref_n ref ref_in 0 0 nmos_lvt l=20n nfin=4
+Nref_n ref ref_in 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 * 6 fins: rise matched to fall
-Nref_p ref ref_in vdd_bench vdd_bench pmos_lvt l=20n nfin=6
+Nref_p ref ref_in vdd_bench vdd_bench pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
 cref_in ref_in 0 {0.15f*cfactor*wirescale}
 
 * logic outputs

@@ -10,12 +10,12 @@ vbench vdd_bench 0 {vdd}
 $reference
 $feedback
 rreference ref_source ref_in {500*rfactor}
-Nref_n ref ref_in 0 0 nmos_lvt l=20n nfin=4
-Nref_p ref ref_in vdd_bench vdd_bench pmos_lvt l=20n nfin=6
+Nref_n ref ref_in 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nref_p ref ref_in vdd_bench vdd_bench pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
 cref_in ref_in 0 {0.15f*cfactor*wirescale}
 rfeedback fb_source fb_in {500*rfactor}
-Nfb_n fb fb_in 0 0 nmos_lvt l=20n nfin=4
-Nfb_p fb fb_in vdd_bench vdd_bench pmos_lvt l=20n nfin=6
+Nfb_n fb fb_in 0 0 nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nfb_p fb fb_in vdd_bench vdd_bench pmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
 cfb_in fb_in 0 {0.15f*cfactor*wirescale}
 
 * tracking levels: clears and replica off, ring running

@@ -9,16 +9,16 @@ Vss vss 0 0
 * one reference source, an inverter for each block so the loads stay apart
 Vref_src ref_src 0 PWL(0 {vdd} 0.99n {vdd} 1.01n 0 2.99n 0 3.01n {vdd})
 Rref ref_src ref_g {500*rfactor}
-Nran ref_a ref_g vss vss nmos_lvt l=20n nfin=4
-Nrap ref_a ref_g vdd vdd pmos_lvt l=20n nfin=5
-Nrbn ref_b ref_g vss vss nmos_lvt l=20n nfin=4
-Nrbp ref_b ref_g vdd vdd pmos_lvt l=20n nfin=5
-Nrcn ref_c ref_g vss vss nmos_lvt l=20n nfin=4
-Nrcp ref_c ref_g vdd vdd pmos_lvt l=20n nfin=5
+Nran ref_a ref_g vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nrap ref_a ref_g vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
+Nrbn ref_b ref_g vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nrbp ref_b ref_g vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
+Nrcn ref_c ref_g vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nrcp ref_c ref_g vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
 
 * fb held low
-Nfbn fb vdd vss vss nmos_lvt l=20n nfin=4
-Nfbp fb vdd vdd vdd pmos_lvt l=20n nfin=5
+Nfbn fb vdd vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nfbp fb vdd vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
 
 * logic outputs, each through its own driver
 Vclear clear_src 0 PWL(0 {vdd} 0.5n {vdd} 0.52n 0)
