@@ -453,7 +453,8 @@ Phase noise
 The phase noise and jitter below are estimates from simulated sensitivities and device noise,
 not a noise simulation, because ngspice has no periodic noise analysis and its devices are silent
 in transient. The impulse sensitivity of every ring and stack node of the DCO is taken from charge
-kicks in one transient of the transistor DCO at a code near 4.0 GHz, and the drain current noise
+kicks of 0.5 fC in one transient of the transistor DCO at a code near 4.0 GHz, less the ring's own
+departures from a strict period in a run with the kick sources at zero charge, and the drain current noise
 of every device on those nodes from .noise at frozen bias points across the cycle. The two are
 combined by the ISF relations (Hajimiri and Lee, A General Theory of Phase Noise in Electrical
 Oscillators) into the free-running phase noise and its white and flicker FM parts, which the

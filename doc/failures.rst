@@ -589,6 +589,21 @@ CPU time of CI
    found, and DCO tables at the visited codes only moved the lock time and search excess by tens
    of cycles.
 
+Fine histogram across a roll
+   On the re-centred DCO the model bench stopped at ff_cold: the fine histogram's search ended at
+   (3, 23, 50), two codes below the roll threshold, while the lock it was placed from sat at
+   (3, 24, 29), and the roll that followed changed the medium code inside the record. The
+   histogram is taken after 1,024 cycles of tracking, by which time the roll has ended.
+
+Count window and the divider's longer latency
+   With the per-fin junction terms the divider's latency grew to 144 to 168 ps at ss_hot, and the
+   DCO edge that fb follows came up to 183 ps before ref once the loop held fb within 15 ps of it,
+   outside the settling grid's count window of 150 ps. Its timing then followed the long steps
+   between windows and fb moved by up to 29 ps from one cycle to the next, so only 8 cycles held
+   (loop bench at ss_hot, by hand). check_count_window had checked the edge only at the start
+   error. The windows open 200, 230 and 130 ps before the reference edge at tt, ss_hot and
+   ff_cold, and the check covers the lock position too: 35 held cycles at each corner.
+
 Control logic
 -------------
 
@@ -782,6 +797,16 @@ Kick phases at ss_hot
    own shifts pushed the gaps on the stack nodes to 0.34 of a cycle. The limits are 0.3 of a cycle
    for the three-harmonic fits of the ring nodes and 0.4 for the one-harmonic fits of the stack
    nodes, and the condition-number check stays.
+
+Kicks on lighter ring nodes
+   Once the DCO's fixed 3.3 fF a node was gone, 1 fC kicks moved a ring node by about 0.2 V at
+   ss_hot, and half-charge kicks shifted the phase 0.939 times half as much as full ones, outside
+   the 5 % that the estimate allows (0.962 on the netlist before). At 0.7 and 0.8 fC the figure
+   stayed at 0.948 and 0.946, and at 0.5 fC the fit residual failed instead: the ring departs from
+   a strict period by about 0.03 ps rms without any kick, the same with reltol 1e-4 or 400 steps a
+   period, and the kick fit read that as misfit. The kicks are 0.5 fC, and a run with the kick
+   sources at zero charge gives each edge's departure, which comes out of both kicked runs before
+   their fit: linearity 0.990, 0.983 and 0.997 at tt, ss_hot and ff_cold (make noise, by hand).
 
 Tolerance of pytest.approx
    The default absolute tolerance of pytest.approx (1e-12) passed any two values in ps or fF. The

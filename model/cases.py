@@ -11,6 +11,8 @@ DR2_RATIO = 16
 DR14_RATIO = 16
 DR14_FRACTION = 0.75
 DR14_CYCLES = 2048
+# a search can end near a roll threshold, and the roll then runs first
+DR14_SETTLE = 1024
 RV11_RATIO = 16
 RV11_CYCLES = 8192
 RV11_OVERSHOOT = 1.5
@@ -42,7 +44,8 @@ def coarse_sweep(parameters, positions=DR2_POSITIONS, ratio=DR2_RATIO):
 
 
 def fine_histogram(parameters, ratio=DR14_RATIO, fraction=DR14_FRACTION, cycles=DR14_CYCLES):
-    """Fine codes in lock with the target `fraction` of a fine step above a code.
+    """Fine codes in lock with the target `fraction` of a fine step above a code, after DR14_SETTLE
+    cycles of tracking.
 
     Returns the code k, the share of cycles at k + 1, the mean code less k and the counts.
     """
@@ -56,6 +59,7 @@ def fine_histogram(parameters, ratio=DR14_RATIO, fraction=DR14_FRACTION, cycles=
     slow, fast = parameters.period_ps(coarse, medium, code), parameters.period_ps(coarse, medium, code + 1)
     period = slow - fraction * (slow - fast)
     controller, plant, lead = loop.locked_loop(parameters, ratio, noise=False, reference_period_ps=period * ratio)
+    _, _, lead = loop.track(controller, plant, lead, DR14_SETTLE)
     outputs, _, _ = loop.track(controller, plant, lead, cycles)
     if any(o["dco_coarse"] != coarse or o["dco_medium"] != medium for o in outputs):
         raise ModelError("the histogram run locked on other coarse or medium codes")
