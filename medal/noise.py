@@ -508,9 +508,11 @@ def background(edges, period, start=None):
     rows, times, sizes = [], [], []
     for c, times_of_class in enumerate(edges):
         times_of_class = np.sort(np.asarray(times_of_class, dtype=float))
+        if not np.all(np.isfinite(times_of_class)):
+            raise NoiseError(f"edge class {c} of the run without kicks holds a non-finite time")
         if start is not None:
             times_of_class = times_of_class[times_of_class >= start]
-        if times_of_class.size < 2 or not np.all(np.isfinite(times_of_class)):
+        if times_of_class.size < 2:
             raise NoiseError(f"edge class {c} of the run without kicks has too few edges")
         gaps = np.diff(times_of_class) / period
         if np.any(np.abs(gaps - 1) > 0.2):

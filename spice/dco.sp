@@ -90,9 +90,10 @@ Nnoutn2 outn outn_mid vss vss nmos_lvt l=20n nfin=6 asej=5.508e-15 adej=5.508e-1
 
 * bands: each step is its capacitor less the capacitor's value when the switch is off, in series with
 * 0.15 fF of wire and, a fin of switch, 0.061 fF of junction (CJS and CJSWS at zero bias) and 0.011 fF
-* of overlap. Each switch takes about 5 ps of rc when on, at 7.4 kOhm a fin: a wider switch adds more
-* junction to every node at the top code, which sets the top of the range (5.1 GHz at ss_hot).
-* No fixed capacitor: the ring's own junctions and gates set the top of the range with the bands off
+* of overlap. Each coarse and medium switch takes 4 to 6 ps of rc when on, at about 7.4 kOhm a fin: a
+* wider switch adds more junction to every node at the top code, which sets the top of the range
+* (5.1 GHz at ss_hot). No fixed capacitor: with the bands off, the ring's own junctions and gates and
+* the band capacitors in series with their off switches set the top of the range
 * coarse band
 * 1.455 fF step when the switch turns on
 Ccoarse0_a1 a1 coarse0_a1 {1.7597f*cfactor}

@@ -3,8 +3,8 @@ inverter delay at fan-out 1 and 4 and fixed loads
 
 * one inverter, pmos fins equal to nmos fins
 .subckt inverter in out vdd vss n=1
-Nn out in vss vss nmos_lvt l=20n nfin={n}
-Np out in vdd vdd pmos_lvt l=20n nfin={n}
+Nn out in vss vss nmos_lvt l=20n nfin={n} asej={n*9.18e-16} adej={n*9.18e-16} psej={n*1.22e-7} pdej={n*1.22e-7}
+Np out in vdd vdd pmos_lvt l=20n nfin={n} asej={n*9.18e-16} adej={n*9.18e-16} psej={n*1.22e-7} pdej={n*1.22e-7}
 .ends
 
 * the device under test sees an fo4 edge from its driver in every case

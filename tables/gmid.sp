@@ -13,10 +13,10 @@ vdrain_n20 drain_n20 0 {vdd/2}
 vdrain_n40 drain_n40 0 {vdd/2}
 vdrain_p20 drain_p20 0 {-vdd/2}
 vdrain_p40 drain_p40 0 {-vdd/2}
-Nn20 drain_n20 gate_n20 0 0 nmos_lvt l=20n nfin=1
-Nn40 drain_n40 gate_n40 0 0 nmos_lvt l=40n nfin=1
-Np20 drain_p20 gate_p20 0 0 pmos_lvt l=20n nfin=1
-Np40 drain_p40 gate_p40 0 0 pmos_lvt l=40n nfin=1
+Nn20 drain_n20 gate_n20 0 0 nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nn40 drain_n40 gate_n40 0 0 nmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Np20 drain_p20 gate_p20 0 0 pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Np40 drain_p40 gate_p40 0 0 pmos_lvt l=40n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 .control
 set wr_singlescale

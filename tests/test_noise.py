@@ -427,10 +427,18 @@ def test_background_refuses_a_missing_edge_or_an_unmatched_run():
     departures = noise.background(plain, PERIOD)
     with pytest.raises(noise.NoiseError, match="different edge classes"):
         noise.less_background(plain[:1], departures, PERIOD)
-    # an edge far from every plain edge, as a kick's extra crossing, is kept as it is
-    stray = plain[1][10] + 0.4 * PERIOD
-    kept = noise.less_background([plain[0], np.sort(np.append(plain[1], stray))], departures, PERIOD)
+    # an edge far from every plain edge, as a kick's extra crossing, is kept as it is, and the
+    # edges after it are still taken less their own departures
+    patterned = plain_ring(lambda k, c: 0.05 * PATTERN[k % 4])
+    departures = noise.background(patterned, PERIOD)
+    stray = patterned[1][10] + 0.4 * PERIOD
+    kept = noise.less_background([patterned[0], np.sort(np.append(patterned[1], stray))], departures, PERIOD)
     assert stray in kept[1] and kept[1].size == 41
+    after = kept[1][kept[1] > stray]
+    ideal = (13 + 125) * 1e-12 + np.arange(11, 40) * PERIOD
+    assert (after - ideal) * 1e12 == pytest.approx(np.zeros(29), abs=2e-4)
+    with pytest.raises(noise.NoiseError, match="non-finite"):
+        noise.background([plain[0], np.append(plain[1], np.nan)], PERIOD, start=plain[1][5])
 
 
 def test_background_leaves_out_the_start_up():
