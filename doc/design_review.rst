@@ -691,7 +691,8 @@ the key given.
    * - CV18
      - The top of the DCO's range at ss_hot keeps 8.4 % of margin.
      - minor
-     - Open (dco_range_wires_doubled, review_junctions).
+     - Fixed. With the junction terms the top at ss_hot is 5.14 GHz, and 4.60 GHz with every wire
+       load doubled (make wires).
    * - PC1
      - A gain table by coarse code alone leaves kp 17 to 20 % high at ss_hot.
      - serious
