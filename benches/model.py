@@ -373,8 +373,9 @@ def measure_blocks(corner, folder, pool):
     return found
 
 
-def measure_noise(corner, folder, code):
-    """White and flicker FM terms of the DCO from medal/noise.py, or None where it has none yet."""
+def measure_noise(corner, folder, code, found):
+    """White and flicker FM terms of the DCO from medal/noise.py, or None where it has none yet;
+    the estimate's kick count and the change from its first kick subset alone go into found."""
     try:
         from medal import noise
     except ImportError:
@@ -382,10 +383,12 @@ def measure_noise(corner, folder, code):
     if not hasattr(noise, "dco_noise"):
         return None
     try:
-        found = noise.dco_noise(code, corner, folder)
+        result = noise.dco_noise(code, corner, folder)
     except noise.NoiseError as err:
         raise BenchError(f"DCO noise estimate: {err}") from None
-    return {name: float(found[name]) for name in parameters.NOISE_NAMES}
+    found["noise_kicks_per_ring_node"] = int(result["kicks_per_ring_node"])
+    found["noise_first_subset_change_pct"] = float(result["first_subset_change_pct"])
+    return {name: float(result[name]) for name in parameters.NOISE_NAMES}
 
 
 # model figures
@@ -411,23 +414,19 @@ def acquisition_figures(model_parameters, found, log):
 
 
 def bandwidth_figures(model_parameters, found, log, amplitudes=(1.0,)):
-    """Bandwidth at each amplitude, worst over ratios. The DCO noise dithers the detector and
-    lowers the loop gain, so the row takes the larger of the noiseless and the noisy loop at
-    1 ps; the other amplitudes are noiseless. Returns the transfers at 1 ps by ratio, noisy
-    where there are noise terms."""
+    """Bandwidth at each amplitude, worst over ratios, and at each ratio. The DCO noise dithers
+    the detector and lowers the loop gain, so the row takes the larger of the noiseless and the
+    noisy loop at 1 ps, at each ratio and over them; the other amplitudes are noiseless."""
     names = {0.5: "bandwidth_0p5ps_mhz", 1.0: "bandwidth_noiseless_mhz", 5.0: "bandwidth_5ps_mhz"}
     runs = [(amplitude, False) for amplitude in sorted(set(amplitudes) | {1.0})]
     if model_parameters.noise:
         runs.append((1.0, True))
     table = {run: {} for run in runs}
-    transfers = {}
     for ratio in loop.RATIOS:
         for noise in sorted({noise for _, noise in runs}):
             controller, plant, lead = loop.locked_loop(model_parameters, ratio, noise=noise)
             for amplitude in [a for a, n in runs if n == noise]:
                 response = loop.transfer(controller, plant, lead, amplitude)
-                if amplitude == 1.0:
-                    transfers[ratio] = response
                 table[(amplitude, noise)][ratio] = loop.bandwidth_hz(response) / 1e6
                 peak = max(abs(h) for h in response.values())
                 log.append(f"ratio {ratio}, {amplitude:g} ps rms{', with noise' if noise else ''}: bandwidth "
@@ -435,14 +434,16 @@ def bandwidth_figures(model_parameters, found, log, amplitudes=(1.0,)):
                            + " ".join(f"{f / 1e6:.1f}:{abs(h):.3f}" for f, h in sorted(response.items())))
     for (amplitude, noise), values in table.items():
         _, found["bandwidth_noisy_mhz" if noise else names[amplitude]] = loop.worst(values)
+    for ratio in loop.RATIOS:
+        found[f"bandwidth_n{ratio}_mhz"] = max(table[(1.0, False)][ratio], table.get((1.0, True), {}).get(ratio, 0.0))
     found["bandwidth_mhz"] = max(found["bandwidth_noiseless_mhz"], found.get("bandwidth_noisy_mhz", 0.0))
-    return transfers
 
 
-def jitter_figures(model_parameters, transfers, found, log):
-    """Deterministic jitter from the noiseless model and, with noise terms, the random part from
-    the DCO noise through each ratio's measured 1 - H; the row is their root sum of squares,
-    and the noisy model run is printed beside it."""
+def jitter_figures(model_parameters, found, log, records=loop.JITTER_RECORDS):
+    """Deterministic jitter from the noiseless model and, with noise terms, the jitter of the
+    model run with the DCO's white and flicker FM noise, the rms over `records` runs of their
+    own seeds at each ratio; the row is the worst ratio. The change from the first half of the
+    records to all of them is printed, to show that the figure has converged."""
     deterministic = {}
     for ratio in loop.RATIOS:
         deterministic[ratio], _ = loop.jitter(model_parameters, ratio, noise=False)
@@ -452,16 +453,19 @@ def jitter_figures(model_parameters, transfers, found, log):
         print("# no DCO noise figures in the parameters: jitter_rms_ps and jitter_random_ps are not "
               "given, and a noiseless run is no random jitter", file=sys.stderr)
         return
-    total, noisy = {}, {}
+    total, changes = {}, {}
     for ratio in loop.RATIOS:
-        random_part = loop.random_jitter_ps(model_parameters.noise, transfers[ratio])
-        total[ratio] = math.hypot(random_part, deterministic[ratio])
-        noisy[ratio], _ = loop.jitter(model_parameters, ratio, noise=True)
-        log.append(f"ratio {ratio}: random jitter {random_part:.3f} ps rms (estimate), total {total[ratio]:.3f} ps, "
-                   f"model run with noise {noisy[ratio]:.3f} ps")
+        runs = [loop.jitter(model_parameters, ratio, noise=True, seed=seed)[0] for seed in range(1, records + 1)]
+        total[ratio] = loop.rms(runs)
+        half = loop.rms(runs[:max(1, records // 2)])
+        changes[ratio] = abs(total[ratio] - half) / total[ratio] * 100
+        found[f"jitter_n{ratio}_ps"] = total[ratio]
+        log.append(f"ratio {ratio}: jitter with the DCO noise {total[ratio]:.3f} ps rms over {records} records ("
+                   + " ".join(f"{value:.3f}" for value in runs) + f"), {changes[ratio]:.1f} % from the first half")
     worst_ratio, found["jitter_rms_ps"] = loop.worst(total)
     found["jitter_random_ps"] = math.sqrt(max(total[worst_ratio] ** 2 - deterministic[worst_ratio] ** 2, 0.0))
-    _, found["jitter_noisy_run_ps"] = loop.worst(noisy)
+    found["jitter_records"] = records
+    _, found["jitter_half_records_change_pct"] = loop.worst(changes)
 
 
 def review_figures(model_parameters, found, log):
@@ -547,8 +551,8 @@ def model_figures(model_parameters, log, amplitudes=(1.0,)):
     found = {}
     acquisition_figures(model_parameters, found, log)
     try:
-        transfers = bandwidth_figures(model_parameters, found, log, amplitudes)
-        jitter_figures(model_parameters, transfers, found, log)
+        bandwidth_figures(model_parameters, found, log, amplitudes)
+        jitter_figures(model_parameters, found, log)
         review_figures(model_parameters, found, log)
     except loop.ModelError as err:
         if not unsteady(found):
@@ -586,7 +590,7 @@ def measure_parameters(corner, folder, found, log, noise=True):
         print(f"# dco tables measured, cpu {cpu_seconds():.1f} s", flush=True)
         blocks = measure_blocks(corner, folder, pool)
     code = (centre_code(dco_found["coarse_ps"]), MEDIUM_MIDDLE, FINE_MIDDLE)
-    terms = measure_noise(corner, folder / "noise", code) if noise else None
+    terms = measure_noise(corner, folder / "noise", code, found) if noise else None
     model_parameters = build_parameters(corner, dco_found, blocks, terms)
     (folder / "parameters.json").write_text(model_parameters.to_json() + "\n")
     errors = composition_errors(model_parameters, dco_found["checks"])

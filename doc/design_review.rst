@@ -625,11 +625,13 @@ the key given.
    * - CV3
      - The loop gain follows the fine step, 0.057 to 0.169 ps over the corners.
      - serious
-     - Open (loop_bandwidth, jitter).
+     - Open (loop_bandwidth).
    * - CV4
      - The jitter estimate has not converged (7 kicks a node, one record a tone).
      - serious
-     - Open (review_jitter_estimate).
+     - Fixed in part: fourteen kicks a ring node in two transients, and the row on four noisy model
+       runs a ratio, each printing its change from half of them (model bench). The other blocks'
+       noise is not added (review_jitter_estimate).
    * - CV5
      - The model's agreement rows take the DCO period from the run they are compared with.
      - serious
@@ -691,7 +693,7 @@ the key given.
    * - CV18
      - The top of the DCO's range at ss_hot keeps 8.4 % of margin.
      - minor
-     - Fixed. With the junction terms the top at ss_hot is 5.14 GHz, and 4.60 GHz with every wire
+     - Fixed. With the junction terms the top at ss_hot is 5.08 GHz, and 4.56 GHz with every wire
        load doubled (make wires).
    * - PC1
      - A gain table by coarse code alone leaves kp 17 to 20 % high at ss_hot.
@@ -717,6 +719,12 @@ the key given.
      - A hold set during a roll freezes the medium code mid-dither.
      - minor
      - Open (review_hold_sigma_delta).
+   * - JR1
+     - Jitter at tt rose from 2.74 to 5.63 ps on one noisy transfer record, and the fine steps lost
+       their binary ratio.
+     - serious
+     - Fixed: like rc on the fine switches, four noisy records a ratio (model bench); bandwidth at
+       ss_hot stays open.
 
 Review of the duty generator and its bench
 ------------------------------------------

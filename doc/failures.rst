@@ -216,6 +216,24 @@ Range without junction capacitance
    at ss_hot and 3.12 to 10.75 GHz at ff_cold, band overlap 57.5 % or more, medium reach 1.29 or
    more and fine reach 1.35 or more. The fine step near 4 GHz at ss_hot went from 2.45 to 2.59 MHz.
 
+Fine steps out of their binary ratio
+   The switches sized for 5 ps of rc in the range repair left the fine switches at 0.8 to 5.9 ps,
+   one or two fins each. An upper fine bit, whose capacitor charged slowest through its switch,
+   gave up more of its step on the ring's edges than a lower one: at ss_hot the period rose where
+   it should fall from fine code 15 to 16, by 3.1 mean steps, and from 31 to 32, by 2.6, and the
+   steps deviated by 0.81 of a mean step rms, against 0.10 on the netlists before the junction
+   terms (the model bench's tables, by hand). The model's loop dithers between two fine codes, and
+   where their step is large its limit cycle grows, and its noiseless bandwidth at 1 ps with it.
+   The worst ratio at ss_hot went from 26.6 to 49.95 MHz. Each group of parameters from the
+   netlists before the junction terms was put in place of the present one in turn: the fine
+   tables brought it back to 26.6 MHz, while the medium tables gave 36.2, the coarse table 34.6,
+   the noise terms 49.95 and the other blocks' figures 48.5 MHz (model on parameters measured by
+   hand at ss_hot on commits 9e58be6 and abf49c6). Each fine switch now has 0.8 to 1.5 ps of rc
+   (1, 1, 2, 3, 5 and 9 fins) with its capacitor solved again for its step. The deviation is 0.34
+   to 0.35 at ss_hot, 0.05 to 0.08 at tt and 0.04 to 0.06 at ff_cold, and the fine step near 4 GHz at
+   ss_hot went from 2.59 to 3.05 MHz (model and dco benches, by hand). The same ss_hot sweep taken
+   in binary order deviates by 0.19: the rest is the history of each off switch's floating plate.
+
 Duty generator
 --------------
 
@@ -751,6 +769,39 @@ Bandwidth and jitter at ss_hot
    commit d9dbc8f). Both rows stay open at ss_hot. Meeting both needs kp scaled by a fine-step figure
    that the search can measure, and about half the DCO's FM noise at ss_hot (the sweep with the
    noise halved gave 21.8 MHz and 2.5 ps at kp = 0.125).
+
+Jitter from one noisy transfer
+   The jitter row took the DCO noise through 1 - H of one noisy transfer record a ratio. At tt
+   and ratio 15 that record gave 5.61 ps with the bench's seed 1 and 2.24 to 3.69 ps with seeds 2
+   to 16, so the row missed 4 ps on one seed. The noise in a record biases |1 - H| upward where it
+   is small: the complex transfer averaged over 8 and 16 records gave 2.90 and 2.58 ps, still
+   moving by 11 %. The model run with the DCO noise gave 2.96, 2.99, 3.24 and 2.99 ps with seeds
+   1 to 4 (model on parameters measured by hand at tt on commit abf49c6). The DCO's noise terms
+   had grown by 12 % (white) and 10 % (flicker) with the junction terms, and the kicks had
+   converged: two kick subsets, fourteen kicks a ring node with six harmonics, moved the white FM
+   term by -2.4, -3.2 and -1.8 % at ss_hot, tt and ff_cold from one (runs outside CI on the
+   netlist before the fine switches were resized). The row now takes the model run with the DCO
+   noise, the rms of four records with seeds of their own at each ratio, and the bench prints
+   each ratio's figure and the change from the first half of the records.
+
+Bandwidth at ss_hot on the netlists with junction terms
+   Three attempts, each a model run on the parameters measured by hand at ss_hot on the netlist
+   with the resized fine switches (with one kick subset for the noise terms), at the bench's
+   bandwidth and jitter:
+
+   1. The fine switches at a like rc (Fine steps out of their binary ratio): the worst ratio's
+      bandwidth fell from 49.95 to 40.6 MHz, with jitter 3.55 ps. Kept.
+   2. kp of 32, 36, 40 and 44 (ki 4, 4, 5 and 5) in place of 48 and 6: 36.3, 37.2, 37.3 and
+      40.6 MHz, with jitter 4.48, 4.05, 3.86 and 3.68 ps. The noiseless loop's limit cycle, 1.85
+      to 2.0 ps of deterministic jitter, hardly moves with kp, and sets the bandwidth at 1 ps.
+   3. The fine steps of the model's tables scaled about the middle code, as smaller fine
+      capacitors would give: by 0.7 with kp 48, 56 and 64, 17.7, 21.8 and 29.3 MHz with jitter
+      4.91, 4.34 and 3.94 ps; by 0.8 with kp 48 and 60, 56.0 and 58.3 MHz with 4.72 and 4.10 ps. A
+      fine span of 0.8 times would also leave a fine reach of about 1.1 at ff_cold, against 1.2.
+
+   No attempt meets 25 MHz and 4 ps together: the bandwidth follows where the limit cycle falls in
+   the fine table more than kp, and a fine step small enough for the bandwidth leaves the loop too
+   slow for the DCO's noise. The row stays unmet at ss_hot.
 
 Output edges in the DCO tables
    Single periods read on outp and outn alternated by about 0.1 ps from one period to the next at

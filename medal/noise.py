@@ -6,9 +6,9 @@ function (ISF) relations of Hajimiri and Lee (A General Theory of Phase Noise in
 Oscillators, IEEE Journal of Solid-State Circuits, 1998):
 
 - the ISF of every ring node (a1 to b3) and stack node (stack_a, stack_b), from charge kicks
-  in one transient of the transistor DCO at the code, its outputs carrying gate loads of the
-  same fin count as the divider cell and the clock selects, each kick's phase shift read from
-  the settled edge times that follow it;
+  in KICK_SUBSETS transients of the transistor DCO at the code, run side by side, its outputs
+  carrying gate loads of the same fin count as the divider cell and the clock selects, each
+  kick's phase shift read from the settled edge times that follow it;
 - the drain current noise of every device on those nodes, thermal and flicker apart, from
   .noise with each terminal held at the voltages of one of POINTS instants of the cycle.
 
@@ -47,7 +47,10 @@ isf                       per node: phases (cycles from a1 rising), gamma sample
                           c_node_f, swing_v, q_max_c
 isf_rms, isf_dc           Gamma_rms and Gamma_dc of every node
 isf_linearity             twice the half-charge shifts over the full ones (1 if linear)
-isf_fit_residual_ps       rms residual of the settled edge times
+isf_fit_residual_ps       rms residual of the settled edge times, the largest over the subsets
+kicks_per_ring_node       kicks on each ring node over every subset
+first_subset_change_pct   change (%) of the white or the flicker FM term, the larger, from the
+                          first subset's kicks alone to every subset's
 sources                   per source class (stage, latch, run gate): white_l_1hz, so
                           that L = white_l_1hz / f^2, and flicker_l_1hz, so that
                           L = flicker_l_1hz / f^3 (single sideband, 1/Hz)
@@ -78,6 +81,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -94,10 +98,15 @@ STATIC_NODES = {"run": 1.0, "run_bar": 0.0, "vdd": 1.0, "vss": 0.0}
 SOURCE_CLASSES = (("latch", re.compile(r"(?i)^nl")), ("run gate", re.compile(r"(?i)r$")),
                   ("stage", re.compile(r".")))
 
-# 50 kicks: seven on each ring node, which fit three harmonics exactly, and four on each
-# stack node, whose devices carry about 3 % of the noise and take one harmonic
+# two subsets of 50 kicks, the second a fourteenth of a cycle after the first: fourteen kicks on
+# each ring node, fitted with six harmonics, and eight on each stack node, whose devices carry a
+# few per cent of the noise, fitted with three; each run prints the change from the first subset
+# alone. At ss_hot four subsets (up to twelve harmonics) moved the white FM term by +0.4 % and
+# the flicker term by under 0.1 % from two (a run outside CI)
 RING_KICKS = 7
 STACK_KICKS = 4
+KICK_SUBSETS = 2
+WORKERS = 2
 LINEARITY_KICKS = 8
 # 0.5 fC moves a ring node by about 0.1 V at ss_hot, where 1 fC shifted the phase 6 % less than
 # linearly; the ring's own departures from a strict period, about 0.03 ps rms, come out first
@@ -109,7 +118,8 @@ SETTLE = 0.5
 START_CYCLES = 3
 BASELINE_CYCLES = 2
 STEPS_PER_PERIOD = 200
-HARMONICS = 5
+HARMONICS = 6
+STACK_HARMONICS = 3
 # the kicks' own shifts move the later kicks up to about 0.05 cycle off their planned phases
 LARGEST_GAP = 0.3
 ONE_HARMONIC_GAP = 0.4
@@ -680,7 +690,46 @@ def dco_noise(code, corner, folder):
         return estimate(dco.check_code(code), corner, Path(folder))
 
 
-def estimate(code, corner, folder):
+def node_harmonics(node, samples):
+    """Harmonics of a node's ISF fit: as many as its kicks fit, up to HARMONICS on a ring node
+    and STACK_HARMONICS on a stack node, whose kicks cluster in phase and whose devices carry
+    a few per cent of the noise."""
+    cap = HARMONICS if node in RING_NODES else STACK_HARMONICS
+    return max(1, min(cap, (samples - 1) // 2))
+
+
+def weighted_sources(sensitivity, chosen, thermal, flicker):
+    """White and flicker phase noise at 1 Hz of each device through the ISF that it sees
+    (its source node's less its drain node's), and their sums per source class."""
+    grid = np.arange(POINTS) / POINTS
+    at_grid = {node: isf_value(sensitivity[node], grid) for node in NODES}
+    classes, contributions = {}, []
+    for i, device in enumerate(chosen):
+        seen = at_grid.get(device["source"], 0.0) - at_grid.get(device["drain"], 0.0)
+        own_white = float(white_phase_noise(1.0, np.mean(seen ** 2 * thermal[i])))
+        own_flicker = float(flicker_phase_noise(1.0, np.mean(seen * np.sqrt(flicker[i]))))
+        label = source_class(device["name"])
+        entry = classes.setdefault(label, {"white_l_1hz": 0.0, "flicker_l_1hz": 0.0, "devices": 0})
+        entry["white_l_1hz"] += own_white
+        entry["flicker_l_1hz"] += own_flicker
+        entry["devices"] += 1
+        contributions.append({"name": device["name"], "class": label, "drain": device["drain"],
+                              "source": device["source"], "white_l_1hz": own_white,
+                              "flicker_l_1hz": own_flicker})
+    return classes, contributions
+
+
+def subset_schedules(period, start, subsets=None):
+    """Kick schedules of the subsets, each the whole schedule moved on by a further
+    1 / (RING_KICKS x subsets) of a cycle, so that together they place a ring node's kicks
+    RING_KICKS x subsets evenly spread phases apart."""
+    subsets = KICK_SUBSETS if subsets is None else subsets
+    if subsets < 1:
+        raise NoiseError("at least one kick subset")
+    return [kick_schedule(period, start + j * period / (RING_KICKS * subsets)) for j in range(subsets)]
+
+
+def estimate(code, corner, folder, subsets=None, workers=WORKERS):
     started = cpu_seconds()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
@@ -689,17 +738,26 @@ def estimate(code, corner, folder):
     period = dco.simulate([code], folder / "period", "dco_period", corner, counted=PERIOD_CYCLES)[0]["period"]
 
     # the ring with its kick sources at zero charge, whose departures from a strict period are
-    # taken out of both kicked runs; charge kicks, then the first kicks again at half charge
+    # taken out of every kicked run; the kick subsets side by side, then the first kicks of
+    # the first subset again at half charge
     start = dco.RUN_START + START_CYCLES * period
-    schedule = kick_schedule(period, start)
-    deck, _ = kick_deck(code, corner, folder, period, schedule, 0.0, "plain.txt")
+    schedules = subset_schedules(period, start, subsets)
+    schedule = schedules[0]
+    deck, _ = kick_deck(code, corner, folder, period, schedules[-1], 0.0, "plain.txt")
     spice.run(deck, folder, "plain")
     departures = background(edge_classes(measure.load_wrdata(folder / "plain.txt"), vdd), period,
                             schedule[0][1] - KICK_WIDTH / 2 - BASELINE_CYCLES * period)
-    deck, _ = kick_deck(code, corner, folder, period, schedule, KICK_CHARGE, "kicks.txt")
-    spice.run(deck, folder, "kicks")
-    data, delays, fitted, phases, offset, residual = analyse_kicks(folder / "kicks.txt", schedule, period, vdd,
-                                                                   departures)
+
+    def kicked(index):
+        # a folder for each run that goes side by side with another
+        own = folder if index == 0 else folder / f"subset_{index}"
+        deck, _ = kick_deck(code, corner, own, period, schedules[index], KICK_CHARGE, "kicks.txt")
+        spice.run(deck, own, "kicks")
+        return analyse_kicks(own / "kicks.txt", schedules[index], period, vdd, departures)
+
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        runs = list(pool.map(kicked, range(len(schedules))))
+    data, delays, fitted, phases, offset, residual = runs[0]
     deck, _ = kick_deck(code, corner, folder, period, schedule[:LINEARITY_KICKS], KICK_CHARGE / 2, "half.txt")
     spice.run(deck, folder, "half")
     _, half_delays, _, half_phases, *_ = analyse_kicks(folder / "half.txt", schedule[:LINEARITY_KICKS], period, vdd,
@@ -708,17 +766,24 @@ def estimate(code, corner, folder):
     # bias points and swings from the cycle before the first kick
     voltages, swings = cycle_voltages(data, vdd, schedule[0][1] - KICK_WIDTH, POINTS)
     capacitances = node_capacitances(data, schedule, delays, fitted, offset, KICK_CHARGE)
-    if residual > SETTLED_SHARE * float(np.sqrt(np.mean(delays ** 2))):
-        raise NoiseError(f"edges {residual * 1e12:.3g} ps off the fit: the ring did not settle between kicks")
+    for _, run_delays, _, _, _, run_residual in runs:
+        if run_residual > SETTLED_SHARE * float(np.sqrt(np.mean(run_delays ** 2))):
+            raise NoiseError(f"edges {run_residual * 1e12:.3g} ps off the fit: the ring did not settle between kicks")
+    residual = max(run[5] for run in runs)
 
     # isf of each node in rad per coulomb
-    nodes = np.array([node for node, _ in schedule])
-    shifts = -2 * np.pi * delays / fitted / KICK_CHARGE
-    sensitivity, isf = {}, {}
+    nodes = np.array([node for each in schedules for node, _ in each])
+    shifts = np.concatenate([-2 * np.pi * run[1] / run[2] / KICK_CHARGE for run in runs])
+    phases = np.concatenate([run[3] for run in runs])
+    first = np.arange(nodes.size) < len(schedule)
+    sensitivity, first_sensitivity, isf = {}, {}, {}
     for node in NODES:
         mask = nodes == node
-        coefficients = fit_isf(phases[mask], shifts[mask])
+        coefficients = fit_isf(phases[mask], shifts[mask], node_harmonics(node, np.count_nonzero(mask)))
         sensitivity[node] = coefficients
+        alone = mask & first
+        first_sensitivity[node] = fit_isf(phases[alone], shifts[alone],
+                                          node_harmonics(node, np.count_nonzero(alone)))
         q_max = capacitances[node] * swings[node]
         isf[node] = {"phases": phases[mask].tolist(), "gamma": (shifts[mask] * q_max).tolist(),
                      "coefficients": (coefficients * q_max).tolist(),
@@ -742,22 +807,15 @@ def estimate(code, corner, folder):
     spice.run(noise_deck(folder, chosen, voltages, vdd, "noise.raw"), folder, "noise")
     thermal, flicker = device_noise(folder / "noise.raw", chosen, POINTS)
 
-    # weight each device by the isf it sees over the cycle
-    grid = np.arange(POINTS) / POINTS
-    at_grid = {node: isf_value(sensitivity[node], grid) for node in NODES}
-    classes, contributions = {}, []
-    for i, device in enumerate(chosen):
-        seen = at_grid.get(device["source"], 0.0) - at_grid.get(device["drain"], 0.0)
-        own_white = float(white_phase_noise(1.0, np.mean(seen ** 2 * thermal[i])))
-        own_flicker = float(flicker_phase_noise(1.0, np.mean(seen * np.sqrt(flicker[i]))))
-        label = source_class(device["name"])
-        entry = classes.setdefault(label, {"white_l_1hz": 0.0, "flicker_l_1hz": 0.0, "devices": 0})
-        entry["white_l_1hz"] += own_white
-        entry["flicker_l_1hz"] += own_flicker
-        entry["devices"] += 1
-        contributions.append({"name": device["name"], "class": label, "drain": device["drain"],
-                              "source": device["source"], "white_l_1hz": own_white,
-                              "flicker_l_1hz": own_flicker})
+    # weight each device by the isf it sees over the cycle, with every subset's kicks and with
+    # the first subset's alone, whose difference shows whether the kicks are enough
+    classes, contributions = weighted_sources(sensitivity, chosen, thermal, flicker)
+    first_classes, _ = weighted_sources(first_sensitivity, chosen, thermal, flicker)
+    changes = []
+    for key in ("white_l_1hz", "flicker_l_1hz"):
+        every = sum(entry[key] for entry in classes.values())
+        alone = sum(entry[key] for entry in first_classes.values())
+        changes.append(abs(every - alone) / every * 100)
 
     # phase noise by source and coefficients
     frequency = 1.0 / fitted
@@ -785,7 +843,8 @@ def estimate(code, corner, folder):
         "phase_noise_by_source": by_source, "phase_noise_1mhz_dbc": at_1mhz,
         "white_fm_h0": h0, "flicker_fm_h_minus1": h_minus1, "white_fm_s2_per_s": h0 / 2,
         "period_jitter_white_s": math.sqrt(h0 / 2 * fitted),
-        "jitter_open_loop_ps": jitter * 1e12, "cpu_s": cpu_seconds() - started,
+        "jitter_open_loop_ps": jitter * 1e12, "kicks_per_ring_node": RING_KICKS * len(schedules),
+        "first_subset_change_pct": max(changes), "cpu_s": cpu_seconds() - started,
     }
 
 
@@ -794,7 +853,9 @@ def figures(result):
     found = [("frequency_ghz", result["frequency_hz"] / 1e9)]
     for node in NODES:
         found += [(f"isf_rms_{node}", result["isf_rms"][node]), (f"isf_dc_{node}", result["isf_dc"][node])]
-    found += [("isf_linearity", result["isf_linearity"]), ("isf_fit_residual_ps", result["isf_fit_residual_ps"])]
+    found += [("isf_linearity", result["isf_linearity"]), ("isf_fit_residual_ps", result["isf_fit_residual_ps"]),
+              ("kicks_per_ring_node", result["kicks_per_ring_node"]),
+              ("first_subset_change_pct", result["first_subset_change_pct"])]
     for name, value in sorted(result["phase_noise_1mhz_dbc"].items()):
         found.append((f"pn_1mhz_{name.replace(' ', '_')}_dbc", value))
     found += [("white_fm_s2_per_s", result["white_fm_s2_per_s"]),

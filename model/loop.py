@@ -31,6 +31,10 @@ AMPLITUDES_PS = (0.5, 1.0, 5.0)
 JITTER_LOW_HZ = 10e3
 JITTER_HIGH_HZ = 125e6
 JITTER_CYCLES = 25000
+# noisy records of each ratio's jitter, each with a seed of its own: eight moved the worst ratio by
+# +2.8, +0.2 and +3.8 % at tt, ss_hot and ff_cold from four (runs outside CI on the model bench's
+# parameters at each corner)
+JITTER_RECORDS = 4
 
 
 class ModelError(RuntimeError):
@@ -280,27 +284,12 @@ def integrated_jitter(phase_ps, sample_hz, low_hz=JITTER_LOW_HZ, high_hz=JITTER_
     return float(math.sqrt(np.sum(spectrum[band]) * sample_hz / phase.size))
 
 
-def random_jitter_ps(noise, response, low_hz=JITTER_LOW_HZ, high_hz=JITTER_HIGH_HZ, points=2000):
-    """rms jitter of the DCO's white and flicker FM through the loop's error transfer 1 - H.
-
-    The DCO's time error has S_x(f) = (h0 + h_minus1 / f) / (2 pi f)^2 with h0 twice
-    white_fm_s2_per_s. |1 - H| is interpolated in log-log between the measured tones, falls
-    as f^2 below the lowest (a loop with an integral path) and holds its last value above the
-    highest.
-    """
-    if not response or any(not np.isfinite(complex(h)) for h in response.values()):
-        raise ModelError("no measured jitter transfer")
-    tones = np.array(sorted(response))
-    error = np.array([abs(1 - response[f]) for f in tones])
-    error = np.maximum(error, 1e-6)
-    frequencies = np.geomspace(low_hz, high_hz, points)
-    shaped = np.exp(np.interp(np.log(frequencies), np.log(tones), np.log(error)))
-    below = frequencies < tones[0]
-    shaped[below] = error[0] * (frequencies[below] / tones[0]) ** 2
-    h0 = 2 * noise["white_fm_s2_per_s"]
-    density = (h0 + noise["flicker_fm_h_minus1"] / frequencies) / (2 * math.pi * frequencies) ** 2
-    variance = np.trapezoid(density * shaped ** 2, frequencies)
-    return float(math.sqrt(variance)) * 1e12
+def rms(values):
+    """Root mean square of one or more figures, as the records of one jitter figure combine."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("rms of one or more finite figures")
+    return float(math.sqrt(np.mean(values ** 2)))
 
 
 def jitter(parameters, ratio, noise, cycles=JITTER_CYCLES, seed=1):

@@ -235,31 +235,32 @@ Cmedium4_b2 b2 medium4_b2 {7.9325f*cfactor}
 * 12 fins: 4.9 ps rc when on
 Nmedium4_b2 medium4_b2 medium4 vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
 
-* fine band
+* fine band: every fine switch takes 0.8 to 1.5 ps of rc when on, so that each bit keeps about the
+* same share of its capacitor on the ring's edges and the steps stay in their binary ratio
 * 0.039 fF step when the switch turns on
 Cfine0_a3 a3 fine0_a3 {0.1147f*cfactor}
 * 1 fin: 0.8 ps rc when on
 Nfine0_a3 fine0_a3 fine0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 * 0.077 fF step when the switch turns on
-Cfine1_a3 a3 fine1_a3 {0.1750f*cfactor}
+Cfine1_a3 a3 fine1_a3 {0.1764f*cfactor}
 * 1 fin: 1.3 ps rc when on
 Nfine1_a3 fine1_a3 fine1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 * 0.154 fF step when the switch turns on
-Cfine2_a3 a3 fine2_a3 {0.2776f*cfactor}
-* 1 fin: 2.1 ps rc when on
-Nfine2_a3 fine2_a3 fine2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Cfine2_a3 a3 fine2_a3 {0.3064f*cfactor}
+* 2 fins: 1.1 ps rc when on
+Nfine2_a3 fine2_a3 fine2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 * 0.308 fF step when the switch turns on
-Cfine3_a3 a3 fine3_a3 {0.4579f*cfactor}
-* 1 fin: 3.4 ps rc when on
-Nfine3_a3 fine3_a3 fine3 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Cfine3_a3 a3 fine3_a3 {0.5290f*cfactor}
+* 3 fins: 1.3 ps rc when on
+Nfine3_a3 fine3_a3 fine3 vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07
 * 0.617 fF step when the switch turns on
-Cfine4_a3 a3 fine4_a3 {0.7909f*cfactor}
-* 1 fin: 5.9 ps rc when on
-Nfine4_a3 fine4_a3 fine4 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Cfine4_a3 a3 fine4_a3 {0.9583f*cfactor}
+* 5 fins: 1.4 ps rc when on
+Nfine4_a3 fine4_a3 fine4 vdd vdd pmos_lvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
 * 1.233 fF step when the switch turns on
-Cfine5_a3 a3 fine5_a3 {1.4795f*cfactor}
-* 2 fins: 5.5 ps rc when on
-Nfine5_a3 fine5_a3 fine5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Cfine5_a3 a3 fine5_a3 {1.8042f*cfactor}
+* 9 fins: 1.5 ps rc when on
+Nfine5_a3 fine5_a3 fine5 vdd vdd pmos_lvt l=20n nfin=9 asej=8.262e-15 adej=8.262e-15 psej=1.098e-06 pdej=1.098e-06
 
 * wire loads
 Cw_a1 a1 vss {0.15f*cfactor*wirescale}

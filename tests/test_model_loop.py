@@ -177,31 +177,14 @@ def test_replay_takes_a_state_logged_with_the_port_registers():
     assert min(result["phase_errors_ps"]) < 0
 
 
-def test_random_jitter_of_white_fm_with_the_loop_open():
-    noise = {"white_fm_s2_per_s": 1e-17, "flicker_fm_h_minus1": 0.0}
-    open_loop = {1e6: 0.0, 10e6: 0.0, 100e6: 0.0}
-    # with H = 0 below the lowest tone the error still falls as f^2, so start the band there
-    found = loop.random_jitter_ps(noise, open_loop, low_hz=1e6, high_hz=100e6)
-    expected = math.sqrt(2e-17 / (4 * math.pi ** 2) * (1 / 1e6 - 1 / 100e6)) * 1e12
-    assert found == pytest.approx(expected, rel=0.01)
-
-
-def test_random_jitter_of_flicker_fm_with_the_loop_open():
-    noise = {"white_fm_s2_per_s": 0.0, "flicker_fm_h_minus1": 1e-12}
-    open_loop = {1e6: 0.0, 100e6: 0.0}
-    found = loop.random_jitter_ps(noise, open_loop, low_hz=1e6, high_hz=100e6)
-    expected = math.sqrt(1e-12 / (8 * math.pi ** 2) * (1 / 1e6 ** 2 - 1 / 100e6 ** 2)) * 1e12
-    assert found == pytest.approx(expected, rel=0.01)
-
-
-def test_random_jitter_falls_as_the_loop_tracks_harder():
-    noise = {"white_fm_s2_per_s": 1e-17, "flicker_fm_h_minus1": 1e-12}
-    tones = [1e6 * k for k in (1, 2, 5, 10, 20, 50, 100)]
-    slow = {f: 1 / (1 + 1j * f / 2e6) for f in tones}
-    fast = {f: 1 / (1 + 1j * f / 20e6) for f in tones}
-    assert loop.random_jitter_ps(noise, fast) < loop.random_jitter_ps(noise, slow)
-    with pytest.raises(ModelError):
-        loop.random_jitter_ps(noise, {})
+def test_rms_of_jitter_records():
+    # 3 and 4 ps give sqrt(12.5) ps, in either order; their mean (3.5) or sum (7) would not
+    assert loop.rms([3.0, 4.0]) == pytest.approx(math.sqrt(12.5), rel=1e-12, abs=0)
+    assert loop.rms([4.0, 3.0]) == pytest.approx(math.sqrt(12.5), rel=1e-12, abs=0)
+    assert loop.rms([2.0]) == pytest.approx(2.0, rel=1e-12, abs=0)
+    for bad in ([], [1.0, math.nan], [[1.0, 2.0]]):
+        with pytest.raises(ModelError):
+            loop.rms(bad)
 
 
 @pytest.mark.parametrize("new_fine, change_ps", [(40, 100.0), (24, 100.0), (40, 20.0)])

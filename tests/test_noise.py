@@ -112,6 +112,34 @@ def test_kick_schedule_spreads_every_node_over_the_cycle():
         noise.kick_schedule(PERIOD, 0.0, counts={node: 0 for node in noise.NODES})
 
 
+def test_kick_subsets_fill_the_cycle_evenly():
+    subsets = noise.subset_schedules(PERIOD, 0.0, 2)
+    assert len(subsets) == 2
+    assert subsets[0] == noise.kick_schedule(PERIOD, 0.0)
+    # six harmonics, which a single subset's seven kicks cannot hold
+    known = np.array([0.1, 0.5, 0.0, 0.0, 0.2, 0.05, -0.1, 0.0, 0.03, 0.02, 0.0, -0.04, 0.01])
+    for node in noise.RING_NODES:
+        times = [t for each in subsets for n, t in each if n == node]
+        phases = np.sort(np.mod(np.array(times) / PERIOD, 1.0))
+        gaps = np.diff(np.concatenate([phases, phases[:1] + 1.0]))
+        assert gaps == pytest.approx(np.full(14, 1 / 14), abs=1e-9)
+        harmonics = noise.node_harmonics(node, phases.size)
+        assert harmonics == 6
+        coefficients = noise.fit_isf(phases, noise.isf_value(known, phases), harmonics)
+        assert coefficients == pytest.approx(known, abs=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.subset_schedules(PERIOD, 0.0, 0)
+
+
+def test_node_harmonics_follow_the_kicks_up_to_each_cap():
+    assert noise.node_harmonics("a1", 7) == 3
+    assert noise.node_harmonics("a1", 14) == 6
+    assert noise.node_harmonics("a1", 28) == noise.HARMONICS
+    assert noise.node_harmonics("stack_a", 4) == 1
+    assert noise.node_harmonics("stack_a", 8) == noise.STACK_HARMONICS
+    assert noise.node_harmonics("stack_b", 2) == 1
+
+
 def test_kick_rounds_spread_the_phases_in_either_count():
     assert noise.kick_rounds(7, 7) == list(range(7))
     rounds = noise.kick_rounds(4, 7)

@@ -242,9 +242,10 @@ port of medal_ctrl (model/controller.py), around a plant whose DCO periods, rest
 and replica offsets, divider latency, arbiter offset and window, PFD reset and DCO noise are
 measured at the corner by the bench model. It gives the lock time over ratios 14 to 18 and 16
 start states, the cycles beyond the search arithmetic, the tracking bandwidth at 1 ps rms of
-sinusoidal reference modulation, and the integrated jitter from 10 kHz to 125 MHz, whose random
-part comes from the DCO's phase-noise estimate (medal/noise.py) and is printed beside the
-deterministic part. The search arithmetic that the model is held to counts the reference cycles
+sinusoidal reference modulation at each ratio, and the integrated jitter from 10 kHz to 125 MHz at
+each ratio: the rms of four model runs of 25,000 cycles, each with its own seed, with the DCO's white
+and flicker FM noise from its phase-noise estimate (medal/noise.py), printed beside the
+deterministic jitter of the noiseless run. The search arithmetic that the model is held to counts the reference cycles
 from the start of the search to tracking, with Rc coarse and Rm medium re-steps:
 
     7 x 7 + (1 + Rc) x 9 x 11 + (1 + Rc + Rm) x 20 x 15 = 448 + 399 Rc + 300 Rm
