@@ -9,7 +9,7 @@ RTL := rtl/medal_ctrl.sv
 COSIM_RTL := rtl/medal_cosim.sv $(RTL)
 
 .PHONY: all setup build cosim loop loop-full test unit logic lint logic-bench model divider dco \
-        buffer noise crossings signoff results cpu figures area wires wires-table noise-table plots plot-dco plot-loop plot-loop-full plot-noise tables clean
+        buffer noise crossings signoff results cpu figures area wires wires-table crossings-table noise-table plots plot-dco plot-loop plot-loop-full plot-noise tables clean
 
 all: loop
 
@@ -158,6 +158,10 @@ plot-loop:
 plot-loop-full:
 	$(PYTHON) benches/loop_plot.py build/loop/$(CORNER)/loop_cycles.csv \
 	    doc/plots/lock_$(CORNER)_transistors.png
+
+# crossings table of the README from make crossings
+crossings-table:
+	$(PYTHON) tools/crossings_table.py build/crossings --label "$(LABEL)"
 
 # phase-noise table of the datasheet from make noise at tt, ss_hot and ff_cold
 noise-table:
