@@ -530,9 +530,11 @@ Wire loads doubled
 
 Nothing analog is drawn on ASAP7, so the loop's and the DCO's sensitivity to parasitics is shown
 with every wire load doubled (wirescale 2), each block's local 0.15 fF and the 1 fF between blocks
-alike. With doubled wires the DCO still covers the output range at every corner (4.60 GHz at the
-top at ss_hot), and its medium and fine reach stay at 1.21 or more. The loop still locks at every
-corner, with 35 held cycles and a static phase error of 1.4 to 3.6 ps against 8 ps.
+alike. With doubled wires the DCO still covers the output range at every corner (4.56 GHz at the
+top at ss_hot), and its medium and fine reach stay at 1.23 or more. The loop holds 35 cycles at tt
+and ff_cold, with a static phase error of 1.67 and 1.93 ps against 8 ps. At ss_hot it sets lock at
+cycle 33, but the run ends in the tracking gear with the phase at 15.3 ps, past the 15 ps that held
+cycles count, so it holds none and gives no static phase error (loop_wires_doubled).
 The DCO and loop figures at wirescale 2 come from the commands of `make wires`, run by hand once at
 each corner, and the duty figures from the signoff run itself, which
 runs the duty bench at wirescale 2 for the stretch row duty_50_wires_doubled (seed 1); the table
@@ -739,6 +741,8 @@ Each item below stands in signoff/pending under the names given.
   above: the noiseless loop's limit cycle among the fine codes sets it, and no kp or fine step
   tried meets 25 MHz and 4 ps together. The model adds no noise of the divider, detector, duty
   generator or buffer (review_jitter_estimate).
+* With doubled wires the settling run at ss_hot ends in the tracking gear with its phase past the
+  15 ps that held cycles count (loop_wires_doubled).
 * In the transistor step runs the DCO period drifts below the fit table at ss_hot, which sets
   most of the model's frequency-step error there (loop_dco_restart_drift).
 * After a 2 % frequency step lock stays asserted for about 13 cycles with the phase beyond 1 ns,

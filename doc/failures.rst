@@ -622,6 +622,16 @@ Count window and the divider's longer latency
    error. The windows open 200, 230 and 130 ps before the reference edge at tt, ss_hot and
    ff_cold, and the check covers the lock position too: 35 held cycles at each corner.
 
+Doubled wires at ss_hot with the resized fine switches
+   With every wire load doubled, the settling run at ss_hot sets lock at cycle 33 and stays in the
+   tracking gear (kp of 2 fine steps) to its end, where the phase swings by up to 17.8 ps and the
+   last cycle reads 15.3 ps: held_cycles, which counts cycles within 15 ps from the end, is 0, and
+   the loop bench gives no static phase error (make wires on a clean clone of commit cd49c9d). On
+   the fine switches before their resizing it held 35 cycles. The fine step at the lock code is
+   now 0.19 ps at ss_hot, the gear's step with it, and the run measures the loop in its gear
+   (review finding CV6). With single wires the run at ss_hot holds 35 cycles (loop bench, by
+   hand). Not mended: the gear and the held cycles' window belong to other work.
+
 Control logic
 -------------
 

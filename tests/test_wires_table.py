@@ -73,3 +73,19 @@ def test_a_bench_that_stopped_reads_not_measured_and_nothing_else_does(tmp_path)
     path.write_text("loop bench failed: another bench's words\n# duty bench failed: a comment\n")
     with pytest.raises(CpuError, match="err50_pct"):
         wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
+
+
+def test_a_figure_that_the_bench_names_as_missing_reads_not_given(tmp_path):
+    write(tmp_path / "one", "", 1.0)
+    write(tmp_path / "one", wires_table.DOUBLED, 3.0, where=("run",))
+    write(tmp_path / "two", wires_table.DOUBLED, 2.0, where=("sim",))
+    path = tmp_path / "two" / "loop" / f"ss_hot{wires_table.DOUBLED}" / "command.log"
+    path.write_text("held_cycles = 0\n# missing figures: start_error_ps, static_phase_error_ps\n")
+    text = wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")
+    assert rows(text, "static phase error of the settling run")[1] == [
+        "2", "2.00 ps", "not given by the bench's run", "6.00 ps", "loop bench, schematic"]
+    assert rows(text, "held cycles of the settling run")[1][2] == "0"
+    # a missing figure that the bench does not name still fails
+    path.write_text("held_cycles = 0\n# missing figures: start_error_ps\n")
+    with pytest.raises(CpuError, match="static_phase_error_ps"):
+        wires_table.table(tmp_path / "one", tmp_path / "two", "a", "b")

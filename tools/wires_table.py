@@ -25,16 +25,20 @@ ROWS = (
 
 
 def cell(path, names, form, bench):
-    """The figures of one run, or "not measured" where the bench's own log says that it stopped;
-    a run with neither fails."""
+    """The figures of one run, "not measured" where the bench's own log says that it stopped, or
+    "not given" where it names the figure as missing at its end; a run with none of these fails."""
     found = figures(path)
     missing = [n for n in names if n not in found]
     if not missing:
         return form.format(*[found[n] for n in names])
-    stopped = [line for line in Path(path).read_text(errors="replace").splitlines()
-               if line.startswith(f"{bench} bench failed: ")]
-    if stopped:
+    lines = Path(path).read_text(errors="replace").splitlines()
+    if any(line.startswith(f"{bench} bench failed: ") for line in lines):
         return "not measured, the bench stopped"
+    # a bench that ran to its end names the figures that its runs did not give
+    named = {name.strip() for line in lines if line.startswith("# missing figures: ")
+             for name in line.removeprefix("# missing figures: ").split(",")}
+    if set(missing) <= named:
+        return "not given by the bench's run"
     raise CpuError(f"{path}: no {', '.join(missing)}")
 
 
