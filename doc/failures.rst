@@ -869,6 +869,14 @@ Kicks on lighter ring nodes
    sources at zero charge gives each edge's departure, which comes out of both kicked runs before
    their fit: linearity 0.990, 0.983 and 0.997 at tt, ss_hot and ff_cold (make noise, by hand).
 
+Last edge of a kicked run
+   With two kick subsets, the CI run of commit 8c708ec missed the planted fault of reversed fine
+   bits: at ss_hot the noise estimate on that DCO stopped with its second subset's edges 0.076 ps
+   off the fit, so the model bench gave no lock time there. The last edge of that run, 0.01 of a
+   period before the end of the record, sat 0.9 ps off; the rest fitted within 0.13 ps. Edges
+   within 0.05 of a period of a run's end are left out, and the estimate on that DCO then fits
+   within 0.014 ps (by hand), while the committed DCO's terms do not move.
+
 Tolerance of pytest.approx
    The default absolute tolerance of pytest.approx (1e-12) passed any two values in ps or fF. The
    noise tests give the tolerance on every such value. Some comparisons in the arbiter and DCO

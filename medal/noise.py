@@ -126,6 +126,9 @@ ONE_HARMONIC_GAP = 0.4
 LARGEST_CONDITION = 30
 LINEARITY_TOLERANCE = 0.05
 SETTLED_SHARE = 0.02
+# in a kicked run at ss_hot of the DCO with its fine bits reversed, the last edge, 0.01 of a
+# period before the end of the record, sat 0.9 ps off the fit
+END_GUARD = 0.05
 PERIOD_CYCLES = 3
 
 POINTS = 32
@@ -566,6 +569,14 @@ def less_background(edges, departures, period):
     return corrected
 
 
+def before_end(edges, end, period, guard=END_GUARD):
+    """Each class's edges less those within `guard` periods of the end of the record, where the
+    last time steps of a transient can leave an edge a picosecond off."""
+    if not period > 0:
+        raise NoiseError("period must be positive")
+    return [np.asarray(times, dtype=float)[np.asarray(times, dtype=float) <= end - guard * period] for times in edges]
+
+
 def analyse_kicks(path, schedule, period, vdd, departures=None):
     """Kick delays of one run; with departures (from background) the edges are first taken less
     the ring's own departures from a strict period in the run without kicks, which the kicks'
@@ -574,7 +585,7 @@ def analyse_kicks(path, schedule, period, vdd, departures=None):
     kicks = np.array([t for _, t in schedule])
     if data["time"][-1] < kicks[-1] + SETTLE * period:
         raise NoiseError(f"{path}: the record ends before the last kick has settled")
-    edges = edge_classes(data, vdd)
+    edges = before_end(edge_classes(data, vdd), data["time"][-1], period)
     if departures is not None:
         edges = less_background(edges, departures, period)
     delays, fitted, offsets, residual = kick_shifts(edges, kicks, period)

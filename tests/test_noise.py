@@ -479,3 +479,14 @@ def test_background_leaves_out_the_start_up():
     assert [times.size for times, _ in found] == [40, 40]
     corrected = noise.less_background(started, found, PERIOD)
     assert [times.size for times in corrected] == [40, 40]
+
+
+def test_edges_at_the_end_of_the_record_are_left_out():
+    edges = [np.array([100e-12, 350e-12, 598e-12]), np.array([225e-12, 470e-12])]
+    kept = noise.before_end(edges, 600e-12, PERIOD)
+    # 598 ps lies 0.008 of a period before the end and goes; 470 ps stays in the other class
+    assert kept[0] == pytest.approx([100e-12, 350e-12], abs=0)
+    assert kept[1] == pytest.approx([225e-12, 470e-12], abs=0)
+    assert [k.size for k in noise.before_end(edges, 600e-12, PERIOD, guard=0.6)] == [2, 1]
+    with pytest.raises(noise.NoiseError):
+        noise.before_end(edges, 600e-12, 0.0)
