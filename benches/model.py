@@ -311,6 +311,21 @@ def measure_dco(corner, folder, pool):
             "restart_spread_ps": float(max(starts) - min(starts)), "checks": list(zip(checks, measured))}
 
 
+def fine_step_figures(fine_ps):
+    """Least step and rms deviation of the steps of each fine table, as shares of its mean step,
+    the worst over the tables: the least step below zero is a code whose period rises."""
+    least, deviation = [], []
+    for point, table in fine_ps.items():
+        steps = -np.diff(np.asarray(table, dtype=float))
+        if steps.size < 2 or not np.all(np.isfinite(steps)) or not steps.mean() > 0:
+            raise BenchError(f"fine table at {point} is not a falling set of periods")
+        least.append(float(steps.min() / steps.mean()))
+        deviation.append(float(steps.std() / steps.mean()))
+    if not least:
+        raise BenchError("no fine table")
+    return min(least), max(deviation)
+
+
 def composition_errors(model_parameters, checks):
     """Composed less measured period at each checked code, in ps."""
     if not checks:
@@ -597,6 +612,7 @@ def measure_parameters(corner, folder, found, log, noise=True):
     for (checked, measured), error in zip(dco_found["checks"], errors):
         log.append(f"DR15: code {checked}: measured {measured:.3f} ps, composed less measured {error:+.3f} ps")
     found["composition_error_ps"] = max(abs(e) for e in errors)
+    found["fine_step_least"], found["fine_step_deviation"] = fine_step_figures(dco_found["fine_ps"])
     found["composition_error_fine_steps"] = found["composition_error_ps"] / model_parameters.fine_step_ps(code[0])
     found["restart_spread_ps"] = dco_found["restart_spread_ps"]
     for name in ("restart_ps", "release_offset_ps", "replica_offset_ps", "divider_latency_ps",

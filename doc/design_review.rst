@@ -625,7 +625,8 @@ the key given.
    * - CV3
      - The loop gain follows the fine step, 0.057 to 0.169 ps over the corners.
      - serious
-     - Open (loop_bandwidth).
+     - Open (loop_bandwidth). Jitter is met at kp 0.1875, where the bandwidth at ss_hot misses, and
+       missed at the settings that bring the bandwidth under 25 MHz.
    * - CV4
      - The jitter estimate has not converged (7 kicks a node, one record a tone).
      - serious
@@ -723,8 +724,8 @@ the key given.
      - Jitter at tt rose from 2.74 to 5.63 ps on one noisy transfer record, and the fine steps lost
        their binary ratio.
      - serious
-     - Fixed: like rc on the fine switches, four noisy records a ratio (model bench); bandwidth at
-       ss_hot stays open.
+     - Fixed in part: like rc on the fine switches, four noisy records a ratio (model bench). The
+       bandwidth and fine-step history at ss_hot stay open.
 
 Review of the duty generator and its bench
 ------------------------------------------

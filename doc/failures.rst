@@ -217,22 +217,24 @@ Range without junction capacitance
    more and fine reach 1.35 or more. The fine step near 4 GHz at ss_hot went from 2.45 to 2.59 MHz.
 
 Fine steps out of their binary ratio
-   The switches sized for 5 ps of rc in the range repair left the fine switches at 0.8 to 5.9 ps,
-   one or two fins each. An upper fine bit, whose capacitor charged slowest through its switch,
-   gave up more of its step on the ring's edges than a lower one: at ss_hot the period rose where
-   it should fall from fine code 15 to 16, by 3.1 mean steps, and from 31 to 32, by 2.6, and the
+   The range repair sized every band switch for about 5 ps of rc, which left the fine switches at
+   0.8 to 5.9 ps with one or two fins each. An upper fine bit charged slowest through its switch
+   and gave up more of its step on the ring's edges than a lower one. At ss_hot the period rose
+   where it should fall from fine code 15 to 16, by 3.1 mean steps, and from 31 to 32, by 2.6. The
    steps deviated by 0.81 of a mean step rms, against 0.10 on the netlists before the junction
    terms (the model bench's tables, by hand). The model's loop dithers between two fine codes, and
    where their step is large its limit cycle grows, and its noiseless bandwidth at 1 ps with it.
    The worst ratio at ss_hot went from 26.6 to 49.95 MHz. Each group of parameters from the
-   netlists before the junction terms was put in place of the present one in turn: the fine
-   tables brought it back to 26.6 MHz, while the medium tables gave 36.2, the coarse table 34.6,
-   the noise terms 49.95 and the other blocks' figures 48.5 MHz (model on parameters measured by
-   hand at ss_hot on commits 9e58be6 and abf49c6). Each fine switch now has 0.8 to 1.5 ps of rc
-   (1, 1, 2, 3, 5 and 9 fins) with its capacitor solved again for its step. The deviation is 0.34
-   to 0.35 at ss_hot, 0.05 to 0.08 at tt and 0.04 to 0.06 at ff_cold, and the fine step near 4 GHz at
-   ss_hot went from 2.59 to 3.05 MHz (model and dco benches, by hand). The same ss_hot sweep taken
-   in binary order deviates by 0.19: the rest is the history of each off switch's floating plate.
+   netlists before the junction terms was put in place of the present one in turn. The fine
+   tables brought the worst ratio back to 26.6 MHz, while the medium tables gave 36.2, the coarse
+   table 34.6, the noise terms 49.95 and the other blocks' figures 48.5 MHz (model on parameters
+   measured by hand at ss_hot on commits 9e58be6 and abf49c6). Each fine switch now has 0.8 to
+   1.5 ps of rc (1, 1, 2, 3, 5 and 9 fins), with its capacitor solved again for its step. The
+   deviation is 0.34 to 0.35 at ss_hot, 0.05 to 0.08 at tt and 0.04 to 0.06 at ff_cold, and the
+   fine step near 4 GHz at ss_hot went from 2.59 to 3.05 MHz (model and dco benches, by hand). The
+   same ss_hot sweep taken in binary order deviates by 0.19. The rest comes from the history of
+   each off switch's floating plate, which still leaves steps of -0.77 and -0.56 mean steps in the
+   Gray-order tables at ss_hot (fine_step_history).
 
 Duty generator
 --------------
@@ -791,8 +793,13 @@ Jitter from one noisy transfer
    converged: two kick subsets, fourteen kicks a ring node with six harmonics, moved the white FM
    term by -2.4, -3.2 and -1.8 % at ss_hot, tt and ff_cold from one (runs outside CI on the
    netlist before the fine switches were resized). The row now takes the model run with the DCO
-   noise, the rms of four records with seeds of their own at each ratio, and the bench prints
-   each ratio's figure and the change from the first half of the records.
+   noise, the rms of four records with a seed each at every ratio, and the bench prints each
+   ratio's figure and the change from the first half of the records. Eight records moved the worst
+   ratio by +2.8, +0.2 and +3.8 % at tt, ss_hot and ff_cold, and four kick subsets (up to twelve
+   harmonics) moved the white FM term at ss_hot by +0.4 % from two (runs outside CI on the
+   netlist with the resized fine switches). With three harmonics on eight kicks in place of one on
+   four, the stack nodes' ISF grew, and the run gates' share of L(1 MHz) rose by 4.5 to 8.4 dB
+   (thermal) and 6.8 to 10.3 dB (flicker), while the total moved by under 0.4 dB (make noise).
 
 Bandwidth at ss_hot on the netlists with junction terms
    Three attempts, each a model run on the parameters measured by hand at ss_hot on the netlist

@@ -23,8 +23,8 @@ Assumptions:
   effective Gamma_dc: L = mean(Gamma sqrt(K))^2 / (2 q_max^2 (2 pi f)^2 f). The kit's flicker
   density falls as 1/f, which every run checks.
 - Band switches, output buffers, code drivers and loads are left out as sources. An on band
-  switch reaches the ring through its capacitor, and its RC of about 5 ps passes about
-  (2 pi f0 RC)^2 = 1.6% of its current noise near the fundamental at 4 GHz.
+  switch reaches the ring through its capacitor, and its RC of up to about 5 ps (medium band)
+  passes at most about (2 pi f0 RC)^2 = 1.6% of its current noise near the fundamental at 4 GHz.
 - A run with every kick source at zero charge gives the ring's own departures from a strict
   period, which are taken out of each kicked run's edges before its delays are fitted.
 - Phase shifts are linear in the charge. A second, short transient repeats the first
@@ -98,11 +98,7 @@ STATIC_NODES = {"run": 1.0, "run_bar": 0.0, "vdd": 1.0, "vss": 0.0}
 SOURCE_CLASSES = (("latch", re.compile(r"(?i)^nl")), ("run gate", re.compile(r"(?i)r$")),
                   ("stage", re.compile(r".")))
 
-# two subsets of 50 kicks, the second a fourteenth of a cycle after the first: fourteen kicks on
-# each ring node, fitted with six harmonics, and eight on each stack node, whose devices carry a
-# few per cent of the noise, fitted with three; each run prints the change from the first subset
-# alone. At ss_hot four subsets (up to twelve harmonics) moved the white FM term by +0.4 % and
-# the flicker term by under 0.1 % from two (a run outside CI)
+# kick subsets, each a fourteenth of a cycle after the one before
 RING_KICKS = 7
 STACK_KICKS = 4
 KICK_SUBSETS = 2
@@ -126,8 +122,7 @@ ONE_HARMONIC_GAP = 0.4
 LARGEST_CONDITION = 30
 LINEARITY_TOLERANCE = 0.05
 SETTLED_SHARE = 0.02
-# in a kicked run at ss_hot of the DCO with its fine bits reversed, the last edge, 0.01 of a
-# period before the end of the record, sat 0.9 ps off the fit
+# the last edge of a run can sit a picosecond off the fit
 END_GUARD = 0.05
 PERIOD_CYCLES = 3
 
@@ -756,7 +751,8 @@ def estimate(code, corner, folder, subsets=None, workers=WORKERS):
     schedule = schedules[0]
     deck, _ = kick_deck(code, corner, folder, period, schedules[-1], 0.0, "plain.txt")
     spice.run(deck, folder, "plain")
-    departures = background(edge_classes(measure.load_wrdata(folder / "plain.txt"), vdd), period,
+    plain = measure.load_wrdata(folder / "plain.txt")
+    departures = background(before_end(edge_classes(plain, vdd), plain["time"][-1], period), period,
                             schedule[0][1] - KICK_WIDTH / 2 - BASELINE_CYCLES * period)
 
     def kicked(index):

@@ -31,9 +31,7 @@ AMPLITUDES_PS = (0.5, 1.0, 5.0)
 JITTER_LOW_HZ = 10e3
 JITTER_HIGH_HZ = 125e6
 JITTER_CYCLES = 25000
-# noisy records of each ratio's jitter, each with a seed of its own: eight moved the worst ratio by
-# +2.8, +0.2 and +3.8 % at tt, ss_hot and ff_cold from four (runs outside CI on the model bench's
-# parameters at each corner)
+# noisy records a ratio, one seed each
 JITTER_RECORDS = 4
 
 

@@ -235,8 +235,8 @@ Cmedium4_b2 b2 medium4_b2 {7.9325f*cfactor}
 * 12 fins: 4.9 ps rc when on
 Nmedium4_b2 medium4_b2 medium4 vdd vdd pmos_lvt l=20n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
 
-* fine band: every fine switch takes 0.8 to 1.5 ps of rc when on, so that each bit keeps about the
-* same share of its capacitor on the ring's edges and the steps stay in their binary ratio
+* fine band
+* every switch has a like rc when on, so each bit loses about the same share of its step
 * 0.039 fF step when the switch turns on
 Cfine0_a3 a3 fine0_a3 {0.1147f*cfactor}
 * 1 fin: 0.8 ps rc when on

@@ -48,7 +48,15 @@ def test_missing_figure_or_crossing_fails(tmp_path):
         crossings_table.table(folder, "run")
 
 
-@pytest.mark.parametrize("line", ["dco.fmin_ghz = fast", "half a line", "dco.fmin_ghz = nan"])
+def test_figures_of_another_crossing_fail(tmp_path):
+    folder = write(tmp_path)
+    path = folder / "ss_cold" / "figures.txt"
+    path.write_text(path.read_text().replace("# ss_cold:", "# ss_hot_passives_low:"))
+    with pytest.raises(crossings_table.CrossingsError, match="not the figures of ss_cold"):
+        crossings_table.table(folder, "run")
+
+
+@pytest.mark.parametrize("line", ["dco.fmin_ghz = fast", "half a line", "dco.fmin_ghz = nan", "dco.fmax_ghz = 9"])
 def test_garbled_line_fails(tmp_path, line):
     folder = write(tmp_path)
     path = folder / "ff_cold_passives_high" / "figures.txt"

@@ -217,3 +217,67 @@ def test_model_figures_leave_out_bandwidth_only_where_lock_is_not_held(monkeypat
     monkeypatch.setattr(bench, "acquisition_figures", acquisition(0, 0))
     with pytest.raises(bench.loop.ModelError):
         bench.model_figures(None, [])
+
+
+def test_fine_step_figures_find_a_rising_period_in_either_table():
+    even = list(250.0 - 0.1 * np.arange(64))
+    backward = list(even)
+    # the step from code 15 to 16 runs backward by two mean steps
+    backward[16:] = [p + 0.3 for p in backward[16:]]
+    for tables in ({(14, 16): even, (15, 16): backward}, {(14, 16): backward, (15, 16): even}):
+        least, deviation = bench.fine_step_figures(tables)
+        mean = (even[0] - backward[-1]) / 63
+        assert least == pytest.approx(-0.2 / mean, rel=1e-9, abs=0)
+        assert deviation > 0.3
+    least, deviation = bench.fine_step_figures({(15, 16): even})
+    assert least == pytest.approx(1.0, rel=1e-9, abs=0) and deviation == pytest.approx(0.0, abs=1e-9)
+    for bad in ({}, {(15, 16): even[::-1]}, {(15, 16): even[:10] + [float("nan")] + even[11:]}):
+        with pytest.raises(bench.BenchError):
+            bench.fine_step_figures(bad)
+
+
+def test_jitter_row_is_the_rms_of_the_records_at_the_worst_ratio(monkeypatch):
+    # records differ by ratio and seed; ratio 16 is the worst, 15 the best
+    values = {14: [2.0, 2.0, 2.0, 2.0], 15: [1.0, 1.0, 1.0, 1.0], 16: [3.0, 4.0, 3.0, 4.0],
+              17: [2.5, 2.5, 2.5, 2.5], 18: [2.0, 2.0, 2.0, 2.0]}
+
+    def jitter(parameters, ratio, noise, seed=1):
+        return (values[ratio][seed - 1] if noise else 0.5), []
+
+    monkeypatch.setattr(bench.loop, "jitter", jitter)
+    p = parameters.ideal()
+    p.noise = {"white_fm_s2_per_s": 1e-16, "flicker_fm_h_minus1": 1e-10}
+    found, log = {}, []
+    bench.jitter_figures(p, found, log, records=4)
+    assert found["jitter_rms_ps"] == pytest.approx(np.sqrt(12.5), rel=1e-12, abs=0)
+    assert found["jitter_n15_ps"] == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert found["jitter_random_ps"] == pytest.approx(np.sqrt(12.25), rel=1e-12, abs=0)
+    assert found["jitter_deterministic_ps"] == pytest.approx(0.5, rel=1e-12, abs=0)
+    # the first half (3 and 4 ps) has the same rms, so the change is zero
+    assert found["jitter_half_records_change_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bandwidth_of_each_ratio_is_the_larger_of_the_two_loops(monkeypatch):
+    noiseless = {14: 10.0, 15: 30.0, 16: 12.0, 17: 11.0, 18: 9.0}
+    noisy = {14: 20.0, 15: 5.0, 16: 6.0, 17: 7.0, 18: 8.0}
+
+    def locked_loop(parameters, ratio, noise=True):
+        return None, None, (ratio, noise)
+
+    monkeypatch.setattr(bench.loop, "locked_loop", locked_loop)
+    # the response's one tone carries the ratio and the loop in its frequency
+    monkeypatch.setattr(bench.loop, "transfer",
+                        lambda controller, plant, lead, amplitude: {1e6 * (lead[0] + 100 * lead[1]): 0.5 + 0j})
+
+    def bandwidth_hz(response):
+        key = round(next(iter(response)) / 1e6)
+        return 1e6 * (noisy if key > 100 else noiseless)[key % 100]
+
+    monkeypatch.setattr(bench.loop, "bandwidth_hz", bandwidth_hz)
+    p = parameters.ideal()
+    p.noise = {"white_fm_s2_per_s": 1e-16, "flicker_fm_h_minus1": 1e-10}
+    found = {}
+    bench.bandwidth_figures(p, found, [])
+    assert [found[f"bandwidth_n{r}_mhz"] for r in range(14, 19)] == [20.0, 30.0, 12.0, 11.0, 9.0]
+    assert found["bandwidth_noiseless_mhz"] == 30.0 and found["bandwidth_noisy_mhz"] == 20.0
+    assert found["bandwidth_mhz"] == 30.0

@@ -14,7 +14,7 @@ END = "<!-- end of crossings table -->"
 CROSSINGS = ("ss_cold", "ff_hot_low_supply", "ff_cold_passives_high", "ss_hot_passives_low")
 LINE = re.compile(r"^([A-Za-z0-9_.]+) = (\S+)$")
 
-# heading, (figure, ...), cell format; a cell of several figures that are summed says so with "+"
+# heading, figures and cell format ("+" sums the figures)
 COLUMNS = (
     ("fmin (GHz)", ("dco.fmin_ghz",), "{:.3f}"),
     ("fmax (GHz)", ("dco.fmax_ghz",), "{:.3f}"),
@@ -32,13 +32,16 @@ class CrossingsError(ValueError):
     pass
 
 
-def read(path):
-    """Figures of one crossing's figures.txt; a line that is neither a comment nor a figure fails."""
+def read(path, crossing):
+    """Figures of one crossing's figures.txt, whose first line names the crossing; a line that is
+    neither a comment nor a figure, or a figure given twice, fails."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as err:
         raise CrossingsError(f"{path}: {err}") from None
+    if not lines or not lines[0].startswith(f"# {crossing}: "):
+        raise CrossingsError(f"{path}: not the figures of {crossing}")
     found = {}
     for line in lines:
         if not line.strip() or line.startswith("#"):
@@ -52,6 +55,8 @@ def read(path):
             raise CrossingsError(f"{path}: {match.group(1)} is not a number") from None
         if not math.isfinite(value):
             raise CrossingsError(f"{path}: {match.group(1)} is not finite")
+        if match.group(1) in found:
+            raise CrossingsError(f"{path}: {match.group(1)} is given twice")
         found[match.group(1)] = value
     return found
 
@@ -73,7 +78,7 @@ def table(folder, label):
              "|---|" + "---|" * len(COLUMNS)]
     for crossing in CROSSINGS:
         path = folder / crossing / "figures.txt"
-        found = read(path)
+        found = read(path, crossing)
         lines.append(f"| {crossing} | " + " | ".join(cell(found, names, text, path) for _, names, text in COLUMNS)
                      + " |")
     return "\n".join([""] + lines + [""]) + "\n"

@@ -94,8 +94,9 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | fault_flow_period_units | planted fault not built: a clock period in ns where the asap7 SDC is in ps, caught by the flow bench as negative slack |
 | loop_full_duty_cal | make loop-full drives the duty generator's cal and count_en from the logic, so its ring runs and the DCO's one-shot is gated off for the whole run, and its power is the ring's (review finding DC4) |
 | cosim_duty_copy | duty_copy is not brought out of the d_cosim wrapper, and the loop decks hold the duty generator's copy pin low through its driver; the loop decks need its bridge once the duty generator runs in the loop with the logic's calibration |
-| ci_cpu_budget | CI took 223.7 CPU-minutes and 40.3 minutes of wall time in the run of .ci/run on a clean clone of commit 22e2ca2, over the budget of 180 CPU-minutes; the dco, divider and duty benches, unchanged since the run of commit 54e09b8 (170.8 CPU-minutes), took 1.29 to 1.45 times their CPU there, so most of the rise comes with the machine and its load; the noise estimate's second kick subset and the jitter's four noisy records add about 1 CPU-minute to each of the six model bench runs (three for the planted fault), by hand |
+| ci_cpu_budget | CI took 223.7 CPU-minutes and 40.3 minutes of wall time in the run of .ci/run on a clean clone of commit 22e2ca2, over the budget of 180 CPU-minutes; the dco, divider and duty benches, unchanged since the run of commit 54e09b8 (170.8 CPU-minutes), took 1.29 to 1.45 times their CPU there, and the planted fault's three model bench runs 1.20 times, so much of the rise comes with the machine and its load; the noise estimate's second kick subset and the jitter's four noisy records add about 1 CPU-minute to each model bench run (hand runs, not measured in CI) |
 | loop_wires_doubled | with every wire load doubled the settling run at ss_hot holds no cycle at its end: it stays in the tracking gear, whose phase swings by up to 17.8 ps and ends at 15.3 ps, past the 15 ps that held cycles count, so no static phase error is given (make wires on a clean clone of commit cd49c9d); before the fine switches were resized it held 35 cycles (review finding CV6) |
+| fine_step_history | the fine tables, read in Gray-code order, still hold steps of -0.77 and -0.56 mean steps at ss_hot (deviation 0.34 to 0.35 of a mean step rms, 0.19 in binary order), from the charge that each off switch's floating plate keeps from its last opening; the model bench prints fine_step_least and fine_step_deviation at each corner, and no row bounds them |
 | model_loop_one_script | the model and loop benches are two scripts: the loop bench builds the model's parameters for its step comparison from its own runs at the corner (the DCO fit around the lock code, the release run and the arbiter's switch point in the loop) and does not rerun the model bench's block tables, which would add 8 to 10 CPU-minutes a corner |
 | settling_step | the settling run holds its step short only in windows of a grid source around the reference edges and lets it reach 39.3728 ps between them, at every corner; whether a run goes through rests on where the events fall on the time grid (cause not proven): at ff_cold uniform trap steps stopped at 2.4608, 2.1826, 2.1453 and 1.9084 ps 1.06 or 5.06 ns in, and the windowed run with xmu 0.45 stopped 5.06 ns in at the arbiter's held latch with corners 3.6912 ps apart but ran with 3.076 ps, so ff_cold runs plain trap; a stop falls back to the old uniform steps at the cost of the failed attempt |
 | mismatch_offset_resolution | the loop bench's offset run per seed resolves about 1.5 ps, so seeds within that of the worst are not told apart |
@@ -241,9 +242,9 @@ and replica offsets, divider latency, arbiter offset and window, PFD reset and D
 measured at the corner by the bench model. It gives the lock time over ratios 14 to 18 and 16
 start states, the cycles beyond the search arithmetic, the tracking bandwidth at 1 ps rms of
 sinusoidal reference modulation at each ratio, and the integrated jitter from 10 kHz to 125 MHz at
-each ratio: the rms of four model runs of 25,000 cycles, each with its own seed, with the DCO's white
-and flicker FM noise from its phase-noise estimate (medal/noise.py), printed beside the
-deterministic jitter of the noiseless run. The search arithmetic that the model is held to counts the reference cycles
+each ratio. The jitter is the rms of four model runs of 25,000 cycles, each with a seed of its own,
+with the DCO's white and flicker FM noise from its phase-noise estimate (medal/noise.py), and is
+printed beside the deterministic jitter of the noiseless run. The search arithmetic that the model is held to counts the reference cycles
 from the start of the search to tracking, with Rc coarse and Rm medium re-steps:
 
     7 x 7 + (1 + Rc) x 9 x 11 + (1 + Rc + Rm) x 20 x 15 = 448 + 399 Rc + 300 Rm
