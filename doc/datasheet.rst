@@ -751,8 +751,9 @@ Each item below stands in signoff/pending under the names given.
   above: the noiseless loop's limit cycle among the fine codes sets it, and no kp or fine step
   tried meets 25 MHz and 4 ps together. The model adds no noise of the divider, detector, duty
   generator or buffer (review_jitter_estimate).
-* At ss_hot the fine tables still hold two steps that run backward, by 0.77 and 0.56 mean steps,
-  from the charge that the plates of off band switches keep (fine_step_history).
+* At ss_hot the fine tables still hold steps that run backward, by up to 0.77 of a mean step (model
+  bench, the run of .ci/run on a clean clone of commit 4c658aa), from the charge that the plates of
+  off band switches keep (fine_step_history).
 * With doubled wires the settling run at ss_hot ends in the tracking gear with its phase past the
   15 ps that held cycles count (loop_wires_doubled).
 * In the transistor step runs the DCO period drifts below the fit table at ss_hot, which sets

@@ -694,8 +694,8 @@ the key given.
    * - CV18
      - The top of the DCO's range at ss_hot keeps 8.4 % of margin.
      - minor
-     - Fixed. With the junction terms the top at ss_hot is 5.08 GHz, and 4.56 GHz with every wire
-       load doubled (make wires).
+     - Fixed. With the junction terms the top at ss_hot is 5.08 GHz (CI run of commit 22e2ca2), and
+       4.56 GHz with every wire load doubled (make wires on commit cd49c9d).
    * - PC1
      - A gain table by coarse code alone leaves kp 17 to 20 % high at ss_hot.
      - serious

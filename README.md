@@ -96,7 +96,8 @@ Each cell holds the worst figure of its row at that corner. A blank cell is a co
 | cosim_duty_copy | duty_copy is not brought out of the d_cosim wrapper, and the loop decks hold the duty generator's copy pin low through its driver; the loop decks need its bridge once the duty generator runs in the loop with the logic's calibration |
 | ci_cpu_budget | CI took 223.7 CPU-minutes and 40.3 minutes of wall time in the run of .ci/run on a clean clone of commit 22e2ca2, over the budget of 180 CPU-minutes; the dco, divider and duty benches, unchanged since the run of commit 54e09b8 (170.8 CPU-minutes), took 1.29 to 1.45 times their CPU there, and the planted fault's three model bench runs 1.20 times, so much of the rise comes with the machine and its load; the noise estimate's second kick subset and the jitter's four noisy records add about 1 CPU-minute to each model bench run (hand runs, not measured in CI) |
 | loop_wires_doubled | with every wire load doubled the settling run at ss_hot holds no cycle at its end: it stays in the tracking gear, whose phase swings by up to 17.8 ps and ends at 15.3 ps, past the 15 ps that held cycles count, so no static phase error is given (make wires on a clean clone of commit cd49c9d); before the fine switches were resized it held 35 cycles (review finding CV6) |
-| fine_step_history | the fine tables, read in Gray-code order, still hold steps of -0.77 and -0.56 mean steps at ss_hot (deviation 0.34 to 0.35 of a mean step rms, 0.19 in binary order), from the charge that each off switch's floating plate keeps from its last opening; the model bench prints fine_step_least and fine_step_deviation at each corner, and no row bounds them |
+| jitter_stretch_ss_hot | the stretch row jitter_stretch (3 ps) is missed at ss_hot, 3.51 ps in the CI run of commit 22e2ca2 (2.67 at tt and 2.26 at ff_cold), with the same model run as the jitter row |
+| fine_step_history | the fine tables, read in Gray-code order, still hold steps that run backward at ss_hot: fine_step_least is -0.77 of a mean step and fine_step_deviation 0.35 in the CI run of commit 4c658aa (-0.77 and -0.56 in the two tables, and 0.19 deviation in a sweep in binary order, by hand on commit cd49c9d), from the charge that each off switch's floating plate keeps from its last opening; no row bounds these figures |
 | model_loop_one_script | the model and loop benches are two scripts: the loop bench builds the model's parameters for its step comparison from its own runs at the corner (the DCO fit around the lock code, the release run and the arbiter's switch point in the loop) and does not rerun the model bench's block tables, which would add 8 to 10 CPU-minutes a corner |
 | settling_step | the settling run holds its step short only in windows of a grid source around the reference edges and lets it reach 39.3728 ps between them, at every corner; whether a run goes through rests on where the events fall on the time grid (cause not proven): at ff_cold uniform trap steps stopped at 2.4608, 2.1826, 2.1453 and 1.9084 ps 1.06 or 5.06 ns in, and the windowed run with xmu 0.45 stopped 5.06 ns in at the arbiter's held latch with corners 3.6912 ps apart but ran with 3.076 ps, so ff_cold runs plain trap; a stop falls back to the old uniform steps at the cost of the failed attempt |
 | mismatch_offset_resolution | the loop bench's offset run per seed resolves about 1.5 ps, so seeds within that of the worst are not told apart |
